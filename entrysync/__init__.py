@@ -1,0 +1,1 @@
+"""entrysync: clock-domain-crossing synchroniser and reset cells for IHP SG13G2."""

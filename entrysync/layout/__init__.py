@@ -1,0 +1,1 @@
+"""Placer, router and writer of entrysync slices."""

@@ -1,0 +1,100 @@
+"""Transistors of a cell, paired into gate columns, and where each one's Activ lies.
+
+An NMOS and a PMOS that share a gate net are paired into one column (the i-th NMOS of a gate
+net with its i-th PMOS, in netlist order); a device with no partner gets a column of its own.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from .grid import Grid, nm
+
+MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+
+
+class DeviceError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str      # "n" or "p"
+    d: str
+    g: str
+    s: str
+    w: int         # nm
+    l: int         # nm
+
+
+@dataclass(frozen=True)
+class Column:
+    gate: str
+    n: Device | None
+    p: Device | None
+
+    def devices(self):
+        return [d for d in (self.n, self.p) if d is not None]
+
+
+def devices_from_cdl(cell: str, mos: list[dict], grid: Grid) -> list[Device]:
+    """mos: one dict a transistor with name, model, d, g, s, b, w_um, l_um, m."""
+    out = []
+    for m in mos:
+        kind = MODELS.get(m["model"])
+        if kind is None:
+            raise DeviceError(f"{cell}: {m['name']} has model {m['model']}, not one of {sorted(MODELS)}")
+        if m.get("m", 1) != 1:
+            raise DeviceError(f"{cell}: {m['name']} has m={m['m']}; multipliers are not laid out yet")
+        w, l = nm(m["w_um"]), nm(m["l_um"])
+        if l != grid.gate_l:
+            raise DeviceError(f"{cell}: {m['name']} has l = {m['l_um']} um; every gate is {grid.gate_l / 1000} um")
+        band = grid.nmos_band if kind == "n" else grid.pmos_band
+        if w > band[1] - band[0]:
+            raise DeviceError(
+                f"{cell}: {m['name']} is {m['w_um']} um wide, more than its band of "
+                f"{(band[1] - band[0]) / 1000} um; folding into fingers is not built yet")
+        bulk = "VSS" if kind == "n" else "VDD"
+        if m["b"] != bulk:
+            raise DeviceError(f"{cell}: {m['name']} has bulk {m['b']}; a slice ties it to {bulk}")
+        out.append(Device(m["name"], kind, m["d"], m["g"], m["s"], w, l))
+    if not out:
+        raise DeviceError(f"{cell}: no transistor to place")
+    return out
+
+
+def pair_columns(devices: list[Device]) -> list[Column]:
+    ns = [d for d in devices if d.kind == "n"]
+    ps = [d for d in devices if d.kind == "p"]
+    columns = []
+    used_p = set()
+    for n in ns:
+        partner = next((p for p in ps if p.g == n.g and p.name not in used_p), None)
+        if partner is not None:
+            used_p.add(partner.name)
+        columns.append(Column(n.g, n, partner))
+    columns += [Column(p.g, None, p) for p in ps if p.name not in used_p]
+    return columns
+
+
+def activ_range(dev: Device, grid: Grid) -> tuple[int, int]:
+    """Activ y-range of a device: the place in its band that reaches the most contact windows,
+    and of those the nearest to the gate track (gate contacts sit there)."""
+    band = grid.nmos_band if dev.kind == "n" else grid.pmos_band
+    windows = grid.windows_n if dev.kind == "n" else grid.windows_p
+    gate_y = grid.tracks[grid.gate_track]
+    best = None
+    for bottom in range(band[0], band[1] - dev.w + 1, grid.grid):
+        top = bottom + dev.w
+        reach = sum(1 for lo, hi in windows.values() if bottom <= lo and hi <= top)
+        nearness = -(gate_y - top) if dev.kind == "n" else -(bottom - gate_y)
+        key = (reach, nearness)
+        if best is None or key > best[0]:
+            best = (key, (bottom, top))
+    return best[1]
+
+
+def windows_in(y_range: tuple[int, int], kind: str, grid: Grid) -> list[int]:
+    """Tracks whose contact window lies inside an Activ y-range."""
+    windows = grid.windows_n if kind == "n" else grid.windows_p
+    return [y for y, (lo, hi) in sorted(windows.items()) if y_range[0] <= lo and hi <= y_range[1]]

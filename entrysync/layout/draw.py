@@ -1,0 +1,224 @@
+"""The writer: klayout.db draws what the placer and router decided, and nothing else.
+
+It repairs nothing. After drawing it measures the Metal1 and Metal2 islands against M1.d and
+M2.d and stops with an error if one is too small, rather than write a layout that fails DRC.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .grid import Grid, Rect
+from .place import Placement
+from .route import RAILS, Routing
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25), "pSD": (14, 0), "Metal2": (10, 0), "Via1": (19, 0), "NWell": (31, 0),
+    "prBoundary": (189, 4),
+}
+TAP = "entrysync_tap"
+
+
+class DrawError(Exception):
+    pass
+
+
+class Canvas:
+    """A cell being drawn, with the layers by the kit's names."""
+
+    def __init__(self, layout: kdb.Layout, cell: kdb.Cell):
+        self.layout, self.cell = layout, cell
+        self.index = {name: layout.layer(*ld) for name, ld in LAYERS.items()}
+
+    def box(self, layer: str, r: Rect):
+        x0, y0, x1, y1 = r
+        if x0 >= x1 or y0 >= y1:
+            raise DrawError(f"empty {layer} box {r}")
+        self.cell.shapes(self.index[layer]).insert(kdb.Box(x0, y0, x1, y1))
+
+    def text(self, name: str, x: int, y: int):
+        self.cell.shapes(self.index["Metal1.text"]).insert(kdb.Text(name, kdb.Trans(x, y)))
+
+
+def new_layout() -> kdb.Layout:
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
+def draw_tap(layout: kdb.Layout, grid: Grid, t) -> kdb.Cell:
+    """entrysync_tap: one site of rails, ties, NWell and pSD, from the template alone."""
+    cell = layout.create_cell(TAP)
+    c = Canvas(layout, cell)
+    w, hgt = grid.site, grid.height
+    nm = lambda v: int(round(v * 1000))
+    c.box("prBoundary", (0, 0, w, hgt))
+    c.box("Activ", (0, nm(t.p_tie[0]), w, nm(t.p_tie[1])))
+    c.box("Activ", (0, nm(t.n_tie[0]), w, nm(t.n_tie[1])))
+    cx, half = nm(t.tie_cont_x), grid.cont // 2
+    for y in (0, hgt):
+        c.box("Cont", (cx - half, y - half, cx + half, y + half))
+    for y in (0, hgt):
+        c.box("Metal1", (0, y - grid.rail_half, w, y + grid.rail_half))
+    ov = nm(t.psd_overhang)
+    c.box("pSD", (-ov, nm(t.psd_tie_strip[0]), w + ov, nm(t.psd_tie_strip[1])))
+    c.box("pSD", (-ov, nm(t.psd_pmos_band[0]), w + ov, nm(t.psd_pmos_band[1])))
+    nw = nm(t.nwell_overhang)
+    c.box("NWell", (-nw, nm(t.nwell_y[0]), w + nw, nm(t.nwell_y[1])))
+    return cell
+
+
+def label_rails(c: Canvas, grid: Grid, width: int):
+    for name, y in (("VSS", 0), ("VDD", grid.height)):
+        c.box("Metal1.pin", (0, y - grid.rail_half, width, y + grid.rail_half))
+        c.text(name, width // 2, y)
+
+
+def draw_tap_cell(grid: Grid, t) -> kdb.Layout:
+    layout = new_layout()
+    cell = draw_tap(layout, grid, t)
+    label_rails(Canvas(layout, cell), grid, grid.site)
+    return layout
+
+
+def draw_slice(cell_name: str, grid: Grid, t, placement: Placement, activ: dict, routing: Routing,
+               ports: list[str]) -> kdb.Layout:
+    layout = new_layout()
+    tap = draw_tap(layout, grid, t)
+    top = layout.create_cell(cell_name)
+    c = Canvas(layout, top)
+    width = routing.width
+    for i in range(routing.sites):
+        top.insert(kdb.CellInstArray(tap.cell_index(), kdb.Trans(i * grid.site, 0)))
+    c.box("prBoundary", (0, 0, width, grid.height))
+    _devices(c, grid, placement, activ, routing)
+    metal = _metal(c, grid, routing)
+    label_rails(c, grid, width)
+    for name in ports:
+        if name in RAILS:
+            continue
+        _signal_pin(c, grid, name, routing, metal.get(name, []))
+    _check_islands(layout, top, grid)
+    return layout
+
+
+def _devices(c: Canvas, grid: Grid, placement: Placement, activ: dict, routing: Routing):
+    o = routing.offset
+    x = grid.x
+    act_half = grid.cont // 2 + grid.act_enc
+    retract = grid.h - grid.gate_l // 2 - grid.gat_d
+    at_slot: dict[tuple[str, int], list] = {}
+    for p in placement.columns:
+        g = o + 2 * p.pos + 1
+        for kind in "np":
+            dev = getattr(p.column, kind)
+            if dev is not None:
+                at_slot.setdefault((kind, g - 1), []).append(dev)
+                at_slot.setdefault((kind, g + 1), []).append(dev)
+
+    def reach(dev, kind, slot):
+        """How far a device's Activ goes past a diffusion slot: the full contact enclosure, or,
+        where a neighbour's gate comes close and this Activ is not inside the neighbour's,
+        only as far as Gat.d allows."""
+        others = [d for d in at_slot[(kind, slot)] if d is not dev]
+        if not others:
+            return act_half
+        mine, theirs = activ[dev.name], activ[others[0].name]
+        inside = theirs[0] <= mine[0] and mine[1] <= theirs[1]
+        return act_half if inside else retract
+
+    yg = grid.tracks[grid.gate_track]
+    pad = grid.cont // 2 + grid.poly_enc
+    for p in placement.columns:
+        g = o + 2 * p.pos + 1
+        lo, hi = yg - pad, yg + pad
+        for kind in "np":
+            dev = getattr(p.column, kind)
+            if dev is None:
+                continue
+            yb, yt = activ[dev.name]
+            c.box("Activ", (x(g - 1) - reach(dev, kind, g - 1), yb, x(g + 1) + reach(dev, kind, g + 1), yt))
+            if kind == "n":
+                lo = yb - grid.endcap
+                hi = max(hi, yt + grid.endcap)
+            else:
+                hi = yt + grid.endcap
+                lo = min(lo, yb - grid.endcap)
+        c.box("GatPoly", (x(g) - grid.gate_l // 2, lo, x(g) + grid.gate_l // 2, hi))
+    half = grid.cont // 2
+    for gi, j, g in routing.gate_pads:
+        c.box("GatPoly", (x(j) - pad, yg - pad, x(j) + pad, yg + pad))
+        if j != g:
+            c.box("GatPoly", (min(x(j), x(g)), yg - pad, max(x(j), x(g)), yg + pad))
+        c.box("Cont", (x(j) - half, yg - half, x(j) + half, yg + half))
+    for k, t, net in routing.contacts:
+        y = grid.tracks[t]
+        c.box("Cont", (x(k) - half, y - half, x(k) + half, y + half))
+
+
+def _metal(c: Canvas, grid: Grid, routing: Routing) -> dict[str, list[Rect]]:
+    """Draw every net's Metal1, Via1 and Metal2; return each net's Metal1 boxes."""
+    x, y, w = grid.x, grid.tracks, grid.m1_half
+    cpads = {(k, t) for k, t, _ in routing.contacts}
+    cpads |= {(j, grid.gate_track) for _, j, _ in routing.gate_pads}
+    out = {}
+    for net, r in sorted(routing.nets.items()):
+        boxes = []
+        for k, t in sorted(r.nodes1):
+            boxes.append((x(k) - w, y[t] - w, x(k) + w, y[t] + w))
+            if (k, t) in cpads:
+                boxes.append((x(k) - grid.cont_pad[0], y[t] - grid.cont_pad[1],
+                              x(k) + grid.cont_pad[0], y[t] + grid.cont_pad[1]))
+        for k, t in sorted(r.h1):
+            boxes.append((x(k), y[t] - w, x(k + 1), y[t] + w))
+        for k, t in sorted(r.v1):
+            boxes.append((x(k) - w, y[t], x(k) + w, y[t + 1]))
+        for k in sorted(r.rail):
+            boxes.append((x(k) - w, 0, x(k) + w, y[0]) if net == "VSS"
+                         else (x(k) - w, y[-1], x(k) + w, grid.height))
+        for k, t in sorted(r.vias):
+            boxes.append((x(k) - grid.via_pad1[0], y[t] - grid.via_pad1[1],
+                          x(k) + grid.via_pad1[0], y[t] + grid.via_pad1[1]))
+            v = grid.via // 2
+            c.box("Via1", (x(k) - v, y[t] - v, x(k) + v, y[t] + v))
+        for b in boxes:
+            c.box("Metal1", b)
+        for k, t in sorted(r.nodes2):
+            c.box("Metal2", (x(k) - grid.via_pad2[0], y[t] - grid.via_pad2[1],
+                             x(k) + grid.via_pad2[0], y[t] + grid.via_pad2[1]))
+        for k, t in sorted(r.v2):
+            c.box("Metal2", (x(k) - grid.m2_half, y[t], x(k) + grid.m2_half, y[t + 1]))
+        out[net] = boxes
+    return out
+
+
+def _signal_pin(c: Canvas, grid: Grid, name: str, routing: Routing, boxes: list[Rect]):
+    if not boxes:
+        raise DrawError(f"pin {name} has no Metal1")
+    for b in boxes:
+        c.box("Metal1.pin", b)
+    runs = routing.access.get(name)
+    if not runs:
+        raise DrawError(f"pin {name} has no access run")
+    t, x0, x1 = runs[0]
+    c.text(name, (x0 + x1) // 2 // grid.grid * grid.grid, grid.tracks[t])
+
+
+def _check_islands(layout: kdb.Layout, top: kdb.Cell, grid: Grid):
+    for layer, limit in (("Metal1", grid.m1_area), ("Metal2", grid.m2_area)):
+        region = kdb.Region(top.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
+        for poly in region.each():
+            if poly.area() < limit:
+                b = poly.bbox()
+                raise DrawError(f"{layer} island of {poly.area() / 1e6:.4f} um2 at "
+                                f"({b.left / 1000}, {b.bottom / 1000}) um is under the rule's minimum area")
+
+
+def write_gds(layout: kdb.Layout, path: Path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    opt = kdb.SaveLayoutOptions()
+    opt.format = "GDS2"
+    opt.gds2_write_timestamps = False
+    layout.write(str(path), opt)

@@ -1,0 +1,414 @@
+"""The LEF writer: a cell's abstract, read from its GDS and its CDL.
+
+The abstract tells a router the cell's size and site, where each port's metal lies, how much
+gate and diffusion each signal pin reaches (for the antenna check), and which other metal it
+must avoid. A port's net is found by connectivity in klayout.db and named by the text label
+that lies on it in the top cell.
+
+Command line: python -m entrysync.views.lef CELL [--gds G] [--cdl C] [--out L]
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as kdb
+
+# GDS layer and datatype of the kit's layers.
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
+PR_BOUNDARY = (189, 4)
+
+# LEF numbers are written from integer database units, so 1 unit must be 1 nm.
+DBU_UM = 0.001
+NM_PER_UM = 1000
+NM2_PER_UM2 = NM_PER_UM * NM_PER_UM
+
+# The kit's site, from sg13g2_tech.lef: a cell is one site high and whole sites wide.
+SITE = "CoreSite"
+SITE_WIDTH_NM = 480
+SITE_HEIGHT_NM = 3780
+
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+
+
+class LefError(Exception):
+    """The inputs do not make a sound abstract; the message says why."""
+
+
+@dataclass(frozen=True)
+class Port:
+    name: str
+    direction: str  # INPUT, OUTPUT or INOUT
+
+    @property
+    def use(self) -> str:
+        return SUPPLIES.get(self.name, "SIGNAL")
+
+
+@dataclass(frozen=True)
+class Label:
+    name: str
+    at: kdb.Point
+    layer: str  # Metal1 or Metal2
+
+
+# ---- the CDL: port order and directions ----
+
+def _read_text(path: str | Path, what: str) -> str:
+    p = Path(path)
+    if not p.is_file():
+        raise LefError(f"no {what} file {p.as_posix()}")
+    try:
+        return p.read_text()
+    except (OSError, UnicodeDecodeError) as e:
+        raise LefError(f"cannot read the {what} file {p.as_posix()}: {e}") from None
+
+
+def _statements(text: str) -> list[str]:
+    """The lines of a SPICE text with '+' continuation lines joined to the line before."""
+    out: list[str] = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:]
+        else:
+            out.append(line)
+    return out
+
+
+def read_ports(cdl_path: str | Path, cell: str) -> list[Port]:
+    """The ports of CELL in .SUBCKT order, each with its direction from *.PININFO."""
+    where = Path(cdl_path).as_posix()
+    lines = _statements(_read_text(cdl_path, "CDL"))
+    heads = [i for i, s in enumerate(lines)
+             if len(s.split()) >= 2 and s.split()[0].upper() == ".SUBCKT" and s.split()[1] == cell]
+    if not heads:
+        raise LefError(f"{where} has no .SUBCKT {cell}")
+    if len(heads) > 1:
+        raise LefError(f"{where} defines .SUBCKT {cell} {len(heads)} times")
+    names = lines[heads[0]].split()[2:]
+    if not names:
+        raise LefError(f"{where}: .SUBCKT {cell} has no ports")
+    for n in names:
+        if "=" in n:
+            raise LefError(f"{where}: .SUBCKT {cell} has a parameter {n}; only ports are read")
+    if len(set(names)) != len(names):
+        raise LefError(f"{where}: .SUBCKT {cell} names a port twice")
+
+    directions: dict[str, str] = {}
+    for s in lines[heads[0] + 1:]:
+        words = s.split()
+        if words and words[0].upper() == ".ENDS":
+            break
+        if words and words[0].upper() == ".SUBCKT":
+            raise LefError(f"{where}: .SUBCKT {cell} has no .ENDS before the next .SUBCKT")
+        if not (words and words[0].upper() == "*.PININFO"):
+            continue
+        for entry in words[1:]:
+            name, colon, code = entry.rpartition(":")
+            if not colon or not name or code.upper() not in DIRECTIONS:
+                raise LefError(f"{where}: cannot parse the *.PININFO entry {entry!r}")
+            if name not in names:
+                raise LefError(f"{where}: *.PININFO names {name}, which is no port of {cell}")
+            if directions.get(name, DIRECTIONS[code.upper()]) != DIRECTIONS[code.upper()]:
+                raise LefError(f"{where}: *.PININFO gives {name} two directions")
+            directions[name] = DIRECTIONS[code.upper()]
+    else:
+        raise LefError(f"{where}: .SUBCKT {cell} has no .ENDS")
+    missing = [n for n in names if n not in directions]
+    if missing:
+        raise LefError(f"{where}: *.PININFO gives no direction for {', '.join(missing)}")
+    return [Port(n, directions[n]) for n in names]
+
+
+# ---- the GDS: boundary, layers and labels ----
+
+def read_top(gds_path: str | Path, cell: str) -> tuple[kdb.Layout, kdb.Cell]:
+    """The layout of the GDS and its cell CELL, in 1 nm database units."""
+    p = Path(gds_path)
+    if not p.is_file():
+        raise LefError(f"no GDS file {p.as_posix()}")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(p))
+    except RuntimeError as e:
+        raise LefError(f"cannot read the GDS file {p.as_posix()}: {str(e).splitlines()[0]}") from None
+    if abs(layout.dbu - DBU_UM) > 1e-12:
+        raise LefError(f"{p.as_posix()} has a database unit of {layout.dbu} um, not 0.001 um")
+    top = layout.cell(cell)
+    if top is None:
+        raise LefError(f"{p.as_posix()} has no cell {cell}")
+    return layout, top
+
+
+def flat(layout: kdb.Layout, top: kdb.Cell, *layers: tuple[int, int]) -> kdb.Region:
+    """The shapes of the given layers in TOP and all its subcells, as one flat region."""
+    region = kdb.Region()
+    for layer, datatype in layers:
+        index = layout.find_layer(layer, datatype)
+        if index is not None:
+            region.insert(top.begin_shapes_rec(index))
+    return region
+
+
+def pr_boundary(layout: kdb.Layout, top: kdb.Cell) -> kdb.Box:
+    """The prBoundary box of the top cell, with its lower-left corner at the origin."""
+    index = layout.find_layer(*PR_BOUNDARY)
+    region = (kdb.Region(top.shapes(index)) if index is not None else kdb.Region()).merged()
+    if region.is_empty():
+        raise LefError(f"{top.name} has no prBoundary (189/4) in its top cell")
+    if not region.is_box():
+        raise LefError(f"{top.name}: the prBoundary (189/4) is not one rectangle")
+    box = region.bbox()
+    if box.left != 0 or box.bottom != 0:
+        raise LefError(f"{top.name}: the prBoundary starts at ({um(box.left)}, {um(box.bottom)}) um,"
+                       " not at the origin")
+    if box.height() != SITE_HEIGHT_NM or box.width() % SITE_WIDTH_NM:
+        raise LefError(f"{top.name}: the prBoundary is {um(box.width())} x {um(box.height())} um;"
+                       f" {SITE} needs a height of {um(SITE_HEIGHT_NM)} um and a width in steps"
+                       f" of {um(SITE_WIDTH_NM)} um")
+    return box
+
+
+def top_labels(layout: kdb.Layout, top: kdb.Cell) -> list[Label]:
+    """The Metal1 and Metal2 text labels drawn in the top cell itself, not in its subcells."""
+    labels: list[Label] = []
+    for text_layer, metal in ((METAL1_TEXT, "Metal1"), (METAL2_TEXT, "Metal2")):
+        index = layout.find_layer(*text_layer)
+        if index is None:
+            continue
+        for shape in top.shapes(index).each(kdb.Shapes.STexts):
+            t = shape.text
+            labels.append(Label(t.string, kdb.Point(t.x, t.y), metal))
+    return sorted(labels, key=lambda lb: (lb.name, lb.layer, lb.at.x, lb.at.y))
+
+
+# ---- connectivity ----
+
+class Connectivity:
+    """The flat nets of a cell: metal through Via1 and Cont down to GatPoly and diffusion.
+
+    Diffusion is Activ NOT GatPoly, so the source and the drain of a device are separate
+    nodes; the gate (GatPoly AND Activ) joins the net of its GatPoly and touches no diffusion.
+    """
+
+    def __init__(self, layout: kdb.Layout, top: kdb.Cell):
+        activ = flat(layout, top, ACTIV)
+        self.gatpoly = flat(layout, top, GATPOLY)
+        self.gate = self.gatpoly & activ
+        self.diff = activ - self.gatpoly
+        self.cont = flat(layout, top, CONT)
+        self.metal1 = flat(layout, top, METAL1, METAL1_PIN)
+        self.via1 = flat(layout, top, VIA1)
+        self.metal2 = flat(layout, top, METAL2, METAL2_PIN)
+
+        l2n = kdb.LayoutToNetlist(top.name, layout.dbu)
+        layers = {"Metal2": self.metal2, "Via1": self.via1, "Metal1": self.metal1,
+                  "Cont": self.cont, "GatPoly": self.gatpoly, "gate": self.gate, "diff": self.diff}
+        for name, region in layers.items():
+            l2n.register(region, name)
+            l2n.connect(region)
+        l2n.connect(self.metal2, self.via1)
+        l2n.connect(self.via1, self.metal1)
+        l2n.connect(self.metal1, self.cont)
+        l2n.connect(self.cont, self.gatpoly)
+        l2n.connect(self.cont, self.diff)
+        l2n.connect(self.gatpoly, self.gate)
+        l2n.extract_netlist()
+        self.l2n = l2n
+
+    def metal(self, layer: str) -> kdb.Region:
+        return self.metal1 if layer == "Metal1" else self.metal2
+
+    def net_at(self, label: Label) -> kdb.Net:
+        """The net under a label; a label on no metal of its layer is an error."""
+        metal = self.metal(label.layer)
+        texts = kdb.Texts()
+        texts.insert(kdb.Text(label.name, label.at.x, label.at.y))
+        net = self.l2n.probe_net(metal, label.at) if not texts.interacting(metal).is_empty() else None
+        if net is None:
+            raise LefError(f"label {label.name} at ({um(label.at.x)}, {um(label.at.y)}) um"
+                           f" is not on {label.layer}")
+        return net
+
+    def shapes(self, net: kdb.Net, region: kdb.Region) -> kdb.Region:
+        return self.l2n.shapes_of_net(net, region, True).merged()
+
+    def area(self, net: kdb.Net, region: kdb.Region) -> int:
+        """Area in nm2 of the net's shapes on one layer."""
+        return int(self.shapes(net, region).area())
+
+
+def port_nets(conn: Connectivity, labels: list[Label], ports: list[Port], cell: str) -> dict[str, kdb.Net]:
+    """The net of each port, found by its label; every port needs one net, every label a port."""
+    names = {p.name for p in ports}
+    found: dict[str, kdb.Net] = {}
+    owner: dict[int, str] = {}
+    for label in labels:
+        if label.name not in names:
+            raise LefError(f"label {label.name} at ({um(label.at.x)}, {um(label.at.y)}) um"
+                           f" names no port of {cell}")
+        net = conn.net_at(label)
+        prior = found.get(label.name)
+        if prior is not None and prior.cluster_id != net.cluster_id:
+            raise LefError(f"label {label.name} lies on two separate nets")
+        other = owner.get(net.cluster_id, label.name)
+        if other != label.name:
+            raise LefError(f"labels {other} and {label.name} lie on one net (a short)")
+        found[label.name] = net
+        owner[net.cluster_id] = label.name
+    missing = [p.name for p in ports if p.name not in found]
+    if missing:
+        raise LefError(f"{cell}: port {', '.join(missing)} of the CDL has no label in the top cell")
+    return found
+
+
+# ---- writing ----
+
+def um(v: int) -> str:
+    """A length in nm as um, with no trailing zeros: 1440 -> 1.44, -220 -> -0.22."""
+    return _decimal(v, NM_PER_UM, 3)
+
+
+def um2(a: int) -> str:
+    """An area in nm2 as um2, exact: 241800 -> 0.2418."""
+    return _decimal(a, NM2_PER_UM2, 6)
+
+
+def _decimal(v: int, scale: int, digits: int) -> str:
+    whole, part = divmod(abs(v), scale)
+    text = str(whole) if part == 0 else f"{whole}.{part:0{digits}d}".rstrip("0")
+    return ("-" if v < 0 else "") + text
+
+
+def rectangles(region: kdb.Region, what: str) -> list[kdb.Box]:
+    """The merged region as non-overlapping rectangles, in a fixed order.
+
+    Horizontal pieces are preferred, so a rail stays one full-width rectangle.
+    """
+    boxes = []
+    for piece in region.merged().decompose_convex_to_region(kdb.Polygon.PO_horizontal).each():
+        if not piece.is_box():
+            b = piece.bbox()
+            raise LefError(f"{what} has a shape that is not Manhattan near"
+                           f" ({um(b.left)}, {um(b.bottom)}) um")
+        boxes.append(piece.bbox())
+    return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
+
+
+def layer_lines(layers: list[tuple[str, kdb.Region]], indent: str, what: str) -> list[str]:
+    out = []
+    for name, region in layers:
+        if region.is_empty():
+            continue
+        out.append(f"{indent}LAYER {name} ;")
+        for b in rectangles(region, f"{what} {name}"):
+            out.append(f"{indent}  RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;")
+    return out
+
+
+def pin_lines(port: Port, conn: Connectivity, net: kdb.Net) -> list[str]:
+    out = [f"  PIN {port.name}", f"    DIRECTION {port.direction} ;", f"    USE {port.use} ;"]
+    if port.use != "SIGNAL":
+        out.append("    SHAPE ABUTMENT ;")
+    else:
+        gate = conn.area(net, conn.gate)
+        diff = conn.area(net, conn.diff)
+        if gate == 0 and diff == 0:
+            raise LefError(f"pin {port.name} reaches no device: its net has no gate and no diffusion")
+        # ANTENNAMODEL must come before the gate area it qualifies; the diffusion area has no model.
+        if diff:
+            out.append(f"    ANTENNADIFFAREA {um2(diff)} LAYER Metal1 ;")
+        if gate:
+            out.append("    ANTENNAMODEL OXIDE1 ;")
+            out.append(f"      ANTENNAGATEAREA {um2(gate)} LAYER Metal1 ;")
+    out.append("    PORT")
+    out += layer_lines([("Metal1", conn.shapes(net, conn.metal1)),
+                        ("Metal2", conn.shapes(net, conn.metal2))], "      ", f"pin {port.name}")
+    out += ["    END", f"  END {port.name}"]
+    return out
+
+
+def write_lef(gds_path: str | Path, cdl_path: str | Path, cell: str) -> str:
+    """The LEF abstract of CELL from its GDS and CDL, as text; an unsound input raises LefError."""
+    ports = read_ports(cdl_path, cell)
+    layout, top = read_top(gds_path, cell)
+    box = pr_boundary(layout, top)
+    conn = Connectivity(layout, top)
+    nets = port_nets(conn, top_labels(layout, top), ports, cell)
+
+    signal = any(p.use == "SIGNAL" for p in ports)
+    out = [
+        f"# LEF abstract of {cell}, generated by `python -m entrysync.views.lef {cell}`",
+        f"# from {Path(gds_path).as_posix()} and {Path(cdl_path).as_posix()}; do not edit.",
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {cell}",
+        "  CLASS CORE ;" if signal else "  CLASS CORE WELLTAP ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {cell} 0 0 ;",
+        f"  SIZE {um(box.width())} BY {um(box.height())} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {SITE} ;",
+    ]
+    owned1, owned2 = kdb.Region(), kdb.Region()
+    for port in ports:
+        out += pin_lines(port, conn, nets[port.name])
+        owned1 += conn.shapes(nets[port.name], conn.metal1)
+        owned2 += conn.shapes(nets[port.name], conn.metal2)
+    # Port nets are whole connected pieces, so subtracting them cuts no other net's metal.
+    obs = layer_lines([("Metal1", conn.metal1 - owned1), ("Metal2", conn.metal2 - owned2)],
+                      "    ", "OBS")
+    if obs:
+        out += ["  OBS", *obs, "  END"]
+    out += [f"END {cell}", "", "END LIBRARY"]
+    return "\n".join(out) + "\n"
+
+
+# ---- command line ----
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message: str):  # one line, not argparse's usage block
+        raise LefError(message)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = _Parser(prog="python -m entrysync.views.lef",
+                     description="Write the LEF abstract of a cell from its GDS and CDL.")
+    parser.add_argument("cell")
+    parser.add_argument("--gds", help="default build/gds/CELL.gds")
+    parser.add_argument("--cdl", help="default build/cdl/CELL.cdl")
+    parser.add_argument("--out", help="default build/lef/CELL.lef")
+    try:
+        args = parser.parse_args(argv)
+        gds = args.gds or f"build/gds/{args.cell}.gds"
+        cdl = args.cdl or f"build/cdl/{args.cell}.cdl"
+        out = Path(args.out or f"build/lef/{args.cell}.lef")
+        text = write_lef(gds, cdl, args.cell)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_bytes(text.encode())
+    except LefError as e:
+        print(f"lef: {e}", file=sys.stderr)
+        return 1
+    except Exception as e:  # the CLI promises one line on any error, klayout's own included
+        first = (str(e).splitlines() or [""])[0]
+        print(f"lef: {type(e).__name__}: {first}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,6 @@
+* Tests that a garbled number (w=0.7o4u, a letter o for a zero) fails the CDL guard.
+.SUBCKT bad_number A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.7o4u l=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u
+.ENDS

@@ -1,0 +1,10 @@
+* Tests that a subcircuit call with the wrong number of nodes fails to flatten (3 nodes, 4 ports).
+.SUBCKT inv A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ENDS inv
+.SUBCKT port_count A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+X1 A Y VDD inv
+.ENDS port_count

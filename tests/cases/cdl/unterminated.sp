@@ -1,0 +1,4 @@
+* Tests that a .SUBCKT with no .ENDS fails, naming the line of the .SUBCKT (2).
+.SUBCKT unterminated A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u

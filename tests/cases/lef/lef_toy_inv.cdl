@@ -1,0 +1,7 @@
+* lef_toy_inv: the toy inverter that tests/test_lef.py draws; Y = !A.
+* The port order here is the PIN order the LEF must keep.
+.SUBCKT lef_toy_inv A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ENDS lef_toy_inv

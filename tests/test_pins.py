@@ -1,0 +1,99 @@
+"""Pin access on the written GDS, checked apart from the router's own model.
+
+Each signal pin must offer at least two places for the block router's Via1 (its Metal1 is
+0.29 x 0.21 um) on the Metal2 tracks at x = 0.42 k, at every offset of the cell against that
+track grid (5 nm steps) and in both orientations. A place is good when the pin's Metal1 runs
+under the whole width of that Via1's Metal1 on a track and no other net's Metal1 comes within
+M1.b of it.
+"""
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from entrysync.rules import load_rules
+from entrysync.template import load_template
+
+ROOT = Path(__file__).resolve().parent.parent
+RULES = load_rules(ROOT / "rules/sg13g2.toml")
+TEMPLATE = load_template(ROOT / "template/slice.toml")
+NM = 1000
+
+
+def pin_places(gds: Path, cell: str) -> dict[str, list[int]]:
+    """For each signal pin, the least number of access places over all phases and orientations."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    m1 = kdb.Region(top.begin_shapes_rec(ly.layer(8, 0))).merged()
+    width = top.bbox_per_layer(ly.layer(189, 4)).width()
+    labels = {}
+    for s in top.shapes(ly.layer(8, 25)).each():
+        if s.is_text() and s.text_string not in ("VDD", "VSS"):
+            labels[s.text_string] = s.text_pos
+    hx, hy = (int(v * NM / 2) for v in TEMPLATE.via_m1)
+    pitch = int(TEMPLATE.block_m2_pitch * NM)
+    space = int(RULES["M1.b"] * NM)
+    result = {}
+    for name, pos in labels.items():
+        mine = m1.interacting(kdb.Region(kdb.Box(pos.x - 1, pos.y - 1, pos.x + 1, pos.y + 1)))
+        others = m1 - mine
+        least = None
+        for mirror in (False, True):
+            for phase in range(0, pitch, 5):
+                count = 0
+                x = phase
+                while x < width:
+                    xc = width - x if mirror else x
+                    for y in (int(t * NM) for t in TEMPLATE.tracks):
+                        line = kdb.Region(kdb.Box(xc - hx, y - 1, xc + hx, y + 1))
+                        via = kdb.Region(kdb.Box(xc - hx, y - hy, xc + hx, y + hy))
+                        if (line - mine).is_empty() and others.interacting(via.sized(space - 1)).is_empty():
+                            count += 1
+                    x += pitch
+                least = count if least is None else min(least, count)
+        result[name] = least
+    return result
+
+
+@pytest.mark.parametrize("cell", ["entrysync_inv_x1"])
+def test_every_pin_has_two_places_at_every_phase(cell):
+    gds = ROOT / "build" / "gds" / f"{cell}.gds"
+    if not gds.exists():
+        pytest.fail(f"{gds} is not built; run make first")
+    places = pin_places(gds, cell)
+    assert set(places) == {"A", "Y"}
+    assert all(n >= TEMPLATE.access_points for n in places.values()), places
+
+
+def test_a_short_pin_is_caught(tmp_path):
+    """A pin of one slot's Metal1 offers fewer than two places at some phase."""
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("short")
+    top.shapes(ly.layer(189, 4)).insert(kdb.Box(0, 0, 1920, 3780))
+    top.shapes(ly.layer(8, 0)).insert(kdb.Box(300, 1600, 900, 1760))
+    top.shapes(ly.layer(8, 25)).insert(kdb.Text("A", kdb.Trans(600, 1680)))
+    path = tmp_path / "short.gds"
+    ly.write(str(path))
+    assert pin_places(path, "short")["A"] < 2
+
+
+def test_a_near_neighbour_spoils_places(tmp_path):
+    """The same long pin, with another net's Metal1 just above it, offers no place."""
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("crowded")
+    top.shapes(ly.layer(189, 4)).insert(kdb.Box(0, 0, 1920, 3780))
+    top.shapes(ly.layer(8, 0)).insert(kdb.Box(100, 1600, 1800, 1760))
+    top.shapes(ly.layer(8, 25)).insert(kdb.Text("A", kdb.Trans(600, 1680)))
+    path = tmp_path / "long.gds"
+    ly.write(str(path))
+    assert pin_places(path, "crowded")["A"] >= 2
+    far = top.shapes(ly.layer(8, 0)).insert(kdb.Box(100, 1785 + 180, 1800, 2100))  # M1.b above the Via1's Metal1
+    ly.write(str(path))
+    assert pin_places(path, "crowded")["A"] >= 2
+    top.shapes(ly.layer(8, 0)).erase(far)
+    top.shapes(ly.layer(8, 0)).insert(kdb.Box(100, 1785 + 175, 1800, 2100))  # one grid step nearer
+    ly.write(str(path))
+    assert pin_places(path, "crowded")["A"] == 0
