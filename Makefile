@@ -20,10 +20,11 @@ GENERATOR := $(wildcard entrysync/*.py entrysync/layout/*.py) rules/sg13g2.toml 
 .PHONY: all views check test signoff gds clean bench-ci
 all: $(CDL) $(GDS) $(LEF)
 
-build/cdl/%.cdl: cells/%/%.sp cells/%/layout.toml entrysync/cdl.py entrysync/netlist.py
+.SECONDEXPANSION:
+build/cdl/%.cdl: cells/$$*/$$*.sp cells/$$*/layout.toml entrysync/cdl.py entrysync/netlist.py
 	$(PYTHON) -m entrysync.cdl $* --out $@
 
-build/gds/%.gds: build/cdl/%.cdl cells/%/layout.toml $(GENERATOR)
+build/gds/%.gds: build/cdl/%.cdl cells/$$*/layout.toml $(GENERATOR)
 	$(PYTHON) -m entrysync.layout $* --cdl $< --out $@
 
 build/lef/%.lef: build/gds/%.gds build/cdl/%.cdl entrysync/views/lef.py

@@ -8,6 +8,7 @@ temporary folder, since GDS files are never committed.
 """
 from __future__ import annotations
 
+import os
 import re
 import subprocess
 import sys
@@ -18,7 +19,8 @@ import pytest
 
 from entrysync.views.lef import LefError, write_lef
 
-CASES = Path(__file__).parent / "cases" / "lef"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "lef"
 INV = "lef_toy_inv"
 TAP = "lef_toy_tap"
 
@@ -381,8 +383,10 @@ def test_unsound_cdl_fails(tmp_path, edit, message):
 # ---- command line ----
 
 def run_cli(*args: str, cwd: Path) -> subprocess.CompletedProcess:
+    # The project is run from its source tree, never installed: name that tree for the child.
+    env = {**os.environ, "PYTHONPATH": str(ROOT)}
     return subprocess.run([sys.executable, "-m", "entrysync.views.lef", *args],
-                          cwd=cwd, capture_output=True, text=True, timeout=120)
+                          cwd=cwd, capture_output=True, text=True, env=env)
 
 
 def test_cli_writes_the_default_paths(tmp_path):

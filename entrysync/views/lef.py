@@ -16,6 +16,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from ..template import load_template
+
 # GDS layer and datatype of the kit's layers.
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -34,10 +36,12 @@ DBU_UM = 0.001
 NM_PER_UM = 1000
 NM2_PER_UM2 = NM_PER_UM * NM_PER_UM
 
-# The kit's site, from sg13g2_tech.lef: a cell is one site high and whole sites wide.
-SITE = "CoreSite"
-SITE_WIDTH_NM = 480
-SITE_HEIGHT_NM = 3780
+# The site, from the slice template (template/slice.toml): a cell is one site high and whole
+# sites wide.
+_TEMPLATE = load_template(Path(__file__).resolve().parents[2] / "template" / "slice.toml")
+SITE = _TEMPLATE.site
+SITE_WIDTH_NM = round(_TEMPLATE.site_width * NM_PER_UM)
+SITE_HEIGHT_NM = round(_TEMPLATE.height * NM_PER_UM)
 
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}

@@ -1,0 +1,39 @@
+"""Antenna figures of entrysync_inv_x1's LEF against a hand calculation from its schematic.
+
+Gate area on A: every gate is L = Gat.a = 0.13 um long, so (Wn + Wp) x 0.13 um.
+Diffusion area on Y: each drain is unshared, so its Activ runs from the gate's edge to the
+Cont's far edge plus Cnt.c: half a slot (0.255 um) + Cnt.a / 2 + Cnt.c - Gat.a / 2 = 0.34 um.
+"""
+import re
+from pathlib import Path
+
+import pytest
+
+from entrysync.cdl import check_cdl
+from entrysync.rules import load_rules
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def pin_figure(lef: str, pin: str, keyword: str) -> float:
+    block = re.search(rf"PIN {pin}\n(.*?)END {pin}\n", lef, re.S)
+    assert block, f"no PIN {pin}"
+    found = re.search(rf"{keyword} ([0-9.]+) LAYER Metal1", block.group(1))
+    assert found, f"no {keyword} on {pin}"
+    return float(found.group(1))
+
+
+def test_inv_x1_antenna_figures_match_the_schematic():
+    r = load_rules(ROOT / "rules/sg13g2.toml")
+    lef = (ROOT / "lef/entrysync_inv_x1.lef").read_text()
+    flat = check_cdl((ROOT / "cells/entrysync_inv_x1/entrysync_inv_x1.cdl").read_text(), False)
+    widths = sum(m.w_um for m in flat.mos())
+    assert pin_figure(lef, "A", "ANTENNAGATEAREA") == pytest.approx(widths * r["Gat.a"], abs=1e-4)
+    drain = 0.255 + r["Cnt.a"] / 2 + r["Cnt.c"] - r["Gat.a"] / 2
+    assert drain == pytest.approx(0.34)
+    assert pin_figure(lef, "Y", "ANTENNADIFFAREA") == pytest.approx(widths * drain, abs=1e-4)
+    # A is an input and reaches no diffusion; Y is an output and reaches no gate.
+    with pytest.raises(AssertionError):
+        pin_figure(lef, "A", "ANTENNADIFFAREA")
+    with pytest.raises(AssertionError):
+        pin_figure(lef, "Y", "ANTENNAGATEAREA")
