@@ -54,9 +54,7 @@ def layout_cell(cell: str, root: Path, cdl: Path) -> tuple[object, dict]:
     placement = place(cell, columns, config.hints, config.place_conflicts, max_span)
     routing = route(cell, placement, grid, dict(flat.pininfo), config.hints,
                     config.route_conflicts, config.spare_sites)
-    from .route import frame_of
-    activ = frame_of(placement, grid).activ
-    layout = draw_slice(cell, grid, template, placement, activ, routing, list(flat.ports))
+    layout = draw_slice(cell, grid, template, placement, routing, list(flat.ports))
     report = {
         "cell": cell,
         "sites": routing.sites,

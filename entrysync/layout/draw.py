@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .grid import Grid, Rect
+from .grid import Grid, Rect, nm
 from .place import Placement
 from .route import RAILS, Routing
 
@@ -53,7 +53,6 @@ def draw_tap(layout: kdb.Layout, grid: Grid, t) -> kdb.Cell:
     cell = layout.create_cell(TAP)
     c = Canvas(layout, cell)
     w, hgt = grid.site, grid.height
-    nm = lambda v: int(round(v * 1000))
     c.box("prBoundary", (0, 0, w, hgt))
     c.box("Activ", (0, nm(t.p_tie[0]), w, nm(t.p_tie[1])))
     c.box("Activ", (0, nm(t.n_tie[0]), w, nm(t.n_tie[1])))
@@ -83,7 +82,7 @@ def draw_tap_cell(grid: Grid, t) -> kdb.Layout:
     return layout
 
 
-def draw_slice(cell_name: str, grid: Grid, t, placement: Placement, activ: dict, routing: Routing,
+def draw_slice(cell_name: str, grid: Grid, t, placement: Placement, routing: Routing,
                ports: list[str]) -> kdb.Layout:
     layout = new_layout()
     tap = draw_tap(layout, grid, t)
@@ -93,7 +92,7 @@ def draw_slice(cell_name: str, grid: Grid, t, placement: Placement, activ: dict,
     for i in range(routing.sites):
         top.insert(kdb.CellInstArray(tap.cell_index(), kdb.Trans(i * grid.site, 0)))
     c.box("prBoundary", (0, 0, width, grid.height))
-    _devices(c, grid, placement, activ, routing)
+    _devices(c, grid, placement, routing.activ, routing)
     metal = _metal(c, grid, routing)
     label_rails(c, grid, width)
     for name in ports:

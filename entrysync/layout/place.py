@@ -65,8 +65,6 @@ def place(cell: str, columns: list[Column], hints: dict[str, str], max_conflicts
                 arcs.append((i + 1, j + 1, a))
                 brk[i, j] = (a, b)
                 m.Add(pos[j] == pos[i] + 1 + b).OnlyEnforceIf(a)
-        if ncol == 1:
-            pass  # the circuit is the dummy node and the one column
         if gm.group("order"):
             m.AddCircuit(arcs)
         if gm.group("sharing"):

@@ -113,7 +113,8 @@ class Routing:
     contacts: list        # (k, t, net): source/drain Cont at slot k, track index t
     gate_pads: list       # (gate index, pad slot k, gate slot k)
     nets: dict            # net -> NetRoute
-    access: dict          # pin net -> sorted list of (track index, x of Via1) that the count used
+    access: dict          # pin net -> sorted list of (track index, x0, x1) of the runs the count used
+    activ: dict           # device name -> Activ y-range
 
 
 # --- the model ------------------------------------------------------------------------------------
@@ -141,7 +142,7 @@ def route(cell: str, placement: Placement, grid: Grid, ports: dict[str, str], hi
     signal_pins = sorted(p for p, d in ports.items() if p not in RAILS)
     nets = _nets(frame, signal_pins)
     for d in frame.diffusions:
-        if _needs_contact(d, frame, nets, signal_pins) and not d.tracks:
+        if _needs_contact(d, frame, signal_pins) and not d.tracks:
             raise RouteError(f"{cell}: the {d.kind} diffusion of {d.net} at slot {d.slot} has no contact window")
 
     def build(dropped: frozenset[str]) -> GroupedModel:
@@ -174,7 +175,7 @@ def _terminal_count(net: str, frame: Frame) -> int:
             + sum(1 for g in frame.gates if g.net == net) + (1 if net in RAILS else 0))
 
 
-def _needs_contact(d: Diffusion, frame: Frame, nets, signal_pins) -> bool:
+def _needs_contact(d: Diffusion, frame: Frame, signal_pins) -> bool:
     return _terminal_count(d.net, frame) >= 2 or d.net in signal_pins
 
 
@@ -186,7 +187,7 @@ class _Model:
         self.T = len(grid.tracks)
         self.base_sites, self.spare_sites = base_sites, spare_sites
         self.gm = GroupedModel(dropped)
-        self.gm.extract = self.extract
+        self.gm.extract = self.extract  # solve() hands back the model; its owner reads the answer
         self.m = self.gm.model
         self.routed = [n for n in nets if _terminal_count(n, frame) >= 2 or n in pins]
         self.shapes: list[Shape] = []
@@ -227,7 +228,7 @@ class _Model:
         self.contact = {}   # (offset, diffusion index, track index) -> literal
         self.gatepad = {}   # (offset, gate index, pad local slot) -> literal
         track_index = {y: i for i, y in enumerate(g.tracks)}
-        needs = [_needs_contact(d, self.frame, None, self.pins) for d in self.frame.diffusions]
+        needs = [_needs_contact(d, self.frame, self.pins) for d in self.frame.diffusions]
         for o in self.offsets:
             for di, d in enumerate(self.frame.diffusions):
                 if not needs[di] or d.net not in self.routed:
@@ -461,32 +462,26 @@ class _Model:
                         c, d = ("1", k, t + 1), ("2", k, t + 1)
                         arcs += [(a, c, self.v1[n, k, t]), (c, a, self.v1[n, k, t])]
                         arcs += [(b, d, self.v2[n, k, t]), (d, b, self.v2[n, k, t])]
-            terminals = []
+            # Terminal arcs: the root terminal sends flow out through its contacts; every other
+            # terminal only takes flow in, so that no net is joined through a diffusion alone
+            # (its Metal1 pieces would be small islands).
+            options = []   # (terminal, node, literal)
             if n in RAILS:
-                terminals.append(("rail", n))
                 end = 0 if n == "VSS" else T - 1
-                for k in range(K):
-                    arcs.append((("rail", n), ("1", k, end), self.rail[n, k]))
+                options += [(("rail", n), ("1", k, end), self.rail[n, k]) for k in range(K)]
             for (o, di, t), lit in self.contact.items():
                 d = self.frame.diffusions[di]
                 if d.net == n:
-                    terminals.append(("diff", di)) if ("diff", di) not in terminals else None
-                    arcs.append((("1", o + d.slot, t), ("diff", di), lit))
+                    options.append((("diff", di), ("1", o + d.slot, t), lit))
             for (o, gi, j), lit in self.gatepad.items():
                 gate = self.frame.gates[gi]
                 if gate.net == n:
-                    terminals.append(("gate", gi)) if ("gate", gi) not in terminals else None
-                    arcs.append((("1", o + j, self.grid.gate_track), ("gate", gi), lit))
-            root = terminals[0] if terminals else None
-            if root is None:
-                # a pin net with no device: cannot happen in a cell with logic
+                    options.append((("gate", gi), ("1", o + j, self.grid.gate_track), lit))
+            terminals = list(dict.fromkeys(term for term, _, _ in options))
+            if not terminals:
                 raise RouteError(f"{self.cell}: net {n} reaches no device")
-            # A root terminal sends flow out through its contacts; every other terminal only
-            # takes flow in, so that no net is joined through a diffusion alone (its Metal1 pieces
-            # would be small islands).
-            arcs = [(b, a, lit) if a == root and a[0] != "1" else (a, b, lit) for a, b, lit in arcs]
-            arcs = [(a, b, lit) for a, b, lit in arcs if not (b == root)] + \
-                   [(b, a, lit) for a, b, lit in arcs if b == root and a[0] == "1"]
+            root = terminals[0]
+            arcs += [(term, node, lit) if term == root else (node, term, lit) for term, node, lit in options]
             cap = 2 * K * T + len(terminals)
             flow_in: dict = {}
             flow_out: dict = {}
@@ -605,27 +600,10 @@ class _Model:
         nets = {}
         for n in self.routed:
             r = NetRoute()
-            for (nn, k, t), lit in self.u1.items():
-                if nn == n and v(lit):
-                    r.nodes1.add((k, t))
-            for (nn, k, t), lit in self.h1.items():
-                if nn == n and v(lit):
-                    r.h1.add((k, t))
-            for (nn, k, t), lit in self.v1.items():
-                if nn == n and v(lit):
-                    r.v1.add((k, t))
-            for (nn, k), lit in self.rail.items():
-                if nn == n and v(lit):
-                    r.rail.add(k)
-            for (nn, k, t), lit in self.u2.items():
-                if nn == n and v(lit):
-                    r.nodes2.add((k, t))
-            for (nn, k, t), lit in self.v2.items():
-                if nn == n and v(lit):
-                    r.v2.add((k, t))
-            for (nn, k, t), lit in self.via.items():
-                if nn == n and v(lit):
-                    r.vias.add((k, t))
+            for attr, table in (("nodes1", self.u1), ("h1", self.h1), ("v1", self.v1),
+                                ("nodes2", self.u2), ("v2", self.v2), ("vias", self.via)):
+                getattr(r, attr).update((k, t) for (nn, k, t), lit in table.items() if nn == n and v(lit))
+            r.rail.update(k for (nn, k), lit in self.rail.items() if nn == n and v(lit))
             nets[n] = r
         contacts = sorted((offset + self.frame.diffusions[di].slot, t, self.frame.diffusions[di].net)
                           for (o, di, t), lit in self.contact.items() if o == offset and v(lit))
@@ -636,4 +614,4 @@ class _Model:
             if v(lit):
                 access.setdefault(n, []).append((t, x0, x1))
         return Routing(offset, sites, sites * self.grid.site, contacts, pads, nets,
-                       {n: sorted(a) for n, a in access.items()})
+                       {n: sorted(a) for n, a in access.items()}, dict(self.frame.activ))
