@@ -66,6 +66,8 @@ def layout_cell(cell: str, root: Path, cdl: Path) -> tuple[object, dict]:
         "offset_slots": routing.offset,
         "contacts": len(routing.contacts),
         "vias": sum(len(r.vias) for r in routing.nets.values()),
+        "place_solve": placement.solve,
+        "route_solve": routing.solve,
     }
     return layout, report
 

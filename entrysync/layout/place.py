@@ -34,6 +34,7 @@ class Placed:
 class Placement:
     columns: tuple[Placed, ...]   # in order of position
     span: int                     # gate slots, empty ones included
+    solve: dict                   # the solver's status and conflict count, for the report
 
 
 def _neq(flip, value: int):
@@ -115,7 +116,8 @@ def place(cell: str, columns: list[Column], hints: dict[str, str], max_conflicts
     placed = [Placed(columns[i], solver.Value(pos[i]), bool(solver.Value(flip[i, "n"])),
                      bool(solver.Value(flip[i, "p"]))) for i in range(ncol)]
     placed.sort(key=lambda p: p.pos)
-    return Placement(tuple(placed), solver.Value(span))
+    return Placement(tuple(placed), solver.Value(span),
+                     dict(gm.stats))
 
 
 def _net_columns(columns: list[Column]) -> dict[str, list[int]]:

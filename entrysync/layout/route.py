@@ -115,6 +115,7 @@ class Routing:
     nets: dict            # net -> NetRoute
     access: dict          # pin net -> sorted list of (track index, x0, x1) of the runs the count used
     activ: dict           # device name -> Activ y-range
+    solve: dict           # the solver's status and conflict count, for the report
 
 
 # --- the model ------------------------------------------------------------------------------------
@@ -614,4 +615,5 @@ class _Model:
             if v(lit):
                 access.setdefault(n, []).append((t, x0, x1))
         return Routing(offset, sites, sites * self.grid.site, contacts, pads, nets,
-                       {n: sorted(a) for n, a in access.items()}, dict(self.frame.activ))
+                       {n: sorted(a) for n, a in access.items()}, dict(self.frame.activ),
+                       dict(self.gm.stats))

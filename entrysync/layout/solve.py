@@ -25,6 +25,7 @@ class GroupedModel:
         self.model = cp_model.CpModel()
         self.dropped = dropped
         self.groups: list[str] = []
+        self.stats: dict = {}      # status and conflict count of the solve that succeeded
 
     def group(self, name: str) -> bool:
         """True when constraints of this group are to be added."""
@@ -55,6 +56,7 @@ def solve(build: Callable[[frozenset[str]], GroupedModel], what: str, max_confli
     solver = parameters(max_conflicts)
     status = solver.Solve(gm.model)
     if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        gm.stats = {"status": solver.StatusName(status), "conflicts": solver.NumConflicts()}
         return solver, gm
     if status == cp_model.INFEASIBLE:
         culprits = conflicting_groups(build, gm.groups, max_conflicts)
