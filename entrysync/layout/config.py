@@ -21,7 +21,7 @@ class CellConfig:
     max_span: int | None = None           # placement: most gate slots allowed
     route_conflicts: int = 0
     spare_sites: int = 0
-    hints: dict = field(default_factory=dict)
+    hints: dict = field(default_factory=dict)  # pin -> "left" or "right" (route.py, _pin_access)
 
 
 def _int(table: dict, key: str, where: str, required: bool = True) -> int | None:

@@ -1,0 +1,71 @@
+"""Derivations that pick the largest or least of several rule terms, each shown binding in both
+orders; the Activ placement of a device; and the drawer's minimum-area check."""
+import copy
+import tomllib
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from entrysync.layout.devices import Device, activ_range
+from entrysync.layout.draw import DrawError, _check_islands
+from entrysync.layout.grid import build_grid
+from entrysync.rules import load_rules, parse_table
+from entrysync.template import derive_bands, load_template
+
+ROOT = Path(__file__).resolve().parent.parent
+RAW = tomllib.loads((ROOT / "rules/sg13g2.toml").read_text())
+T = load_template(ROOT / "template/slice.toml")
+
+
+def table_with(**values):
+    d = copy.deepcopy(RAW)
+    for name, v in values.items():
+        d["rule"][name.replace("_", ".", 1)]["value"] = v
+    return parse_table(d)
+
+
+def test_nmos_band_bottom_follows_whichever_rule_binds():
+    assert derive_bands(T, table_with()).nmos[0] == pytest.approx(0.48)        # pSD.j binds
+    assert derive_bands(T, table_with(Act_b=0.40)).nmos[0] == pytest.approx(0.55)  # Act.b binds
+
+
+def test_pmos_band_top_follows_whichever_rule_binds():
+    assert derive_bands(T, table_with()).pmos[1] == pytest.approx(3.30)        # pSD.i binds
+    assert derive_bands(T, table_with(Act_b=0.40)).pmos[1] == pytest.approx(3.23)  # Act.b binds
+
+
+def test_pitch_follows_whichever_rule_binds():
+    assert build_grid(table_with(), T).pitch == 510                             # Gat.a + 2 Cnt.f + Cnt.a
+    assert build_grid(table_with(Gat_b=0.26), T).pitch == 560                   # two gate pads and Gat.b
+
+
+@pytest.fixture(scope="module")
+def grid():
+    return build_grid(load_rules(ROOT / "rules/sg13g2.toml"), T)
+
+
+def test_activ_reaches_the_most_contact_windows_then_the_gate_track(grid):
+    # 0.74 um fits both NMOS windows only 0.01 um below the band top: reach beats nearness.
+    assert activ_range(Device("N", "n", "Y", "A", "VSS", 740, 130), grid) == (690, 1430)
+    # 0.50 um reaches one window either way; it goes to the band top, nearest the gate track.
+    assert activ_range(Device("N", "n", "Y", "A", "VSS", 500, 130), grid) == (940, 1440)
+    # PMOS: lowest place that reaches both windows, nearest the gate track below.
+    assert activ_range(Device("P", "p", "Y", "A", "VDD", 1120, 130), grid) == (2060, 3180)
+
+
+def island(area_nm2_side: tuple[int, int]):
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("t")
+    w, h = area_nm2_side
+    top.shapes(ly.layer(8, 0)).insert(kdb.Box(0, 0, w, h))
+    return ly, top
+
+
+def test_a_metal1_island_just_under_m1d_is_refused(grid):
+    ly, top = island((160, 562))      # 0.08992 um2, under 0.09
+    with pytest.raises(DrawError, match="Metal1 island"):
+        _check_islands(ly, top, grid)
+    ly, top = island((160, 563))      # 0.09008 um2
+    _check_islands(ly, top, grid)

@@ -90,8 +90,9 @@ Each slice places one instance of entrysync_tap per site, as a GDS subcell at x 
 entrysync_tap is a one-site row cell with rails, NWell, pSD and the two ties and nothing else,
 so tie contacts are never more than 0.48 um apart and the latch-up rules LU.a and LU.b (20 um)
 hold at any width. Its LEF class is CORE WELLTAP. The `original` check of `signoff` does not
-compare cells with no device, and entrysync_tap differs from the kit's fill cells in diffusion
-and poly in any case: sg13g2_fill_1 carries an Activ filler and a GatPoly piece.
+compare cells with no device, so tests/test_original.py compares entrysync_tap's Activ, GatPoly
+and Metal1 with those of every kit cell of its size, in all eight orientations; it differs from
+each (sg13g2_fill_1, for one, carries an Activ filler and a GatPoly piece).
 
 ## The kit's KLayout LVS deck (design review, DR-15)
 
