@@ -38,14 +38,16 @@ def same_as(a_layout, a_cell, b_layout, b_cell) -> bool:
                for rot in range(4) for mirror in (False, True))
 
 
-def kit_cells_of_size(width: int, height: int):
+def kit_cells_of_size(width: int, height: int) -> list[tuple[kdb.Layout, kdb.Cell]]:
     kit = kdb.Layout()
     kit.read(str(kit_gds()))
     bound = kit.find_layer(189, 4)
+    found = []
     for cell in kit.each_cell():
         b = cell.bbox_per_layer(bound) if bound is not None else kdb.Box()
         if not b.empty() and (b.width(), b.height()) == (width, height):
-            yield kit, cell
+            found.append((kit, cell))
+    return found
 
 
 def test_tap_differs_from_every_kit_cell_of_its_size():
@@ -56,9 +58,9 @@ def test_tap_differs_from_every_kit_cell_of_its_size():
     ours.read(str(gds))
     tap = ours.cell("entrysync_tap")
     size = tap.bbox_per_layer(ours.find_layer(189, 4))
-    compared = [c.name for kit, c in kit_cells_of_size(size.width(), size.height())]
-    assert "sg13g2_fill_1" in compared
-    for kit, cell in kit_cells_of_size(size.width(), size.height()):
+    kit_cells = kit_cells_of_size(size.width(), size.height())
+    assert "sg13g2_fill_1" in [cell.name for _, cell in kit_cells]
+    for kit, cell in kit_cells:
         assert not same_as(ours, tap, kit, cell), f"entrysync_tap equals {cell.name}"
 
 

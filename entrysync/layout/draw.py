@@ -9,15 +9,11 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from ..layers import LAYERS
 from .grid import Grid, Rect, nm
 from .place import Placement
 from .route import RAILS, Routing
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25), "pSD": (14, 0), "Metal2": (10, 0), "Via1": (19, 0), "NWell": (31, 0),
-    "prBoundary": (189, 4),
-}
 TAP = "entrysync_tap"
 
 
@@ -92,7 +88,7 @@ def draw_slice(cell_name: str, grid: Grid, t, placement: Placement, routing: Rou
     for i in range(routing.sites):
         top.insert(kdb.CellInstArray(tap.cell_index(), kdb.Trans(i * grid.site, 0)))
     c.box("prBoundary", (0, 0, width, grid.height))
-    _devices(c, grid, placement, routing.activ, routing)
+    _devices(c, grid, placement, routing)
     metal = _metal(c, grid, routing)
     label_rails(c, grid, width)
     for name in ports:
@@ -103,8 +99,8 @@ def draw_slice(cell_name: str, grid: Grid, t, placement: Placement, routing: Rou
     return layout
 
 
-def _devices(c: Canvas, grid: Grid, placement: Placement, activ: dict, routing: Routing):
-    o = routing.offset
+def _devices(c: Canvas, grid: Grid, placement: Placement, routing: Routing):
+    o, activ = routing.offset, routing.activ
     x = grid.x
     act_half = grid.cont // 2 + grid.act_enc
     retract = grid.h - grid.gate_l // 2 - grid.gat_d

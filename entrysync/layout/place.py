@@ -116,8 +116,7 @@ def place(cell: str, columns: list[Column], hints: dict[str, str], max_conflicts
     placed = [Placed(columns[i], solver.Value(pos[i]), bool(solver.Value(flip[i, "n"])),
                      bool(solver.Value(flip[i, "p"]))) for i in range(ncol)]
     placed.sort(key=lambda p: p.pos)
-    return Placement(tuple(placed), solver.Value(span),
-                     dict(gm.stats))
+    return Placement(tuple(placed), solver.Value(span), dict(gm.stats))
 
 
 def _net_columns(columns: list[Column]) -> dict[str, list[int]]:

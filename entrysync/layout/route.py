@@ -146,12 +146,15 @@ def route(cell: str, placement: Placement, grid: Grid, ports: dict[str, str], hi
         if _needs_contact(d, frame, signal_pins) and not d.tracks:
             raise RouteError(f"{cell}: the {d.kind} diffusion of {d.net} at slot {d.slot} has no contact window")
 
-    def build(dropped: frozenset[str]) -> GroupedModel:
-        return _Model(cell, frame, grid, nets, signal_pins, hints, offsets, nslots,
-                      base_sites, spare_sites, dropped).gm
+    models = []   # the first is the one solved; later ones serve only the INFEASIBLE diagnosis
 
-    solver, gm = solve(build, f"{cell}: routing", max_conflicts)
-    return gm.extract(solver)
+    def build(dropped: frozenset[str]) -> GroupedModel:
+        models.append(_Model(cell, frame, grid, nets, signal_pins, hints, offsets, nslots,
+                             base_sites, spare_sites, dropped))
+        return models[-1].gm
+
+    solver, _ = solve(build, f"{cell}: routing", max_conflicts)
+    return models[0].extract(solver)
 
 
 def _base_sites(frame: Frame, grid: Grid) -> int:
@@ -188,7 +191,6 @@ class _Model:
         self.T = len(grid.tracks)
         self.base_sites, self.spare_sites = base_sites, spare_sites
         self.gm = GroupedModel(dropped)
-        self.gm.extract = self.extract  # solve() hands back the model; its owner reads the answer
         self.m = self.gm.model
         self.routed = [n for n in nets if _terminal_count(n, frame) >= 2 or n in pins]
         self.shapes: list[Shape] = []

@@ -16,20 +16,15 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from ..layers import LAYERS
 from ..template import load_template
 
-# GDS layer and datatype of the kit's layers.
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-METAL2_PIN = (10, 2)
-METAL2_TEXT = (10, 25)
-PR_BOUNDARY = (189, 4)
+# GDS layer and datatype of the kit's layers that the abstract reads.
+ACTIV, GATPOLY, CONT = LAYERS["Activ"], LAYERS["GatPoly"], LAYERS["Cont"]
+METAL1, METAL1_PIN, METAL1_TEXT = LAYERS["Metal1"], LAYERS["Metal1.pin"], LAYERS["Metal1.text"]
+VIA1 = LAYERS["Via1"]
+METAL2, METAL2_PIN, METAL2_TEXT = LAYERS["Metal2"], LAYERS["Metal2.pin"], LAYERS["Metal2.text"]
+PR_BOUNDARY = LAYERS["prBoundary"]
 
 # LEF numbers are written from integer database units, so 1 unit must be 1 nm.
 DBU_UM = 0.001
