@@ -1,86 +1,335 @@
-Second review of the plan: cases that held
-===========================================
+Design review findings
+======================
 
-A second review of the plan and the specification found five cases by reading; nothing was
-simulated for it. Each case below was read against the plan and, where a part exists, against
-what the project has built. All five hold for the plan as written. Four concern parts that are
-not built yet (the metastability bench and the characteriser); for those, the rule that the
-part must keep is written here and the case stands on signoff/pending under the key given. The
-fifth (antenna figures) is fixed in the slice LEF built now and stays open for the bank and the
-routed block.
+Three reviews have read the plan ("entrysync: architecture"). The first, "entrysync: design
+review of the plan", was held before any code and accepted fifteen findings, DR-01 to DR-15. A
+second review found five cases by reading, called R2-1 to R2-5 here. Nothing was simulated for
+it, and all five hold for the plan as written. The third review worked cases through the change
+of the generator in the plan, Section 5, which followed a measurement of the first generator on
+a 30-transistor flop (placement 576 CPU-s without a proof, routing unfinished after 20
+CPU-minutes at 2.9 GB). It gave four findings, DR-16 to DR-19, and one finding that was wrong.
+The plan carries the fixes of the first and the third review. The rules that answer the second
+review are given below the table.
 
-No simulation was run for cases 1 to 4: the bench and the characteriser they concern do not
-exist yet, and no cell with a latch is laid out. Each will be shown by the shortest run that
-exposes it when its part is built.
+Each finding needs a test or a run in this project that shows its fix holds. The table names
+that test or run. Where the part concerned is not built yet, the table names the key in
+signoff/pending that waits for it.
 
-Case 1. A slow slave reads fast when sampled around the master's balance point
-------------------------------------------------------------------------------
+A finding is rated high when it lets a failing cell or figure pass sign-off, or leaves a cell
+failing its function. It is rated medium when it stops a build, a testbench or CI, or breaks a
+budget, so that the failure is seen. It is rated low when nothing fails. The generator review
+rated its own findings, and those ratings are kept.
 
-The plan's step 5 of the bisection bench samples the slave's slope at Δ₀ + 10⁻ᵏ ps, where Δ₀ is
-the master's balance point. With CLK falling 2τ_m after the nominal clock-to-Q, the master is
-still undecided only within about (T_w/2)·e⁻² of Δ₀, some 2.4 ps for T_w = 36 ps. The slave has
-its own balance point, moved by its trip-point offset and clock coupling. If that point lies
-0.04 ps from Δ₀, the four samples sit 0.14, 0.05, 0.041 and 0.0401 ps from it, and a fit against
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 31 14 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-01
+     - The first stage of sync2r goes metastable at the CLK edge, but the bisection testbench
+       watched Q, which moves only at the next edge. The clock-to-Q delay is then flat in Δ, and
+       the fit gives τ near 0, which passes tau ≤ 40 ps and makes f_max unbounded.
+     - High, because a cell with any τ passes the tau rows.
+     - The testbench observes the first stage's output by its schematic net name, which
+       ``signoff extract`` keeps. Constraints of multi-stage cells are judged there too (the
+       plan, Sections 8 and 9).
+     - Waits for the testbench under ``entrysync-own:bench:meta``.
+   * - DR-02
+     - entrysync_tap has no device. The cdl writer refused a source with no device and klvs.py
+       required one, so an order-1 cell could never be built.
+     - Medium, because the build stops and the fault is seen.
+     - A physical-only cell is declared in its layout.toml and has exactly VDD and VSS and no
+       device. The guard parses every element line, refusing an X line or an unknown letter,
+       and requires devices only of cells with logic (the plan, Sections 7 and 12).
+     - tests/test_cdl.py builds a physical-only cell and refuses one with a device, one with
+       ports other than VDD and VSS, and a cell with logic and no device. ``signoff run``
+       reports "0 devices and 2 ports match" for the lvs check of entrysync_tap. Answered.
+   * - DR-03
+     - ``make`` wrote lef/, lib/ and verilog/ in place, so [[rebuilt]] compared a stale
+       committed LEF with itself and always passed. Verilog and CDL had no entry at all.
+     - High, because a stale committed view passes sign-off.
+     - Every view is built under build/, and ``make views`` copies it over the committed file.
+       CDL, LEF, Liberty and Verilog are all [[rebuilt]] pairs (the plan, Sections 2 and 7).
+     - In the Makefile, ``make`` writes build/ only and ``make views`` copies.
+       signoff/entrysync.toml pairs ``lef/*.lef`` with ``build/lef/*.lef`` and
+       ``cells/*/*.cdl`` with ``build/cdl/*.cdl``, and ``signoff run`` reports rebuilt with
+       4 items. Answered for CDL and LEF. Liberty and Verilog wait under
+       ``entrysync-own:view:liberty`` and ``entrysync-own:view:verilog``.
+   * - DR-04
+     - The bank's supplies were Metal1 rails only. The platform's pdn.tcl has no macro grid,
+       rows are cut around macros and the detailed router does not route supplies, so [routed]
+       LVS fails. Repair steps may also remove or resize an instantiated clkbuf_x2.
+     - High, because repair may remove entrysync instances and the block then passes without
+       the cells it is meant to prove.
+     - Metal3 supply straps on the bank, the block's own PDN with a macro grid,
+       ``set_dont_touch`` on every entrysync instance, and a test that every entrysync cell is
+       in the final netlist (the plan, Section 10).
+     - Waits for the bank and the block under ``entrysync-own:block:cdc_demo`` and
+       ``entrysync-own:bank:entrysync_sync2r_bank8``.
+   * - DR-05
+     - ``signoff extract`` keeps the port order of sg13g2_dfrbp_1, Q Q_N CLK D RESET_B VDD VSS.
+       The shared testbench line D CLK RESET_B Q VDD VSS then stops ngspice or puts D on Q.
+     - Medium, because the testbench stops or the reference figures of the PDK flop go wrong,
+       and these gate only a stretch row.
+     - A wrapper subcircuit maps the ports by name and loads Q_N like Q. A unit test compares
+       its ports with the extracted .subckt line (the plan, Section 9).
+     - Waits for the testbench under ``entrysync-own:bench:kit_wrapper``.
+   * - DR-06
+     - In rstsync_x1 with D tied high and CLK running, the master is transparent while CLK is
+       low, and D drives its node high against the one small clear device. Q rises during
+       reset and ``logic`` fails.
+     - High, because the reset cell fails its function.
+     - RESET_B gates the data input outside the loop. The clear device is sized against the
+       pair's pull-up at ss by a ratio that the schematic states. A testbench case keeps
+       RESET_B asserted with D high and CLK at f_max (the plan, Section 6).
+     - Waits for the flip-flop under ``entrysync-own:cell:entrysync_dffr_x1`` and
+       ``entrysync-own:bench:reset_safety``.
+   * - DR-07
+     - With Δ₀ known to 1e-6 ps and the last sample at Δ₀ + 1e-6 ps, that sample lies up to
+       0.69τ off the line, which is 6 % of the spread against a residual limit of 2 %. The 41
+       runs also exceeded the budget of 40.
+     - Medium, because the fit fails its residual check and the count breaks its budget, both
+       visibly.
+     - The bisection runs to 1e-6 ps, samples lie at 1e-1 to 1e-4 ps, offsets are taken from
+       the capture-side end, and the search starts from the Liberty setup ± 50 ps. This needs
+       38 runs (the plan, Section 9).
+     - Waits for the testbench under ``entrysync-own:bench:meta``.
+   * - DR-08
+     - Dropping Act.b, the most binding spacing, merges the diffusions of two nets. That is an
+       LVS short which DRC does not report, so ``fails = "drc"`` is not met. Cnt.f is in the
+       rule values of the PDK but not in the deck that run_drc.py runs.
+     - Medium, because the fault check fails visibly and no failing cell passes.
+     - The fault drops a rule that the deck of the PDK checks, whose breach cannot join nets,
+       and that binds in today's layouts (the plan, Section 12).
+     - The [[fault]] rule_dropped (tests/faults/rule_dropped.patch) leaves Cnt.c out of the
+       model. Cnt.c is in the table deck of the PDK, its breach removes Activ and so joins no
+       nets, and it binds at every diffusion end. ``signoff run`` reports the fault as "caught
+       by drc:entrysync_inv_x1/Cnt.c". Answered.
+   * - DR-09
+     - At 1 GHz the master regenerates alone for only 0.5 ns. After the falling edge the slave
+       holds the undecided value and resolves with its own τ, so charging τ_master to
+       (N − 1)/f misstates MTBF whenever the slave is slower.
+     - High, because f_max is overstated and a slow cell passes its f_max row.
+     - τ_s is measured with four more samples at the same Δ₀ and an early falling edge. MTBF
+       and f_max use both, and both latches are built for regeneration (the plan, Sections 6
+       and 9).
+     - Waits for the testbench under ``entrysync-own:bench:meta``.
+   * - DR-10
+     - 720 metastability transients at 7 s and 4,800 characterisation transients at about 1 s
+       need 82 to 122 minutes on 2 workers, before DRC, LVS, the simulations of ``signoff``,
+       the block and the fault copies.
+     - Medium, because CI overruns its 60 minutes and fails visibly.
+     - A budget in CPU-minutes per stage totals at most 100 and is measured by
+       ``make bench-ci`` under ``taskset -c 0,1``. Transients stop when the observed node
+       crosses, and the two-flop crossing of the PDK is computed, not simulated (the plan,
+       Section 15).
+     - ``make bench-ci`` under ``taskset -c 0,1``, recorded in "CPU budget". Answered so far,
+       since the stages built (the generator and ``signoff run``) are measured while
+       characterisation, testbenches and block wait.
+   * - DR-11
+     - entrysync_dffr_x1 at tt needs 54 constraint bisections × 12 runs + 49 + 36 + 4, about
+       737 transients against 400. Steps of 1 ps can also differ by a step between machines,
+       past the 0.5 ps of [[rebuilt]].
+     - Medium, because the budget breaks and [[rebuilt]] fails between machines, both
+       visibly.
+     - Brackets of ±8 ps seeded from the neighbour, steps of 0.25 ps, and rise and fall from
+       one transient give about 380 transients (the plan, Section 8).
+     - Waits for the characteriser under ``entrysync-own:view:liberty`` and
+       ``entrysync-own:budget:characterisation``.
+   * - DR-12
+     - One CP-SAT worker rarely proves an optimum for the ~32 columns and ~28 nets of sync2r,
+       so every solve runs to 200,000 conflicts (20 to 100 s by estimate). The cost is paid
+       again by each fault copy and by the determinism test.
+     - Medium, because the uncounted solves push CI past its budget.
+     - A conflict count per cell in its layout.toml, the router seeded with the placement,
+       faults that rebuild one cell, and determinism tested on two cells (the plan, Sections 5
+       and 15).
+     - Each cell's layout.toml states its conflict limits. The fault's build remakes one cell
+       (``make gds CELL=entrysync_inv_x1``). The determinism test runs on entrysync_inv_x1
+       only (tests/test_layout.py), and "CPU budget" gives the generator's CPU time. Answered for
+       the cells built. entrysync_dffr_x1 joins the determinism test when it lands.
+   * - DR-13
+     - A listed cell is judged by ``logic``, ``liberty`` and ``arcs`` at every corner, and
+       ORFS reads macros through their Liberty, but the bank had neither Verilog nor Liberty.
+     - Medium, because the checks of the bank and the block flow stop visibly.
+     - Both are written bit-wise from the slice's, with the capacitance of CLK and RESET_B
+       from the extracted bank. The CPU time of its arcs check is measured and budgeted (the
+       plan, Section 10).
+     - Waits for the bank under ``entrysync-own:bank:entrysync_sync2r_bank8``.
+   * - DR-14
+     - Measured before the review, sg13g2_dfrbp_1 at ss in a 2.9 ns window had every sample
+       beyond 1e-3 ps cross at the window's end, and the fit gave τ = 67 ps. In a 5 ns window
+       the same flop measures τ = 145 ps.
+     - High, because a clipped fit reads τ too small and a slow cell passes.
+     - The window is at least t_cq,nom + 16τ. A sample with no crossing, or one in the last
+       5 % of the window, fails the testbench (the plan, Section 9).
+     - Waits for the testbench under ``entrysync-own:bench:meta``.
+   * - DR-15
+     - run_lvs.py, run with the PDK's inv_1 and a CDL in subcircuit form, prints "Netlists
+       don't match" and exits 0. This version of the PDK also refuses
+       --disable_tap_extraction.
+     - High, because a cell that does not match its schematic would pass LVS.
+     - klvs.py reads the .lvsdb through klayout.db.LayoutVsSchematic. The missing flag is
+       written down plainly, and a test shows that the default leaves ties out of the
+       comparison (the plan, Section 12).
+     - "The entrysync slice template", section "The PDK's KLayout LVS deck", gives the
+       behaviour of the deck as run on entrysync_inv_x1. It exits 0 on "Netlists don't
+       match" and 2 on the unknown flag, and it leaves ties out by default. The reader of the
+       .lvsdb waits under ``entrysync-own:klvs``. Half answered, because the behaviour is
+       written down and klvs.py waits.
+   * - R2-1
+     - The slave's slope is sampled around the master's balance point Δ₀, but the slave has
+       its own. If that lies 0.04 ps from Δ₀, the fit gives τ_s near a sixth of its true
+       value.
+     - High, because a slow slave passes the tau rows.
+     - The testbench must bisect the slave's own balance point and check the slave's fit, as
+       the rule below states.
+     - ``entrysync-own:review2:slave_balance``
+   * - R2-2
+     - MTBF credits each stage of sync3r beyond the second with a whole period, although
+       stage 2 also loses t_cq,nom + t_su. At 1 GHz the formula gives about 8,700 years where
+       the true MTBF is about 8 years.
+     - High, because sync3r passes fmax_sync3r with an MTBF under the 1,000-year bar.
+     - Each further stage adds 1/f − t_cq,nom − t_su, as the rule below states.
+     - ``entrysync-own:review2:further_stage_time``
+   * - R2-3
+     - A constraint point passes when the first stage settles before the next edge, however
+       late. The setup then lies near the balance point, where clock-to-Q is about 171 ps
+       above nominal. Hold, recovery and removal have the same fault.
+     - High, because the Liberty is optimistic and static timing passes a failing path.
+     - A point passes only when clock-to-Q stays within 10 % of its nominal value, as the
+       rule below states.
+     - ``entrysync-own:review2:constraint_pushout``
+   * - R2-4
+     - The testbench measures only the first stage of sync3r and uses its τ for every further
+       stage. A stage 2 at 60 ps beside a stage 1 at 40 ps leaves the MTBF at 1 GHz about
+       4,000 times lower than computed.
+     - High, because sync3r passes with an MTBF far below the computed one.
+     - The second stage is bisected as well and its own τ is used in its term, as the rule
+       below states.
+     - ``entrysync-own:review2:second_stage_tau``
+   * - R2-5
+     - Without ANTENNAGATEAREA on an input pin, the antenna repair of OpenROAD has no gate
+       area to compare a long wire with, and the plan's only antenna run is on the bank alone,
+       with no block wiring on its inputs.
+     - High, because an antenna breach in the block's wiring is checked by no run.
+     - Fixed for the slices, whose LEF now carries the antenna figures. The bank's LEF and the
+       PDK's antenna deck on the routed block are still open.
+     - tests/test_lef.py and tests/test_antenna.py for the slices. The bank and the block
+       wait under ``entrysync-own:review2:antenna_bank_and_block``.
+   * - DR-16
+     - sync2r built from two routed 20-site stages needs about 8.6 µm of free Metal1 for CLK
+       through both. The gate track holds a contact at every column and nothing reserved
+       another, so the composition is INFEASIBLE or leaves stage B's CLK and RESET_B open.
+     - High, as the generator review rates it.
+     - The stage is entrysync_dffr_x1 drawn for abutment, with CLK and RESET_B edge to edge on
+       reserved Metal1 tracks and D and Q at its edges. A unit test checks the path of each
+       shared net before any solve. If the flop does not route with the tracks reserved,
+       sync2r and sync3r are laid out flat (the plan, Section 5).
+     - Not built. The flop does not route yet, with the tracks reserved or without them, so
+       neither the stage nor its composition test exists. Waits under
+       ``entrysync-own:generator:stage`` and ``entrysync-own:cell:entrysync_dffr_x1``.
+   * - DR-17
+     - At least seven flop-sized solves in one CI run (dffr, its determinism copy, rstsync_x2
+       and the three flops of togsync) at 3 CPU-minutes each give 21 CPU-minutes against a
+       row of 8, and the total passes 100.
+     - High, as the generator review rates it.
+     - The total binds and the rows are estimates. The generator row counts every solve of a
+       CI run and is derived again from the measured flop. Drawing is a step of its own, so
+       faults that change only geometry redraw without solving (the plan, Section 15).
+     - Drawing is a make step of its own (``make draw CELL=...``). ``make bench-ci`` reports
+       each cell's solve with its conflicts, CPU time and peak memory, in "CPU budget". The
+       flop's figures wait under ``entrysync-own:budget:generator``.
+   * - DR-18
+     - A window margin one slot too small usually ends UNKNOWN at the count, not INFEASIBLE.
+       Naming the group by dropping it rebuilds the whole-grid model, which takes over 20
+       CPU-minutes and 2.9 GB.
+     - Medium, as the generator review rates it.
+     - Each net's window is checked on its own before the solve and fails with the net and
+       its margin. INFEASIBLE groups are read from assumption literals in one solve, and
+       UNKNOWN with windows names the margin and the count (the plan, Section 5).
+     - tests/test_layout.py: a margin of 1 slot stops before the solve and names the pin Y of
+       entrysync_inv_x1 and the margin. A margin of 2 passes that check but the solve ends
+       INFEASIBLE and names the trees of Y, and a margin of 3 routes, so one slot more is not
+       always enough. A count of 1 ends UNKNOWN with the margin named, and the groups of an
+       INFEASIBLE model come from one solve under assumptions.
+   * - DR-19
+     - Three inverters on VSS, one of them folded into two fingers, give 4 odd nets unfolded
+       (bound 1) but need no break folded. The first step stops at 1 and reports it as met.
+     - Medium, as the generator review rates it.
+     - The finger count is fixed before placement as the fewest fingers that fit the band, so
+       the bound is computed on the folded netlist. The bound is only a stop test (the plan,
+       Section 5).
+     - tests/test_layout.py counts the bound by hand for an inverter chain, for two rows whose
+       bounds differ (in both orders), for a column with one device only, and for the three
+       inverters with one folded (bound 0 folded, 1 unfolded). The flop's bound against its
+       placement waits under ``entrysync-own:cell:entrysync_dffr_x1``.
+   * - Wrong
+     - The finding held that two 29-site stages, 58 × 1.8144 = 105.24 µm², exceed the
+       area_sync2r limit of 105.2 µm².
+     - Low, because nothing fails. The locked limit is 105.24 µm², so such a cell passes.
+     - None to the design. The plan had rounded the limit in its text and now gives the
+       locked figure.
+     - The locked row area_sync2r, judged by ``signoff run`` once sync2r is laid out. It
+       waits under ``entrysync:spec:area_sync2r``.
+
+Cases of the second review
+--------------------------
+
+Four of the second review's cases concern parts that are not built yet, the metastability
+testbench and the characteriser. The rule that each part must keep is given below, and the case
+stands on signoff/pending under the key in the table. No simulation was run for cases R2-1 to
+R2-4, because no such part exists and no cell with a latch is laid out. Each will be shown by
+the shortest run that exposes it when its part is built. Every case was read against the plan
+and, where a part exists, against what the project has built.
+
+**R2-1, the slave's balance point.** Step 5 of the bisection testbench (the plan, Section 9)
+samples the slave's
+slope at Δ₀ + 10⁻ᵏ ps. With CLK falling 2τ_m after the nominal clock-to-Q, the master is still
+undecided only within about (T_w/2)·e⁻² of Δ₀, some 2.4 ps for T_w = 36 ps. The slave's own
+balance point is moved by its trip-point offset and by clock coupling. When it lies 0.04 ps
+from Δ₀, the four samples sit 0.14, 0.05, 0.041 and 0.0401 ps from it, and a fit against
 ln(Δ − Δ₀) gives a slope near a sixth of the true τ_s. Step 5 names no residual check, and
-tau_agree bounds only the master.
+tau_agree bounds only the master. The testbench must therefore, with the early CLK fall
+applied, bisect the slave's own balance point Δ₀ₛ to the same resolution, sample from the
+capture side of Δ₀ₛ, and apply the 2 % residual check to the slave's fit as to the master's.
+This adds one bisection of about 27 transients, and the plan's limit of 40 transients a corner
+rises with it by count.
 
-Rule for the bench when it is built: with the early CLK fall applied, bisect the slave's own
-balance point Δ₀ₛ to the same resolution, sample from the capture side of Δ₀ₛ, and apply the 2 %
-residual check to the slave's fit as to the master's. The run count grows by one bisection
-(about 27 transients); the plan's limit of 40 transients a corner rises with it, by count.
-Pending: ``entrysync-own:review2:slave_balance``.
+**R2-2, the time of a further stage.** Stage 2 of sync3r must produce its output and meet the
+setup of stage 3, so it loses t_cq,nom + t_su as stage 1 does. With τ = 40 ps,
+t_cq,nom = 169 ps, t_su = 109 ps and T_w = 36 ps at 1 GHz, the plan's formula allows
+331 + 391 + 1,000 = 1,722 ps and an MTBF near 8,700 years. The true resolving time is 1,444 ps
+and the MTBF near 8 years, under the 1,000-year bar. Each further stage must add
+1/f − t_cq,nom − t_su, not 1/f. The hand calculation in the unit tests would use the same
+formula and agree with the error, so it must use the corrected formula and include this 1 GHz
+point, whose two answers differ by a factor of about e^(278/40) ≈ 1,000.
 
-Case 2. The further stage of sync3r gets a whole period
---------------------------------------------------------
+**R2-3, constraints taken at the edge of metastability.** Bisected to 0.25 ps, the setup lies
+about 0.25 ps from the balance point. There clock-to-Q is longer than nominal by
+τ·ln((T_w/2)/0.25 ps), about 171 ps for τ = 40 ps and T_w = 36 ps, while static timing uses the
+nominal delay for the next path. The characteriser must pass a constraint point only when the
+value is right and the clock-to-Q of the first stage is at most 10 % above its value with
+early, stable inputs. This holds for setup, hold, recovery and removal alike.
 
-The plan's MTBF(f) credits each stage beyond the second with a whole period 1/f at the slower
-τ. Stage 2 must also produce its output and meet stage 3's setup, so it loses t_cq,nom + t_su as
-stage 1 does. With τ = 40 ps, t_cq,nom = 169 ps, t_su = 109 ps and T_w = 36 ps at 1 GHz, the plan's
-formula allows 331 + 391 + 1,000 = 1,722 ps and an MTBF near 8,700 years; the true resolving time
-is 1,444 ps and the MTBF near 8 years, under the 1,000-year bar. The hand calculation of the
-unit tests would use the same formula and agree with the error.
+**R2-4, the second stage of sync3r.** When a cell is laid out flat, the latch nodes of stage 2
+can carry more wire than those of stage 1. A stage 2 at 60 ps beside a stage 1 at 40 ps
+leaves the MTBF at 1 GHz about e^8.3 (4,000 times) lower than computed, and no row looks at
+stage 2. For sync3r, and for any cell whose MTBF credits a further stage, the testbench must run
+the bisection on the second stage as well, driving its input directly in the extracted netlist,
+and must use that stage's own τ in its term of MTBF(f).
 
-Rule: each further stage adds 1/f − t_cq,nom − t_su, not 1/f; the hand calculation in the unit
-tests uses the corrected formula and includes this 1 GHz point, whose two answers differ by a
-factor of about e^(278/40) ≈ 1,000. Pending: ``entrysync-own:review2:further_stage_time``.
-
-Case 3. Setup taken at the edge of metastability
-------------------------------------------------
-
-The plan's constraint bisection passes a point when the first stage settles right before the
-next CLK edge, however late. Bisected to 0.25 ps, the setup then lies about 0.25 ps from the
-balance point, where clock-to-Q is longer than nominal by τ·ln((T_w/2)/0.25 ps), about 171 ps
-for τ = 40 ps and T_w = 36 ps. Static timing would use the nominal delay for the next path.
-Hold, recovery and removal have the same fault.
-
-Rule for the characteriser: a constraint point passes only when the value is right and the
-clock-to-Q of the first stage is at most 10 % above its value with early, stable inputs.
-Pending: ``entrysync-own:review2:constraint_pushout``.
-
-Case 4. sync3r's second stage is never measured
------------------------------------------------
-
-The bench observes only the first stage and uses its τ for every further stage. The router lays
-each cell out flat, so stage 2's latch nodes can carry more wire than stage 1's; a stage 2 at
-60 ps against a stage 1 at 40 ps leaves the MTBF at 1 GHz about e^8.3 (4,000 times) lower than
-computed, and no row looks at stage 2.
-
-Rule for the bench: for sync3r (and any cell whose MTBF credits a further stage), run the
-bisection on the second stage as well, driving its input directly in the extracted netlist, and
-use that stage's own τ in its term of MTBF(f). Pending: ``entrysync-own:review2:second_stage_tau``.
-
-Case 5. No antenna figures for the block's router
--------------------------------------------------
-
-Without ANTENNAGATEAREA on an input pin, OpenROAD's antenna repair has no gate area to compare a
-long wire with, and the plan's only antenna run is on the bank alone, with no block wiring on its
-inputs.
-
-Fixed for the slices: the LEF writer (entrysync/views/lef.py) writes ANTENNAMODEL OXIDE1 and
-ANTENNAGATEAREA for each input pin and ANTENNADIFFAREA for each output pin, from the gate and
-diffusion areas that the pin's net reaches through Cont in the GDS. tests/test_lef.py checks both
-against a hand calculation on a drawn cell and catches the two swapped; tests/test_antenna.py
-checks entrysync_inv_x1's figures against its schematic, (0.74 + 1.12) um × 0.13 um = 0.2418 um²
-of gate on A. Still open: the same figures in the bank's LEF, and the kit's antenna deck
-(run_drc.py --antenna_only) on the routed block as well as the bank. Pending:
-``entrysync-own:review2:antenna_bank_and_block``.
+**R2-5, antenna figures.** The LEF writer (entrysync/views/lef.py) writes ANTENNAMODEL OXIDE1
+and ANTENNAGATEAREA for each input pin and ANTENNADIFFAREA for each output pin, from the gate and
+diffusion areas that the pin's net reaches through Cont in the GDS. tests/test_lef.py checks
+both against a hand calculation on a drawn cell and catches the two swapped. tests/test_antenna.py
+checks the figures of entrysync_inv_x1 against its schematic, (0.74 + 1.12) um × 0.13 um =
+0.2418 um² of gate on A. The same figures in the bank's LEF are still open, and so is the PDK's
+antenna deck (run_drc.py --antenna_only) on the routed block as well as on the bank.

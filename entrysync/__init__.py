@@ -1,1 +1,0 @@
-"""entrysync: clock-domain-crossing synchroniser and reset cells for IHP SG13G2."""

@@ -1,5 +1,4 @@
-"""The kit's layers, by their names in "SG13G2 Layout Rules": GDS layer and datatype."""
-
+# gds layer and datatype by name
 LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),

@@ -1,9 +1,3 @@
-"""The schematic netlist: a small SPICE reader, the flattener and the MOS view of a device.
-
-The reader takes the subset the cell sources and the CDL use: comment lines, continuation
-lines, .SUBCKT and .ENDS, the *.PININFO comment, element lines and key=value parameters.
-Anything else is an error, never skipped, so that no device or net is lost on the way to LVS.
-"""
 from __future__ import annotations
 
 import re
@@ -14,7 +8,7 @@ GLOBAL_NETS = ("VDD", "VSS")
 DIRECTIONS = ("I", "O", "B")
 MOS_PARAMS = {"w", "l", "m", "ng"}
 
-# The SPICE scale factors. "M" is milli, as in SPICE; "MEG" is mega.
+# note m is milli and meg is mega, as in spice
 SI_SCALE = {
     "t": Decimal("1e12"), "g": Decimal("1e9"), "meg": Decimal("1e6"), "k": Decimal("1e3"),
     "m": Decimal("1e-3"), "u": Decimal("1e-6"), "n": Decimal("1e-9"), "p": Decimal("1e-12"),
@@ -24,13 +18,12 @@ SI_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf
 
 
 class NetlistError(Exception):
-    """The netlist is garbled, or uses a form this reader does not take."""
+    pass
 
 
 @dataclass(frozen=True)
 class Element:
-    """One element line. The name is the part after the letter, as SPICE and KLayout report
-    it: the line MN0 gives letter M and name N0."""
+    """One element line; MN0 gives letter M and name N0, as SPICE and KLayout report it."""
     letter: str
     name: str
     nodes: list[str]
@@ -57,7 +50,6 @@ class FlatCell:
     source: str = "<text>"
 
     def mos(self) -> list[Mos]:
-        """The MOS view of every M element, in element order."""
         return [Mos.of(e, self.source) for e in self.elements if e.letter == "M"]
 
 
@@ -82,6 +74,8 @@ class Mos:
         where = f"{source}:{e.line}: M{e.name}"
         if e.letter != "M":
             raise NetlistError(f"{source}:{e.line}: {e.letter}{e.name} is not a MOS device")
+
+        # parameters
         unknown = sorted(set(e.params) - MOS_PARAMS)
         if unknown:
             raise NetlistError(f"{where}: parameter(s) {unknown} are not read by this library")
@@ -91,9 +85,12 @@ class Mos:
         w = _positive(e.params["w"], f"{where}: w")
         length = _positive(e.params["l"], f"{where}: l")
         m = _whole(e.params.get("m", "1"), f"{where}: m")
-        # One gate finger is the meaning of a line without ng; other values would change w.
+
+        # refuse ng other than 1, which would change what w means
         if "ng" in e.params and _whole(e.params["ng"], f"{where}: ng") != 1:
             raise NetlistError(f"{where}: ng={e.params['ng']} is not supported; only ng=1")
+
+        # terminals
         if len(e.nodes) != 4:
             raise NetlistError(f"{where}: {len(e.nodes)} terminals; a MOS device has 4")
         d, g, s, b = e.nodes
@@ -101,8 +98,7 @@ class Mos:
 
 
 def parse_si(text: str) -> Decimal:
-    """A SPICE number with an optional scale factor (0.74u, 740n, 7.4e-7), in base units.
-    A value with no scale factor is in base units (metres for w and l)."""
+    """A SPICE number such as 0.74u, 740n or 7.4e-7, in base units."""
     match = SI_NUMBER.match(text)
     if not match:
         raise NetlistError(f"{text!r} is not a number")
@@ -131,11 +127,8 @@ def _whole(text: str, what: str) -> int:
     return int(value)
 
 
-# --- reading ------------------------------------------------------------------------------
-
 def _logical_lines(text: str, source: str) -> list[tuple[int, str]]:
-    """Physical lines joined at '+' continuations, with the number of each first line.
-    Plain comments are dropped; a *.PININFO comment is kept as a line of its own."""
+    """Join '+' continuations and drop comments other than *.PININFO."""
     out: list[tuple[int, str]] = []
     can_continue = False
     for number, raw in enumerate(text.splitlines(), start=1):
@@ -178,6 +171,8 @@ def _element(fields: list[str], number: int, where: str) -> Element:
         raise NetlistError(f"{where}: {head!r} is not an element name")
     if not name:
         raise NetlistError(f"{where}: element {head!r} has no name after its letter")
+
+    # nodes, then parameters
     positional: list[str] = []
     params: dict[str, str] = {}
     for token in fields[1:]:
@@ -192,8 +187,8 @@ def _element(fields: list[str], number: int, where: str) -> Element:
             raise NetlistError(f"{where}: field {token!r} after the parameters")
         else:
             positional.append(token)
-    # M: four terminals and a model. X: any number of nodes and a subcircuit name.
-    # Others: at least two nodes and a value or model.
+
+    # least fields: M four nodes and a model, X a name, others two nodes and a value
     least = {"M": 5, "X": 1}.get(letter, 3)
     if len(positional) < least:
         raise NetlistError(f"{where}: {head} has too few fields ({len(positional)}; needs {least})")
@@ -256,11 +251,8 @@ def parse_spice(text: str, source: str = "<text>") -> dict[str, Subckt]:
     return subckts
 
 
-# --- flattening ---------------------------------------------------------------------------
-
 class _Flattener:
-    """Expands X lines; records the origin of every flat net and device name, so that two
-    different nets or devices never share one name."""
+    """Expand X lines, refusing a flat net or device name that two origins share."""
 
     def __init__(self, subckts: dict[str, Subckt], top: Subckt):
         self.subckts = subckts
@@ -317,10 +309,7 @@ class _Flattener:
 
 
 def flatten(subckts: dict[str, Subckt], top: str) -> FlatCell:
-    """The subcircuit top with every call of a defined subcircuit expanded. Inner nets and
-    devices are named <instance>_<name> in lower case (X1 with net q gives x1_q); VDD, VSS
-    and the nets bound to ports keep their names. A call of an undefined subcircuit stays
-    an X element."""
+    """The subcircuit top with every call of a defined subcircuit expanded."""
     if top not in subckts:
         raise NetlistError(f"subcircuit {top} is not defined")
     cell = subckts[top]

@@ -1,8 +1,3 @@
-"""The rule table (rules/sg13g2.toml): loading it, and comparing it with the kit's rule values.
-
-The placer, the router and the writers take every rule value from a RuleTable; a rule that
-is not in the table is an error, never a default.
-"""
 from __future__ import annotations
 
 import json
@@ -21,7 +16,7 @@ RULE_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9]*\.[a-z][a-z0-9]*$")
 
 
 class RuleTableError(Exception):
-    """The rule table is missing, garbled or looser than the kit."""
+    pass
 
 
 @dataclass(frozen=True)
@@ -64,7 +59,7 @@ class RuleTable:
         return name in self.rules
 
     def dbu(self, name: str) -> int:
-        """A rule value in database units of the grid (5 nm); a value off the grid is an error."""
+        """The value in steps of the 5 nm grid; a value off the grid is an error."""
         return to_grid(self[name], self.grid, name)
 
 
@@ -77,6 +72,7 @@ def to_grid(value_um: float, grid: float, what: str = "value") -> int:
 
 
 def _parse_rule(name: str, entry: object) -> Rule:
+    # name and fields
     if not RULE_NAME.match(name):
         raise RuleTableError(f"rule name {name!r} is not of the kit's form (Act.b, M1.c1)")
     if not isinstance(entry, dict):
@@ -87,6 +83,8 @@ def _parse_rule(name: str, entry: object) -> Rule:
     missing = REQUIRED - set(entry)
     if missing:
         raise RuleTableError(f"rule {name}: missing field(s) {sorted(missing)}")
+
+    # field values
     value = entry["value"]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise RuleTableError(f"rule {name}: value {value!r} is not a number")
@@ -99,6 +97,7 @@ def _parse_rule(name: str, entry: object) -> Rule:
     for key in ("section", "text"):
         if not isinstance(entry[key], str) or not entry[key].strip():
             raise RuleTableError(f"rule {name}: {key} is empty or not text")
+
     return Rule(
         name=name,
         value=float(value),
@@ -121,13 +120,18 @@ def parse_table(data: dict) -> RuleTable:
     if not isinstance(entries, dict) or not entries:
         raise RuleTableError("the table holds no [rule.NAME] entries")
     rules = {name: _parse_rule(name, entry) for name, entry in entries.items()}
+
+    # digibnd entries
     digibnd = data.get("digibnd", {})
     for name, entry in digibnd.items():
         if not isinstance(entry, dict) or set(entry) != DIGIBND_FIELDS:
             raise RuleTableError(f"digibnd rule {name}: needs exactly {sorted(DIGIBND_FIELDS)}")
+
+    # lengths on the grid
     for rule in rules.values():
         if not rule.is_area:
-            to_grid(rule.value, grid, rule.name)  # a length off the manufacturing grid is garbled
+            to_grid(rule.value, grid, rule.name)
+
     return RuleTable(rules, float(grid), digibnd)
 
 
@@ -143,8 +147,6 @@ def load_rules(path: str | Path) -> RuleTable:
     return parse_table(data)
 
 
-# --- the kit's own values -----------------------------------------------------------------
-
 def kit_drc_dir() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -156,8 +158,7 @@ MAXIMAL_OUTPUT = re.compile(r'output\("([^"]+)",\s*"[^"]*=\s*([0-9.]+)\s*"\)')
 
 
 def read_kit_values(drc_dir: Path) -> dict[str, float]:
-    """Rule values from sg13g2_tech_default.json, and, for rules it lacks, the values that
-    sg13g2_maximal.drc states in its output descriptions (under the key 'deck:NAME')."""
+    """The kit's rule values, with those only the maximal deck states under 'deck:NAME'."""
     json_path = drc_dir / "rule_decks" / "sg13g2_tech_default.json"
     deck_path = drc_dir / "rule_decks" / "sg13g2_maximal.drc"
     try:
@@ -177,6 +178,8 @@ def read_kit_values(drc_dir: Path) -> dict[str, float]:
 def compare_with_kit(table: RuleTable, kit: dict[str, float]) -> list[str]:
     """Every way in which the table is looser than the kit or names a rule the kit lacks."""
     problems = []
+
+    # rules
     for rule in table.rules.values():
         kit_value = kit.get(rule.kit_key, kit.get("deck:" + rule.name))
         if kit_value is None:
@@ -184,6 +187,8 @@ def compare_with_kit(table: RuleTable, kit: dict[str, float]) -> list[str]:
         elif not rule.within_kit(kit_value):
             problems.append(
                 f"{rule.name}: {rule.value} is looser than the kit's {kit_value} (sense {rule.sense})")
+
+    # digibnd rules
     for name, entry in table.digibnd.items():
         if entry["kit_key"] not in kit:
             problems.append(f"digibnd {name}: the kit has no rule value {entry['kit_key']}")

@@ -1,4 +1,3 @@
-"""The slice template (template/slice.toml) and the device bands that follow from the rules."""
 from __future__ import annotations
 
 import tomllib
@@ -91,6 +90,8 @@ def load_template(path: str | Path) -> Template:
         )
     except KeyError as e:
         raise TemplateError(f"the template lacks {e}") from None
+
+    # tracks
     if list(t.tracks) != sorted(t.tracks) or len(set(t.tracks)) != len(t.tracks):
         raise TemplateError("metal1.tracks must rise strictly")
     if t.gate_track not in t.tracks:
@@ -105,13 +106,8 @@ class Bands:
 
 
 def derive_bands(t: Template, r: RuleTable) -> Bands:
-    """Where NMOS and PMOS Activ may lie, from the ties, wells and implants and the rules.
-
-    The NMOS band ends below the NWell (NW.d) and the pSD band (pSD.j), and starts above the
-    substrate tie (Act.b; Gat.d plus the Gat.c end cap of its gates) and its pSD strip (pSD.d,
-    pSD.j). The PMOS band lies inside the NWell (NW.c) and the pSD band (pSD.c, pSD.i) and ends
-    below the NWell tie (Act.b; Gat.d plus Gat.c).
-    """
+    """Where NMOS and PMOS Activ may lie, from the ties, wells, implants and rules."""
+    # nmos band
     nmos_lo = max(
         t.p_tie[1] + r["Act.b"],
         t.p_tie[1] + r["Gat.d"] + r["Gat.c"],
@@ -119,6 +115,8 @@ def derive_bands(t: Template, r: RuleTable) -> Bands:
         t.psd_tie_strip[1] + r["pSD.j"],
     )
     nmos_hi = min(t.nwell_y[0] - r["NW.d"], t.psd_pmos_band[0] - r["pSD.j"])
+
+    # pmos band
     pmos_lo = max(
         t.nwell_y[0] + r["NW.c"],
         t.psd_pmos_band[0] + r["pSD.c"],
@@ -130,4 +128,5 @@ def derive_bands(t: Template, r: RuleTable) -> Bands:
         t.psd_pmos_band[1] - r["pSD.c"],
         t.psd_pmos_band[1] - r["pSD.i"],
     )
+
     return Bands((round(nmos_lo, 4), round(nmos_hi, 4)), (round(pmos_lo, 4), round(pmos_hi, 4)))

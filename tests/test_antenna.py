@@ -1,9 +1,3 @@
-"""Antenna figures of entrysync_inv_x1's LEF against a hand calculation from its schematic.
-
-Gate area on A: every gate is L = Gat.a = 0.13 um long, so (Wn + Wp) x 0.13 um.
-Diffusion area on Y: each drain is unshared, so its Activ runs from the gate's edge to the
-Cont's far edge plus Cnt.c: a slot (0.255 um, half the contacted-poly pitch) + Cnt.a / 2 + Cnt.c - Gat.a / 2 = 0.34 um.
-"""
 import re
 from pathlib import Path
 
@@ -30,12 +24,17 @@ def test_inv_x1_antenna_figures_match_the_schematic():
     lef = (ROOT / "lef/entrysync_inv_x1.lef").read_text()
     flat = check_cdl((ROOT / "cells/entrysync_inv_x1/entrysync_inv_x1.cdl").read_text(), False)
     widths = sum(m.w_um for m in flat.mos())
+
+    # gate on A
     assert pin_figure(lef, "A", "ANTENNAGATEAREA") == pytest.approx(widths * r["Gat.a"], abs=1e-4)
+
+    # unshared drains on Y
     half_slot = build_grid(r, load_template(ROOT / "template/slice.toml")).h / 1000
     drain = half_slot + r["Cnt.a"] / 2 + r["Cnt.c"] - r["Gat.a"] / 2
     assert drain == pytest.approx(0.34)
     assert pin_figure(lef, "Y", "ANTENNADIFFAREA") == pytest.approx(widths * drain, abs=1e-4)
-    # A is an input and reaches no diffusion; Y is an output and reaches no gate.
+
+    # input reaches no diffusion, output no gate
     with pytest.raises(AssertionError):
         pin_figure(lef, "A", "ANTENNADIFFAREA")
     with pytest.raises(AssertionError):

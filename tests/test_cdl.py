@@ -1,4 +1,3 @@
-"""The SPICE reader (entrysync.netlist) and the CDL writer and guard (entrysync.cdl)."""
 import subprocess
 import sys
 from decimal import Decimal
@@ -21,7 +20,7 @@ def case_text(name: str) -> str:
     return (CASES / name).read_text()
 
 
-# --- the real cells -----------------------------------------------------------------------
+# real cells
 
 def test_inverter_builds_and_passes_the_guard():
     text = build_cdl(*cell_paths(ROOT / "cells" / "entrysync_inv_x1"))
@@ -65,7 +64,7 @@ def test_command_line_error_is_one_line():
     assert "nokit_inv" in run.stderr
 
 
-# --- the guard ----------------------------------------------------------------------------
+# guard
 
 @pytest.mark.parametrize("case, physical_only, message", [
     ("x_call.cdl", False, r"X1: an X line"),
@@ -96,7 +95,7 @@ def test_undefined_subcircuit_stays_an_x_line_and_fails_the_build():
         build_cdl(*cell_paths(folder))
 
 
-# --- the reader ---------------------------------------------------------------------------
+# reader
 
 @pytest.mark.parametrize("case, message", [
     ("few_fields.sp", r"few_fields\.sp:5: MN0 has too few fields"),
@@ -150,7 +149,7 @@ def test_hierarchy_builds_one_flat_subcircuit():
     assert not any(line.startswith("X") for line in lines)
 
 
-# --- numbers ------------------------------------------------------------------------------
+# numbers
 
 @pytest.mark.parametrize("text", ["0.74u", "740n", "7.4e-7", "740.00n", "0.00074m", "740N"])
 def test_si_forms_of_740_nm(text):
@@ -159,7 +158,7 @@ def test_si_forms_of_740_nm(text):
 
 def test_si_scale_factors_and_plain_metres():
     assert parse_si("2MEG") == Decimal("2e6")
-    assert parse_si("1m") == Decimal("1e-3")  # M is milli in SPICE
+    assert parse_si("1m") == Decimal("1e-3")  # m is milli in spice
     assert parse_si("0.13") == Decimal("0.13")
 
 

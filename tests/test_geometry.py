@@ -1,5 +1,3 @@
-"""Derivations that pick the largest or least of several rule terms, each shown binding in both
-orders; the Activ placement of a device; and the drawer's minimum-area check."""
 import copy
 import tomllib
 from pathlib import Path
@@ -46,11 +44,11 @@ def grid():
 
 
 def test_activ_reaches_the_most_contact_windows_then_the_gate_track(grid):
-    # 0.74 um fits both NMOS windows only 0.01 um below the band top: reach beats nearness.
+    # 0.74 um reaches both NMOS windows only 0.01 um below the band top, so reach beats nearness
     assert activ_range(Device("N", "n", "Y", "A", "VSS", 740, 130), grid) == (690, 1430)
-    # 0.50 um reaches one window either way; it goes to the band top, nearest the gate track.
+    # 0.50 um reaches one window either way, so it goes to the band top, nearest the gate track
     assert activ_range(Device("N", "n", "Y", "A", "VSS", 500, 130), grid) == (940, 1440)
-    # PMOS: lowest place that reaches both windows, nearest the gate track below.
+    # pmos goes lowest, reaching both windows nearest the gate track below
     assert activ_range(Device("P", "p", "Y", "A", "VDD", 1120, 130), grid) == (2060, 3180)
 
 

@@ -1,11 +1,3 @@
-"""The LEF writer on toy cells that this test draws itself with klayout.db.
-
-The toy inverter: prBoundary 1.44 x 3.78 um; Metal1 rails VSS and VDD; one NMOS and one PMOS
-that share a GatPoly stripe; a gate contact under a Metal1 pad labelled A; drain contacts under
-a Metal1 strap labelled Y; source contacts strapped to the rails; and one unlabelled Metal1
-piece that must land in OBS. Its CDL lies in tests/cases/lef/; its GDS is written to a
-temporary folder, since GDS files are never committed.
-"""
 from __future__ import annotations
 
 import os
@@ -28,7 +20,7 @@ LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
           "Metal1.pin": (8, 2), "Via1": (19, 0), "Metal2": (10, 0), "prBoundary": (189, 4)}
 TEXT_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25)}
 
-# The toy inverter, in um as (left, bottom, right, top).
+# toy inverter, um as (left, bottom, right, top)
 NMOS = (0.31, 0.59, 1.12, 1.33)
 PMOS = (0.31, 2.07, 1.12, 3.19)
 GATE = (0.65, 0.41, 0.78, 3.37)          # one GatPoly stripe across both Activ
@@ -75,7 +67,7 @@ def box(r, dx: float = 0.0, dy: float = 0.0) -> kdb.Box:
 
 
 def write_gds(spec: dict, path: Path, cell: str, in_subcell: tuple[str, ...] = ()) -> Path:
-    """Write SPEC as a GDS; layers named in IN_SUBCELL go into a subcell placed with an offset."""
+    """Write SPEC as a GDS, with the layers in IN_SUBCELL in an offset subcell."""
     layout = kdb.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(cell)
@@ -124,7 +116,7 @@ def rect_line(r) -> str:
     return "RECT " + " ".join(f"{v:g}" for v in r) + " ;"
 
 
-# Hand-computed figures of the toy inverter, in um2.
+# hand-computed figures, um2
 W_N = NMOS[3] - NMOS[1]                 # 0.74 um
 W_P = PMOS[3] - PMOS[1]                 # 1.12 um
 L_GATE = GATE[2] - GATE[0]              # 0.13 um
@@ -132,7 +124,7 @@ GATE_AREA = (W_N + W_P) * L_GATE        # 0.2418 um2
 DRAIN_AREA = (NMOS[2] - GATE[2]) * W_N + (PMOS[2] - GATE[2]) * W_P  # 0.6324 um2
 
 
-# ---- the abstract of the toy inverter ----
+# abstract of the toy inverter
 
 def test_macro_size_site_and_class(tmp_path):
     lef = lef_of(tmp_path, toy_inv())
@@ -162,7 +154,7 @@ def test_port_metal_is_merged_into_rectangles(tmp_path):
     blocks = pins(lef_of(tmp_path, toy_inv()))
     assert rect_line(A_PAD) in blocks["A"]
     assert rect_line(Y_STRAP) in blocks["Y"]
-    # The rail stays one full-width rectangle; the strap adds only what lies outside it.
+    # rail stays whole, strap adds only the rest
     assert rect_line(VSS_RAIL) in blocks["VSS"]
     assert rect_line((0.36, 0.22, 0.60, 1.10)) in blocks["VSS"]
     assert rect_line(VDD_RAIL) in blocks["VDD"]
@@ -198,11 +190,10 @@ def test_same_inputs_give_same_bytes(tmp_path):
     assert not re.search(r"\d\d:\d\d|\d{4}-\d\d-\d\d", first)
 
 
-# ---- the areas are not swapped ----
+# areas not swapped
 
 def test_gate_and_drain_areas_land_under_their_own_keywords(tmp_path):
-    # A longer gate (0.20 um) and a shorter drain (0.24 um) give figures that differ from
-    # the plain toy's and from each other.
+    # longer gate and shorter drain, so the two areas differ
     spec = toy_inv()
     gate = (0.65, 0.41, 0.85, 3.37)
     spec["GatPoly"] = [gate, (0.30, 1.56, 0.85, 1.84)]
@@ -220,7 +211,7 @@ def test_gate_and_drain_areas_land_under_their_own_keywords(tmp_path):
 
 
 def test_pin_on_gate_and_diffusion_gets_both(tmp_path):
-    # An extra Activ island left of the A pad, contacted from A's Metal1: 0.24 x 0.30 um.
+    # activ island on A, 0.24 x 0.30 um
     spec = toy_inv()
     island = (0.02, 1.55, 0.26, 1.85)
     spec["Activ"].append(island)
@@ -232,7 +223,7 @@ def test_pin_on_gate_and_diffusion_gets_both(tmp_path):
     assert a.index("ANTENNADIFFAREA") < a.index("ANTENNAMODEL OXIDE1") < a.index("ANTENNAGATEAREA")
 
 
-# ---- hierarchy and Metal2 ----
+# hierarchy and metal2
 
 def test_subcell_shapes_are_flattened(tmp_path):
     flat = lef_of(tmp_path / "flat", toy_inv())
@@ -245,8 +236,7 @@ def test_subcell_shapes_are_flattened(tmp_path):
 
 
 def test_metal2_joins_the_net_through_via1(tmp_path):
-    # Y is labelled on Metal2 only; a Via1 joins that Metal2 to the Y strap. A second,
-    # unconnected Metal2 piece is an obstruction.
+    # Y labelled on metal2 joined by a via, plus a loose metal2 piece
     spec = toy_inv()
     spec["Via1"] = [(0.89, 2.20, 1.08, 2.39)]
     spec["Metal2"] = [(0.80, 2.15, 1.40, 2.44), (0.10, 2.90, 0.30, 3.30)]
@@ -266,7 +256,7 @@ def test_rails_only_cell_is_welltap(tmp_path):
     assert "ANTENNA" not in lef and "OBS" not in lef
 
 
-# ---- errors ----
+# errors
 
 def drop_label(spec: dict, name: str) -> dict:
     spec["labels"] = [lb for lb in spec["labels"] if lb[0] != name]
@@ -380,10 +370,10 @@ def test_unsound_cdl_fails(tmp_path, edit, message):
         lef_of(tmp_path, toy_inv(), cdl=cdl)
 
 
-# ---- command line ----
+# command line
 
 def run_cli(*args: str, cwd: Path) -> subprocess.CompletedProcess:
-    # The project is run from its source tree, never installed: name that tree for the child.
+    # set PYTHONPATH, because the project runs from its source tree, never installed
     env = {**os.environ, "PYTHONPATH": str(ROOT)}
     return subprocess.run([sys.executable, "-m", "entrysync.views.lef", *args],
                           cwd=cwd, capture_output=True, text=True, env=env)

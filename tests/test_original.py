@@ -1,10 +1,3 @@
-"""entrysync_tap must differ from every kit cell in Activ, GatPoly and Metal1.
-
-`signoff`'s original check leaves cells with no device out of its comparison (it says so in a
-note), so this test stands in for entrysync_tap. It compares the three layers of the tap with
-those of every kit cell of the same size, under all eight orientations, after moving each to
-the origin. The kit's GDS is read where it lies, under $PDK_ROOT; nothing of it is copied.
-"""
 import os
 from pathlib import Path
 
@@ -12,7 +5,7 @@ import klayout.db as kdb
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-LAYERS = [(1, 0), (5, 0), (8, 0)]   # Activ, GatPoly, Metal1
+LAYERS = [(1, 0), (5, 0), (8, 0)]   # activ, gatpoly, metal1
 
 
 def kit_gds() -> Path:

@@ -1,11 +1,3 @@
-"""Pin access on the written GDS, checked apart from the router's own model.
-
-Each signal pin must offer at least two places for the block router's Via1 (its Metal1 is
-0.29 x 0.21 um) on the Metal2 tracks at x = 0.42 k, at every offset of the cell against that
-track grid (5 nm steps) and in both orientations. A place is good when the pin's Metal1 runs
-under the whole width of that Via1's Metal1 on a track and no other net's Metal1 comes within
-M1.b of it.
-"""
 from pathlib import Path
 
 import klayout.db as kdb
@@ -21,7 +13,7 @@ NM = 1000
 
 
 def pin_places(gds: Path, cell: str) -> dict[str, list[int]]:
-    """For each signal pin, the least number of access places over all phases and orientations."""
+    """Each signal pin's least count of access places over all phases and orientations."""
     ly = kdb.Layout()
     ly.read(str(gds))
     top = ly.cell(cell)
@@ -34,6 +26,8 @@ def pin_places(gds: Path, cell: str) -> dict[str, list[int]]:
     hx, hy = (int(v * NM / 2) for v in TEMPLATE.via_m1)
     pitch = int(TEMPLATE.block_m2_pitch * NM)
     space = int(RULES["M1.b"] * NM)
+
+    # count places per pin
     result = {}
     for name, pos in labels.items():
         mine = m1.interacting(kdb.Region(kdb.Box(pos.x - 1, pos.y - 1, pos.x + 1, pos.y + 1)))
@@ -67,7 +61,7 @@ def test_every_pin_has_two_places_at_every_phase(cell):
 
 
 def test_a_short_pin_is_caught(tmp_path):
-    """A pin of one slot's Metal1 offers fewer than two places at some phase."""
+    """A pin of one slot's Metal1 has fewer than two places at some phase."""
     ly = kdb.Layout()
     ly.dbu = 0.001
     top = ly.create_cell("short")
@@ -80,7 +74,7 @@ def test_a_short_pin_is_caught(tmp_path):
 
 
 def test_a_near_neighbour_spoils_places(tmp_path):
-    """The same long pin, with another net's Metal1 just above it, offers no place."""
+    """A long pin with another net's Metal1 just above it has no place."""
     ly = kdb.Layout()
     ly.dbu = 0.001
     top = ly.create_cell("crowded")
@@ -90,7 +84,7 @@ def test_a_near_neighbour_spoils_places(tmp_path):
     path = tmp_path / "long.gds"
     ly.write(str(path))
     assert pin_places(path, "crowded")["A"] >= 2
-    far = top.shapes(ly.layer(8, 0)).insert(kdb.Box(100, 1785 + 180, 1800, 2100))  # M1.b above the Via1's Metal1
+    far = top.shapes(ly.layer(8, 0)).insert(kdb.Box(100, 1785 + 180, 1800, 2100))  # M1.b above the via's metal1
     ly.write(str(path))
     assert pin_places(path, "crowded")["A"] >= 2
     top.shapes(ly.layer(8, 0)).erase(far)

@@ -1,4 +1,3 @@
-"""The rule table against the kit's own rule values, and its guards against garbled entries."""
 import copy
 import tomllib
 from pathlib import Path
@@ -27,7 +26,6 @@ def test_table_is_within_the_kit(kit):
 
 
 def test_every_rule_the_generator_reads_is_in_the_table():
-    # The layout code names rules only through the table; each name it uses must be present.
     used = set()
     import re
     for path in (ROOT / "entrysync").rglob("*.py"):
@@ -122,5 +120,5 @@ def test_missing_kit_values_fail(tmp_path, monkeypatch):
 
 
 def test_a_rule_only_the_maximal_deck_states_is_compared(kit):
-    # M2.c1 has no key in the kit's JSON values; its value comes from sg13g2_maximal.drc.
+    # M2.c1 comes from sg13g2_maximal.drc only
     assert "M2_c1" not in kit and kit["deck:M2.c1"] == pytest.approx(0.05)

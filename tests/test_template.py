@@ -1,4 +1,3 @@
-"""The slice template: its device bands follow from the rule table, and its numbers hold."""
 from pathlib import Path
 
 import pytest
@@ -26,10 +25,10 @@ def test_bands_derive_from_the_rules(t, r):
 
 
 def test_the_binding_rule_of_each_band_edge(t, r):
-    # NMOS: pSD.j from the tie's pSD strip below, NW.d from the NWell above.
+    # nmos, pSD.j below and NW.d above
     assert t.nmos_band[0] == pytest.approx(t.psd_tie_strip[1] + r["pSD.j"])
     assert t.nmos_band[1] == pytest.approx(t.nwell_y[0] - r["NW.d"])
-    # PMOS: NW.c inside the NWell below, pSD.i inside the pSD band above.
+    # pmos, NW.c below and pSD.i above
     assert t.pmos_band[0] == pytest.approx(t.nwell_y[0] + r["NW.c"])
     assert t.pmos_band[1] == pytest.approx(t.psd_pmos_band[1] - r["pSD.i"])
 
@@ -41,7 +40,7 @@ def test_height_is_nine_metal1_pitches_and_a_whole_site(t):
 
 
 def test_tracks_keep_metal1_spacing_from_the_rails(t, r):
-    # The lowest and highest tracks keep M1.e (wide rails) from the rails' edges.
+    # M1.e, because the rails are wide
     half = r["M1.a"] / 2
     assert t.tracks[0] - half - t.rail_width / 2 >= r["M1.e"]
     assert t.height - t.rail_width / 2 - (t.tracks[-1] + half) >= r["M1.e"]

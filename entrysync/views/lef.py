@@ -1,12 +1,3 @@
-"""The LEF writer: a cell's abstract, read from its GDS and its CDL.
-
-The abstract tells a router the cell's size and site, where each port's metal lies, how much
-gate and diffusion each signal pin reaches (for the antenna check), and which other metal it
-must avoid. A port's net is found by connectivity in klayout.db and named by the text label
-that lies on it in the top cell.
-
-Command line: python -m entrysync.views.lef CELL [--gds G] [--cdl C] [--out L]
-"""
 from __future__ import annotations
 
 import argparse
@@ -19,20 +10,19 @@ import klayout.db as kdb
 from ..layers import LAYERS
 from ..template import load_template
 
-# GDS layer and datatype of the kit's layers that the abstract reads.
+# layers read
 ACTIV, GATPOLY, CONT = LAYERS["Activ"], LAYERS["GatPoly"], LAYERS["Cont"]
 METAL1, METAL1_PIN, METAL1_TEXT = LAYERS["Metal1"], LAYERS["Metal1.pin"], LAYERS["Metal1.text"]
 VIA1 = LAYERS["Via1"]
 METAL2, METAL2_PIN, METAL2_TEXT = LAYERS["Metal2"], LAYERS["Metal2.pin"], LAYERS["Metal2.text"]
 PR_BOUNDARY = LAYERS["prBoundary"]
 
-# LEF numbers are written from integer database units, so 1 unit must be 1 nm.
+# keep 1 database unit at 1 nm, because lef numbers are written from whole units
 DBU_UM = 0.001
 NM_PER_UM = 1000
 NM2_PER_UM2 = NM_PER_UM * NM_PER_UM
 
-# The site, from the slice template (template/slice.toml): a cell is one site high and whole
-# sites wide.
+# site from the slice template
 _TEMPLATE = load_template(Path(__file__).resolve().parents[2] / "template" / "slice.toml")
 SITE = _TEMPLATE.site
 SITE_WIDTH_NM = round(_TEMPLATE.site_width * NM_PER_UM)
@@ -43,13 +33,13 @@ SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 
 
 class LefError(Exception):
-    """The inputs do not make a sound abstract; the message says why."""
+    pass
 
 
 @dataclass(frozen=True)
 class Port:
     name: str
-    direction: str  # INPUT, OUTPUT or INOUT
+    direction: str  # input, output or inout
 
     @property
     def use(self) -> str:
@@ -60,10 +50,8 @@ class Port:
 class Label:
     name: str
     at: kdb.Point
-    layer: str  # Metal1 or Metal2
+    layer: str  # layer name, Metal1 or Metal2
 
-
-# ---- the CDL: port order and directions ----
 
 def _read_text(path: str | Path, what: str) -> str:
     p = Path(path)
@@ -76,7 +64,7 @@ def _read_text(path: str | Path, what: str) -> str:
 
 
 def _statements(text: str) -> list[str]:
-    """The lines of a SPICE text with '+' continuation lines joined to the line before."""
+    """Join '+' continuation lines to the line before."""
     out: list[str] = []
     for line in text.splitlines():
         if line.startswith("+") and out:
@@ -130,8 +118,6 @@ def read_ports(cdl_path: str | Path, cell: str) -> list[Port]:
         raise LefError(f"{where}: *.PININFO gives no direction for {', '.join(missing)}")
     return [Port(n, directions[n]) for n in names]
 
-
-# ---- the GDS: boundary, layers and labels ----
 
 def read_top(gds_path: str | Path, cell: str) -> tuple[kdb.Layout, kdb.Cell]:
     """The layout of the GDS and its cell CELL, in 1 nm database units."""
@@ -193,16 +179,11 @@ def top_labels(layout: kdb.Layout, top: kdb.Cell) -> list[Label]:
     return sorted(labels, key=lambda lb: (lb.name, lb.layer, lb.at.x, lb.at.y))
 
 
-# ---- connectivity ----
-
 class Connectivity:
-    """The flat nets of a cell: metal through Via1 and Cont down to GatPoly and diffusion.
-
-    Diffusion is Activ NOT GatPoly, so the source and the drain of a device are separate
-    nodes; the gate (GatPoly AND Activ) joins the net of its GatPoly and touches no diffusion.
-    """
+    """The flat nets of a cell, from metal down to GatPoly and diffusion."""
 
     def __init__(self, layout: kdb.Layout, top: kdb.Cell):
+        # split activ so source and drain are separate nodes and the gate joins its GatPoly
         activ = flat(layout, top, ACTIV)
         self.gatpoly = flat(layout, top, GATPOLY)
         self.gate = self.gatpoly & activ
@@ -212,6 +193,7 @@ class Connectivity:
         self.via1 = flat(layout, top, VIA1)
         self.metal2 = flat(layout, top, METAL2, METAL2_PIN)
 
+        # connect the stack
         l2n = kdb.LayoutToNetlist(top.name, layout.dbu)
         layers = {"Metal2": self.metal2, "Via1": self.via1, "Metal1": self.metal1,
                   "Cont": self.cont, "GatPoly": self.gatpoly, "gate": self.gate, "diff": self.diff}
@@ -273,8 +255,6 @@ def port_nets(conn: Connectivity, labels: list[Label], ports: list[Port], cell: 
     return found
 
 
-# ---- writing ----
-
 def um(v: int) -> str:
     """A length in nm as um, with no trailing zeros: 1440 -> 1.44, -220 -> -0.22."""
     return _decimal(v, NM_PER_UM, 3)
@@ -292,10 +272,8 @@ def _decimal(v: int, scale: int, digits: int) -> str:
 
 
 def rectangles(region: kdb.Region, what: str) -> list[kdb.Box]:
-    """The merged region as non-overlapping rectangles, in a fixed order.
-
-    Horizontal pieces are preferred, so a rail stays one full-width rectangle.
-    """
+    """The merged region as non-overlapping rectangles, in a fixed order."""
+    # prefer horizontal pieces, so a rail stays one full-width rectangle
     boxes = []
     for piece in region.merged().decompose_convex_to_region(kdb.Polygon.PO_horizontal).each():
         if not piece.is_box():
@@ -326,7 +304,7 @@ def pin_lines(port: Port, conn: Connectivity, net: kdb.Net) -> list[str]:
         diff = conn.area(net, conn.diff)
         if gate == 0 and diff == 0:
             raise LefError(f"pin {port.name} reaches no device: its net has no gate and no diffusion")
-        # ANTENNAMODEL must come before the gate area it qualifies; the diffusion area has no model.
+        # write the model before the gate area it qualifies; diffusion area has none
         if diff:
             out.append(f"    ANTENNADIFFAREA {um2(diff)} LAYER Metal1 ;")
         if gate:
@@ -340,13 +318,14 @@ def pin_lines(port: Port, conn: Connectivity, net: kdb.Net) -> list[str]:
 
 
 def write_lef(gds_path: str | Path, cdl_path: str | Path, cell: str) -> str:
-    """The LEF abstract of CELL from its GDS and CDL, as text; an unsound input raises LefError."""
+    """The LEF abstract of CELL as text; an unsound input raises LefError."""
     ports = read_ports(cdl_path, cell)
     layout, top = read_top(gds_path, cell)
     box = pr_boundary(layout, top)
     conn = Connectivity(layout, top)
     nets = port_nets(conn, top_labels(layout, top), ports, cell)
 
+    # header and macro
     signal = any(p.use == "SIGNAL" for p in ports)
     out = [
         f"# LEF abstract of {cell}, generated by `python -m entrysync.views.lef {cell}`",
@@ -363,12 +342,15 @@ def write_lef(gds_path: str | Path, cdl_path: str | Path, cell: str) -> str:
         "  SYMMETRY X Y ;",
         f"  SITE {SITE} ;",
     ]
+
+    # pins
     owned1, owned2 = kdb.Region(), kdb.Region()
     for port in ports:
         out += pin_lines(port, conn, nets[port.name])
         owned1 += conn.shapes(nets[port.name], conn.metal1)
         owned2 += conn.shapes(nets[port.name], conn.metal2)
-    # Port nets are whole connected pieces, so subtracting them cuts no other net's metal.
+
+    # obstructions
     obs = layer_lines([("Metal1", conn.metal1 - owned1), ("Metal2", conn.metal2 - owned2)],
                       "    ", "OBS")
     if obs:
@@ -376,8 +358,6 @@ def write_lef(gds_path: str | Path, cdl_path: str | Path, cell: str) -> str:
     out += [f"END {cell}", "", "END LIBRARY"]
     return "\n".join(out) + "\n"
 
-
-# ---- command line ----
 
 class _Parser(argparse.ArgumentParser):
     def error(self, message: str):  # one line, not argparse's usage block
@@ -402,7 +382,7 @@ def main(argv: list[str] | None = None) -> int:
     except LefError as e:
         print(f"lef: {e}", file=sys.stderr)
         return 1
-    except Exception as e:  # the CLI promises one line on any error, klayout's own included
+    except Exception as e:  # one line on any error, klayout's own included
         first = (str(e).splitlines() or [""])[0]
         print(f"lef: {type(e).__name__}: {first}", file=sys.stderr)
         return 1

@@ -1,45 +1,53 @@
 # entrysync
 
-Clock-domain-crossing synchroniser and reset cells for IHP SG13G2 (1.2 V devices). Every cell
-is a full-custom slice of one fixed height (3.78 um, the kit's CoreSite row), laid out from its
-transistor netlist by the project's own CP-SAT placer and router and written with klayout.db.
-Slices stack bit by bit into a synchroniser bank and sit in rows beside the kit's sg13g2_stdcell
-cells. The plan is the architecture document (kept beside the project); the slice template is
-described in docs/template.md.
+entrysync is a library of clock-domain-crossing synchroniser and reset cells for IHP SG13G2, on
+its 1.2 V devices. Every cell is a full-custom slice of one fixed height, 3.78 um, which is the
+PDK's CoreSite row. Each is laid out from its transistor netlist by the project's own CP-SAT
+placer and router and written with klayout.db. Slices stack bit by bit into a synchroniser bank
+and sit in rows beside the PDK's sg13g2_stdcell cells. The plan is "entrysync: architecture",
+kept beside the project, and the slice is described in "The entrysync slice template".
 
-## What it needs
+## Requirements
 
-- The IHP SG13G2 kit under `$PDK_ROOT` (the folder that holds `ihp-sg13g2`).
-- Python 3.11 with `venv`, KLayout, Magic, Netgen, ngspice (used through `signoff`).
-- **`signoff`**, the machine's sign-off command. It is the project's sign-off: the project
-  builds, `signoff run` judges. Only a run whose last line is **SIGNOFF PASS** is signed off.
-  SIGNOFF OPEN means that every failure stands on the pending list (signoff/pending).
+The IHP SG13G2 PDK must be installed under `$PDK_ROOT`, the folder that holds `ihp-sg13g2`. The
+project also needs Python 3.11 or newer with `venv`, and KLayout, Magic, Netgen and ngspice,
+which it uses through `signoff`.
 
-## Set up, build, check
+**`signoff`** is the sign-off command of the machine, and it is the project's sign-off. The
+project builds and `signoff run` judges. Only a run whose last line is **SIGNOFF PASS** is
+signed off. SIGNOFF OPEN means that every failure stands on the pending list, signoff/pending.
+
+## Set up, build and check
 
 ```
-python3 -m venv .venv && .venv/bin/pip install ortools==9.15.6755 klayout==0.30.12 numpy pytest
-make          # build CDL, GDS and LEF of every cell under build/
-make check    # unit tests, then: signoff run signoff/entrysync.toml
+make          # make .venv from pyproject.toml if needed, then build every cell under build/
+make check    # unit tests, then signoff run signoff/entrysync.toml
 ```
 
-`make views` copies the built CDL and LEF over the committed copies (cells/CELL/CELL.cdl,
-lef/CELL.lef); run it after a change that moves them, and commit the result. CI never runs it,
-so the `rebuilt` check compares two different files. `make gds CELL=name` remakes one cell.
-`make bench-ci` measures CPU time on two cores for docs/budget.md.
+`make` creates the virtual environment .venv with the pinned packages of pyproject.toml when it
+is missing or older than that file, and then builds the CDL, the layout solution, the GDS and
+the LEF of every cell under build/. `make check` runs the unit tests and then `signoff run` on
+what was just built.
 
-CI runs `bash .ci/run`, which installs the Python packages into `.venv`, runs `make check` and
-prints signoff/pending.
+`make views` copies the built CDL and LEF over the committed copies (cells/CELL/CELL.cdl and
+lef/CELL.lef). It must be run after a change that moves them, and the result committed. CI
+never runs it, so the `rebuilt` check compares two different files. `make gds CELL=name` solves
+and draws one cell again, and `make draw CELL=name` draws it again from its solution alone.
+`make bench-ci` measures the CPU time on two cores that "CPU budget" records.
+
+CI runs `bash .ci/run`. It installs with apt the system packages that a fresh machine may lack
+(python3-venv, make, patch and time), runs `make check` and prints signoff/pending.
 
 ## Layout of the repository
 
-| path | holds |
+| path | contents |
 |---|---|
-| rules/sg13g2.toml | the rule table: every rule value the generator uses, by the kit's rule name |
-| template/slice.toml | the slice template: height, rails, wells, implants, ties, bands, tracks, pins |
-| cells/CELL/ | CELL.sp (schematic source), CELL.cdl (generated, committed), layout.toml (generator input) |
-| entrysync/ | netlist reader, CDL writer, rule table, template; layout/ (placer, router, writer); views/ (LEF) |
+| rules/sg13g2.toml | the rule table, every rule value the generator uses, by the PDK's rule name |
+| template/slice.toml | the slice template with height, rails, wells, implants, ties, bands, tracks and pins |
+| cells/CELL/ | CELL.sp (schematic source), CELL.cdl (generated, committed) and layout.toml (generator input) |
+| entrysync/ | netlist reader, CDL writer, rule table and template, with layout/ (placer, router, writer) and views/ (LEF) |
 | lef/ | committed LEF views |
-| signoff/ | entrysync.toml (configuration), entrysync.limits.toml (locked specification), pending |
-| tests/ | pytest tests; cases/ (inputs written here), faults/ (planted bugs), fixtures/ |
-| docs/ | template.md, review.md, budget.md |
+| signoff/ | entrysync.toml (configuration), entrysync.limits.toml (locked specification) and pending |
+| tests/ | pytest tests, with cases/ (inputs written here), faults/ (planted bugs) and fixtures/ (files from elsewhere) |
+| doc/ | template.md, generator.md, budget.md and design_review.rst |
+| DEVELOPERS.md | how code, documents and tests are written here |

@@ -1,0 +1,255 @@
+# The generator
+
+The generator turns the schematic source of a cell into its CDL, its GDS and its LEF. This page
+describes the cdl writer, the rule table, the placer and the router, the drawing step and the
+LEF writer. Every command is run from the project root, and the project is run from its source
+tree, never installed.
+
+## The cdl writer
+
+The cdl writer makes the flat netlist that LVS compares with the layout. It reads
+cells/CELL/CELL.sp and cells/CELL/layout.toml and writes build/cdl/CELL.cdl. `make views`
+copies the result over the committed cells/CELL/CELL.cdl.
+
+```
+python -m entrysync.cdl CELL [--out FILE]
+```
+
+The schematic source is read by the project's own SPICE reader (`entrysync.netlist`). It takes
+the subset that the cell sources and the CDL use, which is comment lines, continuation lines,
+.SUBCKT and .ENDS, the *.PININFO comment, element lines and key=value parameters. Anything else
+is an error and is never skipped, so that no device or net is lost on the way to LVS. Numbers
+take the SPICE scale factors, where M is milli and MEG is mega, and a value with no scale factor
+is in base units (metres for w and l). A MOS device takes the parameters w, l, m and ng, and ng
+must be 1, because any other value would change w.
+
+Every call of a defined subcircuit is expanded. An inner net or device is named by its instance
+and its own name, joined by an underscore in lower case, so that X1 with net q gives x1_q. VDD,
+VSS and the nets bound to ports keep their names. The metastability testbench of the plan
+observes a stage by such a name, which `signoff extract` keeps (the plan, Section 9). Two
+different nets or devices that would share one flat name are an error. A call of an undefined
+subcircuit stays an X element, which the guard then refuses.
+
+The CDL starts with three comment lines that name the command and the sources. The sources are
+named relative to the project root, the nearest folder above the source that holds
+pyproject.toml, so that the bytes do not depend on the folder the command runs in. Each device
+is written as an M line with m, w and l, and widths are written with the shortest digits that
+read back as the same number, so that 740n and 0.74u both give 0.74u. The same input always
+gives the same bytes.
+
+Before the CDL is written, and wherever a CDL is read for layout, the guard checks it against
+what the PDK's KLayout LVS deck needs. The CDL is refused in the following cases.
+
+| case | reason |
+|---|---|
+| more or fewer than one subcircuit | a cell's CDL holds one |
+| an X line | the LVS deck reads the subcircuit form as an empty schematic |
+| any element letter other than M | the cells hold only MOS devices |
+| a model other than sg13_lv_nmos or sg13_lv_pmos | only the 1.2 V devices are used |
+| a port with no *.PININFO direction | the LEF writer takes each pin's direction from it |
+| a physical-only cell with a device, or with ports other than VDD and VSS | such a cell is drawn from the template alone |
+| a cell with logic and no M device | its schematic would be empty |
+
+A cell is physical-only when its layout.toml sets `physical_only = true`. An error is printed as
+one line starting with `entrysync.cdl: error:`, and the command then exits with 1.
+tests/test_cdl.py covers the writer, the guard and the reader, with inputs in tests/cases/cdl/.
+
+## The rule table
+
+rules/sg13g2.toml holds every width, spacing, enclosure, extension and area that the placer,
+the router and the writers use, each under the name of the rule in "SG13G2 Layout Rules". No
+rule value is written anywhere else in the code, and a rule that is not in the table is an
+error when it is read, never a default. Values may be stricter than the PDK's, never looser.
+Every length must lie on the manufacturing grid of 0.005 um, and areas are exempt.
+
+| field | meaning |
+|---|---|
+| value | the number, in um, or in um² for an area |
+| sense | `min` when ours must be at least the PDK's, `max` when at most, `exact` for a fixed size equal to the PDK's |
+| section | the section of "SG13G2 Layout Rules" that states the rule |
+| deck | `main` when the table deck of run_drc.py checks the rule, `maximal` when only sg13g2_maximal.drc does |
+| kit_key | the key in the PDK's rule values, where it is not the name with "." replaced by "_" |
+| text | the wording of the rule |
+
+Note that run_drc.py runs the maximal deck as well unless it is given --disable_extra_rules.
+
+tests/test_rules.py compares each entry with the PDK's rule values in
+$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json. A rule with
+no key there, such as M2.c1, is compared with the value that sg13g2_maximal.drc states in the
+description of its output ("... = 0.05"). The test fails on a looser, missing or unparsed entry,
+and on any rule that the code reads but the table lacks.
+
+The rules that the PDK relaxes inside the DigiBnd marker (16/0) are listed apart, under
+`digibnd`. Slices carry no DigiBnd marker, so the stricter values hold and the relaxed ones are
+never used. They are listed so that the choice is visible, and each must equal the PDK's value.
+
+## The placer and the router
+
+The layout is made in two steps. The solve places and routes the cell and writes the solution
+to build/layout/CELL.json, and the drawing step reads that file alone and writes
+build/gds/CELL.gds. A change that only alters geometry is therefore drawn again without a new
+solve.
+
+```
+python -m entrysync.layout solve CELL [--cdl C] [--solution S]
+python -m entrysync.layout draw CELL [--solution S] [--out G]
+```
+
+Each cell's generator input is cells/CELL/layout.toml.
+
+| key | meaning |
+|---|---|
+| `physical_only`, `sites` | a cell drawn from the template alone, such as entrysync_tap |
+| `[place] max_conflicts` | the conflict count of each placement step |
+| `[place] max_sites` | the widest cell the placement may take, in sites |
+| `[place] order` | device names, one for each gate column, in the order from left to right; `"\|"` between two names asks for an empty gate slot there |
+| `[route] max_conflicts` | the conflict count of the routing solve |
+| `[route] spare_sites` | sites added to the least width that the devices need |
+| `[route] offset` | free slots before the placement, 0 when not given |
+| `[route] margin` | how many slots each net's window reaches past its outermost terminals |
+| `[route] rounds` | rounds of negotiated routing that propose trees, 30 when not given |
+| `[route] reserve` | pins that hold one Metal1 track from edge to edge, by its height in um |
+| `[pins]` | `left` or `right` for each signal pin that must have its access places on that side |
+
+Every CP-SAT solve runs with one worker, the random seed 1 and a limit by conflict count, never
+by seconds. A solve that ends INFEASIBLE is an error, and the error names the constraint groups
+of a sufficient set of assumptions for the infeasibility, read from one further solve in which
+each group stands behind an assumption literal. A solve that ends UNKNOWN at its count is an
+error that names the count, and for routing the window margin too. Neither ever falls back to
+another layout. The same inputs give the same solution and the same GDS bytes.
+
+### Devices and columns
+
+Each M line of the CDL is a device. A device wider than its band is folded into the fewest equal
+fingers that fit the band, and a width that does not split into fingers on the 5 nm grid is an
+error. The finger count is fixed before placement. The i-th NMOS of a gate net is paired with
+its i-th PMOS into one gate column, and a device with no partner gets a column of its own.
+Devices with m above 1 are refused.
+
+### Placement
+
+The placement chooses the order of the columns and the flip of each device, so that neighbours
+share a diffusion where the nets that touch are equal, and leave one empty gate slot (a break)
+where they are not. A lower bound on the breaks is computed from the folded netlist first. In
+each row, the devices are the edges of a graph whose nodes are nets, and a connected part of it
+with 2k odd nets needs at least k strips of diffusion (one when k is 0). Strips are parted by a
+break or by a column with no device in that row, so the bound of a row is the strip count less
+one less the columns without a device in it, and the bound of the cell is the larger of its two
+rows.
+
+The first step minimises the breaks and stops at the first solution that meets the bound. The
+bound only stops the search and is never a constraint, so a result above it is legal at the
+count, and its gap is reported. The second step fixes that break count and minimises, first,
+the density (the most nets that cross one cut between gate slots, which is the number of
+horizontal tracks the router needs there) and then the sum of the nets' spans over column
+positions. Pin sides and the column order of layout.toml are hard constraints in both steps.
+The solution file reports the bound, the breaks, the gap, the density and the status and
+conflict count of each step.
+
+### Routing
+
+The placement sits in the cell at the offset of layout.toml, and the cell is the least width
+the devices need plus the spare sites. Metal1 runs on the template's six tracks at every slot,
+and Metal2 runs vertically on the slots, never within 0.42 um of a rail. Each source or drain
+that must be joined is contacted on a track whose contact window lies inside its Activ, and
+each gate on the gate track, over itself or, through a short GatPoly jog, over the diffusion
+slot beside it when no gate stands two slots away.
+
+Each net may use only the slots of its window, which reaches `margin` slots past its outermost
+terminals. A supply net's window is the union of such reaches around each of its terminals,
+because each of them only needs to reach the rail. Before any solve, each net is checked on its
+own. Its terminals must join through the free grid points of its window, and a pin must find in
+its window a place for its access runs. Otherwise the build stops and names the net and the
+margin. A window is never widened automatically.
+
+The routing is a choice among trees. Negotiated routing proposes them. In each round every net
+is routed again by a shortest-path search from its tree to each of its terminals in turn,
+against the others' present trees and a history cost on every place that was contested in
+earlier rounds, and after each round CP-SAT picks, of all the trees found so far, the mix with
+the fewest pairs that come too near. A pin is first routed as a plain net, and that tree stands
+if its own horizontal Metal1 gives the access places. Otherwise the search starts from an
+access run, which is one horizontal run or two runs of equal span on two tracks, and the
+nearest runs are tried. Every tree is drawn on its own with klayout.db and checked for the rules
+that one net must keep by itself. These are the width, space and notch and the least area of
+Metal1 and Metal2, and the space of Via1. A tree that breaks one of them is dropped.
+
+The CP-SAT routing model then chooses one tree for each net. Each element of the grid (a Metal1
+or Metal2 node, a wire between two nodes, a Via1, a rail connection, a contact and a gate pad)
+is on exactly when the chosen tree holds it. Two nets never use shapes that overlap or come
+within their layer's spacing. The shapes are the boxes that the drawing step draws, and the
+spacing is the rule table's. A pair that a larger shape's own node already keeps apart is left
+out. Each signal pin must offer two places for the block router's Via1 at every phase of the
+Metal2 track grid. The objective is the least cost of wire and vias, weighted as in the
+negotiation, and then the most source and drain contacts.
+
+The constraint groups are `spacing`, `pin_access`, and `trees:NET` for each net, which holds
+the choice of one tree. Contacts and gate pads need no group, because every tree of a net
+reaches each of its terminals.
+
+### Drawing
+
+The drawing step places one instance of entrysync_tap at every site, draws each device's Activ,
+GatPoly and contacts, and draws each net's metal from the same boxes that the tree check used. A
+pin is labelled on Metal1 (8/25 and 8/2) on its first access run. The step repairs nothing.
+After drawing it measures each island of Metal1 and Metal2 against M1.d and M2.d and stops with
+an error if one is too small. entrysync_tap is drawn by the same function in every GDS that
+holds it, with its pins and labels, so that a flow that merges several GDS files finds one
+definition. tests/test_layout.py compares the entrysync_tap of every built GDS with
+build/gds/entrysync_tap.gds.
+
+## The LEF writer
+
+The LEF writer makes the abstract of a cell from its GDS and its CDL. The abstract tells a
+router the size and site of the cell, where the metal of each port lies, how much gate and
+diffusion each signal pin reaches, and which other metal it must avoid.
+
+```
+python -m entrysync.views.lef CELL [--gds G] [--cdl C] [--out L]
+```
+
+The inputs default to build/gds/CELL.gds and build/cdl/CELL.cdl and the output to
+build/lef/CELL.lef. Any error, KLayout's own included, is printed as one line starting with
+`lef:`, and the command then exits with 1.
+
+| LEF statement | written from |
+|---|---|
+| CLASS | CORE for a cell with a signal pin, CORE WELLTAP for a cell with supplies only |
+| SIZE, ORIGIN 0 0 | the prBoundary (189/4), one rectangle at the origin, one site high and whole sites wide |
+| SITE, SYMMETRY X Y | the site of the slice template, CoreSite |
+| PIN order and DIRECTION | the .SUBCKT line and *.PININFO of the CDL (I is INPUT, O is OUTPUT, B is INOUT) |
+| USE | POWER for VDD and GROUND for VSS, both with SHAPE ABUTMENT, and SIGNAL for every other pin |
+| ANTENNAGATEAREA, ANTENNAMODEL OXIDE1 | the gate area that the pin's net reaches |
+| ANTENNADIFFAREA | the diffusion area that the pin's net reaches |
+| PORT | the merged Metal1 and Metal2 of the pin's net |
+| OBS | all other Metal1 and Metal2, the metal left when the port nets are taken away (each is a whole connected piece, so no other net is cut) |
+
+The GDS must have a database unit of 0.001 um, because the numbers are written from whole
+database units. The nets are found by connectivity in klayout.db, from Metal2 through Via1 and
+Metal1 and through Cont down to GatPoly and diffusion. Diffusion is Activ NOT GatPoly, so the
+source and the drain of a device are separate nodes, and the gate (GatPoly AND Activ) joins the
+net of its GatPoly and touches no diffusion. The shapes of subcells are flattened. A port's net
+is named by the text label on Metal1 (8/25) or Metal2 (10/25) that lies on it in the top cell
+itself, while labels in subcells name nothing. A label on no metal, a label that names no port,
+two port labels on one net, one name on two nets, a port with no label and a signal pin that
+reaches no device are all errors.
+
+The abstract starts with two comment lines that name the command and the inputs and say that the
+file must not be edited. ANTENNAMODEL is written before the gate area that it qualifies, and the
+diffusion area carries no model. The metal is written as merged rectangles in a fixed order,
+with horizontal pieces preferred so that a rail stays one full-width rectangle, and a shape that
+is not Manhattan is an error. The abstract holds no date or time, so the same inputs give the
+same bytes.
+
+tests/test_lef.py draws toy cells with klayout.db and writes their GDS to a temporary folder,
+because GDS files are never committed. Their CDLs are kept in tests/cases/lef/. The toy inverter
+has a prBoundary of 1.44 × 3.78 um, Metal1 rails VSS and VDD, and one NMOS and one PMOS that
+share a GatPoly stripe. Its gate contact lies under a Metal1 pad labelled A, its drain contacts
+under a Metal1 strap labelled Y, and its source contacts are strapped to the rails. One
+unlabelled piece of Metal1 must land in OBS.
+
+tests/test_antenna.py checks the committed LEF of entrysync_inv_x1 against a hand calculation
+from its schematic. Every gate is Gat.a (0.13 um) long, so the gate area on A is
+(Wn + Wp) × 0.13 um. Each drain is unshared, so its Activ runs from the edge of the gate to the
+far edge of the Cont plus Cnt.c. That is a slot (0.255 um, half the contacted-poly pitch) plus
+Cnt.a / 2 plus Cnt.c minus Gat.a / 2, or 0.34 um, and the diffusion area on Y is
+(Wn + Wp) × 0.34 um.

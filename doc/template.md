@@ -1,0 +1,139 @@
+# The entrysync slice template
+
+Every entrysync cell is a slice of one height, laid out on one grid. The numbers are kept in
+template/slice.toml and the rule values in rules/sg13g2.toml, and the placer, the router and
+the writers read those two files and nothing else. This page draws the template and says where
+each number comes from. Rule names are those of "SG13G2 Layout Rules". All lengths are in um,
+and the origin of a cell is the lower-left corner of its prBoundary.
+
+## The slice in y
+
+```
+ y (um)
+ 4.17 ─────────────────────────────────────────── NWell top (NW.e, 0.24 past the n+ tie)
+ 3.93 ┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄ n+ tie Activ 3.63 … 3.93, one Cont a site
+ 4.00 ███████████████████████████████████████████ VDD rail, Metal1 3.56 … 4.00
+ 3.78 ═══════════════════════════════════════════ cell top (prBoundary)
+ 3.60 ─────────────────────────────────────────── pSD band top (pSD.d1, 0.03 below the n+ tie)
+ 3.30 ┌─────────────────────────────────────────┐ PMOS band top (pSD.i, 0.30 inside pSD)
+ 2.94 │ · · · · · · · · · · · · · · · · · · · · │ Metal1 track 6   PMOS contacts
+ 2.52 │ · · · · · · · · · · · · · · · · · · · · │ Metal1 track 5   PMOS contacts
+ 2.10 │ · · · · · · · · · · · · · · · · · · · · │ Metal1 track 4   (no contact window)
+ 2.06 └─────────────────────────────────────────┘ PMOS band bottom (NW.c, 0.31 inside NWell)
+ 1.76 ─────────────────────────────────────────── pSD band bottom
+ 1.75 ─────────────────────────────────────────── NWell bottom
+ 1.68   · · · · · · · · · · · · · · · · · · · ·   Metal1 track 3   every gate contact
+ 1.44 ┌─────────────────────────────────────────┐ NMOS band top (NW.d, 0.31 below NWell)
+ 1.26 │ · · · · · · · · · · · · · · · · · · · · │ Metal1 track 2   NMOS contacts
+ 0.84 │ · · · · · · · · · · · · · · · · · · · · │ Metal1 track 1   NMOS contacts
+ 0.48 └─────────────────────────────────────────┘ NMOS band bottom (pSD.j, 0.30 from the tie's pSD)
+ 0.18 ─────────────────────────────────────────── pSD tie strip -0.18 … 0.18
+ 0.00 ═══════════════════════════════════════════ cell bottom and VSS rail, Metal1 -0.22 … 0.22
+      ┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄┄ p+ tie Activ -0.15 … 0.15, one Cont a site
+```
+
+| item | value | reason |
+|---|---|---|
+| site | CoreSite, 0.48 um × 3.78 um | the PDK's site, so slices share rows with sg13g2_stdcell |
+| height | 3.78 um, 9 Metal1 pitches of 0.42 um | one row |
+| rails | Metal1 0.44 um wide on y = 0 (VSS) and y = 3.78 um (VDD), full width | abutment with the PDK's rails |
+| NWell | y = 1.75 … 4.17 um, x = −0.24 … w + 0.24 um | merges with a neighbour's and with the bit above in a bank |
+| pSD | tie strip y = −0.18 … 0.18 um, PMOS band 1.76 … 3.60 um, x = −0.07 … w + 0.07 um | the same edges as the PDK's cells, so no implant notch at a junction |
+| ties | p+ Activ −0.15 … 0.15 um and n+ Activ 3.63 … 3.93 um, one Cont each at the site's centre (x = 0.24 um) | drawn by entrysync_tap, one instance a site |
+| NMOS band | 0.48 … 1.44 um | pSD.j (0.30 um) above the pSD tie strip, NW.d (0.31 um) below NWell |
+| PMOS band | 2.06 … 3.30 um | NW.c (0.31 um) inside NWell, pSD.i (0.30 um) inside the pSD band |
+| Metal1 tracks | 0.84, 1.26, 1.68, 2.10, 2.52, 2.94 um | 0.42 um pitch, because tracks at 0.42 and 3.36 um would come within M1.b of the rails |
+| gate track | 1.68 um, the only track between the bands | a gate Cont there keeps Cnt.e (0.14 um) from both bands |
+| Metal2 | vertical, on slots, 0.42 um or more from both rails | a neighbour above or below never meets it |
+| DigiBnd | not drawn | the rules relaxed inside DigiBnd (Cnt.c to 0.05 um) are never used |
+
+The device bands are stated in the template as final numbers. tests/test_template.py derives
+them again from the rule table and the stripes above, with `entrysync.template.derive_bands`.
+The NMOS band starts above the substrate tie, clear of its Activ by Act.b and by the Gat.c end
+cap plus Gat.d, and clear of its pSD strip by pSD.d and pSD.j. It ends NW.d below the NWell and
+pSD.j below the pSD band. The PMOS band starts NW.c inside the NWell and pSD.c and pSD.i inside
+the pSD band. It ends below the n+ tie by Act.b and by Gat.c plus Gat.d, and pSD.c and pSD.i
+inside the top of the pSD band. Of these terms, pSD.j binds the lower NMOS edge and pSD.i the
+upper PMOS edge.
+
+## The grid in x
+
+Gates sit on one contacted-poly pitch of 0.51 um, the sum of a GatPoly of 0.13 um (Gat.a), two
+Cont-to-GatPoly spaces of 0.11 um (Cnt.f) and a Cont of 0.16 um (Cnt.a). The other candidates
+are smaller. Cont to Cont needs 0.34 um (Cnt.a + Cnt.b), two gate-contact pads need 0.48 um
+(Cnt.d, Gat.b) and two Metal1 pads over Conts need 0.44 um (M1.c1, M1.b). A slot is half the
+pitch, 0.255 um, and slot k lies at x = 0.255 + 0.255 k um. Within a device row, slots
+alternate between a diffusion contact and a gate, and every slot is also a Metal1 routing
+column. The first slot keeps half of Act.b (0.105 um) between the Activ edge and the cell's
+left edge, and the cell width rounds up to whole sites.
+
+Source and drain contacts sit on tracks only, where the device's Activ encloses the Cont by
+Cnt.c (0.07 um) in y. These are the tracks at 0.84 and 1.26 um in the NMOS band and at 2.52 and
+2.94 um in the PMOS band. The track at 2.10 um has no contact window, because a Cont there needs
+Activ down to 2.10 − 0.08 − 0.07 = 1.95 um, and the PMOS band starts at 2.06 um, above even the
+Cont's lower edge at 2.02 um. A gate is contacted on the track at 1.68 um, either over itself or,
+through a GatPoly jog, over the diffusion slot beside it when the gate slot beyond holds no gate.
+
+## Pins
+
+Every signal pin is Metal1. The block router of the ihp-sg13g2 platform of
+OpenROAD-flow-scripts lays Metal2 tracks at x = 0.42 k um, and its Via1 (Via1_XX) carries a
+piece of Metal1 of 0.29 um × 0.21 um. A pin offers an access place where its Metal1 runs under
+the whole width of that piece on a track and no other net comes within M1.b of it. The
+project's router requires two such places at every offset of the cell against the track grid,
+which is all 84 offsets of 5 nm, and so in both orientations. tests/test_pins.py counts them
+again on the written GDS, apart from the router's own model. A horizontal run of four slot
+steps (1.18 um of Metal1) gives two places at every offset, and so do two runs of three steps
+on different tracks.
+
+This rule is stricter than the PDK's own cells. By its LEF, pin A of sg13g2_inv_1 is 0.315 um
+wide, so that piece fits on it only where a track falls within a window of 0.025 um. This is a
+reading of the LEF, not a run of the block router. The rule costs area, and entrysync_inv_x1 is
+4 sites (1.92 um) wide where the PDK's sg13g2_inv_1 is 3 sites, in the run of `make` that "CPU
+budget" records.
+
+## The tap in every slice
+
+Each slice places one instance of entrysync_tap per site, as a GDS subcell at x = 0.48 k um.
+entrysync_tap is a one-site row cell with rails, NWell, pSD and the two ties and nothing else.
+Tie contacts are therefore never more than 0.48 um apart, and the latch-up rules LU.a and LU.b
+(20 um) hold at any width. Its LEF class is CORE WELLTAP.
+
+The subcell in a slice is drawn by the same function as build/gds/entrysync_tap.gds, with the
+Metal1 pin shapes (8/2) and the labels VDD and VSS (8/25) of the standalone cell. A flow that
+merges the GDS of several cells, as OpenROAD-flow-scripts does, then finds one definition of
+entrysync_tap, and no shape of it is drawn twice. The slice labels its own rails in the top cell
+as well, where `signoff` and the PDK's LVS deck read them.
+
+The `original` check of `signoff` leaves cells with no device out of its comparison and says so
+in a note, so tests/test_original.py stands in for it. The test reads the PDK's GDS where it
+lies under $PDK_ROOT and copies nothing of it. It compares the Activ, GatPoly and Metal1 of
+entrysync_tap with those of every PDK cell of the same size, in all eight orientations, after
+moving each to the origin. entrysync_tap differs from each of them. sg13g2_fill_1, for one,
+carries an Activ filler and a GatPoly piece.
+
+## The PDK's KLayout LVS deck
+
+The project's own second LVS run with the PDK's run_lvs.py is not built yet and waits in
+signoff/pending under entrysync-own:klvs. When it is built, it must not read the script's exit
+code as the verdict ("Design review findings", DR-15). The table gives the behaviour of the deck,
+run on build/gds/entrysync_inv_x1.gds on 2026-12-19 with `--combine_devices` by the command
+below it.
+
+| reference netlist | what run_lvs.py printed | exit code |
+|---|---|---|
+| the CDL of the cdl writer (M lines) | `Congratulations! Netlists match.` | 0 |
+| the same CDL with `XMN0`, `XMP0` (subcircuit form) | `Netlists don't match`, `Errors 1` | 0 |
+| the CDL of the cdl writer, with `--disable_tap_extraction` | `run_lvs.py: error: unrecognized arguments: --disable_tap_extraction` | 2 |
+
+```
+python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py \
+  --layout=entrysync_inv_x1.gds --netlist=entrysync_inv_x1.cdl \
+  --topcell=entrysync_inv_x1 --run_dir=lvs --combine_devices
+```
+
+The first row also shows that the default leaves the ties out of the comparison. The slice
+holds four entrysync_tap instances with eight tie contacts, and it matches a reference with no
+tie device. The `--help` of this PDK version lists no --disable_tap_extraction option, and the
+run adds the flag as soon as it does. The cdl writer refuses a CDL in subcircuit form before any
+LVS sees it (tests/test_cdl.py).
