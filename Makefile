@@ -1,53 +1,70 @@
-# entrysync: build every view under build/, copy built views over the committed ones, check.
-#   make            build CDL, GDS and LEF of every cell under build/
-#   make views      copy built CDL and LEF over the committed copies (run by a developer, then commit)
-#   make check      unit tests, then `signoff run signoff/entrysync.toml`, whole, on what was just built
-#   make gds CELL=X remake one cell's CDL and GDS (the faults' build step)
-#   make bench-ci   CPU time of `make` and of `signoff run` under taskset -c 0,1 (docs/budget.md)
-
-PYTHON ?= .venv/bin/python
-CELLS  := entrysync_tap entrysync_inv_x1
+PYTHON := .venv/bin/python
+VENV := .venv/installed
+CELLS := entrysync_tap entrysync_inv_x1
 export PDK := ihp-sg13g2
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
 endif
 
 CDL := $(CELLS:%=build/cdl/%.cdl)
+SOLUTION := $(CELLS:%=build/layout/%.json)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
-GENERATOR := $(wildcard entrysync/*.py entrysync/layout/*.py) rules/sg13g2.toml template/slice.toml
+SOLVER := $(filter-out entrysync/layout/draw.py,$(wildcard entrysync/*.py entrysync/layout/*.py)) \
+	rules/sg13g2.toml template/slice.toml
+DRAWER := entrysync/layout/draw.py entrysync/layout/__main__.py entrysync/layout/grid.py \
+	entrysync/layers.py rules/sg13g2.toml template/slice.toml
 
-.PHONY: all views check test signoff gds clean bench-ci
-all: $(CDL) $(GDS) $(LEF)
+.PHONY: all views check test signoff gds draw clean bench-ci print-cells
+all: $(VENV) $(CDL) $(SOLUTION) $(GDS) $(LEF)
+
+# venv from the pins of pyproject.toml, made again when that file changes
+$(VENV): pyproject.toml
+	rm -rf .venv
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --no-cache-dir $$(python3 -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(p["dependencies"] + p["optional-dependencies"]["test"]))')
+	touch $@
 
 .SECONDEXPANSION:
-build/cdl/%.cdl: cells/$$*/$$*.sp cells/$$*/layout.toml entrysync/cdl.py entrysync/netlist.py
+build/cdl/%.cdl: cells/$$*/$$*.sp cells/$$*/layout.toml entrysync/cdl.py entrysync/netlist.py | $(VENV)
 	$(PYTHON) -m entrysync.cdl $* --out $@
 
-build/gds/%.gds: build/cdl/%.cdl cells/$$*/layout.toml $(GENERATOR)
-	$(PYTHON) -m entrysync.layout $* --cdl $< --out $@
+build/layout/%.json: build/cdl/%.cdl cells/$$*/layout.toml $(SOLVER) | $(VENV)
+	$(PYTHON) -m entrysync.layout solve $* --cdl $< --solution $@
 
-build/lef/%.lef: build/gds/%.gds build/cdl/%.cdl entrysync/views/lef.py
+build/gds/%.gds: build/layout/%.json $(DRAWER) | $(VENV)
+	$(PYTHON) -m entrysync.layout draw $* --solution $< --out $@
+
+build/lef/%.lef: build/gds/%.gds build/cdl/%.cdl entrysync/views/lef.py | $(VENV)
 	$(PYTHON) -m entrysync.views.lef $* --gds $< --cdl build/cdl/$*.cdl --out $@
 
-gds:
+# one cell again, whatever the time stamps say: solve and draw, or draw alone
+gds: | $(VENV)
 	@test -n "$(CELL)" || { echo "make gds needs CELL=name"; exit 2; }
 	$(PYTHON) -m entrysync.cdl $(CELL) --out build/cdl/$(CELL).cdl
-	$(PYTHON) -m entrysync.layout $(CELL) --cdl build/cdl/$(CELL).cdl --out build/gds/$(CELL).gds
+	$(PYTHON) -m entrysync.layout solve $(CELL) --cdl build/cdl/$(CELL).cdl
+	$(PYTHON) -m entrysync.layout draw $(CELL)
+
+draw: | $(VENV)
+	@test -n "$(CELL)" || { echo "make draw needs CELL=name"; exit 2; }
+	$(PYTHON) -m entrysync.layout draw $(CELL)
 
 views: all
 	mkdir -p lef
 	for c in $(CELLS); do cp build/cdl/$$c.cdl cells/$$c/$$c.cdl; cp build/lef/$$c.lef lef/$$c.lef; done
 
-test:
+test: all
 	$(PYTHON) -m pytest -q
 
 signoff: all
 	signoff run signoff/entrysync.toml
 
-check: all test signoff
+check: test signoff
 
-bench-ci:
+print-cells:
+	@echo $(CELLS)
+
+bench-ci: $(VENV)
 	bash tests/bench_ci.sh
 
 clean:
