@@ -1,27 +1,30 @@
-"""The placer and router: their errors, their determinism, and the pins they make."""
+import json
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from entrysync.cdl import check_cdl
-from entrysync.layout.__main__ import layout_cell, max_span_for
+from entrysync.layout.__main__ import draw_cell, layout_cell, max_span_for, solve_cell
 from entrysync.layout.config import ConfigError, load_config
-from entrysync.layout.devices import DeviceError, devices_from_cdl, pair_columns
+from entrysync.layout.devices import Column, Device, DeviceError, devices_from_cdl, pair_columns
 from entrysync.layout.draw import write_gds
 from entrysync.layout.grid import build_grid
-from entrysync.layout.place import place
-from entrysync.layout.route import route
-from entrysync.layout.solve import SolveError
+from entrysync.layout.place import PlaceError, break_bound, place
+from entrysync.layout.route import RouteError, RouteSettings, route
+from entrysync.layout.shapes import NetCheck
+from entrysync.layout.solve import GroupedModel, SolveError, solve
 from entrysync.rules import load_rules
 from entrysync.template import load_template
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "layout"
+RULES = load_rules(ROOT / "rules/sg13g2.toml")
 
 
 @pytest.fixture(scope="module")
 def grid():
-    return build_grid(load_rules(ROOT / "rules/sg13g2.toml"), load_template(ROOT / "template/slice.toml"))
+    return build_grid(RULES, load_template(ROOT / "template/slice.toml"))
 
 
 def columns_of(path: Path, grid):
@@ -29,10 +32,20 @@ def columns_of(path: Path, grid):
     return flat, pair_columns(devices_from_cdl(flat.name, [vars(m) for m in flat.mos()], grid))
 
 
+def nmos(name, d, g, s="VSS"):
+    return Device(name, "n", d, g, s, 500, 130)
+
+
+def pmos(name, d, g, s="VDD"):
+    return Device(name, "p", d, g, s, 500, 130)
+
+
 def test_grid_pitch_is_the_contacted_poly_pitch(grid):
-    # GatPoly 0.13 + two Cnt.f 0.11 + Cnt.a 0.16 = 0.51 um; the slot is half of it.
+    # GatPoly 0.13 + two Cnt.f 0.11 + Cnt.a 0.16 = 0.51 um; the slot is half of it
     assert grid.pitch == 510 and grid.h == 255
 
+
+# placement
 
 def test_an_impossible_width_names_its_constraint_group(grid):
     _, cols = columns_of(CASES / "buf2.cdl", grid)
@@ -43,15 +56,8 @@ def test_an_impossible_width_names_its_constraint_group(grid):
 def test_the_placer_shares_diffusions_of_the_buffer(grid):
     _, cols = columns_of(CASES / "buf2.cdl", grid)
     p = place("buf2", cols, {"A": "left", "X": "right"}, 10000)
-    # Two inverters share VSS and VDD diffusions: no break, two gate slots.
     assert p.span == 2
-
-
-def test_a_conflict_limit_of_one_is_an_unknown_error(grid):
-    flat, cols = columns_of(ROOT / "cells/entrysync_inv_x1/entrysync_inv_x1.cdl", grid)
-    pl = place("inv", cols, {}, 1000)
-    with pytest.raises(SolveError, match="UNKNOWN at the limit max_number_of_conflicts = 1"):
-        route("inv", pl, grid, dict(flat.pininfo), {"A": "left", "Y": "right"}, 1, 1)
+    assert p.solve["bound"] == 0 and p.solve["breaks"] == 0 and p.solve["step1"]["stopped_at_target"]
 
 
 def test_a_conflict_limit_must_be_a_count(grid):
@@ -60,12 +66,67 @@ def test_a_conflict_limit_must_be_a_count(grid):
         place("buf2", cols, {}, 0)
 
 
-def test_a_device_wider_than_its_band_is_refused(grid):
-    mos = [dict(name="N0", model="sg13_lv_nmos", d="Y", g="A", s="VSS", b="VSS", w_um=0.97, l_um=0.13, m=1)]
-    with pytest.raises(DeviceError, match="folding"):
-        devices_from_cdl("wide", mos, grid)
-    mos[0]["w_um"] = 0.96
-    assert devices_from_cdl("wide", mos, grid)[0].w == 960
+def test_the_column_order_is_kept_and_checked(grid):
+    _, cols = columns_of(CASES / "buf2.cdl", grid)
+    p = place("buf2", cols, {}, 10000, order=["N1", "|", "N0"])
+    assert [c.column.n.name for c in p.columns] == ["N1", "N0"] and p.span == 3
+    for bad in (["N9"], ["N0", "P0"], ["N0", "|"], ["|", "N0"]):
+        with pytest.raises(PlaceError):
+            place("buf2", cols, {}, 10000, order=bad)
+
+
+# the lower bound on diffusion breaks, counted by hand
+
+def test_bound_of_an_inverter_chain():
+    # two inverters share VSS: nets Y, X odd, one strip, no break
+    two = [Column("A", nmos("N0", "Y", "A"), pmos("P0", "Y", "A")),
+           Column("Y", nmos("N1", "X", "Y"), pmos("P1", "X", "Y"))]
+    assert break_bound(two) == 0
+    # three inverters on VSS: Y1, Y2, Y3 and VSS odd, two strips, one break
+    three = two + [Column("X", nmos("N2", "Z", "X"), pmos("P2", "Z", "X"))]
+    assert break_bound(three) == 1
+
+
+def test_bound_takes_the_worse_row_in_either_order():
+    # one row of three inverters on its rail (two strips), the other a series chain (one strip)
+    def cells(worse):
+        rows = {"n": [nmos("N0", "Y1", "A"), nmos("N1", "Y2", "B"), nmos("N2", "Y3", "C")],
+                "p": [pmos("P0", "p1", "A"), pmos("P1", "p2", "B", "p1"), pmos("P2", "Y3", "C", "p2")]}
+        if worse == "p":
+            rows = {"n": [Device(d.name, "n", d.d, d.g, "VSS" if d.s == "VDD" else d.s, 500, 130) for d in rows["p"]],
+                    "p": [Device(d.name, "p", d.d, d.g, "VDD", 500, 130) for d in rows["n"]]}
+        return [Column(g, rows["n"][i], rows["p"][i]) for i, g in enumerate("ABC")]
+    assert break_bound(cells("n")) == 1
+    assert break_bound(cells("p")) == 1
+
+
+def test_a_column_with_one_device_parts_the_other_row():
+    # two PMOS that share no net need two strips; a column with only an NMOS parts them freely
+    parted = [Column("A", nmos("N0", "Y", "A"), pmos("P0", "a", "A")),
+              Column("B", None, pmos("P1", "b", "B", "c"))]
+    assert break_bound(parted) == 1
+    assert break_bound(parted + [Column("C", nmos("N2", "Z", "C"), None)]) == 0
+
+
+def test_folding_comes_before_the_bound(grid):
+    # three inverters on VSS; the widest folds into two fingers, so VSS and Y3 turn even
+    mos = [dict(name=f"N{i}", model="sg13_lv_nmos", d=f"Y{i}", g=f"A{i}", s="VSS", b="VSS",
+                w_um=w, l_um=0.13, m=1) for i, w in enumerate((0.5, 0.5, 1.5))]
+    devices = devices_from_cdl("fold", mos, grid)
+    assert [(d.name, d.w) for d in devices] == [("N0", 500), ("N1", 500), ("N2_f0", 750), ("N2_f1", 750)]
+    assert break_bound(pair_columns(devices)) == 0
+    unfolded = [Column(f"A{i}", nmos(f"N{i}", f"Y{i}", f"A{i}"), None) for i in range(3)]
+    assert break_bound(unfolded) == 1
+
+
+def test_a_device_is_folded_into_the_fewest_fingers_on_the_grid(grid):
+    def one(w):
+        return [dict(name="N0", model="sg13_lv_nmos", d="Y", g="A", s="VSS", b="VSS", w_um=w, l_um=0.13, m=1)]
+    assert [d.w for d in devices_from_cdl("w", one(0.96), grid)] == [960]
+    assert [d.w for d in devices_from_cdl("w", one(0.97), grid)] == [485, 485]
+    assert [d.w for d in devices_from_cdl("w", one(2.88), grid)] == [960, 960, 960]
+    with pytest.raises(DeviceError, match="off the"):
+        devices_from_cdl("w", one(2.0), grid)
 
 
 def test_a_device_of_another_kit_is_refused(grid):
@@ -74,34 +135,146 @@ def test_a_device_of_another_kit_is_refused(grid):
         devices_from_cdl("odd", mos, grid)
 
 
+# routing
+
+def inv_route(grid, **settings):
+    flat, cols = columns_of(ROOT / "cells/entrysync_inv_x1/entrysync_inv_x1.cdl", grid)
+    pl = place("inv", cols, {"A": "left", "Y": "right"}, 1000)
+    base = dict(max_conflicts=200000, spare_sites=1, margin=4, rounds=30)
+    base.update(settings)
+    return route("inv", pl, grid, RULES, dict(flat.pininfo), {"A": "left", "Y": "right"}, RouteSettings(**base))
+
+
+def pigeons(n):
+    gm = GroupedModel()
+    m = gm.model
+    x = {(p, h): m.NewBoolVar(f"x{p}_{h}") for p in range(n + 1) for h in range(n)}
+    holes = gm.group("holes")
+    for p in range(n + 1):
+        m.AddBoolOr([x[p, h] for h in range(n)])
+    for h in range(n):
+        for p in range(n + 1):
+            for q in range(p + 1, n + 1):
+                m.AddBoolOr([x[p, h].Not(), x[q, h].Not()]).OnlyEnforceIf(holes)
+    return gm
+
+
+def test_a_conflict_limit_of_one_is_an_unknown_error_naming_the_margin():
+    # eight pigeons in seven holes: undecided after one conflict with the pinned OR-Tools
+    with pytest.raises(SolveError, match="UNKNOWN at the limit max_number_of_conflicts = 1; window margin 4"):
+        solve(pigeons(7), "pigeons", 1, limit_note="; window margin 4")
+
+
+def test_an_infeasible_model_names_its_group_from_one_solve():
+    with pytest.raises(SolveError, match=r"INFEASIBLE; conflicting constraint group\(s\): holes"):
+        solve(pigeons(3), "pigeons", 100000)
+
+
+def test_a_window_too_small_fails_naming_its_net(grid):
+    # one slot short of the output pin's access runs: stopped before the solve
+    with pytest.raises(RouteError, match=r"pin Y has no place for an access run inside its window \(margin 1 slots\)"):
+        inv_route(grid, margin=1)
+    # one slot more passes the check, but the trees found do not fit together: the solve names them
+    with pytest.raises(SolveError, match=r"INFEASIBLE; conflicting constraint group\(s\): .*trees:Y"):
+        inv_route(grid, margin=2)
+    assert inv_route(grid, margin=3).sites == 4
+
+
+def test_a_reserved_track_must_be_a_free_track_of_a_pin(grid):
+    with pytest.raises(RouteError, match="no free Metal1 track"):
+        inv_route(grid, reserve={"A": grid.tracks[grid.gate_track]})
+    with pytest.raises(RouteError, match="no signal pin"):
+        inv_route(grid, reserve={"VSS": grid.tracks[3]})
+
+
 def test_layout_toml_guards(tmp_path):
     cell = tmp_path / "cells" / "x_cell"
     cell.mkdir(parents=True)
     f = cell / "layout.toml"
-    f.write_text('cell = "x_cell"\n[place]\nmax_conflicts = 10\n[route]\nmax_conflicts = 10\nspare_sites = 0\n')
-    assert load_config(f).place_conflicts == 10
+    good = 'cell = "x_cell"\n[place]\nmax_conflicts = 10\n[route]\nmax_conflicts = 10\nspare_sites = 0\nmargin = 2\n'
+    f.write_text(good)
+    assert load_config(f).place_conflicts == 10 and load_config(f).margin == 2
     for bad in ('cell = "other"\n', 'cell = "x_cell"\ncolour = 1\n',
-                'cell = "x_cell"\n[place]\nmax_conflicts = 0\n[route]\nmax_conflicts = 1\nspare_sites = 0\n',
-                'cell = "x_cell"\n[place]\nmax_conflicts = 1\n[route]\nmax_conflicts = 1\nspare_sites = 0\n[pins]\nA = "up"\n',
+                good.replace("max_conflicts = 10\n[route]", "max_conflicts = 0\n[route]"),
+                good + '[pins]\nA = "up"\n',
+                good.replace("margin = 2", "margin = -1"),
+                good.replace("margin = 2", 'margin = 2\nreserve = { CLK = "high" }'),
+                good.replace("max_conflicts = 10\n[route]", 'max_conflicts = 10\norder = "N0"\n[route]'),
                 'cell = "x_cell"\nphysical_only = true\nsites = 1\n[place]\nmax_conflicts = 1\n'):
         f.write_text(bad)
         with pytest.raises(ConfigError):
             load_config(f)
 
 
+def test_a_tree_with_a_notch_or_a_small_island_is_flawed(grid):
+    check = NetCheck(grid, RULES)
+    line = {("u1", k, 1) for k in range(4)} | {("h1", k, 1) for k in range(3)}
+    assert check.flaws("a", line, set()) == []
+    assert any("island" in f for f in check.flaws("a", {("u1", 0, 1), ("h1", 0, 1), ("u1", 1, 1)}, set()))
+    notch = (line - {("h1", 1, 1)})
+    assert any("notch" in f for f in check.flaws("a", notch, set()))
+    crowded = line | {("via", 0, 1), ("via", 1, 1), ("u2", 0, 1), ("u2", 1, 1), ("u2", 0, 2), ("u2", 1, 2),
+                      ("v2", 0, 1), ("v2", 1, 1)}
+    assert any("Via1" in f for f in check.flaws("a", crowded, set()))
+
+
+# solve and draw as two steps
+
+def test_the_drawing_reads_the_solution_alone(tmp_path):
+    cdl = ROOT / "cells/entrysync_inv_x1/entrysync_inv_x1.cdl"
+    solution = json.loads(json.dumps(solve_cell("entrysync_inv_x1", ROOT, cdl)))
+    write_gds(draw_cell(solution, ROOT), tmp_path / "a.gds")
+    garbled = dict(solution, routing=dict(solution["routing"], contacts=[[0]]))
+    with pytest.raises((TypeError, ValueError, IndexError)):
+        draw_cell(garbled, ROOT)
+
+
 def test_same_inputs_give_the_same_gds_bytes(tmp_path):
-    """Two layouts of entrysync_inv_x1, or one against the one `make` just built."""
-    cdl = ROOT / "build/cdl/entrysync_inv_x1.cdl"
-    if not cdl.exists():
-        cdl = ROOT / "cells/entrysync_inv_x1/entrysync_inv_x1.cdl"
-    built = ROOT / "build/gds/entrysync_inv_x1.gds"
-    first = tmp_path / "a.gds"
-    layout, _ = layout_cell("entrysync_inv_x1", ROOT, cdl)
-    write_gds(layout, first)
-    if built.exists():
-        second = built
-    else:
-        second = tmp_path / "b.gds"
+    cdl = ROOT / "cells/entrysync_inv_x1/entrysync_inv_x1.cdl"
+    paths = []
+    for name in ("a.gds", "b.gds"):
         layout, _ = layout_cell("entrysync_inv_x1", ROOT, cdl)
-        write_gds(layout, second)
-    assert first.read_bytes() == second.read_bytes()
+        write_gds(layout, tmp_path / name)
+        paths.append(tmp_path / name)
+    assert paths[0].read_bytes() == paths[1].read_bytes()
+
+
+# one entrysync_tap definition in every GDS
+
+def tap_shapes(layout: kdb.Layout) -> dict:
+    cell = layout.cell("entrysync_tap")
+    out = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        items = []
+        for s in cell.shapes(index).each():
+            items.append(("text", s.text_string, s.text_pos.x, s.text_pos.y) if s.is_text() else ("box", str(s.bbox())))
+        if items:
+            out[(info.layer, info.datatype)] = sorted(items)
+    return out
+
+
+def test_every_slice_carries_the_tap_as_drawn_alone(tmp_path):
+    built = sorted((ROOT / "build" / "gds").glob("*.gds"))
+    if not built:
+        pytest.fail("build/gds holds no GDS; run make first")
+    alone = kdb.Layout()
+    alone.read(str(ROOT / "build/gds/entrysync_tap.gds"))
+    reference = tap_shapes(alone)
+    assert (8, 25) in reference and (8, 2) in reference
+    for path in built:
+        layout = kdb.Layout()
+        layout.read(str(path))
+        assert tap_shapes(layout) == reference, path.name
+
+
+def test_a_tap_that_differs_in_one_label_is_caught(tmp_path):
+    layout = kdb.Layout()
+    layout.read(str(ROOT / "build/gds/entrysync_inv_x1.gds"))
+    tap = layout.cell("entrysync_tap")
+    texts = tap.shapes(layout.layer(8, 25))
+    first = next(iter(texts.each()))
+    texts.replace(first, kdb.Text("VDDX", first.text_trans))
+    alone = kdb.Layout()
+    alone.read(str(ROOT / "build/gds/entrysync_tap.gds"))
+    assert tap_shapes(layout) != tap_shapes(alone)

@@ -1,1 +1,0 @@
-"""Placer, router and writer of entrysync slices."""

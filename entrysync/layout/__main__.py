@@ -1,8 +1,3 @@
-"""python -m entrysync.layout CELL: lay out one cell from its CDL and layout.toml.
-
-Reads build/cdl/CELL.cdl, cells/CELL/layout.toml, rules/sg13g2.toml and template/slice.toml;
-writes build/gds/CELL.gds and a short report of the solve, build/layout/CELL.json.
-"""
 from __future__ import annotations
 
 import argparse
@@ -16,15 +11,15 @@ from ..netlist import NetlistError
 from ..rules import RuleTableError, load_rules
 from ..template import TemplateError, load_template
 from .config import ConfigError, load_config
-from .devices import DeviceError, devices_from_cdl, pair_columns
+from .devices import Column, Device, DeviceError, devices_from_cdl, pair_columns
 from .draw import DrawError, draw_slice, draw_tap_cell, write_gds
-from .grid import build_grid
-from .place import place
-from .route import RouteError, route
+from .grid import build_grid, nm
+from .place import PlaceError, Placed, Placement, place
+from .route import NetRoute, RouteError, RouteSettings, Routing, route
 from .solve import SolveError
 
-ERRORS = (CdlError, NetlistError, RuleTableError, TemplateError, ConfigError, DeviceError,
-          DrawError, RouteError, SolveError, OSError)
+ERRORS = (CdlError, NetlistError, RuleTableError, TemplateError, ConfigError, DeviceError, PlaceError,
+          DrawError, RouteError, SolveError, OSError, KeyError, ValueError, TypeError)
 
 
 def max_span_for(sites: int, grid) -> int:
@@ -37,60 +32,121 @@ def max_span_for(sites: int, grid) -> int:
         span += 1
 
 
-def layout_cell(cell: str, root: Path, cdl: Path) -> tuple[object, dict]:
+def _setup(root: Path):
     rules = load_rules(root / "rules" / "sg13g2.toml")
     template = load_template(root / "template" / "slice.toml")
-    grid = build_grid(rules, template)
+    return build_grid(rules, template), template, rules
+
+
+def solve_cell(cell: str, root: Path, cdl: Path) -> dict:
+    """Place and route one cell; the solution, as the drawing step reads it."""
+    grid, _, rules = _setup(root)
     config = load_config(root / "cells" / cell / "layout.toml")
     if config.physical_only:
         if config.sites != 1:
             raise ConfigError(f"{cell}: a physical-only cell is one site wide here")
-        return draw_tap_cell(grid, template), {"cell": cell, "sites": 1, "physical_only": True}
+        return {"cell": cell, "physical_only": True, "sites": 1}
     flat = check_cdl(cdl.read_text(), physical_only=False, source=str(cdl))
-    mos = [vars(m) for m in flat.mos()]
-    devices = devices_from_cdl(cell, mos, grid)
+    devices = devices_from_cdl(cell, [vars(m) for m in flat.mos()], grid)
     columns = pair_columns(devices)
     max_span = None if config.max_span is None else max_span_for(config.max_span, grid)
-    placement = place(cell, columns, config.hints, config.place_conflicts, max_span)
-    routing = route(cell, placement, grid, dict(flat.pininfo), config.hints,
-                    config.route_conflicts, config.spare_sites)
-    layout = draw_slice(cell, grid, template, placement, routing, list(flat.ports))
-    report = {
+    placement = place(cell, columns, config.hints, config.place_conflicts, max_span, config.order)
+    settings = RouteSettings(config.route_conflicts, config.spare_sites, config.margin,
+                             {n: nm(y) for n, y in config.reserve.items()}, config.rounds, config.offset)
+    routing = route(cell, placement, grid, rules, dict(flat.pininfo), config.hints, settings)
+    return {
         "cell": cell,
+        "physical_only": False,
+        "ports": list(flat.ports),
         "sites": routing.sites,
         "width_um": routing.width / 1000,
-        "columns": [{"gate": p.column.gate, "pos": p.pos,
-                     "n": p.column.n.name if p.column.n else None,
-                     "p": p.column.p.name if p.column.p else None,
-                     "flip_n": p.flip_n, "flip_p": p.flip_p} for p in placement.columns],
-        "offset_slots": routing.offset,
-        "contacts": len(routing.contacts),
-        "vias": sum(len(r.vias) for r in routing.nets.values()),
-        "place_solve": placement.solve,
-        "route_solve": routing.solve,
+        "placement": {"span": placement.span, "solve": placement.solve,
+                      "columns": [_placed_out(p) for p in placement.columns]},
+        "routing": _routing_out(routing),
     }
-    return layout, report
+
+
+def _device_out(d: Device | None):
+    return None if d is None else [d.name, d.kind, d.d, d.g, d.s, d.w, d.l]
+
+
+def _placed_out(p: Placed) -> dict:
+    return {"gate": p.column.gate, "pos": p.pos, "flip_n": p.flip_n, "flip_p": p.flip_p,
+            "n": _device_out(p.column.n), "p": _device_out(p.column.p)}
+
+
+def _routing_out(r: Routing) -> dict:
+    nets = {n: {k: sorted(list(x) if isinstance(x, tuple) else x for x in getattr(nr, k))
+                for k in ("nodes1", "h1", "v1", "rail", "nodes2", "v2", "vias")}
+            for n, nr in sorted(r.nets.items())}
+    return {"offset": r.offset, "sites": r.sites, "width": r.width,
+            "contacts": [list(c) for c in r.contacts], "gate_pads": [list(g) for g in r.gate_pads],
+            "nets": nets, "access": {n: [list(a) for a in v] for n, v in sorted(r.access.items())},
+            "activ": {n: list(v) for n, v in sorted(r.activ.items())}, "solve": r.solve,
+            "contact_count": len(r.contacts),
+            "via_count": sum(len(nr.vias) for nr in r.nets.values())}
+
+
+def _device_in(v) -> Device | None:
+    return None if v is None else Device(*v)
+
+
+def solution_in(d: dict) -> tuple[Placement, Routing]:
+    pl = d["placement"]
+    placed = tuple(Placed(Column(c["gate"], _device_in(c["n"]), _device_in(c["p"])), c["pos"],
+                          c["flip_n"], c["flip_p"]) for c in pl["columns"])
+    r = d["routing"]
+    nets = {}
+    for n, v in r["nets"].items():
+        nets[n] = NetRoute(**{k: {tuple(x) if isinstance(x, list) else x for x in v[k]} for k in v})
+    routing = Routing(r["offset"], r["sites"], r["width"], [tuple(c) for c in r["contacts"]],
+                      [tuple(g) for g in r["gate_pads"]], nets,
+                      {n: [tuple(a) for a in v] for n, v in r["access"].items()},
+                      {n: tuple(v) for n, v in r["activ"].items()}, r["solve"])
+    return Placement(placed, pl["span"], pl["solve"]), routing
+
+
+def draw_cell(solution: dict, root: Path):
+    grid, template, _ = _setup(root)
+    if solution["physical_only"]:
+        return draw_tap_cell(grid, template)
+    placement, routing = solution_in(solution)
+    return draw_slice(solution["cell"], grid, template, placement, routing, solution["ports"])
+
+
+def layout_cell(cell: str, root: Path, cdl: Path):
+    """Solve and draw in one call (tests)."""
+    solution = solve_cell(cell, root, cdl)
+    return draw_cell(json.loads(json.dumps(solution)), root), solution
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m entrysync.layout", description=__doc__)
+    ap = argparse.ArgumentParser(prog="python -m entrysync.layout")
+    ap.add_argument("step", choices=("solve", "draw"))
     ap.add_argument("cell")
     ap.add_argument("--cdl", help="default build/cdl/CELL.cdl")
+    ap.add_argument("--solution", help="default build/layout/CELL.json")
     ap.add_argument("--out", help="default build/gds/CELL.gds")
     args = ap.parse_args(argv)
     root = Path.cwd()
-    cdl = Path(args.cdl or f"build/cdl/{args.cell}.cdl")
-    out = Path(args.out or f"build/gds/{args.cell}.gds")
+    solution_path = Path(args.solution or f"build/layout/{args.cell}.json")
     try:
-        layout, report = layout_cell(args.cell, root, cdl)
-        write_gds(layout, out)
+        if args.step == "solve":
+            cdl = Path(args.cdl or f"build/cdl/{args.cell}.cdl")
+            solution = solve_cell(args.cell, root, cdl)
+            solution_path.parent.mkdir(parents=True, exist_ok=True)
+            solution_path.write_text(json.dumps(solution, indent=1, sort_keys=True) + "\n")
+            print(f"wrote {solution_path} ({solution['sites']} sites)")
+        else:
+            out = Path(args.out or f"build/gds/{args.cell}.gds")
+            solution = json.loads(solution_path.read_text())
+            if solution.get("cell") != args.cell:
+                raise ValueError(f"{solution_path} holds {solution.get('cell')!r}, not {args.cell}")
+            write_gds(draw_cell(solution, root), out)
+            print(f"wrote {out}")
     except ERRORS as e:
         print(f"entrysync.layout: error: {e}", file=sys.stderr)
         return 1
-    rep = out.parent.parent / "layout" / f"{args.cell}.json"
-    rep.parent.mkdir(parents=True, exist_ok=True)
-    rep.write_text(json.dumps(report, indent=1, sort_keys=True) + "\n")
-    print(f"wrote {out} ({report['sites']} sites)")
     return 0
 
 

@@ -1,4 +1,3 @@
-"""A cell's generator input, cells/CELL/layout.toml."""
 from __future__ import annotations
 
 import tomllib
@@ -21,16 +20,21 @@ class CellConfig:
     max_span: int | None = None           # placement: most gate slots allowed
     route_conflicts: int = 0
     spare_sites: int = 0
-    hints: dict = field(default_factory=dict)  # pin -> "left" or "right" (route.py, _pin_access)
+    margin: int = 0                       # router window margin, in slots
+    offset: int = 0                       # slots left free before the placement
+    rounds: int = 30                      # rounds of negotiated routing
+    reserve: dict = field(default_factory=dict)  # pin -> track y in um, held edge to edge
+    hints: dict = field(default_factory=dict)    # pin -> "left" or "right"
+    order: tuple = ()                     # device names, one a column, left to right
 
 
 def _int(table: dict, key: str, where: str, required: bool = True) -> int | None:
     v = table.get(key)
     if v is None and not required:
         return None
-    if isinstance(v, bool) or not isinstance(v, int) or v < (0 if key == "spare_sites" else 1):
-        raise ConfigError(f"{where}: {key} must be a whole number of at least "
-                          f"{0 if key == 'spare_sites' else 1}; found {v!r}")
+    least = 0 if key in ("spare_sites", "margin", "offset") else 1
+    if isinstance(v, bool) or not isinstance(v, int) or v < least:
+        raise ConfigError(f"{where}: {key} must be a whole number of at least {least}; found {v!r}")
     return v
 
 
@@ -55,19 +59,31 @@ def load_config(path: str | Path) -> CellConfig:
             raise ConfigError(f"{path}: a physical-only cell takes only cell, physical_only and sites")
         return CellConfig(cell, True, sites=_int(d, "sites", str(path)))
     place, route, pins = d.get("place", {}), d.get("route", {}), d.get("pins", {})
-    for name, table, keys in (("place", place, {"max_conflicts", "max_sites"}),
-                              ("route", route, {"max_conflicts", "spare_sites"})):
+    for name, table, keys in (("place", place, {"max_conflicts", "max_sites", "order"}),
+                              ("route", route, {"max_conflicts", "spare_sites", "margin", "reserve", "offset", "rounds"})):
         if set(table) - keys:
             raise ConfigError(f"{path}: [{name}] has unknown key(s) {sorted(set(table) - keys)}")
     for pin, side in pins.items():
         if side not in SIDES:
             raise ConfigError(f"{path}: pin {pin} side {side!r} is not one of {SIDES}")
     max_sites = _int(place, "max_sites", f"{path} [place]", required=False)
+    order = place.get("order", [])
+    if not isinstance(order, list) or not all(isinstance(x, str) for x in order):
+        raise ConfigError(f"{path}: [place] order must list device names; found {order!r}")
+    reserve = route.get("reserve", {})
+    if not isinstance(reserve, dict) or not all(
+            isinstance(y, (int, float)) and not isinstance(y, bool) for y in reserve.values()):
+        raise ConfigError(f"{path}: [route] reserve must map pins to track heights in um; found {reserve!r}")
     return CellConfig(
         cell=cell, physical_only=False,
         place_conflicts=_int(place, "max_conflicts", f"{path} [place]"),
         max_span=None if max_sites is None else max_sites,
         route_conflicts=_int(route, "max_conflicts", f"{path} [route]"),
         spare_sites=_int(route, "spare_sites", f"{path} [route]"),
+        margin=_int(route, "margin", f"{path} [route]"),
+        offset=_int(route, "offset", f"{path} [route]", required=False) or 0,
+        rounds=_int(route, "rounds", f"{path} [route]", required=False) or 30,
+        reserve=dict(reserve),
         hints=dict(pins),
+        order=tuple(order),
     )

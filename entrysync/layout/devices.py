@@ -1,10 +1,6 @@
-"""Transistors of a cell, paired into gate columns, and where each one's Activ lies.
-
-An NMOS and a PMOS that share a gate net are paired into one column (the i-th NMOS of a gate
-net with its i-th PMOS, in netlist order); a device with no partner gets a column of its own.
-"""
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 from .grid import Grid, nm
@@ -49,18 +45,27 @@ def devices_from_cdl(cell: str, mos: list[dict], grid: Grid) -> list[Device]:
         w, l = nm(m["w_um"]), nm(m["l_um"])
         if l != grid.gate_l:
             raise DeviceError(f"{cell}: {m['name']} has l = {m['l_um']} um; every gate is {grid.gate_l / 1000} um")
-        band = grid.nmos_band if kind == "n" else grid.pmos_band
-        if w > band[1] - band[0]:
-            raise DeviceError(
-                f"{cell}: {m['name']} is {m['w_um']} um wide, more than its band of "
-                f"{(band[1] - band[0]) / 1000} um; folding into fingers is not built yet")
         bulk = "VSS" if kind == "n" else "VDD"
         if m["b"] != bulk:
             raise DeviceError(f"{cell}: {m['name']} has bulk {m['b']}; a slice ties it to {bulk}")
-        out.append(Device(m["name"], kind, m["d"], m["g"], m["s"], w, l))
+        out += fold(Device(m["name"], kind, m["d"], m["g"], m["s"], w, l), grid)
     if not out:
         raise DeviceError(f"{cell}: no transistor to place")
     return out
+
+
+def fold(dev: Device, grid: Grid) -> list[Device]:
+    """The fewest equal fingers that fit the device's band."""
+    band = grid.nmos_band if dev.kind == "n" else grid.pmos_band
+    room = band[1] - band[0]
+    fingers = math.ceil(dev.w / room)
+    if fingers == 1:
+        return [dev]
+    if dev.w % (fingers * grid.grid):
+        raise DeviceError(f"{dev.name} is {dev.w / 1000} um wide; {fingers} fingers of it are "
+                          f"off the {grid.grid / 1000} um grid")
+    w = dev.w // fingers
+    return [Device(f"{dev.name}_f{i}", dev.kind, dev.d, dev.g, dev.s, w, dev.l) for i in range(fingers)]
 
 
 def pair_columns(devices: list[Device]) -> list[Column]:
@@ -77,11 +82,12 @@ def pair_columns(devices: list[Device]) -> list[Column]:
     return columns
 
 
-def activ_range(dev: Device, grid: Grid) -> tuple[int, int]:
+def activ_range(dev: Device, grid: Grid, reserved=()) -> tuple[int, int]:
     """Activ y-range of a device: the place in its band that reaches the most contact windows,
     and of those the nearest to the gate track (gate contacts sit there)."""
     band = grid.nmos_band if dev.kind == "n" else grid.pmos_band
     windows = grid.windows_n if dev.kind == "n" else grid.windows_p
+    windows = {y: w for y, w in windows.items() if y not in reserved}
     gate_y = grid.tracks[grid.gate_track]
     best = None
     for bottom in range(band[0], band[1] - dev.w + 1, grid.grid):

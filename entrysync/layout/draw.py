@@ -1,8 +1,3 @@
-"""The writer: klayout.db draws what the placer and router decided, and nothing else.
-
-It repairs nothing. After drawing it measures the Metal1 and Metal2 islands against M1.d and
-M2.d and stops with an error if one is too small, rather than write a layout that fails DRC.
-"""
 from __future__ import annotations
 
 from pathlib import Path
@@ -13,6 +8,7 @@ from ..layers import LAYERS
 from .grid import Grid, Rect, nm
 from .place import Placement
 from .route import RAILS, Routing
+from .shapes import net_boxes
 
 TAP = "entrysync_tap"
 
@@ -45,7 +41,7 @@ def new_layout() -> kdb.Layout:
 
 
 def draw_tap(layout: kdb.Layout, grid: Grid, t) -> kdb.Cell:
-    """entrysync_tap: one site of rails, ties, NWell and pSD, from the template alone."""
+    """entrysync_tap, pins and labels included, as every GDS that holds it must carry it."""
     cell = layout.create_cell(TAP)
     c = Canvas(layout, cell)
     w, hgt = grid.site, grid.height
@@ -62,6 +58,7 @@ def draw_tap(layout: kdb.Layout, grid: Grid, t) -> kdb.Cell:
     c.box("pSD", (-ov, nm(t.psd_pmos_band[0]), w + ov, nm(t.psd_pmos_band[1])))
     nw = nm(t.nwell_overhang)
     c.box("NWell", (-nw, nm(t.nwell_y[0]), w + nw, nm(t.nwell_y[1])))
+    label_rails(c, grid, w)
     return cell
 
 
@@ -73,8 +70,7 @@ def label_rails(c: Canvas, grid: Grid, width: int):
 
 def draw_tap_cell(grid: Grid, t) -> kdb.Layout:
     layout = new_layout()
-    cell = draw_tap(layout, grid, t)
-    label_rails(Canvas(layout, cell), grid, grid.site)
+    draw_tap(layout, grid, t)
     return layout
 
 
@@ -155,37 +151,23 @@ def _devices(c: Canvas, grid: Grid, placement: Placement, routing: Routing):
 
 def _metal(c: Canvas, grid: Grid, routing: Routing) -> dict[str, list[Rect]]:
     """Draw every net's Metal1, Via1 and Metal2; return each net's Metal1 boxes."""
-    x, y, w = grid.x, grid.tracks, grid.m1_half
     cpads = {(k, t) for k, t, _ in routing.contacts}
     cpads |= {(j, grid.gate_track) for _, j, _ in routing.gate_pads}
     out = {}
     for net, r in sorted(routing.nets.items()):
-        boxes = []
-        for k, t in sorted(r.nodes1):
-            boxes.append((x(k) - w, y[t] - w, x(k) + w, y[t] + w))
-            if (k, t) in cpads:
-                boxes.append((x(k) - grid.cont_pad[0], y[t] - grid.cont_pad[1],
-                              x(k) + grid.cont_pad[0], y[t] + grid.cont_pad[1]))
-        for k, t in sorted(r.h1):
-            boxes.append((x(k), y[t] - w, x(k + 1), y[t] + w))
-        for k, t in sorted(r.v1):
-            boxes.append((x(k) - w, y[t], x(k) + w, y[t + 1]))
-        for k in sorted(r.rail):
-            boxes.append((x(k) - w, 0, x(k) + w, y[0]) if net == "VSS"
-                         else (x(k) - w, y[-1], x(k) + w, grid.height))
-        for k, t in sorted(r.vias):
-            boxes.append((x(k) - grid.via_pad1[0], y[t] - grid.via_pad1[1],
-                          x(k) + grid.via_pad1[0], y[t] + grid.via_pad1[1]))
-            v = grid.via // 2
-            c.box("Via1", (x(k) - v, y[t] - v, x(k) + v, y[t] + v))
-        for b in boxes:
-            c.box("Metal1", b)
-        for k, t in sorted(r.nodes2):
-            c.box("Metal2", (x(k) - grid.via_pad2[0], y[t] - grid.via_pad2[1],
-                             x(k) + grid.via_pad2[0], y[t] + grid.via_pad2[1]))
-        for k, t in sorted(r.v2):
-            c.box("Metal2", (x(k) - grid.m2_half, y[t], x(k) + grid.m2_half, y[t + 1]))
-        out[net] = boxes
+        own = {(k, t) for k, t in r.nodes1 if (k, t) in cpads}
+        boxes = net_boxes(grid, net, route_elements(r), own)
+        for layer, box in boxes:
+            c.box(layer, box)
+        out[net] = [box for layer, box in boxes if layer == "Metal1"]
+    return out
+
+
+def route_elements(r) -> set:
+    out = set()
+    for kind, attr in (("u1", "nodes1"), ("h1", "h1"), ("v1", "v1"), ("u2", "nodes2"), ("v2", "v2"), ("via", "vias")):
+        out |= {(kind, k, t) for k, t in getattr(r, attr)}
+    out |= {("rail", k) for k in r.rail}
     return out
 
 

@@ -1,10 +1,3 @@
-"""The slice grid: every length the placer, router and drawer share, derived from the rule table
-and the template, in whole nanometres (the GDS database unit, 0.001 um).
-
-Columns sit on one contacted-poly pitch. A slot is half of it: even and odd slots alternate
-between diffusion contacts and gates within a device row, and every slot is also a Metal1
-routing column. Metal1 runs on the template's six tracks; Metal2 runs vertically on the slots.
-"""
 from __future__ import annotations
 
 import math

@@ -1,30 +1,14 @@
-"""The router: one CP-SAT model that assigns every net to Metal1 and Metal2 on the slice grid.
-
-Grid. Metal1 nodes sit at every slot (x) on every track (y); edges join neighbours along a track
-(horizontal) and along a slot (vertical); a rail edge joins the lowest track to VSS or the
-highest to VDD. Metal2 runs only vertically, on slots; a Via1 joins the two layers at a node.
-
-Model. One Boolean per net per node, edge and via. A net's used nodes are connected by a flow
-from one of its terminals (a rail, a diffusion reached through a contact, a gate reached through
-its gate contact). Every spacing, width, enclosure and area comes from the grid (grid.py), which
-takes it from the rule table. Two nets never take shapes that overlap or lie closer than their
-layer's spacing; a net's own shapes closer than that are joined (same track) or forbidden.
-Each signal pin must offer the template's number of Via1 places on the block router's Metal2
-tracks at every phase of that track grid, i.e. at any site and orientation.
-
-The placement is fixed, but where it sits in the cell (its offset in slots) is the router's
-choice, and so is every contact: which tracks a diffusion is contacted on, and whether a gate
-is contacted over itself or, through a short GatPoly jog, over the diffusion slot beside it.
-Objective, in this order: fewest sites, least wire, fewest vias, most source/drain contacts.
-"""
 from __future__ import annotations
 
 import math
+from collections import deque
 from dataclasses import dataclass, field
 
+from .candidates import COST, Candidate, NetGrid, Negotiator
 from .devices import Device, activ_range, windows_in
 from .grid import Grid, Rect, rect_distance
 from .place import Placement
+from .shapes import element_box
 from .solve import GroupedModel, solve
 
 RAILS = ("VDD", "VSS")
@@ -33,8 +17,6 @@ RAILS = ("VDD", "VSS")
 class RouteError(Exception):
     pass
 
-
-# --- the placement, seen from the router ----------------------------------------------------
 
 @dataclass(frozen=True)
 class Diffusion:
@@ -56,14 +38,23 @@ class Gate:
 
 @dataclass(frozen=True)
 class Frame:
-    """The placement in local slots: what the router connects."""
-    slots: int                # local slots, 0 .. slots-1
+    slots: int
     diffusions: tuple[Diffusion, ...]
     gates: tuple[Gate, ...]
     activ: dict               # device name -> Activ y-range
 
 
-def frame_of(placement: Placement, grid: Grid) -> Frame:
+@dataclass(frozen=True)
+class RouteSettings:
+    max_conflicts: int
+    spare_sites: int = 0
+    margin: int = 4                          # window margin in slots
+    reserve: dict = field(default_factory=dict)  # net -> track y (nm) it holds edge to edge
+    rounds: int = 30                         # rounds of negotiated routing that propose trees
+    offset: int = 0                          # slots between the cell's first slot and the placement
+
+
+def frame_of(placement: Placement, grid: Grid, reserved=()) -> Frame:
     activ: dict[str, tuple[int, int]] = {}
     diff: dict[tuple[str, int], dict] = {}
     gates = []
@@ -75,7 +66,7 @@ def frame_of(placement: Placement, grid: Grid) -> Frame:
             dev: Device | None = getattr(p.column, kind)
             if dev is None:
                 continue
-            yr = activ_range(dev, grid)
+            yr = activ_range(dev, grid, reserved)
             activ[dev.name] = yr
             for slot, net in zip((g - 1, g + 1), p.ends(kind)):
                 key = (kind, slot)
@@ -91,8 +82,6 @@ def frame_of(placement: Placement, grid: Grid) -> Frame:
         for (kind, slot), d in sorted(diff.items()))
     return Frame(2 * placement.span + 1, diffusions, tuple(gates), activ)
 
-
-# --- the result ---------------------------------------------------------------------------------
 
 @dataclass
 class NetRoute:
@@ -115,50 +104,45 @@ class Routing:
     nets: dict            # net -> NetRoute
     access: dict          # pin net -> sorted list of (track index, x0, x1) of the runs the count used
     activ: dict           # device name -> Activ y-range
-    solve: dict           # the solver's status and conflict count, for the report
+    solve: dict
 
-
-# --- the model ------------------------------------------------------------------------------------
 
 @dataclass
 class Shape:
     layer: str            # "M1" or "M2"
     rect: Rect
     lits: dict            # net -> literal
-    kind: str             # node, cpad, vpad, h, v, rail, node2, v2, access
+    kind: str
     where: tuple
 
 
-def route(cell: str, placement: Placement, grid: Grid, ports: dict[str, str], hints: dict[str, str],
-          max_conflicts: int, spare_sites: int) -> Routing:
-    frame = frame_of(placement, grid)
-    base_sites = _base_sites(frame, grid)
-    max_sites = base_sites + spare_sites
-    width_max = max_sites * grid.site
-    nslots = grid.slots_in(width_max)
-    offsets = [o for o in range(0, nslots - frame.slots + 1)
-               if _device_right(frame, grid, o) <= width_max]
-    if not offsets:
-        raise RouteError(f"{cell}: the placement does not fit in {max_sites} sites")
-    signal_pins = sorted(p for p, d in ports.items() if p not in RAILS)
-    nets = _nets(frame, signal_pins)
+def route(cell: str, placement: Placement, grid: Grid, rules, ports: dict[str, str], hints: dict[str, str],
+          settings: RouteSettings) -> Routing:
+    frame = frame_of(placement, grid, tuple(settings.reserve.values()))
+    base_sites = math.ceil(_device_right(frame, grid, 0) / grid.site)
+    sites = base_sites + settings.spare_sites
+    width = sites * grid.site
+    nslots = grid.slots_in(width)
+    offset = settings.offset
+    if _device_right(frame, grid, offset) > width:
+        raise RouteError(f"{cell}: the placement does not fit in {sites} sites")
+    signal_pins = sorted(p for p in ports if p not in RAILS)
+    for net, y in settings.reserve.items():
+        if net not in signal_pins:
+            raise RouteError(f"{cell}: reserved track for {net}, which is no signal pin")
+        if y not in grid.tracks or grid.tracks.index(y) == grid.gate_track:
+            raise RouteError(f"{cell}: {net} is reserved on y = {y / 1000} um, which is no free Metal1 track")
+    if len(set(settings.reserve.values())) != len(settings.reserve):
+        raise RouteError(f"{cell}: two nets reserve one track")
     for d in frame.diffusions:
-        if _needs_contact(d, frame, signal_pins) and not d.tracks:
-            raise RouteError(f"{cell}: the {d.kind} diffusion of {d.net} at slot {d.slot} has no contact window")
-
-    models = []   # the first is the one solved; later ones serve only the INFEASIBLE diagnosis
-
-    def build(dropped: frozenset[str]) -> GroupedModel:
-        models.append(_Model(cell, frame, grid, nets, signal_pins, hints, offsets, nslots,
-                             base_sites, spare_sites, dropped))
-        return models[-1].gm
-
-    solver, _ = solve(build, f"{cell}: routing", max_conflicts)
-    return models[0].extract(solver)
-
-
-def _base_sites(frame: Frame, grid: Grid) -> int:
-    return math.ceil(_device_right(frame, grid, 0) / grid.site)
+        if _needs_contact(d, frame, signal_pins) and not _free_tracks(d, grid, settings.reserve):
+            raise RouteError(f"{cell}: the {d.kind} diffusion of {d.net} at slot {d.slot} has no free contact window")
+    model = _Model(cell, frame, grid, signal_pins, hints, offset, nslots, sites, settings, rules)
+    model.check_windows()
+    model.build()
+    note = f"; window margin {settings.margin} slots"
+    solver = solve(model.gm, f"{cell}: routing", settings.max_conflicts, limit_note=note)
+    return model.extract(solver)
 
 
 def _device_right(frame: Frame, grid: Grid, offset: int) -> int:
@@ -169,9 +153,14 @@ def _device_right(frame: Frame, grid: Grid, offset: int) -> int:
     return max(act, m1)
 
 
-def _nets(frame: Frame, signal_pins: list[str]) -> list[str]:
-    names = {d.net for d in frame.diffusions} | {g.net for g in frame.gates} | set(signal_pins)
-    return sorted(names)
+def _track_sets(tracks, pieces):
+    if pieces == 1:
+        return [(t,) for t in tracks]
+    return [(a, b) for i, a in enumerate(tracks) for b in tracks[i + 1:]]
+
+
+def _free_tracks(d: Diffusion, grid: Grid, reserve: dict) -> list[int]:
+    return [y for y in d.tracks if y not in reserve.values()]
 
 
 def _terminal_count(net: str, frame: Frame) -> int:
@@ -184,368 +173,506 @@ def _needs_contact(d: Diffusion, frame: Frame, signal_pins) -> bool:
 
 
 class _Model:
-    def __init__(self, cell, frame, grid, nets, pins, hints, offsets, nslots, base_sites,
-                 spare_sites, dropped):
-        self.cell, self.frame, self.grid = cell, frame, grid
-        self.pins, self.hints, self.offsets, self.K = pins, hints, offsets, nslots
+    def __init__(self, cell, frame, grid, pins, hints, offset, nslots, sites, settings, rules):
+        self.cell, self.frame, self.grid, self.rules = cell, frame, grid, rules
+        self.pins, self.hints, self.offset, self.K = pins, hints, offset, nslots
+        self.sites, self.settings = sites, settings
         self.T = len(grid.tracks)
-        self.base_sites, self.spare_sites = base_sites, spare_sites
-        self.gm = GroupedModel(dropped)
+        self.gm = GroupedModel()
         self.m = self.gm.model
-        self.routed = [n for n in nets if _terminal_count(n, frame) >= 2 or n in pins]
+        names = {d.net for d in frame.diffusions} | {g.net for g in frame.gates} | set(pins)
+        self.routed = sorted(n for n in names if _terminal_count(n, frame) >= 2 or n in pins)
+        self.reserved = {n: grid.tracks.index(y) for n, y in settings.reserve.items()}
         self.shapes: list[Shape] = []
+        self.cover: dict = {}
+        self._terminals()
+        self._windows()
+
+    def build(self):
+        self._candidates()
         self._variables()
         self._options()
         self._structure()
         self._edges_of_cell()
         self._spacing()
-        self._connectivity()
+        self._choice()
         self._pin_access()
         self._objective()
 
-    # variables ----------------------------------------------------------------------------
-    def _variables(self):
-        m, K, T, g = self.m, self.K, self.T, self.grid
-        self.spare = m.NewIntVar(0, self.spare_sites, "spare")
-        self.u1, self.h1, self.v1, self.rail = {}, {}, {}, {}
-        self.u2, self.v2, self.via = {}, {}, {}
-        for n in self.routed:
-            for k in range(K):
-                for t in range(T):
-                    self.u1[n, k, t] = m.NewBoolVar(f"u1[{n},{k},{t}]")
-                    self.u2[n, k, t] = m.NewBoolVar(f"u2[{n},{k},{t}]")
-                    self.via[n, k, t] = m.NewBoolVar(f"via[{n},{k},{t}]")
-                    if k + 1 < K:
-                        self.h1[n, k, t] = m.NewBoolVar(f"h1[{n},{k},{t}]")
-                    if t + 1 < T:
-                        self.v1[n, k, t] = m.NewBoolVar(f"v1[{n},{k},{t}]")
-                        self.v2[n, k, t] = m.NewBoolVar(f"v2[{n},{k},{t}]")
-                if n in RAILS:
-                    self.rail[n, k] = m.NewBoolVar(f"rail[{n},{k}]")
-
-    # contact options ------------------------------------------------------------------------
-    def _options(self):
-        m, g = self.m, self.grid
-        self.sel = {o: m.NewBoolVar(f"offset{o}") for o in self.offsets}
-        m.AddExactlyOne(self.sel.values())
-        self.contact = {}   # (offset, diffusion index, track index) -> literal
-        self.gatepad = {}   # (offset, gate index, pad local slot) -> literal
+    # terminals and windows
+    def _terminals(self):
+        """Each net's contact options: (terminal, slot, track index)."""
+        g, o = self.grid, self.offset
         track_index = {y: i for i, y in enumerate(g.tracks)}
-        needs = [_needs_contact(d, self.frame, self.pins) for d in self.frame.diffusions]
-        for o in self.offsets:
-            for di, d in enumerate(self.frame.diffusions):
-                if not needs[di] or d.net not in self.routed:
+        self.options: dict[str, list] = {n: [] for n in self.routed}
+        self.diff_options: dict[int, list] = {}
+        for di, d in enumerate(self.frame.diffusions):
+            if d.net not in self.routed or not _needs_contact(d, self.frame, self.pins):
+                continue
+            ts = [track_index[y] for y in _free_tracks(d, g, self.settings.reserve)]
+            self.diff_options[di] = ts
+            self.options[d.net] += [(("diff", di), o + d.slot, t) for t in ts]
+        self.gate_options: dict[int, list] = {}
+        for gate in self.frame.gates:
+            if gate.net not in self.routed:
+                continue
+            choices = [gate.slot]
+            if gate.jog_left and self._poly_pad_fits(o + gate.slot - 1):
+                choices.append(gate.slot - 1)
+            if gate.jog_right and self._poly_pad_fits(o + gate.slot + 1):
+                choices.append(gate.slot + 1)
+            self.gate_options[gate.index] = choices
+            self.options[gate.net] += [(("gate", gate.index), o + j, g.gate_track) for j in choices]
+
+    def _poly_pad_fits(self, k: int) -> bool:
+        g = self.grid
+        return 0 <= k < self.K and g.x(k) - g.cont // 2 - g.poly_enc >= g.keep["GatPoly"]
+
+    def _windows(self):
+        margin, K = self.settings.margin, self.K
+        self.window: dict[str, list[int]] = {}
+        for n in self.routed:
+            if n in self.reserved:
+                self.window[n] = list(range(K))
+                continue
+            slots = [k for _, k, _ in self.options[n]]
+            if not slots:
+                raise RouteError(f"{self.cell}: net {n} reaches no device")
+            if n in RAILS:
+                keep = set()
+                for k in slots:
+                    keep.update(range(max(0, k - margin), min(K, k + margin + 1)))
+                self.window[n] = sorted(keep)
+            else:
+                self.window[n] = list(range(max(0, min(slots) - margin), min(K, max(slots) + margin + 1)))
+        self.tracks_of = {n: [t for t in range(self.T) if t not in self.reserved.values() or self.reserved.get(n) == t]
+                          for n in self.routed}
+
+    def _grid_of(self, n):
+        """The nodes and edges a net may use: (layer, k, t) tuples and their neighbours."""
+        g = self.grid
+        slots, tracks = set(self.window[n]), set(self.tracks_of[n])
+        lo, hi = g.m2_window
+        m2_tracks = {t for t in range(self.T) if lo <= g.tracks[t] - g.via_pad2[1] and g.tracks[t] + g.via_pad2[1] <= hi}
+        nodes1 = {(k, t) for k in slots for t in tracks}
+        nodes2 = {(k, t) for k in slots for t in m2_tracks}
+        return nodes1, nodes2
+
+    def check_windows(self):
+        """Each net on its own: its terminals connect through its window, or the build stops."""
+        for n in self.routed:
+            nodes1, nodes2 = self._grid_of(n)
+            adj: dict = {}
+
+            def link(a, b):
+                adj.setdefault(a, []).append(b)
+                adj.setdefault(b, []).append(a)
+
+            for k, t in nodes1:
+                if (k + 1, t) in nodes1:
+                    link(("1", k, t), ("1", k + 1, t))
+                if (k, t + 1) in nodes1:
+                    link(("1", k, t), ("1", k, t + 1))
+                if (k, t) in nodes2:
+                    link(("1", k, t), ("2", k, t))
+            for k, t in nodes2:
+                if (k, t + 1) in nodes2:
+                    link(("2", k, t), ("2", k, t + 1))
+            if n in RAILS:
+                end = 0 if n == "VSS" else self.T - 1
+                for k, t in nodes1:
+                    if t == end:
+                        link(("rail",), ("1", k, t))
+            for term, k, t in self.options[n]:
+                if (k, t) in nodes1:
+                    link(term, ("1", k, t))
+            terminals = list(dict.fromkeys(term for term, _, _ in self.options[n]))
+            if n in RAILS:
+                terminals.insert(0, ("rail",))
+            if n in self.reserved:
+                terminals.insert(0, ("1", 0, self.reserved[n]))
+            seen = {terminals[0]}
+            todo = deque([terminals[0]])
+            while todo:
+                for b in adj.get(todo.popleft(), []):
+                    if b not in seen:
+                        seen.add(b)
+                        todo.append(b)
+            cut = [t for t in terminals if t not in seen]
+            if cut:
+                raise RouteError(f"{self.cell}: net {n} cannot join its terminals inside its window "
+                                 f"(margin {self.settings.margin} slots); {len(cut)} terminal(s) cut off")
+
+    # candidate trees
+    def _net_grid(self, n) -> NetGrid:
+        nodes1, nodes2 = self._grid_of(n)
+        terms: dict = {}
+        for term, k, t in self.options[n]:
+            kind, index = term
+            attach = ("contact", (index, t)) if kind == "diff" else ("pad", (index, k - self.offset))
+            terms.setdefault(term, []).append(((k, t), attach))
+        rail = (0 if n == "VSS" else self.T - 1) if n in RAILS else None
+        fixed = frozenset()
+        if n in self.reserved:
+            t = self.reserved[n]
+            fixed = frozenset([("u1", k, t) for k in range(self.K)] + [("h1", k, t) for k in range(self.K - 1)])
+        net = NetGrid(n, nodes1, nodes2, list(terms.values()), rail, fixed)
+        if n in self.pins and n not in self.reserved:
+            net.runs, net.shadows = self._runs(n, nodes1, nodes2)
+            net.access = lambda elements, n=n: self._access_alone(n, elements)
+            if not net.runs:
+                raise RouteError(f"{self.cell}: pin {n} has no place for an access run inside its window "
+                                 f"(margin {self.settings.margin} slots)")
+        return net
+
+    def _runs(self, n, nodes1, nodes2):
+        """Access runs that alone give the pin its places at every phase: one horizontal run, or
+        two of equal span on two tracks; nearest the pin's terminals first."""
+        near = sorted({k for _, k, _ in self.options[n]})
+        tracks = self.tracks_of[n]
+        found = []
+        for pieces in (1, 2):
+            for steps in range(1, self.K):
+                spans = [(lo, lo + steps) for lo in self.window[n] if lo + steps <= self.window[n][-1]]
+                spans = [sp for sp in spans if self._serves(n, sp, pieces)]
+                if not spans:
                     continue
-                for y in d.tracks:
-                    lit = m.NewBoolVar(f"cont[{o},{di},{y}]")
-                    m.AddImplication(lit, self.sel[o])
-                    self.contact[o, di, track_index[y]] = lit
-            for gate in self.frame.gates:
-                if gate.net not in self.routed:
+                for lo, hi in spans:
+                    for pick in _track_sets(tracks, pieces):
+                        if all((k, t) in nodes1 for t in pick for k in range(lo, hi + 1)):
+                            gap = min(abs(k - j) for k in range(lo, hi + 1) for j in near)
+                            found.append((gap, pieces, pick, lo, hi))
+                break
+        found.sort()
+        kept = [f for f in found if f[1] == 1][:16] + [f for f in found if f[1] == 2][:32]
+        chosen, shadows = [], {}
+        for gap, pieces, pick, lo, hi in kept:
+            run = tuple(frozenset([("u1", k, t) for k in range(lo, hi + 1)] + [("h1", k, t) for k in range(lo, hi)])
+                        for t in pick)
+            chosen.append(run)
+            shadows[run] = frozenset().union(*(self._shadow(t, lo, hi, nodes2) for t in pick))
+        return chosen, shadows
+
+    def _shadow(self, t, lo, hi, nodes2):
+        """Metal2 places too near the block router's via on a run."""
+        g = self.grid
+        x0, x1 = g.x(lo) - g.m1_half, g.x(hi) + g.m1_half
+        hy = g.block_via_m1[1]
+        via_rect = (x0, g.tracks[t] - hy, x1, g.tracks[t] + hy)
+        out = set()
+        for k, tt in nodes2:
+            pad = (g.x(k) - g.via_pad2[0], g.tracks[tt] - g.via_pad2[1],
+                   g.x(k) + g.via_pad2[0], g.tracks[tt] + g.via_pad2[1])
+            if rect_distance(via_rect, pad) < g.m2_space + g.block_via_m1[0]:
+                out.add(("u2", k, tt))
+        return out
+
+    def _access_alone(self, n, elements) -> bool:
+        """True when a tree's own horizontal Metal1 gives the pin its places at every phase."""
+        g = self.grid
+        width = self.sites * g.site
+        side = self.hints.get(n)
+        hx = g.block_via_m1[0]
+        for phase in range(0, g.block_pitch, g.grid):
+            count = 0
+            for x in range(phase, width, g.block_pitch):
+                if (side == "left" and 3 * x > 2 * width) or (side == "right" and 3 * x < width):
                     continue
-                choices = [gate.slot]
-                if gate.jog_left and self._poly_pad_fits(o + gate.slot - 1):
-                    choices.append(gate.slot - 1)
-                if gate.jog_right and self._poly_pad_fits(o + gate.slot + 1):
-                    choices.append(gate.slot + 1)
-                lits = []
-                for j in choices:
-                    lit = m.NewBoolVar(f"gpad[{o},{gate.index},{j}]")
-                    m.AddImplication(lit, self.sel[o])
-                    self.gatepad[o, gate.index, j] = lit
-                    lits.append(lit)
-                m.Add(sum(lits) == 1).OnlyEnforceIf(self.sel[o])
-        # a Cont pad (Metal1 over a Cont) at a node, by net
+                cover = self._covering_slots(x - hx, x + hx)
+                if cover is None:
+                    continue
+                lo, hi = cover
+                for t in range(self.T):
+                    if all(("u1", k, t) in elements for k in range(lo, hi + 1)) \
+                            and all(("h1", k, t) in elements for k in range(lo, hi)):
+                        count += 1
+            if count < g.access_points:
+                return False
+        return True
+
+    def _serves(self, n, span, pieces) -> bool:
+        """True when runs over this span of slots, on this many tracks, give every phase its
+        access places on the pin's side."""
+        g = self.grid
+        width = self.sites * g.site
+        side = self.hints.get(n)
+        hx = g.block_via_m1[0]
+        lo, hi = span
+        for phase in range(0, g.block_pitch, g.grid):
+            count = 0
+            for x in range(phase, width, g.block_pitch):
+                if (side == "left" and 3 * x > 2 * width) or (side == "right" and 3 * x < width):
+                    continue
+                cover = self._covering_slots(x - hx, x + hx)
+                if cover is not None and lo <= cover[0] and cover[1] <= hi:
+                    count += pieces
+            if count < g.access_points:
+                return False
+        return True
+
+    def _candidates(self):
+        nets = [self._net_grid(n) for n in self.routed]
+        self.negotiator = Negotiator(nets, self.grid, self.rules, self.settings.rounds)
+        found = self.negotiator.run()
+        for n in self.routed:
+            if not found[n]:
+                raise RouteError(f"{self.cell}: net {n} has no tree inside its window "
+                                 f"(margin {self.settings.margin} slots)")
+        self.found = found
+
+    # variables
+    def _variables(self):
+        m = self.m
+        tables = {"u1": {}, "u2": {}, "h1": {}, "v1": {}, "v2": {}, "via": {}, "rail": {}}
+        for n in self.routed:
+            elements = set()
+            for c in self.found[n]:
+                elements |= c.elements
+            for e in sorted(elements):
+                tables[e[0]][(n,) + e[1:]] = m.NewBoolVar(f"{e[0]}[{n},{','.join(map(str, e[1:]))}]")
+        self.u1, self.u2, self.h1, self.v1 = tables["u1"], tables["u2"], tables["h1"], tables["v1"]
+        self.v2, self.via, self.rail = tables["v2"], tables["via"], tables["rail"]
+        self.tables = tables
+
+    # contacts and gate pads, as the trees take them: every tree of a net reaches each terminal
+    def _options(self):
+        m, g, o = self.m, self.grid, self.offset
+        self.contact = {}   # (diffusion index, track index) -> literal
+        self.gatepad = {}   # (gate index, pad local slot) -> literal
+        for n in self.routed:
+            for c in self.found[n]:
+                for key in sorted(c.contacts):
+                    if key not in self.contact:
+                        self.contact[key] = m.NewBoolVar(f"cont[{key}]")
+                for key in sorted(c.pads):
+                    if key not in self.gatepad:
+                        self.gatepad[key] = m.NewBoolVar(f"gpad[{key}]")
         self.cpad = {}
         by_node: dict[tuple, list] = {}
-        for (o, di, t), lit in self.contact.items():
+        for (di, t), lit in self.contact.items():
             d = self.frame.diffusions[di]
             by_node.setdefault((d.net, o + d.slot, t), []).append(lit)
-        for (o, gi, j), lit in self.gatepad.items():
+        for (gi, j), lit in self.gatepad.items():
             gate = self.frame.gates[gi]
             by_node.setdefault((gate.net, o + j, g.gate_track), []).append(lit)
         for (n, k, t), lits in sorted(by_node.items()):
+            if (n, k, t) not in self.u1:
+                for lit in lits:
+                    m.Add(lit == 0)
+                continue
             c = m.NewBoolVar(f"cpad[{n},{k},{t}]")
             for lit in lits:
                 m.AddImplication(lit, c)
             m.AddBoolOr(lits).OnlyEnforceIf(c)
             m.AddImplication(c, self.u1[n, k, t])
             self.cpad[n, k, t] = c
-        if self.gm.group("contacts"):
-            for di, d in enumerate(self.frame.diffusions):
-                if needs[di] and d.net in self.routed:
-                    m.AddBoolOr([lit for (o, dj, t), lit in self.contact.items() if dj == di])
 
-    def _poly_pad_fits(self, k: int) -> bool:
-        g = self.grid
-        return 0 <= k < self.K and g.x(k) - g.cont // 2 - g.poly_enc >= g.keep["GatPoly"]
-
-    # structure: edges need their nodes, and Metal1 shapes of one net that would leave a notch ------
+    # structure: every edge and via needs its nodes; each net's own rules hold in its trees
     def _structure(self):
-        m, K, T = self.m, self.K, self.T
-        for n in self.routed:
-            for k in range(K):
-                for t in range(T):
-                    u, u2, via = self.u1[n, k, t], self.u2[n, k, t], self.via[n, k, t]
-                    m.AddImplication(via, u)
-                    m.AddImplication(via, u2)
-                    if k + 1 < K:
-                        h = self.h1[n, k, t]
-                        m.AddImplication(h, u)
-                        m.AddImplication(h, self.u1[n, k + 1, t])
-                        # Two nodes of one net side by side on a track are joined, or their gap
-                        # (a slot less the wire width) would be a Metal1 notch (M1.b).
-                        m.AddBoolOr([u.Not(), self.u1[n, k + 1, t].Not(), h])
-                    if t + 1 < T:
-                        v = self.v1[n, k, t]
-                        m.AddImplication(v, u)
-                        m.AddImplication(v, self.u1[n, k, t + 1])
-                        v2 = self.v2[n, k, t]
-                        m.AddImplication(v2, u2)
-                        m.AddImplication(v2, self.u2[n, k, t + 1])
-                    # A used Metal1 node carries at least one wire, so no island stays under M1.d.
-                    incident = self._incident1(n, k, t)
-                    m.AddBoolOr(incident).OnlyEnforceIf(u)
-                    # Metal2 exists only along a vertical piece, and every Via1 has one (M2.d).
-                    up = [self.v2[n, k, tt] for tt in (t - 1, t) if 0 <= tt < T - 1]
-                    m.AddBoolOr(up).OnlyEnforceIf(u2)
-                if n in RAILS:
-                    end = 0 if n == "VSS" else T - 1
-                    m.AddImplication(self.rail[n, k], self.u1[n, k, end])
-        # No two vertical Metal1 pieces at neighbouring slots overlap, whatever their nets: the gap
-        # between them is a slot less the wire width.
-        occ_v = {}
-        for k in range(K):
-            for t in range(T - 1):
-                occ_v[k, t] = self._occupancy([self.v1[n, k, t] for n in self.routed], f"occv[{k},{t}]")
-        for k in range(K - 1):
-            for t in range(T - 1):
-                m.AddBoolOr([occ_v[k, t].Not(), occ_v[k + 1, t].Not()])
-        for n in RAILS:
-            if n in self.routed:
-                for k in range(K - 1):
-                    m.AddBoolOr([self.rail[n, k].Not(), self.rail[n, k + 1].Not()])
-
-    def _incident1(self, n, k, t):
-        K, T = self.K, self.T
-        out = []
-        if k + 1 < K:
-            out.append(self.h1[n, k, t])
-        if k > 0:
-            out.append(self.h1[n, k - 1, t])
-        if t + 1 < T:
-            out.append(self.v1[n, k, t])
-        if t > 0:
-            out.append(self.v1[n, k, t - 1])
-        if n in RAILS and t == (0 if n == "VSS" else T - 1):
-            out.append(self.rail[n, k])
-        return out
+        m, T = self.m, self.T
+        for (n, k, t), via in self.via.items():
+            m.AddImplication(via, self.u1[n, k, t])
+            m.AddImplication(via, self.u2[n, k, t])
+        for table, nodes, step in ((self.h1, self.u1, (1, 0)), (self.v1, self.u1, (0, 1)),
+                                   (self.v2, self.u2, (0, 1))):
+            for (n, k, t), e in table.items():
+                m.AddImplication(e, nodes[n, k, t])
+                m.AddImplication(e, nodes[n, k + step[0], t + step[1]])
+        for (n, k), r in self.rail.items():
+            m.AddImplication(r, self.u1[n, k, 0 if n == "VSS" else T - 1])
 
     def _occupancy(self, lits, name):
+        if len(lits) == 1:
+            return lits[0]
         occ = self.m.NewBoolVar(name)
-        self.m.AddMaxEquality(occ, lits) if lits else self.m.Add(occ == 0)
+        self.m.AddMaxEquality(occ, lits)
         return occ
 
-    # the cell's edges: nothing may come nearer to the left or right edge than half its spacing ----
+    # the cell's edges
     def _edges_of_cell(self):
         self._collect_shapes()
         m, g = self.m, self.grid
-        base = self.base_sites * g.site
+        width = self.sites * g.site
         for s in self.shapes:
             keep = g.keep["Metal1" if s.layer == "M1" else "Metal2"]
-            for lit in s.lits.values():
-                if s.rect[0] < keep:
-                    m.Add(lit == 0)
-                    continue
-                need = math.ceil((s.rect[2] + keep - base) / g.site)
-                if need > self.spare_sites:
-                    m.Add(lit == 0)
-                elif need > 0:
-                    m.Add(self.spare >= need).OnlyEnforceIf(lit)
+            outside = s.rect[0] < keep or s.rect[2] + keep > width
             if s.layer == "M2":
                 lo, hi = g.m2_window
-                if s.rect[1] < lo or s.rect[3] > hi:
-                    for lit in s.lits.values():
-                        m.Add(lit == 0)
-        for o, lit in self.sel.items():
-            need = math.ceil(_device_right(self.frame, g, o) / g.site) - self.base_sites
-            if need > 0:
-                m.Add(self.spare >= need).OnlyEnforceIf(lit)
+                outside = outside or s.rect[1] < lo or s.rect[3] > hi
+            if outside:
+                for lit in s.lits.values():
+                    m.Add(lit == 0)
 
     def _collect_shapes(self):
         g, K, T = self.grid, self.K, self.T
-        y = g.tracks
-        w = g.m1_half
+        cpads: dict[tuple, dict] = {}
+        for (n, k, t), lit in self.cpad.items():
+            cpads.setdefault((k, t), {})[n] = lit
         for k in range(K):
-            x = g.x(k)
             for t in range(T):
-                self._shape("M1", (x - w, y[t] - w, x + w, y[t] + w), self.u1, (k, t), "node")
-                self._shape("M1", (x - g.via_pad1[0], y[t] - g.via_pad1[1], x + g.via_pad1[0], y[t] + g.via_pad1[1]),
-                            self.via, (k, t), "vpad")
-                self._shape("M2", (x - g.via_pad2[0], y[t] - g.via_pad2[1], x + g.via_pad2[0], y[t] + g.via_pad2[1]),
-                            self.u2, (k, t), "node2")
-                cp = {n: lit for (n, kk, tt), lit in self.cpad.items() if (kk, tt) == (k, t)}
-                if cp:
-                    self.shapes.append(Shape("M1", (x - g.cont_pad[0], y[t] - g.cont_pad[1],
-                                                    x + g.cont_pad[0], y[t] + g.cont_pad[1]), cp, "cpad", (k, t)))
-                if k + 1 < K:
-                    self._shape("M1", (x, y[t] - w, g.x(k + 1), y[t] + w), self.h1, (k, t), "h")
-                if t + 1 < T:
-                    self._shape("M1", (x - w, y[t], x + w, y[t + 1]), self.v1, (k, t), "v")
-                    self._shape("M2", (x - g.m2_half, y[t], x + g.m2_half, y[t + 1]), self.v2, (k, t), "v2")
+                for kind, table in (("u1", self.u1), ("via", self.via), ("u2", self.u2), ("h1", self.h1),
+                                    ("v1", self.v1), ("v2", self.v2)):
+                    lits = {n: table[n, k, t] for n in self.routed if (n, k, t) in table}
+                    if not lits:
+                        continue
+                    for layer, rect in element_box(g, kind, k, t):
+                        if layer == "Via1":
+                            continue
+                        name = {"u1": "node", "u2": "node2", "via": "vpad" if layer == "Metal1" else "vpad2"}.get(kind, kind)
+                        self.shapes.append(Shape("M1" if layer == "Metal1" else "M2", rect, lits, name, (k, t)))
+                if (k, t) in cpads:
+                    self.shapes.append(Shape("M1", element_box(g, "cpad", k, t)[0][1], cpads[k, t], "cpad", (k, t)))
             for n in RAILS:
-                if n in self.routed:
-                    r = (x - w, 0, x + w, y[0]) if n == "VSS" else (x - w, y[-1], x + w, g.height)
-                    self.shapes.append(Shape("M1", r, {n: self.rail[n, k]}, "rail", (k,)))
+                if (n, k) in self.rail:
+                    self.shapes.append(Shape("M1", element_box(g, "rail", k, 0, n)[0][1], {n: self.rail[n, k]}, "rail", (k,)))
 
     def _shape(self, layer, rect, table, where, kind):
         lits = {n: table[(n,) + where] for n in self.routed if (n,) + where in table}
         if lits:
             self.shapes.append(Shape(layer, rect, lits, kind, where))
 
-    # spacing: two nets never overlap or come within their layer's spacing -------------------------
+    # spacing between nets
     def _spacing(self):
-        if not self.gm.group("spacing"):
-            return
         g = self.grid
-        space = {"M1": g.m1_space, "M2": g.m2_space}
+        group = self.gm.group("spacing")
         for s in self.shapes:
             s.occ = self._occupancy(list(s.lits.values()), f"occ_{s.kind}{s.where}")
-            if len(s.lits) > 1:
-                self.m.AddAtMostOne(s.lits.values())
+            if len(s.lits) > 1 and s.kind in ("node", "node2"):
+                self._at_most_one(list(s.lits.values()), group)
+        self.by_place = {(s.kind, s.where): s for s in self.shapes}
+        self.by_slot: dict[int, list[Shape]] = {}
+        for s in self.shapes:
+            self.by_slot.setdefault(s.where[0], []).append(s)
         reach = 2 * g.h + max(g.via_pad1[0], g.via_pad2[0]) * 2
         by_layer = {"M1": [], "M2": []}
         for s in self.shapes:
             by_layer[s.layer].append(s)
-        for layer, shapes in by_layer.items():
+        for shapes in by_layer.values():
             shapes.sort(key=lambda s: s.rect[0])
             for i, a in enumerate(shapes):
                 for b in shapes[i + 1:]:
                     if b.rect[0] - a.rect[2] > reach:
                         break
-                    if a is b:
+                    kind = self._conflict(a, b)
+                    if kind is None or self._implied(a, b, kind) or self._implied(b, a, kind):
                         continue
-                    dist = rect_distance(a.rect, b.rect)
-                    if dist >= space[layer]:
-                        continue
-                    self._exclude(a, b, touching=dist == 0, same_net_ok=(layer == "M1" or dist == 0))
+                    self._exclude(a, b, group, kind)
 
-    def _exclude(self, a: Shape, b: Shape, touching: bool, same_net_ok: bool):
-        """a and b may not be used by two different nets (and on Metal2, not even by one net,
-        unless they overlap: a Metal2 gap inside one net is a notch that no wire can close)."""
+    def _conflict(self, a: Shape, b: Shape):
+        """"nets" when two nets may not use both shapes, else None."""
+        g = self.grid
+        dist = rect_distance(a.rect, b.rect)
+        return "nets" if dist < (g.m1_space if a.layer == "M1" else g.m2_space) else None
+
+    def _parents(self, s: Shape) -> list[Shape]:
+        """Shapes that every use of s brings with it, on the same net."""
+        if s.kind in ("vpad", "cpad"):
+            keys = [("node", s.where)]
+        elif s.kind == "vpad2":
+            keys = [("node2", s.where)]
+        elif s.kind == "h1":
+            k, t = s.where
+            keys = [("node", (k, t)), ("node", (k + 1, t))]
+        elif s.kind == "v1":
+            k, t = s.where
+            keys = [("node", (k, t)), ("node", (k, t + 1))]
+        elif s.kind == "v2":
+            k, t = s.where
+            keys = [("node2", (k, t)), ("node2", (k, t + 1))]
+        elif s.kind == "rail":
+            net = next(iter(s.lits))
+            keys = [("node", (s.where[0], 0 if net == "VSS" else self.T - 1))]
+        else:
+            keys = []
+        return [self.by_place[key] for key in keys if key in self.by_place]
+
+    def _implied(self, a: Shape, b: Shape, kind: str) -> bool:
+        """True when a parent of a already keeps b away."""
+        return any(p is not b and self._conflict(p, b) for p in self._parents(a))
+
+    def _at_most_one(self, lits, group):
+        for i, a in enumerate(lits):
+            for b in lits[i + 1:]:
+                self.m.AddBoolOr([a.Not(), b.Not()]).OnlyEnforceIf(group)
+
+    def _exclude(self, a: Shape, b: Shape, group, kind: str):
         m = self.m
-        if not same_net_ok:
-            m.AddBoolOr([a.occ.Not(), b.occ.Not()])
-            return
         for n, lit in a.lits.items():
             other = b.lits.get(n)
             if other is None:
-                m.AddBoolOr([lit.Not(), b.occ.Not()])
+                m.AddBoolOr([lit.Not(), b.occ.Not()]).OnlyEnforceIf(group)
             else:
-                m.AddBoolOr([lit.Not(), b.occ.Not(), other])
+                m.AddBoolOr([lit.Not(), b.occ.Not(), other]).OnlyEnforceIf(group)
         for n, lit in b.lits.items():
             if n not in a.lits:
-                m.AddBoolOr([lit.Not(), a.occ.Not()])
+                m.AddBoolOr([lit.Not(), a.occ.Not()]).OnlyEnforceIf(group)
 
-    # connectivity: a flow from each net's root reaches every used node and every terminal ----------
-    def _connectivity(self):
-        if not self.gm.group("connectivity"):
-            return
-        m, K, T = self.m, self.K, self.T
+    # one tree a net: every element, contact and pad is on exactly when its tree is chosen
+    def _choice(self):
+        m = self.m
+        self.choice = {}
+        holders: dict = {}
         for n in self.routed:
-            arcs = []   # (from, to, literal)
-            for k in range(K):
-                for t in range(T):
-                    a, b = ("1", k, t), ("2", k, t)
-                    arcs += [(a, b, self.via[n, k, t]), (b, a, self.via[n, k, t])]
-                    if k + 1 < K:
-                        c = ("1", k + 1, t)
-                        arcs += [(a, c, self.h1[n, k, t]), (c, a, self.h1[n, k, t])]
-                    if t + 1 < T:
-                        c, d = ("1", k, t + 1), ("2", k, t + 1)
-                        arcs += [(a, c, self.v1[n, k, t]), (c, a, self.v1[n, k, t])]
-                        arcs += [(b, d, self.v2[n, k, t]), (d, b, self.v2[n, k, t])]
-            # Terminal arcs: the root terminal sends flow out through its contacts; every other
-            # terminal only takes flow in, so that no net is joined through a diffusion alone
-            # (its Metal1 pieces would be small islands).
-            options = []   # (terminal, node, literal)
-            if n in RAILS:
-                end = 0 if n == "VSS" else T - 1
-                options += [(("rail", n), ("1", k, end), self.rail[n, k]) for k in range(K)]
-            for (o, di, t), lit in self.contact.items():
-                d = self.frame.diffusions[di]
-                if d.net == n:
-                    options.append((("diff", di), ("1", o + d.slot, t), lit))
-            for (o, gi, j), lit in self.gatepad.items():
-                gate = self.frame.gates[gi]
-                if gate.net == n:
-                    options.append((("gate", gi), ("1", o + j, self.grid.gate_track), lit))
-            terminals = list(dict.fromkeys(term for term, _, _ in options))
-            if not terminals:
-                raise RouteError(f"{self.cell}: net {n} reaches no device")
-            root = terminals[0]
-            arcs += [(term, node, lit) if term == root else (node, term, lit) for term, node, lit in options]
-            cap = 2 * K * T + len(terminals)
-            flow_in: dict = {}
-            flow_out: dict = {}
-            for i, (a, b, lit) in enumerate(arcs):
-                f = m.NewIntVar(0, cap, f"f[{n},{i}]")
-                m.Add(f <= cap * lit)
-                flow_out.setdefault(a, []).append(f)
-                flow_in.setdefault(b, []).append(f)
-            demand = []
-            for k in range(K):
-                for t in range(T):
-                    for layer, table in (("1", self.u1), ("2", self.u2)):
-                        node = (layer, k, t)
-                        net_in = sum(flow_in.get(node, [])) - sum(flow_out.get(node, []))
-                        m.Add(net_in == table[n, k, t])
-                        demand.append(table[n, k, t])
-            for term in terminals:
-                if term == root:
-                    continue
-                m.Add(sum(flow_in.get(term, [])) - sum(flow_out.get(term, [])) == 1)
-            m.Add(sum(flow_out.get(root, [])) - sum(flow_in.get(root, []))
-                  == sum(demand) + len(terminals) - 1)
+            xs = []
+            for i, c in enumerate(self.found[n]):
+                x = m.NewBoolVar(f"tree[{n},{i}]")
+                xs.append(x)
+                for e in c.elements:
+                    holders.setdefault((e[0], (n,) + e[1:]), []).append(x)
+                for key in c.contacts:
+                    holders.setdefault(("contact", key), []).append(x)
+                for key in c.pads:
+                    holders.setdefault(("pad", key), []).append(x)
+            m.AddBoolOr(xs).OnlyEnforceIf(self.gm.group(f"trees:{n}"))
+            m.AddAtMostOne(xs)
+            self.choice[n] = xs
+        for kind, table in self.tables.items():
+            for key, var in table.items():
+                m.Add(var == sum(holders.get((kind, key), [])))
+        for key, var in self.contact.items():
+            m.Add(var == sum(holders.get(("contact", key), [])))
+        for key, var in self.gatepad.items():
+            m.Add(var == sum(holders.get(("pad", key), [])))
 
-    # pins: Via1 places on the block router's Metal2 tracks, at every phase of that grid ------------
+    # pins: Via1 places on the block router's Metal2 tracks, at every phase of that grid
     def _pin_access(self):
         if not self.pins:
             return
-        m, g, K, T = self.m, self.grid, self.K, self.T
-        width_max = (self.base_sites + self.spare_sites) * g.site
-        use_hints = self.gm.group("pin_hints")
-        self.cover = {}
-        self.access_lits = {}
-        hx, hy = g.block_via_m1
+        m, g, T = self.m, self.grid, self.T
+        width = self.sites * g.site
+        group = self.gm.group("pin_access")
+        hy = g.block_via_m1[1]
+        hx = g.block_via_m1[0]
         for n in self.pins:
-            side = self.hints.get(n) if use_hints else None
+            side = self.hints.get(n)
             per_phase = []
             for phase in range(0, g.block_pitch, g.grid):
                 points = []
-                x = phase
-                while x < width_max:
-                    if side == "left" and 3 * x > 2 * width_max:
-                        x += g.block_pitch
+                for x in range(phase, width, g.block_pitch):
+                    if side == "left" and 3 * x > 2 * width:
                         continue
-                    if side == "right" and 3 * x < width_max:
-                        x += g.block_pitch
+                    if side == "right" and 3 * x < width:
                         continue
                     span = self._covering_slots(x - hx, x + hx)
-                    if span is not None:
-                        for t in range(T):
-                            points.append(self._cover(n, t, span, x, hy))
-                    x += g.block_pitch
+                    if span is None:
+                        continue
+                    for t in self.tracks_of[n]:
+                        lit = self._cover(n, t, span, hy)
+                        if lit is not None:
+                            points.append(lit)
                 per_phase.append(points)
-            if self.gm.group("pin_access"):
-                # Phases that see the same covering runs give the same constraint: add it once.
-                distinct = {tuple(sorted(p.Index() for p in points)): points for points in per_phase}
-                for key in sorted(distinct):
-                    m.Add(sum(distinct[key]) >= g.access_points)
-            self.access_lits[n] = per_phase
+            distinct = {tuple(sorted(p.Index() for p in points)): points for points in per_phase}
+            for key in sorted(distinct):
+                m.Add(sum(distinct[key]) >= g.access_points).OnlyEnforceIf(group)
+
+    def _near(self, rect):
+        """Shapes whose slot lies within two slots of a rectangle."""
+        g = self.grid
+        lo = (rect[0] - g.x0) // g.h - 2
+        hi = (rect[2] - g.x0) // g.h + 3
+        return [s for k in range(lo, hi + 1) for s in self.by_slot.get(k, [])]
 
     def _covering_slots(self, x0, x1):
-        """The run of slots whose Metal1 wire (nodes and the edges between) covers [x0, x1]."""
         g = self.grid
         lo = math.floor((x0 + g.m1_half - g.x0) / g.h)
         hi = math.ceil((x1 - g.m1_half - g.x0) / g.h)
@@ -554,52 +681,51 @@ class _Model:
             return None
         return (lo, hi)
 
-    def _cover(self, n, t, span, x, hy):
+    def _cover(self, n, t, span, hy):
         key = (n, t, span)
         if key in self.cover:
             return self.cover[key][0]
+        lo, hi = span
+        if any((n, k, t) not in self.u1 for k in range(lo, hi + 1)) \
+                or any((n, k, t) not in self.h1 for k in range(lo, hi)):
+            self.cover[key] = (None, t, 0, 0)
+            return None
         m, g = self.m, self.grid
         lit = m.NewBoolVar(f"cover[{n},{t},{span}]")
-        lo, hi = span
         for k in range(lo, hi + 1):
             m.AddImplication(lit, self.u1[n, k, t])
             if k < hi:
                 m.AddImplication(lit, self.h1[n, k, t])
-        # The block router's Via1 Metal1 is taller than the wire; nothing of another net may lie
-        # within M1.b of it, and none of the cell's Metal2 within M2.b of its Metal2.
+        # the block router's Via1 Metal1 is taller than the wire: keep other nets off it by M1.b,
+        # and the cell's Metal2 off its Metal2 by M2.b
         y = g.tracks[t]
         x0, x1 = g.x(lo) - g.m1_half, g.x(hi) + g.m1_half
         via_rect = (x0, y - hy, x1, y + hy)
-        for s in self.shapes:
-            if s.layer == "M1" and rect_distance(via_rect, s.rect) < g.m1_space:
-                for net, other in s.lits.items():
-                    if net != n:
-                        m.AddImplication(lit, other.Not())
-            if s.layer == "M2" and rect_distance(via_rect, s.rect) < g.m2_space + g.block_via_m1[0]:
-                for other in s.lits.values():
-                    m.AddImplication(lit, other.Not())
+        near = [s for s in self._near(via_rect)
+                if (s.layer == "M1" and rect_distance(via_rect, s.rect) < g.m1_space)
+                or (s.layer == "M2" and rect_distance(via_rect, s.rect) < g.m2_space + g.block_via_m1[0])]
+        kept = {id(s) for s in near}
+        for s in near:
+            if any(id(p) in kept for p in self._parents(s)):
+                continue
+            if s.layer == "M2":
+                m.AddImplication(lit, s.occ.Not())
+            elif n in s.lits:
+                m.AddBoolOr([lit.Not(), s.occ.Not(), s.lits[n]])
+            else:
+                m.AddImplication(lit, s.occ.Not())
         self.cover[key] = (lit, t, x0, x1)
         return lit
 
-    # objective -----------------------------------------------------------------------------------
+    # objective: least wire and fewest vias, by the negotiation's costs; then most contacts
     def _objective(self):
-        wire = sum(self.h1.values()) + sum(self.v1.values()) + sum(self.rail.values()) \
-            + 4 * sum(self.v2.values())
-        vias = sum(self.via.values())
+        wire = sum(COST[kind] * var for kind in ("h1", "v1", "rail", "v2", "via")
+                   for var in self.tables[kind].values())
         contacts = sum(self.contact.values())
-        n_contacts = len(self.contact) + 1
-        n_vias = len(self.via) + 1
-        n_wire = len(self.h1) + len(self.v1) + len(self.rail) + 4 * len(self.v2) + 1
-        w_via = n_contacts
-        w_wire = w_via * n_vias
-        w_site = w_wire * n_wire
-        self.m.Minimize(w_site * self.spare + w_wire * wire + w_via * vias - contacts)
+        self.m.Minimize((len(self.contact) + 1) * wire - contacts)
 
-    # the solution ---------------------------------------------------------------------------------
     def extract(self, solver) -> Routing:
         v = solver.Value
-        offset = next(o for o, lit in self.sel.items() if v(lit))
-        sites = self.base_sites + v(self.spare)
         nets = {}
         for n in self.routed:
             r = NetRoute()
@@ -608,14 +734,15 @@ class _Model:
                 getattr(r, attr).update((k, t) for (nn, k, t), lit in table.items() if nn == n and v(lit))
             r.rail.update(k for (nn, k), lit in self.rail.items() if nn == n and v(lit))
             nets[n] = r
-        contacts = sorted((offset + self.frame.diffusions[di].slot, t, self.frame.diffusions[di].net)
-                          for (o, di, t), lit in self.contact.items() if o == offset and v(lit))
-        pads = sorted((gi, offset + j, offset + self.frame.gates[gi].slot)
-                      for (o, gi, j), lit in self.gatepad.items() if o == offset and v(lit))
+        o = self.offset
+        contacts = sorted((o + self.frame.diffusions[di].slot, t, self.frame.diffusions[di].net)
+                          for (di, t), lit in self.contact.items() if v(lit))
+        pads = sorted((gi, o + j, o + self.frame.gates[gi].slot)
+                      for (gi, j), lit in self.gatepad.items() if v(lit))
         access = {}
         for (n, t, span), (lit, tt, x0, x1) in self.cover.items():
-            if v(lit):
+            if lit is not None and v(lit):
                 access.setdefault(n, []).append((t, x0, x1))
-        return Routing(offset, sites, sites * self.grid.site, contacts, pads, nets,
+        return Routing(o, self.sites, self.sites * self.grid.site, contacts, pads, nets,
                        {n: sorted(a) for n, a in access.items()}, dict(self.frame.activ),
                        dict(self.gm.stats))

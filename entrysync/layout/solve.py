@@ -1,13 +1,6 @@
-"""Running a CP-SAT model the one way this project allows.
-
-Every solve uses one worker, a fixed random seed and a limit by count (max_number_of_conflicts),
-never by seconds. INFEASIBLE is an error naming the constraint groups whose removal makes the
-model feasible (found by dropping groups one at a time on fresh copies of the model). UNKNOWN
-at the limit is an error naming the limit. Neither ever falls back to another layout.
-"""
 from __future__ import annotations
 
-from typing import Callable, Iterable
+from typing import Callable
 
 from ortools.sat.python import cp_model
 
@@ -19,23 +12,21 @@ class SolveError(Exception):
 
 
 class GroupedModel:
-    """A CpModel whose constraints are added under group names, so that a group can be left out."""
+    """A CpModel whose constraints stand behind one enforcement literal per named group."""
 
-    def __init__(self, dropped: frozenset[str] = frozenset()):
+    def __init__(self):
         self.model = cp_model.CpModel()
-        self.dropped = dropped
-        self.groups: list[str] = []
-        self.stats: dict = {}      # status and conflict count of the solve that succeeded
+        self.literals: dict[str, cp_model.IntVar] = {}
+        self.stats: dict = {}
 
-    def group(self, name: str) -> bool:
-        """True when constraints of this group are to be added."""
-        if name not in self.groups:
-            self.groups.append(name)
-        return name not in self.dropped
+    def group(self, name: str):
+        if name not in self.literals:
+            self.literals[name] = self.model.NewBoolVar(f"group[{name}]")
+        return self.literals[name]
 
 
 def parameters(max_conflicts: int) -> cp_model.CpSolver:
-    if not isinstance(max_conflicts, int) or max_conflicts < 1:
+    if isinstance(max_conflicts, bool) or not isinstance(max_conflicts, int) or max_conflicts < 1:
         raise SolveError(f"max_conflicts must be a positive whole number, found {max_conflicts!r}")
     solver = cp_model.CpSolver()
     p = solver.parameters
@@ -46,36 +37,56 @@ def parameters(max_conflicts: int) -> cp_model.CpSolver:
     return solver
 
 
-def solve(build: Callable[[frozenset[str]], GroupedModel], what: str, max_conflicts: int):
-    """Build the model, solve it, and return (solver, grouped model) of a feasible solution.
+class _StopAt(cp_model.CpSolverSolutionCallback):
+    def __init__(self, target: int):
+        super().__init__()
+        self.target = target
+        self.reached = False
 
-    `build(dropped)` makes a fresh model leaving out the named groups; it is called again for
-    the diagnosis of an INFEASIBLE model.
-    """
-    gm = build(frozenset())
+    def on_solution_callback(self):
+        if self.ObjectiveValue() <= self.target:
+            self.reached = True
+            self.StopSearch()
+
+
+def solve(gm: GroupedModel, what: str, max_conflicts: int, stop_at: int | None = None,
+          limit_note: str = "") -> cp_model.CpSolver:
+    """Solve with every group in force; on INFEASIBLE, name the groups from one solve under
+    assumptions. `stop_at` ends the search at the first solution whose objective reaches it."""
+    main = gm.model.Clone()
+    for lit in gm.literals.values():
+        main.Add(lit == 1)
     solver = parameters(max_conflicts)
-    status = solver.Solve(gm.model)
+    stop = _StopAt(stop_at) if stop_at is not None else None
+    status = solver.Solve(main, stop) if stop else solver.Solve(main)
     if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         gm.stats = {"status": solver.StatusName(status), "conflicts": solver.NumConflicts()}
-        return solver, gm
+        if stop is not None:
+            gm.stats["stopped_at_target"] = stop.reached
+        return solver
     if status == cp_model.INFEASIBLE:
-        culprits = conflicting_groups(build, gm.groups, max_conflicts)
-        named = ", ".join(culprits) if culprits else "no single group (several conflict together)"
+        named = ", ".join(conflicting_groups(gm, max_conflicts)) or "none (the model is infeasible without any group)"
         raise SolveError(f"{what}: INFEASIBLE; conflicting constraint group(s): {named}")
     if status == cp_model.UNKNOWN:
-        raise SolveError(
-            f"{what}: UNKNOWN at the limit max_number_of_conflicts = {max_conflicts} "
-            f"(raise it in the cell's layout.toml; no fallback is taken)")
-    raise SolveError(f"{what}: the model is invalid ({solver.StatusName(status)}): "
-                     f"{gm.model.Validate()}")
+        raise SolveError(f"{what}: UNKNOWN at the limit max_number_of_conflicts = {max_conflicts}"
+                         f"{limit_note} (no fallback is taken)")
+    raise SolveError(f"{what}: the model is invalid ({solver.StatusName(status)}): {main.Validate()}")
 
 
-def conflicting_groups(build, groups: Iterable[str], max_conflicts: int) -> list[str]:
-    """Groups whose removal alone makes the model feasible."""
-    found = []
-    for name in groups:
-        gm = build(frozenset({name}))
-        solver = parameters(max_conflicts)
-        if solver.Solve(gm.model) in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            found.append(name)
-    return found
+def conflicting_groups(gm: GroupedModel, max_conflicts: int) -> list[str]:
+    """Groups of a sufficient set of assumptions for the infeasibility, read from one solve."""
+    by_index = {lit.Index(): name for name, lit in gm.literals.items()}
+    probe = gm.model.Clone()
+    probe.ClearObjective()
+    probe.AddAssumptions(list(gm.literals.values()))
+    solver = parameters(max_conflicts)
+    status = solver.Solve(probe)
+    if status != cp_model.INFEASIBLE:
+        return [f"undecided within {max_conflicts} conflicts ({solver.StatusName(status)})"]
+    core = solver.SufficientAssumptionsForInfeasibility()
+    return sorted(by_index[i] for i in core if i in by_index)
+
+
+def value_hints(model: cp_model.CpModel, values: Callable[[], dict]) -> None:
+    for var, value in values().items():
+        model.AddHint(var, value)
