@@ -191,7 +191,11 @@ Findings
      - High, because a slow slave passes the tau rows.
      - The testbench must bisect the slave's own balance point and check the slave's fit, as
        the rule below states.
-     - ``entrysync-own:review2:slave_balance``
+     - Shown on the schematic of entrysync_dffr_x1 by ``python3
+       tests/cases/dffr_schematic/tau.py tt`` (commit 689e36d). The master balances with D
+       155.1105 ps before CLK and the slave 158.4196 ps before it, 3.3 ps apart, so the case
+       holds with a wider gap than the review assumed. The testbench of the plan waits under
+       ``entrysync-own:review2:slave_balance``.
    * - R2-2
      - MTBF credits each stage of sync3r beyond the second with a whole period, although
        stage 2 also loses t_cq,nom + t_su. At 1 GHz the formula gives about 8,700 years where
@@ -257,7 +261,7 @@ Findings
        UNKNOWN with windows names the margin and the count (the plan, Section 5).
      - tests/test_layout.py: a margin of 1 slot stops before the solve and names the pin Y of
        entrysync_inv_x1 and the margin. A margin of 2 passes that check but the solve ends
-       INFEASIBLE and names the trees of Y, and a margin of 3 routes, so one slot more is not
+       INFEASIBLE and names the nets whose trees clash, and a margin of 3 routes, so one slot more is not
        always enough. A count of 1 ends UNKNOWN with the margin named, and the groups of an
        INFEASIBLE model come from one solve under assumptions.
    * - DR-19
@@ -285,9 +289,10 @@ Cases of the second review
 
 Four of the second review's cases concern parts that are not built yet, the metastability
 testbench and the characteriser. The rule that each part must keep is given below, and the case
-stands on signoff/pending under the key in the table. No simulation was run for cases R2-1 to
-R2-4, because no such part exists and no cell with a latch is laid out. Each will be shown by
-the shortest run that exposes it when its part is built. Every case was read against the plan
+stands on signoff/pending under the key in the table. Apart from the schematic run named for
+R2-1, no simulation was run for cases R2-1 to R2-4, because no such part exists and no cell with
+a latch is laid out. Each will be shown by the shortest run that exposes it when its part is
+built. Every case was read against the plan
 and, where a part exists, against what the project has built.
 
 **R2-1, the slave's balance point.** Step 5 of the bisection testbench (the plan, Section 9)

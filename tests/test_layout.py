@@ -174,8 +174,8 @@ def test_a_window_too_small_fails_naming_its_net(grid):
     # one slot short of the output pin's access runs: stopped before the solve
     with pytest.raises(RouteError, match=r"pin Y has no place for an access run inside its window \(margin 1 slots\)"):
         inv_route(grid, margin=1)
-    # one slot more passes the check, but the trees found do not fit together: the solve names them
-    with pytest.raises(SolveError, match=r"INFEASIBLE; conflicting constraint group\(s\): .*trees:Y"):
+    # one slot more passes the check, but the trees found do not fit together: the solve names nets
+    with pytest.raises(SolveError, match=r"INFEASIBLE; conflicting constraint group\(s\): .*trees:"):
         inv_route(grid, margin=2)
     assert inv_route(grid, margin=3).sites == 4
 

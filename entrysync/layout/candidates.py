@@ -23,7 +23,7 @@ SELECT_CONFLICTS = 20000
 # access runs a pin tries after the first round: the cheapest of that round
 RUNS_KEPT = 6
 
-KINDS = ("u1", "h1", "v1", "via", "u2", "v2")
+KINDS = ("u1", "h1", "v1", "via", "u2", "v2", "s2")
 
 
 @dataclass(frozen=True)
@@ -32,7 +32,7 @@ class Candidate:
     elements: frozenset          # (kind, k, t) and ("rail", k)
     contacts: frozenset          # (diffusion index, track index)
     pads: frozenset              # (gate index, local pad slot)
-    shadow: frozenset = frozenset()  # ("u2", k, t) places that its access runs keep free of Metal2
+    shadow: frozenset = frozenset()  # ("s2", k, t): places its access runs keep free of Metal2
 
 
 @dataclass
@@ -55,9 +55,10 @@ def conflict_offsets(grid: Grid) -> dict:
     space = {"Metal1": grid.m1_space, "Metal2": grid.m2_space, "Via1": 0}
     k0, t0 = 4, 2
     out: dict = {}
-    for a in KINDS:
+    metal = [kind for kind in KINDS if kind != "s2"]
+    for a in metal:
         boxes_a = [b for b in element_box(grid, a, k0, t0) if b[0] != "Via1"]
-        for b in KINDS:
+        for b in metal:
             found = []
             for dk in range(-3, 4):
                 for dt in range(-2, 3):
@@ -70,6 +71,9 @@ def conflict_offsets(grid: Grid) -> dict:
                         found.append((dk, dt))
             if found:
                 out[a, b] = found
+    # a shadow is no metal: only Metal2 on its very place comes too near the block router's via
+    for kind in ("u2", "via"):
+        out[kind, "s2"] = out["s2", kind] = [(0, 0)]
     return out
 
 
@@ -88,6 +92,9 @@ class Negotiator:
         self.trace: list[int] = []
         self.run_costs: dict = {}
         self.clashes: list[int] = []
+        self.pool: list = []
+        self.index: dict = {}
+        self.pairs: set = set()
 
     def run(self) -> dict[str, list[Candidate]]:
         first, growth, step = PRESSURE
@@ -110,27 +117,16 @@ class Negotiator:
     # the best mix of the trees found so far
     def _select(self):
         """Take, of all trees found so far, the mix with the fewest pairs that come too near."""
-        pool = [(n, c) for n in sorted(self.found) for c in self.found[n]]
-        if len({n for n, _ in pool}) < len(self.nets):
+        if any(not self.found[net.name] for net in self.nets):
             return
-        index: dict = {}
-        for i, (n, c) in enumerate(pool):
-            for e in _footprint(c):
-                index.setdefault(e, []).append(i)
-        pairs = set()
-        for i, (n, c) in enumerate(pool):
-            for kind, k, t in _footprint(c):
-                for other in ("u1", "u2", "via"):
-                    for dk, dt in self.offsets.get((kind, other), ()):
-                        for j in index.get((other, k + dk, t + dt), ()):
-                            if j > i and pool[j][0] != n:
-                                pairs.add((i, j))
+        self._index_new_trees()
+        pool = self.pool
         model = cp_model.CpModel()
         x = [model.NewBoolVar(f"x{i}") for i in range(len(pool))]
         for name in sorted(self.found):
             model.AddExactlyOne([x[i] for i, (n, _) in enumerate(pool) if n == name])
         clash = []
-        for i, j in sorted(pairs):
+        for i, j in sorted(self.pairs):
             y = model.NewBoolVar(f"y{i}_{j}")
             model.AddBoolOr([x[i].Not(), x[j].Not(), y])
             clash.append(y)
@@ -144,6 +140,25 @@ class Negotiator:
         if solver.Solve(model) in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             self.current = {n: c for i, (n, c) in enumerate(pool) if solver.Value(x[i])}
             self.clashes.append(int(solver.ObjectiveValue()))
+
+    def _index_new_trees(self):
+        """Add the trees found since the last selection to the pool and to its clashing pairs."""
+        known = {(n, c) for n, c in self.pool}
+        for name in sorted(self.found):
+            for c in self.found[name]:
+                if (name, c) in known:
+                    continue
+                i = len(self.pool)
+                self.pool.append((name, c))
+                mine = _footprint(c)
+                for kind, k, t in mine:
+                    for other in ("u1", "u2", "via", "s2"):
+                        for dk, dt in self.offsets.get((kind, other), ()):
+                            for j in self.index.get((other, k + dk, t + dt), ()):
+                                if self.pool[j][0] != name:
+                                    self.pairs.add((j, i))
+                for e in mine:
+                    self.index.setdefault(e, []).append(i)
 
     # congestion
     def _occupied(self) -> dict:

@@ -364,7 +364,7 @@ class _Model:
             pad = (g.x(k) - g.via_pad2[0], g.tracks[tt] - g.via_pad2[1],
                    g.x(k) + g.via_pad2[0], g.tracks[tt] + g.via_pad2[1])
             if rect_distance(via_rect, pad) < g.m2_space + g.block_via_m1[0]:
-                out.add(("u2", k, tt))
+                out.add(("s2", k, tt))
         return out
 
     def _access_alone(self, n, elements) -> bool:
