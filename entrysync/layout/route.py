@@ -369,43 +369,32 @@ class _Model:
 
     def _access_alone(self, n, elements) -> bool:
         """True when a tree's own horizontal Metal1 gives the pin its places at every phase."""
-        g = self.grid
-        width = self.sites * g.site
-        side = self.hints.get(n)
-        hx = g.block_via_m1[0]
-        for phase in range(0, g.block_pitch, g.grid):
-            count = 0
-            for x in range(phase, width, g.block_pitch):
-                if (side == "left" and 3 * x > 2 * width) or (side == "right" and 3 * x < width):
-                    continue
-                cover = self._covering_slots(x - hx, x + hx)
-                if cover is None:
-                    continue
-                lo, hi = cover
-                for t in range(self.T):
-                    if all(("u1", k, t) in elements for k in range(lo, hi + 1)) \
-                            and all(("h1", k, t) in elements for k in range(lo, hi)):
-                        count += 1
-            if count < g.access_points:
-                return False
-        return True
+        def places(lo, hi):
+            return sum(1 for t in range(self.T)
+                       if all(("u1", k, t) in elements for k in range(lo, hi + 1))
+                       and all(("h1", k, t) in elements for k in range(lo, hi)))
+        return self._every_phase(n, places)
 
     def _serves(self, n, span, pieces) -> bool:
         """True when runs over this span of slots, on this many tracks, give every phase its
         access places on the pin's side."""
+        return self._every_phase(n, lambda lo, hi: pieces if span[0] <= lo and hi <= span[1] else 0)
+
+    def _every_phase(self, n, places) -> bool:
+        """True when, at every phase of the block router's Metal2 grid, the covering spans on the
+        pin's side hold enough places, counted by places(lo, hi)."""
         g = self.grid
         width = self.sites * g.site
         side = self.hints.get(n)
         hx = g.block_via_m1[0]
-        lo, hi = span
         for phase in range(0, g.block_pitch, g.grid):
             count = 0
             for x in range(phase, width, g.block_pitch):
                 if (side == "left" and 3 * x > 2 * width) or (side == "right" and 3 * x < width):
                     continue
                 cover = self._covering_slots(x - hx, x + hx)
-                if cover is not None and lo <= cover[0] and cover[1] <= hi:
-                    count += pieces
+                if cover is not None:
+                    count += places(*cover)
             if count < g.access_points:
                 return False
         return True

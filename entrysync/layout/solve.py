@@ -1,7 +1,5 @@
 from __future__ import annotations
 
-from typing import Callable
-
 from ortools.sat.python import cp_model
 
 SEED = 1
@@ -85,8 +83,3 @@ def conflicting_groups(gm: GroupedModel, max_conflicts: int) -> list[str]:
         return [f"undecided within {max_conflicts} conflicts ({solver.StatusName(status)})"]
     core = solver.SufficientAssumptionsForInfeasibility()
     return sorted(by_index[i] for i in core if i in by_index)
-
-
-def value_hints(model: cp_model.CpModel, values: Callable[[], dict]) -> None:
-    for var, value in values().items():
-        model.AddHint(var, value)

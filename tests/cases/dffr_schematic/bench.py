@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import shutil
@@ -68,3 +69,13 @@ def ngspice(folder: Path, deck: str) -> dict[str, float | None]:
             except ValueError:
                 pass
     return figures
+
+
+def arguments(description: str, runs: str):
+    """The corner, the cell and the run folder of a bench script."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("corner", choices=("tt", "ss"))
+    parser.add_argument("--cell", type=Path, default=CELL)
+    parser.add_argument("--runs", type=Path, help=f"default {RUNS}/{runs}-CORNER")
+    args = parser.parse_args()
+    return args.corner, args.cell.resolve(), args.runs or RUNS / f"{runs}-{args.corner}"

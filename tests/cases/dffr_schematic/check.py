@@ -1,8 +1,7 @@
-import argparse
 import sys
 from pathlib import Path
 
-from bench import CELL, RUNS, BenchError, ngspice, prepare
+from bench import BenchError, arguments, ngspice, prepare
 
 HALF_PERIOD_PS = 500.0
 LIMITS = {
@@ -49,17 +48,12 @@ def judge(figures: dict[str, float | None], limits: dict) -> list[str]:
 
 
 def main() -> int:
-    parser = argparse.ArgumentParser(description="function and margins of entrysync_dffr_x1")
-    parser.add_argument("corner", choices=("tt", "ss"))
-    parser.add_argument("--cell", type=Path, default=CELL)
-    parser.add_argument("--runs", type=Path, help=f"default {RUNS}/check-CORNER")
-    args = parser.parse_args()
-    folder = args.runs or RUNS / f"check-{args.corner}"
+    corner, cell, folder = arguments("function and margins of entrysync_dffr_x1", "check")
     wrong = []
     try:
         figures = {}
         for deck, limits in LIMITS.items():
-            run = prepare(folder / Path(deck).stem, args.corner, args.cell.resolve())
+            run = prepare(folder / Path(deck).stem, corner, cell)
             (run / deck).write_text((Path(__file__).parent / deck).read_text())
             figures.update(ngspice(run, deck))
             wrong += judge(figures, limits)

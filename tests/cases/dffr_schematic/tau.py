@@ -1,9 +1,8 @@
-import argparse
 import math
 import sys
 from pathlib import Path
 
-from bench import CELL, RUNS, BenchError, ngspice, prepare
+from bench import BenchError, arguments, ngspice, prepare
 
 TCLK = 800e-12
 WINDOW = {"tt": 1.5e-9, "ss": 2.5e-9}
@@ -91,12 +90,8 @@ def slopes(bench: Bench, delta0: float, tfall: float | None, nodes: tuple[str, .
 
 
 def main() -> int:
-    parser = argparse.ArgumentParser(description="tau of both latches of entrysync_dffr_x1")
-    parser.add_argument("corner", choices=("tt", "ss"))
-    parser.add_argument("--cell", type=Path, default=CELL)
-    parser.add_argument("--runs", type=Path, help=f"default {RUNS}/tau-CORNER")
-    args = parser.parse_args()
-    bench = Bench(args.runs or RUNS / f"tau-{args.corner}", args.corner, args.cell.resolve())
+    corner, cell, folder = arguments("tau of both latches of entrysync_dffr_x1", "tau")
+    bench = Bench(folder, corner, cell)
     try:
         delta_m = bench.balance(None, "master")
         tcq_nom, = bench.crossings(delta_m + NOMINAL_PS, None, ("q",))
@@ -115,7 +110,7 @@ def main() -> int:
     print(f"tau_m_q_ps = {tau_q:.2f}")
     print(f"tau_s_ps = {tau_s:.2f}")
     print(f"transients = {bench.count}")
-    window_ps = WINDOW[args.corner] * 1e12
+    window_ps = WINDOW[corner] * 1e12
     if window_ps < tcq_nom + 16 * max(tau_m, tau_s):
         print(f"tau.py: the window of {window_ps:.0f} ps is shorter than tcq_nom + 16 tau",
               file=sys.stderr)
