@@ -45,11 +45,18 @@ def grid():
 
 def test_activ_reaches_the_most_contact_windows_then_the_gate_track(grid):
     # 0.74 um reaches both NMOS windows only 0.01 um below the band top, so reach beats nearness
-    assert activ_range(Device("N", "n", "Y", "A", "VSS", 740, 130), grid) == (690, 1430)
+    assert activ_range(Device("N", "n", "Y", "A", "X", 740, 130), grid) == (690, 1430)
     # 0.50 um reaches one window either way, so it goes to the band top, nearest the gate track
-    assert activ_range(Device("N", "n", "Y", "A", "VSS", 500, 130), grid) == (940, 1440)
-    # pmos goes lowest, reaching both windows nearest the gate track below
-    assert activ_range(Device("P", "p", "Y", "A", "VDD", 1120, 130), grid) == (2060, 3180)
+    assert activ_range(Device("N", "n", "Y", "A", "X", 500, 130), grid) == (940, 1440)
+
+
+def test_activ_on_a_supply_goes_to_its_rail(grid):
+    # a window is the Cont and Cnt.c on each side, 0.69 to 0.99 um and 1.11 to 1.41 um for NMOS
+    assert activ_range(Device("N", "n", "Y", "A", "VSS", 740, 130), grid) == (670, 1410)
+    assert activ_range(Device("N", "n", "Y", "A", "VSS", 500, 130), grid) == (490, 990)
+    # pmos reaches both of its windows up to the band top
+    assert activ_range(Device("P", "p", "Y", "A", "VDD", 1120, 130), grid) == (2180, 3300)
+    assert activ_range(Device("P", "p", "VDD", "A", "Y", 1120, 130), grid) == (2180, 3300)
 
 
 def island(area_nm2_side: tuple[int, int]):

@@ -278,3 +278,13 @@ def test_a_tap_that_differs_in_one_label_is_caught(tmp_path):
     alone = kdb.Layout()
     alone.read(str(ROOT / "build/gds/entrysync_tap.gds"))
     assert tap_shapes(layout) != tap_shapes(alone)
+
+
+def test_the_master_latch_routes_in_its_dense_order(grid):
+    # five gate columns with no gap: every gate pad walls its neighbours off the gate track
+    flat, cols = columns_of(CASES / "master_latch.cdl", grid)
+    pl = place("master_latch", cols, {}, 10000, order=["N9", "N7", "N8", "N6", "N17"])
+    settings = RouteSettings(max_conflicts=200000, spare_sites=1, margin=4, rounds=30)
+    r = route("master_latch", pl, grid, RULES, dict(flat.pininfo), {}, settings)
+    assert r.sites == 8 and r.solve["status"] == "OPTIMAL"
+    assert set(r.nets) == {"ma", "mb", "Q", "VDD", "VSS"}

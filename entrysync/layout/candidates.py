@@ -3,10 +3,7 @@ from __future__ import annotations
 import heapq
 from dataclasses import dataclass, field
 
-from ortools.sat.python import cp_model
-
 from .grid import Grid, rect_distance
-from .solve import SEED
 from .shapes import NetCheck, element_box
 
 RAILS = ("VDD", "VSS")
@@ -17,11 +14,9 @@ COST = {"h1": 1, "v1": 1, "rail": 1, "v2": 2, "via": 3}
 # negotiation: first weight of present crowding, its growth a round, history added a round
 PRESSURE = (0.5, 1.3, 2.0)
 
-# conflict count of each selection among the trees found
-SELECT_CONFLICTS = 20000
-
-# access runs a pin tries after the first round: the cheapest of that round
-RUNS_KEPT = 6
+# price every node as well as the wire that reaches it, so that crowding near a node counts
+# before its history has grown
+NODE_PRICE = 1
 
 KINDS = ("u1", "h1", "v1", "via", "u2", "v2", "s2")
 
@@ -90,11 +85,6 @@ class Negotiator:
         self.current: dict[str, Candidate] = {}
         self.found: dict[str, dict[Candidate, None]] = {n.name: {} for n in nets}
         self.trace: list[int] = []
-        self.run_costs: dict = {}
-        self.clashes: list[int] = []
-        self.pool: list = []
-        self.index: dict = {}
-        self.pairs: set = set()
 
     def run(self) -> dict[str, list[Candidate]]:
         first, growth, step = PRESSURE
@@ -105,7 +95,6 @@ class Negotiator:
                 cand = self._route(net, pressure)
                 if cand is not None:
                     self.current[net.name] = cand
-            self._select()
             contested = self._contested()
             self.trace.append(len(contested))
             for place in contested:
@@ -113,52 +102,6 @@ class Negotiator:
             if not contested and len(self.current) == len(self.nets):
                 break
         return {n: list(c) for n, c in self.found.items()}
-
-    # the best mix of the trees found so far
-    def _select(self):
-        """Take, of all trees found so far, the mix with the fewest pairs that come too near."""
-        if any(not self.found[net.name] for net in self.nets):
-            return
-        self._index_new_trees()
-        pool = self.pool
-        model = cp_model.CpModel()
-        x = [model.NewBoolVar(f"x{i}") for i in range(len(pool))]
-        for name in sorted(self.found):
-            model.AddExactlyOne([x[i] for i, (n, _) in enumerate(pool) if n == name])
-        clash = []
-        for i, j in sorted(self.pairs):
-            y = model.NewBoolVar(f"y{i}_{j}")
-            model.AddBoolOr([x[i].Not(), x[j].Not(), y])
-            clash.append(y)
-        model.Minimize(sum(clash))
-        for i, (n, c) in enumerate(pool):
-            model.AddHint(x[i], int(self.current.get(n) == c))
-        solver = cp_model.CpSolver()
-        solver.parameters.num_workers = 1
-        solver.parameters.random_seed = SEED
-        solver.parameters.max_number_of_conflicts = SELECT_CONFLICTS
-        if solver.Solve(model) in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            self.current = {n: c for i, (n, c) in enumerate(pool) if solver.Value(x[i])}
-            self.clashes.append(int(solver.ObjectiveValue()))
-
-    def _index_new_trees(self):
-        """Add the trees found since the last selection to the pool and to its clashing pairs."""
-        known = {(n, c) for n, c in self.pool}
-        for name in sorted(self.found):
-            for c in self.found[name]:
-                if (name, c) in known:
-                    continue
-                i = len(self.pool)
-                self.pool.append((name, c))
-                mine = _footprint(c)
-                for kind, k, t in mine:
-                    for other in ("u1", "u2", "via", "s2"):
-                        for dk, dt in self.offsets.get((kind, other), ()):
-                            for j in self.index.get((other, k + dk, t + dt), ()):
-                                if self.pool[j][0] != name:
-                                    self.pairs.add((j, i))
-                for e in mine:
-                    self.index.setdefault(e, []).append(i)
 
     # congestion
     def _occupied(self) -> dict:
@@ -205,13 +148,7 @@ class Negotiator:
     def _route(self, net: NetGrid, pressure: float) -> Candidate | None:
         occ = self._field(net.name)
         best = None
-        ranked = self.run_costs.get(net.name)
-        runs = net.runs or [()]
-        if ranked:
-            runs = [run for _, run in sorted(ranked, key=lambda r: r[0])[:RUNS_KEPT]]
-        if net.runs:
-            runs = [()] + runs
-        costs = []
+        runs = [()] + net.runs if net.runs else [()]
         for run in runs:
             shadow = net.shadows.get(run, frozenset())
             cand, cost = self._tree(net, run, shadow, occ, pressure)
@@ -221,15 +158,11 @@ class Negotiator:
             cost += sum(self._price(e, 0, net.name, occ, pressure) for e in shadow)
             if net.runs and not run and not net.access(cand.elements):
                 continue
-            if run:
-                costs.append((cost, run))
             flawed = self._flawed(net, cand)
             if not flawed:
                 self.found[net.name][cand] = None
             if best is None or (flawed, cost) < best[1]:
                 best = (cand, (flawed, cost))
-        if costs and not ranked:
-            self.run_costs[net.name] = costs
         return None if best is None else best[0]
 
     def _flawed(self, net: NetGrid, cand: Candidate) -> bool:
@@ -316,22 +249,22 @@ class Negotiator:
             for dk in (-1, 1):
                 if (k + dk, t) in net.nodes1:
                     e, h = ("u1", k + dk, t), ("h1", min(k, k + dk), t)
-                    yield ("1", k + dk, t), [e, h], price(e, 0, name, occ, pressure) + price(h, COST["h1"], name, occ, pressure)
+                    yield ("1", k + dk, t), [e, h], price(e, NODE_PRICE, name, occ, pressure) + price(h, COST["h1"], name, occ, pressure)
             for dt in (-1, 1):
                 if (k, t + dt) in net.nodes1:
                     e, v = ("u1", k, t + dt), ("v1", k, min(t, t + dt))
-                    yield ("1", k, t + dt), [e, v], price(e, 0, name, occ, pressure) + price(v, COST["v1"], name, occ, pressure)
+                    yield ("1", k, t + dt), [e, v], price(e, NODE_PRICE, name, occ, pressure) + price(v, COST["v1"], name, occ, pressure)
             if (k, t) in net.nodes2 and (k, t) not in blocked:
                 e, v = ("u2", k, t), ("via", k, t)
-                yield ("2", k, t), [e, v], price(e, 0, name, occ, pressure) + price(v, COST["via"], name, occ, pressure)
+                yield ("2", k, t), [e, v], price(e, NODE_PRICE, name, occ, pressure) + price(v, COST["via"], name, occ, pressure)
         else:
             for dt in (-1, 1):
                 if (k, t + dt) in net.nodes2 and (k, t + dt) not in blocked:
                     e, v = ("u2", k, t + dt), ("v2", k, min(t, t + dt))
-                    yield ("2", k, t + dt), [e, v], price(e, 0, name, occ, pressure) + price(v, COST["v2"], name, occ, pressure)
+                    yield ("2", k, t + dt), [e, v], price(e, NODE_PRICE, name, occ, pressure) + price(v, COST["v2"], name, occ, pressure)
             if (k, t) in net.nodes1:
                 e, v = ("u1", k, t), ("via", k, t)
-                yield ("1", k, t), [e, v], price(e, 0, name, occ, pressure) + price(v, COST["via"], name, occ, pressure)
+                yield ("1", k, t), [e, v], price(e, NODE_PRICE, name, occ, pressure) + price(v, COST["via"], name, occ, pressure)
 
 
 def _attach(attach, contacts, pads, elements, tree):
@@ -362,8 +295,3 @@ def _close_gaps(elements: set):
     for k, t in nodes:
         if (k + 1, t) in nodes:
             elements.add(("h1", k, t))
-
-
-def _footprint(c: Candidate) -> list:
-    """The elements whose spacing stands for the whole tree's: nodes, vias and shadows."""
-    return [e for e in c.elements if e[0] in ("u1", "u2", "via")] + list(c.shadow)

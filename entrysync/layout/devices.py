@@ -84,16 +84,21 @@ def pair_columns(devices: list[Device]) -> list[Column]:
 
 def activ_range(dev: Device, grid: Grid, reserved=()) -> tuple[int, int]:
     """Activ y-range of a device: the place in its band that reaches the most contact windows,
-    and of those the nearest to the gate track (gate contacts sit there)."""
+    and of those the nearest to its rail when a source or drain is on it, else the nearest to
+    the gate track."""
     band = grid.nmos_band if dev.kind == "n" else grid.pmos_band
     windows = grid.windows_n if dev.kind == "n" else grid.windows_p
     windows = {y: w for y, w in windows.items() if y not in reserved}
     gate_y = grid.tracks[grid.gate_track]
+    # a supply contact next to its rail reaches it without crossing a track
+    to_rail = bool({dev.d, dev.s} & {"VDD", "VSS"})
     best = None
     for bottom in range(band[0], band[1] - dev.w + 1, grid.grid):
         top = bottom + dev.w
         reach = sum(1 for lo, hi in windows.values() if bottom <= lo and hi <= top)
         nearness = -(gate_y - top) if dev.kind == "n" else -(bottom - gate_y)
+        if to_rail:
+            nearness = -nearness
         key = (reach, nearness)
         if best is None or key > best[0]:
             best = (key, (bottom, top))

@@ -126,6 +126,11 @@ error. The finger count is fixed before placement. The i-th NMOS of a gate net i
 its i-th PMOS into one gate column, and a device with no partner gets a column of its own.
 Devices with m above 1 are refused.
 
+A device narrower than its band sits where its Activ holds the most contact windows. Of those
+places it takes the one nearest its rail when a source or drain is on a supply, so that the
+supply contact reaches the rail without crossing a track, and otherwise the one nearest the gate
+track.
+
 ### Placement
 
 The placement chooses the order of the columns and the flip of each device, so that neighbours
@@ -164,12 +169,14 @@ margin. A window is never widened automatically.
 
 The routing is a choice among trees. Negotiated routing proposes them. In each round every net
 is routed again by a shortest-path search from its tree to each of its terminals in turn,
-against the others' present trees and a history cost on every place that was contested in
-earlier rounds, and after each round CP-SAT picks, of all the trees found so far, the mix with
-the fewest pairs that come too near. A pin is first routed as a plain net, and that tree stands
-if its own horizontal Metal1 gives the access places. Otherwise the search starts from an
-access run, which is one horizontal run or two runs of equal span on two tracks, and the
-nearest runs are tried. Every tree is drawn on its own with klayout.db and checked for the rules
+against the others' trees of that moment and a history cost on every place that was contested
+in earlier rounds. Each node and each wire is priced by how many other nets' elements it would
+come too near, so that the crowding counts before the history has grown. The rounds stop when
+no place is contested or when the count of rounds is spent. A pin is first routed as a plain
+net, and that tree stands if its own horizontal Metal1 gives the access places. Otherwise the
+search starts from an access run, which is one horizontal run or two runs of equal span on two
+tracks. Up to 16 single runs and 32 pairs, the nearest to the pin's terminals, are tried again
+in every round. Every tree is drawn on its own with klayout.db and checked for the rules
 that one net must keep by itself. These are the width, space and notch and the least area of
 Metal1 and Metal2, and the space of Via1. A tree that breaks one of them is dropped.
 
