@@ -249,8 +249,9 @@ Findings
        CI run and is derived again from the measured flop. Drawing is a step of its own, so
        faults that change only geometry redraw without solving (the plan, Section 15).
      - Drawing is a make step of its own (``make draw CELL=...``). ``make bench-ci`` reports
-       each cell's solve with its conflicts, CPU time and peak memory, in "CPU budget". The
-       flop's figures wait under ``entrysync-own:budget:generator``.
+       each cell's solve with its conflicts, CPU time and peak memory, in "CPU budget", and
+       times the flop's solve, which ends INFEASIBLE in 26 CPU-s. The flop's row waits under
+       ``entrysync-own:budget:generator``.
    * - DR-18
      - A window margin one slot too small usually ends UNKNOWN at the count, not INFEASIBLE.
        Naming the group by dropping it rebuilds the whole-grid model, which takes over 20
@@ -273,8 +274,8 @@ Findings
        Section 5).
      - tests/test_layout.py counts the bound by hand for an inverter chain, for two rows whose
        bounds differ (in both orders), for a column with one device only, and for the three
-       inverters with one folded (bound 0 folded, 1 unfolded). The flop's bound against its
-       placement waits under ``entrysync-own:cell:entrysync_dffr_x1``.
+       inverters with one folded (bound 0 folded, 1 unfolded). It also counts the flop's
+       bound (1) and checks that its placement stops at 1 break with no gap.
    * - Wrong
      - The finding held that two 29-site stages, 58 × 1.8144 = 105.24 µm², exceed the
        area_sync2r limit of 105.2 µm².

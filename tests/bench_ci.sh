@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# CPU figures for doc/budget.md on cores 0 and 1; a benchmark that judges nothing
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -20,6 +19,15 @@ cpu make make all
 for cell in $(make -s print-cells); do
   cpu "solve $cell" .venv/bin/python -m entrysync.layout solve "$cell"
   .venv/bin/python tests/solve_report.py "build/layout/$cell.json"
+done
+
+# cells that do not lay out yet: timed, error shown, run goes on
+# keep their files out of build/cdl, because signoff's rebuilt check counts what lies there
+for cell in entrysync_dffr_x1; do
+  .venv/bin/python -m entrysync.cdl "$cell" --out "build/attempt/$cell.cdl"
+  cpu "solve $cell" bash -c ".venv/bin/python -m entrysync.layout solve $cell --cdl build/attempt/$cell.cdl \
+    --solution build/attempt/$cell.json || true"
+  grep -h 'error' "build/bench-ci.solve-$cell.out" | sed 's/^/  /' || true
 done
 
 cpu pytest .venv/bin/python -m pytest -q

@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from entrysync.cdl import check_cdl
+from entrysync.cdl import build_cdl, check_cdl
 from entrysync.layout.__main__ import draw_cell, layout_cell, max_span_for, solve_cell
 from entrysync.layout.config import ConfigError, load_config
 from entrysync.layout.devices import Column, Device, DeviceError, devices_from_cdl, pair_columns
@@ -117,6 +117,19 @@ def test_folding_comes_before_the_bound(grid):
     assert break_bound(pair_columns(devices)) == 0
     unfolded = [Column(f"A{i}", nmos(f"N{i}", f"Y{i}", f"A{i}"), None) for i in range(3)]
     assert break_bound(unfolded) == 1
+
+
+def test_the_flop_meets_its_bound(grid):
+    # nmos: write0_n, sa, RST and Q are odd, so two strips and one break
+    # pmos: VDD and seven outputs are odd, four strips, but seven nmos-only columns part the row
+    folder = ROOT / "cells/entrysync_dffr_x1"
+    flat = check_cdl(build_cdl(folder / "entrysync_dffr_x1.sp", folder / "layout.toml"), physical_only=False)
+    cols = pair_columns(devices_from_cdl(flat.name, [vars(m) for m in flat.mos()], grid))
+    assert break_bound(cols) == 1
+    config = load_config(folder / "layout.toml")
+    pl = place("entrysync_dffr_x1", cols, config.hints, config.place_conflicts, order=config.order)
+    assert (pl.solve["bound"], pl.solve["breaks"], pl.solve["gap"]) == (1, 1, 0)
+    assert pl.solve["step1"]["stopped_at_target"]
 
 
 def test_a_device_is_folded_into_the_fewest_fingers_on_the_grid(grid):
