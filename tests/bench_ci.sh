@@ -23,11 +23,19 @@ done
 
 # cells that do not lay out yet: timed, error shown, run goes on
 # keep their files out of build/cdl, because signoff's rebuilt check counts what lies there
-for cell in entrysync_dffr_x1; do
+attempts="entrysync_dffr_x1:cells/entrysync_dffr_x1"
+for variant in tests/cases/dffr_layout/*/; do
+  attempts="$attempts entrysync_dffr_x1:${variant}entrysync_dffr_x1"
+done
+for attempt in $attempts; do
+  cell=${attempt%%:*} folder=${attempt#*:}
+  trial=$(basename "$(dirname "$folder")")
+  label="solve $cell"
+  [ "$trial" = cells ] || label="$label $trial"
   .venv/bin/python -m entrysync.cdl "$cell" --out "build/attempt/$cell.cdl"
-  cpu "solve $cell" bash -c ".venv/bin/python -m entrysync.layout solve $cell --cdl build/attempt/$cell.cdl \
-    --solution build/attempt/$cell.json || true"
-  grep -h 'error' "build/bench-ci.solve-$cell.out" | sed 's/^/  /' || true
+  cpu "$label" bash -c ".venv/bin/python -m entrysync.layout solve $cell --cdl build/attempt/$cell.cdl \
+    --config $folder/layout.toml --solution build/attempt/$cell.json || true"
+  grep -h 'error' "build/bench-ci.${label// /-}.out" | sed 's/^/  /' || true
 done
 
 cpu pytest .venv/bin/python -m pytest -q

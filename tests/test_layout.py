@@ -242,6 +242,13 @@ def test_the_drawing_reads_the_solution_alone(tmp_path):
         draw_cell(garbled, ROOT)
 
 
+def test_a_layout_input_of_another_cell_is_refused():
+    cdl = ROOT / "cells/entrysync_inv_x1/entrysync_inv_x1.cdl"
+    other = ROOT / "tests/cases/dffr_layout/gaps/entrysync_dffr_x1/layout.toml"
+    with pytest.raises(ConfigError, match="layout input of entrysync_dffr_x1, not of entrysync_inv_x1"):
+        solve_cell("entrysync_inv_x1", ROOT, cdl, other)
+
+
 def test_same_inputs_give_the_same_gds_bytes(tmp_path):
     cdl = ROOT / "cells/entrysync_inv_x1/entrysync_inv_x1.cdl"
     paths = []

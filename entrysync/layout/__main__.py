@@ -38,10 +38,12 @@ def _setup(root: Path):
     return build_grid(rules, template), template, rules
 
 
-def solve_cell(cell: str, root: Path, cdl: Path) -> dict:
+def solve_cell(cell: str, root: Path, cdl: Path, config_path: Path | None = None) -> dict:
     """Place and route one cell; the solution, as the drawing step reads it."""
     grid, _, rules = _setup(root)
-    config = load_config(root / "cells" / cell / "layout.toml")
+    config = load_config(config_path or root / "cells" / cell / "layout.toml")
+    if config.cell != cell:
+        raise ConfigError(f"{config_path} is the layout input of {config.cell}, not of {cell}")
     if config.physical_only:
         if config.sites != 1:
             raise ConfigError(f"{cell}: a physical-only cell is one site wide here")
@@ -125,6 +127,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("step", choices=("solve", "draw"))
     ap.add_argument("cell")
     ap.add_argument("--cdl", help="default build/cdl/CELL.cdl")
+    ap.add_argument("--config", help="solve only; default cells/CELL/layout.toml")
     ap.add_argument("--solution", help="default build/layout/CELL.json")
     ap.add_argument("--out", help="default build/gds/CELL.gds")
     args = ap.parse_args(argv)
@@ -133,7 +136,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if args.step == "solve":
             cdl = Path(args.cdl or f"build/cdl/{args.cell}.cdl")
-            solution = solve_cell(args.cell, root, cdl)
+            solution = solve_cell(args.cell, root, cdl, Path(args.config) if args.config else None)
             solution_path.parent.mkdir(parents=True, exist_ok=True)
             solution_path.write_text(json.dumps(solution, indent=1, sort_keys=True) + "\n")
             print(f"wrote {solution_path} ({solution['sites']} sites)")

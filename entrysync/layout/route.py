@@ -141,7 +141,7 @@ def route(cell: str, placement: Placement, grid: Grid, rules, ports: dict[str, s
     model.check_windows()
     model.build()
     note = f"; window margin {settings.margin} slots"
-    solver = solve(model.gm, f"{cell}: routing", settings.max_conflicts, limit_note=note)
+    solver = solve(model.gm, f"{cell}: routing in {sites} sites", settings.max_conflicts, limit_note=note)
     return model.extract(solver)
 
 

@@ -91,11 +91,13 @@ build/gds/CELL.gds. A change that only alters geometry is therefore drawn again 
 solve.
 
 ```
-python -m entrysync.layout solve CELL [--cdl C] [--solution S]
+python -m entrysync.layout solve CELL [--cdl C] [--config L] [--solution S]
 python -m entrysync.layout draw CELL [--solution S] [--out G]
 ```
 
-Each cell's generator input is cells/CELL/layout.toml.
+Each cell's generator input is cells/CELL/layout.toml. `--config` solves with another input
+for the same cell, such as the trial inputs of entrysync_dffr_x1 in tests/cases/dffr_layout/,
+and an input whose `cell` names another cell is an error.
 
 | key | meaning |
 |---|---|
