@@ -308,3 +308,25 @@ def test_the_master_latch_routes_in_its_dense_order(grid):
     r = route("master_latch", pl, grid, RULES, dict(flat.pininfo), {}, settings)
     assert r.sites == 8 and r.solve["status"] == "OPTIMAL"
     assert set(r.nets) == {"ma", "mb", "Q", "VDD", "VSS"}
+
+
+def chain_route(grid, **settings):
+    flat, cols = columns_of(CASES / "chain10.cdl", grid)
+    hints = {"A": "left", "Y": "right"}
+    pl = place("chain10", cols, hints, 20000)
+    base = dict(max_conflicts=200000, spare_sites=1, margin=4, rounds=30)
+    base.update(settings)
+    return route("chain10", pl, grid, RULES, dict(flat.pininfo), hints, RouteSettings(**base))
+
+
+def test_a_chain_of_inverters_routes_with_room_for_its_input_pin(grid):
+    # a tree that breaks its own net's rules is searched again away from the flaw
+    r = chain_route(grid, spare_sites=3, offset=4)
+    assert r.sites == 19 and r.solve["status"] == "OPTIMAL"
+
+
+@pytest.mark.xfail(strict=True, raises=SolveError, reason="listed miss: every output joins its bands through "
+                   "Metal2 at its own diffusion slot, which leaves the input pin A no stretch of Metal1 free "
+                   "of Metal2 for two access places at every phase")
+def test_a_chain_of_inverters_routes_in_its_least_width(grid):
+    assert chain_route(grid).sites == 17

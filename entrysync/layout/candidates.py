@@ -18,6 +18,10 @@ PRESSURE = (0.5, 1.3, 2.0)
 # before its history has grown
 NODE_PRICE = 1
 
+# searches again for a tree that breaks its own net's rules, each avoiding the wires and vias
+# next to the flaws found so far
+REPAIRS = 3
+
 KINDS = ("u1", "h1", "v1", "via", "u2", "v2", "s2")
 
 
@@ -151,27 +155,43 @@ class Negotiator:
         runs = [()] + net.runs if net.runs else [()]
         for run in runs:
             shadow = net.shadows.get(run, frozenset())
-            cand, cost = self._tree(net, run, shadow, occ, pressure)
-            if cand is None:
-                continue
-            cost += sum(self._price(e, 1, net.name, occ, pressure) for piece in run for e in piece if e[0] == "u1")
-            cost += sum(self._price(e, 0, net.name, occ, pressure) for e in shadow)
-            if net.runs and not run and not net.access(cand.elements):
-                continue
-            flawed = self._flawed(net, cand)
-            if not flawed:
-                self.found[net.name][cand] = None
-            if best is None or (flawed, cost) < best[1]:
-                best = (cand, (flawed, cost))
+            banned: set = set()
+            for _ in range(1 + REPAIRS):
+                cand, cost = self._tree(net, run, shadow, occ, pressure, banned)
+                if cand is None:
+                    break
+                cost += sum(self._price(e, 1, net.name, occ, pressure) for piece in run for e in piece if e[0] == "u1")
+                cost += sum(self._price(e, 0, net.name, occ, pressure) for e in shadow)
+                if net.runs and not run and not net.access(cand.elements):
+                    break
+                markers = self._markers(net, cand)
+                if not markers:
+                    self.found[net.name][cand] = None
+                if best is None or (bool(markers), cost) < best[1]:
+                    best = (cand, (bool(markers), cost))
+                near = self._near_markers(cand, markers)
+                if not near - banned:
+                    break
+                banned |= near
         return None if best is None else best[0]
 
-    def _flawed(self, net: NetGrid, cand: Candidate) -> bool:
+    def _markers(self, net: NetGrid, cand: Candidate) -> list:
         cpads = {node for options in net.terminals for node, attach in options
                  if (attach[0] == "contact" and attach[1] in cand.contacts)
                  or (attach[0] == "pad" and attach[1] in cand.pads)}
-        return bool(self.check.flaws(net.name, cand.elements, cpads))
+        return self.check.markers(net.name, cand.elements, cpads)
 
-    def _tree(self, net: NetGrid, run: tuple, shadow, occ, pressure):
+    def _near_markers(self, cand: Candidate, markers) -> set:
+        """The tree's wires and vias that come within a Metal1 space of a flaw."""
+        near = set()
+        for _, box in markers:
+            for e in cand.elements:
+                if e[0] in ("h1", "v1", "via", "v2") and any(
+                        rect_distance(box, r) < self.grid.m1_space for _, r in element_box(self.grid, e[0], e[1], e[2])):
+                    near.add(e)
+        return near
+
+    def _tree(self, net: NetGrid, run: tuple, shadow, occ, pressure, banned=frozenset()):
         elements = set(net.fixed)
         contacts, pads = set(), set()
         blocked = {(e[1], e[2]) for e in shadow}
@@ -191,7 +211,7 @@ class Negotiator:
         for options in todo:
             targets = {("1",) + node: attach for node, attach in options}
             sources = {("rail",)} if net.rail_track is not None else tree
-            path = self._search(net, sources, targets, blocked, occ, pressure)
+            path = self._search(net, sources, targets, blocked, occ, pressure, banned)
             if path is None:
                 return None, None
             steps, end, c = path
@@ -208,7 +228,7 @@ class Negotiator:
         _close_gaps(elements)
         return Candidate(frozenset(elements), frozenset(contacts), frozenset(pads), frozenset(shadow)), cost
 
-    def _search(self, net: NetGrid, sources, targets, blocked, occ, pressure):
+    def _search(self, net: NetGrid, sources, targets, blocked, occ, pressure, banned):
         """Cheapest path from the tree (or the rail) to one of the targets."""
         dist: dict = {}
         prev: dict = {}
@@ -228,6 +248,8 @@ class Negotiator:
                     steps += e_list
                 return steps, node, d
             for nxt, e_list, c in self._moves(net, node, blocked, occ, pressure):
+                if e_list[1] in banned:
+                    continue
                 nd = d + c
                 if nd < dist.get(nxt, float("inf")):
                     dist[nxt] = nd

@@ -57,6 +57,10 @@ class NetCheck:
         self.via_space = round(rules["V1.b"] * nm)
 
     def flaws(self, net: str, elements, cpads) -> list[str]:
+        return [text for text, _ in self.markers(net, elements, cpads)]
+
+    def markers(self, net: str, elements, cpads) -> list[tuple[str, Rect]]:
+        """Each flaw with the box around the place where it is found."""
         layers: dict[str, kdb.Region] = {"Metal1": kdb.Region(), "Metal2": kdb.Region(), "Via1": kdb.Region()}
         for layer, (x0, y0, x1, y1) in net_boxes(self.grid, net, elements, cpads):
             layers[layer].insert(kdb.Box(x0, y0, x1, y1))
@@ -68,13 +72,17 @@ class NetCheck:
         for layer in ("Metal1", "Metal2"):
             region = layers[layer].merged()
             width, space, area = self.limits[layer]
-            if not region.width_check(width).is_empty():
-                out.append(f"{layer} narrower than {width} nm")
-            if not region.space_check(space).is_empty():
-                out.append(f"{layer} space or notch under {space} nm")
+            for pair in region.width_check(width).each():
+                out.append((f"{layer} narrower than {width} nm", _box(pair.bbox())))
+            for pair in region.space_check(space).each():
+                out.append((f"{layer} space or notch under {space} nm", _box(pair.bbox())))
             for poly in region.each():
                 if poly.area() < area:
-                    out.append(f"{layer} island of {poly.area()} nm2")
-        if not layers["Via1"].merged().space_check(self.via_space).is_empty():
-            out.append(f"Via1 space under {self.via_space} nm")
+                    out.append((f"{layer} island of {poly.area()} nm2", _box(poly.bbox())))
+        for pair in layers["Via1"].merged().space_check(self.via_space).each():
+            out.append((f"Via1 space under {self.via_space} nm", _box(pair.bbox())))
         return out
+
+
+def _box(b: kdb.Box) -> Rect:
+    return (b.left, b.bottom, b.right, b.top)

@@ -180,7 +180,9 @@ search starts from an access run, which is one horizontal run or two runs of equ
 tracks. Up to 16 single runs and 32 pairs, the nearest to the pin's terminals, are tried again
 in every round. Every tree is drawn on its own with klayout.db and checked for the rules
 that one net must keep by itself. These are the width, space and notch and the least area of
-Metal1 and Metal2, and the space of Via1. A tree that breaks one of them is dropped.
+Metal1 and Metal2, and the space of Via1. A tree that breaks one of them is searched again, up to
+three times, each time without the wires and vias that come within a Metal1 space of a flaw
+found so far. A tree that still breaks a rule is never offered to the CP-SAT model.
 
 The CP-SAT routing model then chooses one tree for each net. Each element of the grid (a Metal1
 or Metal2 node, a wire between two nodes, a Via1, a rail connection, a contact and a gate pad)
