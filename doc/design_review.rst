@@ -250,7 +250,7 @@ Findings
        faults that change only geometry redraw without solving (the plan, Section 15).
      - Drawing is a make step of its own (``make draw CELL=...``). ``make bench-ci`` reports
        each cell's solve with its conflicts, CPU time and peak memory, in "CPU budget", and
-       times the flop's solves, which end INFEASIBLE (22.1 CPU-s for its own layout input in
+       times the flop's solves, which end INFEASIBLE (29.0 CPU-s for its own layout input in
        the run that "CPU budget" records). The flop's row waits under
        ``entrysync-own:budget:generator``.
    * - DR-18

@@ -11,23 +11,23 @@ CP-SAT step. A solve that fails is timed all the same, and its error is printed.
 make bench-ci
 ```
 
-## Run of commit 96e5ea2, 2026-12-20
+## Run of commit 1e617b8, 2026-12-20
 
 | stage | what it ran | CPU | wall | peak memory |
 |---|---|---|---|---|
-| `make` | CDL, solution, GDS and LEF of entrysync_tap and entrysync_inv_x1 | 3.9 CPU-s | 3.4 s | 166 MB |
-| solve of entrysync_tap | the template alone | 0.7 CPU-s | 0.6 s | 152 MB |
-| solve of entrysync_inv_x1 | placement and routing | 1.1 CPU-s | 1.0 s | 166 MB |
-| solves of entrysync_dffr_x1 | its layout.toml and three trial inputs, each ending INFEASIBLE | 60.5 CPU-s | 60.1 s | 264 MB |
-| `pytest` | 134 unit tests, two more layouts of entrysync_inv_x1 among them | 5.4 CPU-s | 5.3 s | 186 MB |
-| `signoff run` | lock, drc, abutment, lvs, pex, lef, original, rebuilt and faults, with the other checks open | 45.3 CPU-s | 28.2 s | 408 MB |
+| `make` | CDL, solution, GDS and LEF of entrysync_tap and entrysync_inv_x1 | 3.6 CPU-s | 3.2 s | 166 MB |
+| solve of entrysync_tap | the template alone | 0.7 CPU-s | 0.6 s | 153 MB |
+| solve of entrysync_inv_x1 | placement and routing | 1.0 CPU-s | 0.9 s | 166 MB |
+| solves of entrysync_dffr_x1 | its layout.toml and three trial inputs, each ending INFEASIBLE | 77.5 CPU-s | 77.1 s | 289 MB |
+| `pytest` | 135 unit tests and one listed miss, two more layouts of entrysync_inv_x1 among them | 12.4 CPU-s | 12.4 s | 211 MB |
+| `signoff run` | lock, drc, abutment, lvs, pex, lef, original, rebuilt and faults, with the other checks open | 37.2 CPU-s | 24.6 s | 408 MB |
 
-By its own report, `signoff run` spent 13 s in drc, 14 s in abutment, 1 s in lvs, 1 s in pex
-and 14 s in the fault rule_dropped, which solves entrysync_inv_x1 again in the fault's copy.
+By its own report, `signoff run` spent 10 s in drc, 13 s in abutment, 1 s in lvs, 1 s in pex
+and 11 s in the fault rule_dropped, which solves entrysync_inv_x1 again in the fault's copy.
 
 entrysync_inv_x1 takes 4 sites. Both placement steps end OPTIMAL with no conflict, and the
 routing solve ends OPTIMAL after 8 conflicts, because the negotiated routing hands CP-SAT trees
-that already fit together. Most of its 1.1 CPU-s is Python start-up and the negotiation.
+that already fit together. Most of its 1.0 CPU-s is Python start-up and the negotiation.
 
 ## The flop
 
@@ -41,10 +41,10 @@ the width of sg13g2_dfrbp_1.
 
 | input | sites | CPU | peak memory | groups named by the INFEASIBLE solve |
 |---|---|---|---|---|
-| cells/entrysync_dffr_x1/layout.toml | 23 | 22.1 CPU-s | 243 MB | spacing, trees:VSS, trees:mb |
-| gaps | 29 | 26.7 CPU-s | 264 MB | spacing, trees:VSS, trees:WRITE1 |
-| gaps_reserve_high, CLK on 2.10 um and RESET_B on 2.52 um | 29 | 5.9 CPU-s | 190 MB | spacing, trees:VSS, trees:WRITE1 |
-| gaps_reserve_low, CLK on 2.10 um and RESET_B on 1.26 um | 29 | 5.8 CPU-s | 188 MB | pin_access, trees:WRITE0 |
+| cells/entrysync_dffr_x1/layout.toml | 23 | 29.0 CPU-s | 268 MB | pin_access, spacing, trees:VDD, trees:WRITE0 |
+| gaps | 29 | 36.5 CPU-s | 289 MB | pin_access, spacing, trees:WRITE0 |
+| gaps_reserve_high, CLK on 2.10 um and RESET_B on 2.52 um | 29 | 6.5 CPU-s | 194 MB | spacing, trees:VDD, trees:sa |
+| gaps_reserve_low, CLK on 2.10 um and RESET_B on 1.26 um | 29 | 5.5 CPU-s | 189 MB | pin_access, trees:WRITE0 |
 
 Before commit a07e1cb, which priced nodes in the negotiation and dropped the CP-SAT selection
 between rounds, the solve with the flop's own layout.toml took 749 CPU-s and 496 MB (commit
@@ -61,8 +61,8 @@ are those of the run above.
 | characterisation | — | 35 | not built, pending under entrysync-own:budget:characterisation |
 | metastability and loop-gain testbenches | — | 15 | not built |
 | OpenROAD block | — | 12 | not built |
-| `signoff run` without its testbenches | 0.8 | 30 | |
-| total | 1.9, with the unit tests and the flop's failing solves | ≤ 100 | |
+| `signoff run` without its testbenches | 0.6 | 30 | |
+| total | 2.2, with the unit tests and the flop's failing solves | ≤ 100 | |
 
 CI also creates the venv and installs the Python packages of pyproject.toml, which the run above
 does not count.
