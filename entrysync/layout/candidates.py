@@ -3,10 +3,9 @@ from __future__ import annotations
 import heapq
 from dataclasses import dataclass, field
 
+from .devices import RAILS
 from .grid import Grid, rect_distance
 from .shapes import NetCheck, element_box
-
-RAILS = ("VDD", "VSS")
 
 # cost of each element, as in the router's objective
 COST = {"h1": 1, "v1": 1, "rail": 1, "v2": 2, "via": 3}

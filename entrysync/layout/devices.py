@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from .grid import Grid, nm
 
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+RAILS = ("VDD", "VSS")
 
 
 class DeviceError(Exception):
@@ -91,7 +92,7 @@ def activ_range(dev: Device, grid: Grid, reserved=()) -> tuple[int, int]:
     windows = {y: w for y, w in windows.items() if y not in reserved}
     gate_y = grid.tracks[grid.gate_track]
     # a supply contact next to its rail reaches it without crossing a track
-    to_rail = bool({dev.d, dev.s} & {"VDD", "VSS"})
+    to_rail = bool({dev.d, dev.s} & set(RAILS))
     best = None
     for bottom in range(band[0], band[1] - dev.w + 1, grid.grid):
         top = bottom + dev.w

@@ -5,9 +5,10 @@ from pathlib import Path
 import klayout.db as kdb
 
 from ..layers import LAYERS
+from .devices import RAILS
 from .grid import Grid, Rect, nm
 from .place import Placement
-from .route import RAILS, Routing
+from .route import Routing
 from .shapes import net_boxes
 
 TAP = "entrysync_tap"

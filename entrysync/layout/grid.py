@@ -70,10 +70,6 @@ class Grid:
         k = (width - self.keep["Metal1"] - self.m1_half - self.x0) // self.h
         return max(0, k + 1)
 
-    def sites_for(self, right_edge: int, layer: str) -> int:
-        """Sites a cell needs so that a shape ending at right_edge keeps its edge distance."""
-        return math.ceil((right_edge + self.keep[layer]) / self.site)
-
 
 def build_grid(r: RuleTable, t: Template) -> Grid:
     g = nm(r.grid)

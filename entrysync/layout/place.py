@@ -2,10 +2,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from .devices import Column
+from .devices import RAILS, Column
 from .solve import GroupedModel, solve
-
-RAILS = ("VDD", "VSS")
 
 
 class PlaceError(Exception):

@@ -4,14 +4,12 @@ import math
 from collections import deque
 from dataclasses import dataclass, field
 
-from .candidates import COST, Candidate, NetGrid, Negotiator
-from .devices import Device, activ_range, windows_in
+from .candidates import COST, NetGrid, Negotiator
+from .devices import RAILS, Device, activ_range, windows_in
 from .grid import Grid, Rect, rect_distance
 from .place import Placement
 from .shapes import element_box
 from .solve import GroupedModel, solve
-
-RAILS = ("VDD", "VSS")
 
 
 class RouteError(Exception):
@@ -185,6 +183,7 @@ class _Model:
         self.reserved = {n: grid.tracks.index(y) for n, y in settings.reserve.items()}
         self.shapes: list[Shape] = []
         self.cover: dict = {}
+        self.phase_spans: dict = {}
         self._terminals()
         self._windows()
 
@@ -383,21 +382,30 @@ class _Model:
     def _every_phase(self, n, places) -> bool:
         """True when, at every phase of the block router's Metal2 grid, the covering spans on the
         pin's side hold enough places, counted by places(lo, hi)."""
+        return all(sum(places(*span) for span in spans) >= self.grid.access_points
+                   for spans in self._phase_spans(n))
+
+    def _phase_spans(self, n) -> list[list[tuple[int, int]]]:
+        """For each phase of the block router's Metal2 grid, the spans of slots that a Via1 of
+        that router covers on the pin's side. A side keeps two thirds of the cell."""
+        if n in self.phase_spans:
+            return self.phase_spans[n]
         g = self.grid
         width = self.sites * g.site
         side = self.hints.get(n)
         hx = g.block_via_m1[0]
+        out = []
         for phase in range(0, g.block_pitch, g.grid):
-            count = 0
+            spans = []
             for x in range(phase, width, g.block_pitch):
                 if (side == "left" and 3 * x > 2 * width) or (side == "right" and 3 * x < width):
                     continue
                 cover = self._covering_slots(x - hx, x + hx)
                 if cover is not None:
-                    count += places(*cover)
-            if count < g.access_points:
-                return False
-        return True
+                    spans.append(cover)
+            out.append(spans)
+        self.phase_spans[n] = out
+        return out
 
     def _candidates(self):
         nets = [self._net_grid(n) for n in self.routed]
@@ -515,11 +523,6 @@ class _Model:
                 if (n, k) in self.rail:
                     self.shapes.append(Shape("M1", element_box(g, "rail", k, 0, n)[0][1], {n: self.rail[n, k]}, "rail", (k,)))
 
-    def _shape(self, layer, rect, table, where, kind):
-        lits = {n: table[(n,) + where] for n in self.routed if (n,) + where in table}
-        if lits:
-            self.shapes.append(Shape(layer, rect, lits, kind, where))
-
     # spacing between nets
     def _spacing(self):
         g = self.grid
@@ -542,16 +545,14 @@ class _Model:
                 for b in shapes[i + 1:]:
                     if b.rect[0] - a.rect[2] > reach:
                         break
-                    kind = self._conflict(a, b)
-                    if kind is None or self._implied(a, b, kind) or self._implied(b, a, kind):
+                    if not self._too_near(a, b) or self._implied(a, b) or self._implied(b, a):
                         continue
-                    self._exclude(a, b, group, kind)
+                    self._exclude(a, b, group)
 
-    def _conflict(self, a: Shape, b: Shape):
-        """"nets" when two nets may not use both shapes, else None."""
+    def _too_near(self, a: Shape, b: Shape) -> bool:
+        """True when two nets may not use both shapes."""
         g = self.grid
-        dist = rect_distance(a.rect, b.rect)
-        return "nets" if dist < (g.m1_space if a.layer == "M1" else g.m2_space) else None
+        return rect_distance(a.rect, b.rect) < (g.m1_space if a.layer == "M1" else g.m2_space)
 
     def _parents(self, s: Shape) -> list[Shape]:
         """Shapes that every use of s brings with it, on the same net."""
@@ -575,16 +576,16 @@ class _Model:
             keys = []
         return [self.by_place[key] for key in keys if key in self.by_place]
 
-    def _implied(self, a: Shape, b: Shape, kind: str) -> bool:
+    def _implied(self, a: Shape, b: Shape) -> bool:
         """True when a parent of a already keeps b away."""
-        return any(p is not b and self._conflict(p, b) for p in self._parents(a))
+        return any(p is not b and self._too_near(p, b) for p in self._parents(a))
 
     def _at_most_one(self, lits, group):
         for i, a in enumerate(lits):
             for b in lits[i + 1:]:
                 self.m.AddBoolOr([a.Not(), b.Not()]).OnlyEnforceIf(group)
 
-    def _exclude(self, a: Shape, b: Shape, group, kind: str):
+    def _exclude(self, a: Shape, b: Shape, group):
         m = self.m
         for n, lit in a.lits.items():
             other = b.lits.get(n)
@@ -627,29 +628,14 @@ class _Model:
     def _pin_access(self):
         if not self.pins:
             return
-        m, g, T = self.m, self.grid, self.T
-        width = self.sites * g.site
+        m, g = self.m, self.grid
         group = self.gm.group("pin_access")
         hy = g.block_via_m1[1]
-        hx = g.block_via_m1[0]
         for n in self.pins:
-            side = self.hints.get(n)
             per_phase = []
-            for phase in range(0, g.block_pitch, g.grid):
-                points = []
-                for x in range(phase, width, g.block_pitch):
-                    if side == "left" and 3 * x > 2 * width:
-                        continue
-                    if side == "right" and 3 * x < width:
-                        continue
-                    span = self._covering_slots(x - hx, x + hx)
-                    if span is None:
-                        continue
-                    for t in self.tracks_of[n]:
-                        lit = self._cover(n, t, span, hy)
-                        if lit is not None:
-                            points.append(lit)
-                per_phase.append(points)
+            for spans in self._phase_spans(n):
+                lits = (self._cover(n, t, span, hy) for span in spans for t in self.tracks_of[n])
+                per_phase.append([lit for lit in lits if lit is not None])
             distinct = {tuple(sorted(p.Index() for p in points)): points for points in per_phase}
             for key in sorted(distinct):
                 m.Add(sum(distinct[key]) >= g.access_points).OnlyEnforceIf(group)

@@ -2,6 +2,7 @@ from __future__ import annotations
 
 import klayout.db as kdb
 
+from .devices import RAILS
 from .grid import Grid, Rect
 
 
@@ -64,7 +65,7 @@ class NetCheck:
         layers: dict[str, kdb.Region] = {"Metal1": kdb.Region(), "Metal2": kdb.Region(), "Via1": kdb.Region()}
         for layer, (x0, y0, x1, y1) in net_boxes(self.grid, net, elements, cpads):
             layers[layer].insert(kdb.Box(x0, y0, x1, y1))
-        if net in ("VDD", "VSS"):
+        if net in RAILS:
             y = 0 if net == "VSS" else self.grid.height
             half = self.grid.rail_half
             layers["Metal1"].insert(kdb.Box(-10 * half, y - half, self.grid.x(10 ** 4), y + half))
