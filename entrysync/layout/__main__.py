@@ -51,7 +51,7 @@ def solve_cell(cell: str, root: Path, cdl: Path, config_path: Path | None = None
     flat = check_cdl(cdl.read_text(), physical_only=False, source=str(cdl))
     devices = devices_from_cdl(cell, [vars(m) for m in flat.mos()], grid)
     columns = pair_columns(devices)
-    max_span = None if config.max_span is None else max_span_for(config.max_span, grid)
+    max_span = None if config.max_sites is None else max_span_for(config.max_sites, grid)
     placement = place(cell, columns, config.hints, config.place_conflicts, max_span, config.order)
     settings = RouteSettings(config.route_conflicts, config.spare_sites, config.margin,
                              {n: nm(y) for n, y in config.reserve.items()}, config.rounds, config.offset)

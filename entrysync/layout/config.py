@@ -17,7 +17,7 @@ class CellConfig:
     physical_only: bool
     sites: int | None = None              # physical-only cells: their width in sites
     place_conflicts: int = 0
-    max_span: int | None = None           # placement: most gate slots allowed
+    max_sites: int | None = None          # placement: widest cell allowed, in sites
     route_conflicts: int = 0
     spare_sites: int = 0
     margin: int = 0                       # router window margin, in slots
@@ -77,7 +77,7 @@ def load_config(path: str | Path) -> CellConfig:
     return CellConfig(
         cell=cell, physical_only=False,
         place_conflicts=_int(place, "max_conflicts", f"{path} [place]"),
-        max_span=None if max_sites is None else max_sites,
+        max_sites=max_sites,
         route_conflicts=_int(route, "max_conflicts", f"{path} [route]"),
         spare_sites=_int(route, "spare_sites", f"{path} [route]"),
         margin=_int(route, "margin", f"{path} [route]"),
