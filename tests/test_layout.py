@@ -27,8 +27,8 @@ def grid():
     return build_grid(RULES, load_template(ROOT / "template/slice.toml"))
 
 
-def columns_of(path: Path, grid):
-    flat = check_cdl(path.read_text(), physical_only=False, source=str(path))
+def columns_of(path: Path, grid, text: str | None = None):
+    flat = check_cdl(path.read_text() if text is None else text, physical_only=False, source=str(path))
     return flat, pair_columns(devices_from_cdl(flat.name, [vars(m) for m in flat.mos()], grid))
 
 
@@ -75,7 +75,7 @@ def test_the_column_order_is_kept_and_checked(grid):
             place("buf2", cols, {}, 10000, order=bad)
 
 
-# the lower bound on diffusion breaks, counted by hand
+# the lower bound on diffusion breaks, against hand calculations
 
 def test_bound_of_an_inverter_chain():
     # two inverters share VSS: nets Y, X odd, one strip, no break
@@ -123,8 +123,8 @@ def test_the_flop_meets_its_bound(grid):
     # nmos: write0_n, sa, RST and Q are odd, so two strips and one break
     # pmos: VDD and seven outputs are odd, four strips, but seven nmos-only columns part the row
     folder = ROOT / "cells/entrysync_dffr_x1"
-    flat = check_cdl(build_cdl(folder / "entrysync_dffr_x1.sp", folder / "layout.toml"), physical_only=False)
-    cols = pair_columns(devices_from_cdl(flat.name, [vars(m) for m in flat.mos()], grid))
+    source = folder / "entrysync_dffr_x1.sp"
+    _, cols = columns_of(source, grid, build_cdl(source, folder / "layout.toml"))
     assert break_bound(cols) == 1
     config = load_config(folder / "layout.toml")
     pl = place("entrysync_dffr_x1", cols, config.hints, config.place_conflicts, order=config.order)
@@ -150,12 +150,21 @@ def test_a_device_of_another_kit_is_refused(grid):
 
 # routing
 
-def inv_route(grid, **settings):
-    flat, cols = columns_of(ROOT / "cells/entrysync_inv_x1/entrysync_inv_x1.cdl", grid)
-    pl = place("inv", cols, {"A": "left", "Y": "right"}, 1000)
+def route_case(grid, path: Path, hints: dict, order=(), **settings):
+    flat, cols = columns_of(path, grid)
+    pl = place(flat.name, cols, hints, 20000, order=order)
     base = dict(max_conflicts=200000, spare_sites=1, margin=4, rounds=30)
     base.update(settings)
-    return route("inv", pl, grid, RULES, dict(flat.pininfo), {"A": "left", "Y": "right"}, RouteSettings(**base))
+    return route(flat.name, pl, grid, RULES, dict(flat.pininfo), hints, RouteSettings(**base))
+
+
+def inv_route(grid, **settings):
+    return route_case(grid, ROOT / "cells/entrysync_inv_x1/entrysync_inv_x1.cdl", {"A": "left", "Y": "right"},
+                      **settings)
+
+
+def chain_route(grid, **settings):
+    return route_case(grid, CASES / "chain10.cdl", {"A": "left", "Y": "right"}, **settings)
 
 
 def pigeons(n):
@@ -198,6 +207,26 @@ def test_a_reserved_track_must_be_a_free_track_of_a_pin(grid):
         inv_route(grid, reserve={"A": grid.tracks[grid.gate_track]})
     with pytest.raises(RouteError, match="no signal pin"):
         inv_route(grid, reserve={"VSS": grid.tracks[3]})
+
+
+def test_the_master_latch_routes_in_its_dense_order(grid):
+    # five gate columns with no gap: every gate pad walls its neighbours off the gate track
+    r = route_case(grid, CASES / "master_latch.cdl", {}, order=["N9", "N7", "N8", "N6", "N17"])
+    assert r.sites == 8 and r.solve["status"] == "OPTIMAL"
+    assert set(r.nets) == {"ma", "mb", "Q", "VDD", "VSS"}
+
+
+def test_a_chain_of_inverters_routes_with_room_for_its_input_pin(grid):
+    # a tree that breaks its own net's rules is searched again away from the flaw
+    r = chain_route(grid, spare_sites=3, offset=4)
+    assert r.sites == 19 and r.solve["status"] == "OPTIMAL"
+
+
+@pytest.mark.xfail(strict=True, raises=SolveError, reason="listed miss: every output joins its bands through "
+                   "Metal2 at its own diffusion slot, which leaves the input pin A no stretch of Metal1 free "
+                   "of Metal2 for two access places at every phase")
+def test_a_chain_of_inverters_routes_in_its_least_width(grid):
+    assert chain_route(grid).sites == 17
 
 
 def test_layout_toml_guards(tmp_path):
@@ -298,35 +327,3 @@ def test_a_tap_that_differs_in_one_label_is_caught(tmp_path):
     alone = kdb.Layout()
     alone.read(str(ROOT / "build/gds/entrysync_tap.gds"))
     assert tap_shapes(layout) != tap_shapes(alone)
-
-
-def test_the_master_latch_routes_in_its_dense_order(grid):
-    # five gate columns with no gap: every gate pad walls its neighbours off the gate track
-    flat, cols = columns_of(CASES / "master_latch.cdl", grid)
-    pl = place("master_latch", cols, {}, 10000, order=["N9", "N7", "N8", "N6", "N17"])
-    settings = RouteSettings(max_conflicts=200000, spare_sites=1, margin=4, rounds=30)
-    r = route("master_latch", pl, grid, RULES, dict(flat.pininfo), {}, settings)
-    assert r.sites == 8 and r.solve["status"] == "OPTIMAL"
-    assert set(r.nets) == {"ma", "mb", "Q", "VDD", "VSS"}
-
-
-def chain_route(grid, **settings):
-    flat, cols = columns_of(CASES / "chain10.cdl", grid)
-    hints = {"A": "left", "Y": "right"}
-    pl = place("chain10", cols, hints, 20000)
-    base = dict(max_conflicts=200000, spare_sites=1, margin=4, rounds=30)
-    base.update(settings)
-    return route("chain10", pl, grid, RULES, dict(flat.pininfo), hints, RouteSettings(**base))
-
-
-def test_a_chain_of_inverters_routes_with_room_for_its_input_pin(grid):
-    # a tree that breaks its own net's rules is searched again away from the flaw
-    r = chain_route(grid, spare_sites=3, offset=4)
-    assert r.sites == 19 and r.solve["status"] == "OPTIMAL"
-
-
-@pytest.mark.xfail(strict=True, raises=SolveError, reason="listed miss: every output joins its bands through "
-                   "Metal2 at its own diffusion slot, which leaves the input pin A no stretch of Metal1 free "
-                   "of Metal2 for two access places at every phase")
-def test_a_chain_of_inverters_routes_in_its_least_width(grid):
-    assert chain_route(grid).sites == 17
