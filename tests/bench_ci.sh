@@ -21,7 +21,7 @@ for cell in $(make -s print-cells); do
   .venv/bin/python tests/solve_report.py "build/layout/$cell.json"
 done
 
-# cells that do not lay out yet: timed, error shown, run goes on
+# cells that do not lay out yet: timed, their result shown, and the run goes on
 # keep their files out of build/cdl, because signoff's rebuilt check counts what lies there
 attempts="entrysync_dffr_x1:cells/entrysync_dffr_x1"
 for variant in tests/cases/dffr_layout/*/; do
@@ -32,10 +32,19 @@ for attempt in $attempts; do
   trial=$(basename "$(dirname "$folder")")
   label="solve $cell"
   [ "$trial" = cells ] || label="$label $trial"
+  out="build/bench-ci.${label// /-}.out"
   .venv/bin/python -m entrysync.cdl "$cell" --out "build/attempt/$cell.cdl"
+  # exit 1 is either the generator's own error or a crash; the error line tells them apart
   cpu "$label" bash -c ".venv/bin/python -m entrysync.layout solve $cell --cdl build/attempt/$cell.cdl \
-    --config $folder/layout.toml --solution build/attempt/$cell.json || true"
-  grep -h 'error' "build/bench-ci.${label// /-}.out" | sed 's/^/  /' || true
+    --config $folder/layout.toml --solution build/attempt/$cell.json; test \$? -le 1"
+  if grep -q '^wrote ' "$out"; then
+    echo "  laid out"
+  elif grep -q '^entrysync.layout: error: ' "$out"; then
+    sed -n 's/^entrysync.layout: error: /  error: /p' "$out"
+  else
+    echo "$label ended with neither a solution nor the generator's error; see $out"
+    exit 1
+  fi
 done
 
 cpu pytest .venv/bin/python -m pytest -q
