@@ -273,10 +273,11 @@ Findings
      - The finger count is fixed before placement as the fewest fingers that fit the band, so
        the bound is computed on the folded netlist. The bound is only a stop test (the plan,
        Section 5).
-     - tests/test_layout.py counts the bound by hand for an inverter chain, for two rows whose
-       bounds differ (in both orders), for a column with one device only, and for the three
-       inverters with one folded (bound 0 folded, 1 unfolded). It also counts the flop's
-       bound (1) and checks that its placement stops at 1 break with no gap.
+     - tests/test_layout.py compares the computed bound with a hand calculation, written in
+       the test's comments, for an inverter chain, for two rows whose bounds differ (in both
+       orders), for a column with one device only, and for the three inverters with one
+       folded (bound 0 folded, 1 unfolded). It does the same for the flop's bound (1) and
+       checks that its placement stops at 1 break with no gap.
    * - Wrong
      - The finding held that two 29-site stages, 58 × 1.8144 = 105.24 µm², exceed the
        area_sync2r limit of 105.2 µm².
