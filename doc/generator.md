@@ -111,7 +111,7 @@ and an input whose `cell` names another cell is an error.
 | `[route] margin` | how many slots each net's window reaches past its outermost terminals |
 | `[route] rounds` | rounds of negotiated routing that propose trees, 30 when not given |
 | `[route] reserve` | pins that hold one Metal1 track from edge to edge, by its height in um |
-| `[pins]` | `left` or `right` for each signal pin that must have its access places on that side |
+| `[pins]` | `left` or `right` for each signal pin that must have its access places on that side, which is the two thirds of the cell on that side |
 
 Every CP-SAT solve runs with one worker, the random seed 1 and a limit by conflict count, never
 by seconds. A solve that ends INFEASIBLE is an error, and the error names the constraint groups
