@@ -1,12 +1,14 @@
 PYTHON := .venv/bin/python
 VENV := .venv/installed
 CELLS := entrysync_tap entrysync_inv_x1
+# cells with a schematic view only: their layout does not route yet
+SCHEMATIC_CELLS := entrysync_dffr_x1
 export PDK := ihp-sg13g2
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
 endif
 
-CDL := $(CELLS:%=build/cdl/%.cdl)
+CDL := $(CELLS:%=build/cdl/%.cdl) $(SCHEMATIC_CELLS:%=build/cdl/%.cdl)
 SOLUTION := $(CELLS:%=build/layout/%.json)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
@@ -52,6 +54,7 @@ draw: | $(VENV)
 views: all
 	mkdir -p lef
 	for c in $(CELLS); do cp build/cdl/$$c.cdl cells/$$c/$$c.cdl; cp build/lef/$$c.lef lef/$$c.lef; done
+	for c in $(SCHEMATIC_CELLS); do cp build/cdl/$$c.cdl cells/$$c/$$c.cdl; done
 
 test: all
 	$(PYTHON) -m pytest -q

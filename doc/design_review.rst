@@ -40,7 +40,11 @@ Findings
      - The testbench observes the first stage's output by its schematic net name, which
        ``signoff extract`` keeps. Constraints of multi-stage cells are judged there too (the
        plan, Sections 8 and 9).
-     - Waits for the testbench under ``entrysync-own:bench:meta``.
+     - For entrysync_dffr_x1 the testbench (entrysync/meta) decides each run by the latch
+       nodes ma, mb, sa and sb, named as in the schematic, and by Q, which is the first
+       stage's output there. Both corners ran through ``signoff run`` (Metastability
+       testbench, Results). sync2r's stage-1 net waits for that cell under
+       ``entrysync-own:cell:entrysync_sync2r_x1``.
    * - DR-02
      - entrysync_tap has no device. The cdl writer refused a source with no device and klvs.py
        required one, so an order-1 cell could never be built.
@@ -80,7 +84,9 @@ Findings
        and these gate only a stretch row.
      - A wrapper subcircuit maps the ports by name and loads Q_N like Q. A unit test compares
        its ports with the extracted .subckt line (the plan, Section 9).
-     - Waits for the testbench under ``entrysync-own:bench:kit_wrapper``.
+     - tests/test_meta.py extracts sg13g2_dfrbp_1 with ``signoff extract`` and checks that
+       the wrapper calls it with the ports of its .subckt line and loads Q_N. A flop without
+       Q_N is refused. The wrapped flop measures τ_m = 77.26 ps at tt and 145.06 ps at ss.
    * - DR-06
      - In rstsync_x1 with D tied high and CLK running, the master is transparent while CLK is
        low, and D drives its node high against the one small clear device. Q rises during
@@ -89,8 +95,10 @@ Findings
      - RESET_B gates the data input outside the loop. The clear device is sized against the
        pair's pull-up at ss by a ratio that the schematic states. A testbench case keeps
        RESET_B asserted with D high and CLK at f_max (the plan, Section 6).
-     - Waits for the flip-flop under ``entrysync-own:cell:entrysync_dffr_x1`` and
-       ``entrysync-own:bench:reset_safety``.
+     - For entrysync_dffr_x1, the testbench's reset run holds RESET_B low with D high and CLK
+       at 1 GHz for ten cycles. Q stays below 0.20 % of VDD at tt and 0.30 % at ss on the
+       schematic (row reset_hold_dffr/schematic). rstsync waits under
+       ``entrysync-own:cell:entrysync_rstsync_x1``.
    * - DR-07
      - With Δ₀ known to 1e-6 ps and the last sample at Δ₀ + 1e-6 ps, that sample lies up to
        0.69τ off the line, which is 6 % of the spread against a residual limit of 2 %. The 41
@@ -100,7 +108,10 @@ Findings
      - The bisection runs to 1e-6 ps, samples lie at 1e-1 to 1e-4 ps, offsets are taken from
        the capture-side end, and the search starts from the Liberty setup ± 50 ps. This needs
        38 runs (the plan, Section 9).
-     - Waits for the testbench under ``entrysync-own:bench:meta``.
+     - tests/test_meta.py checks the count of 27 halvings from 100 ps to 1e-6 ps and fails a
+       run one transient over the limit. With the slave's own bisection of R2-1 the limit is
+       64 transients a flop, 65 with the reset run. Every fit of both flops at both corners
+       passed the 2 % check (Metastability testbench, Results).
    * - DR-08
      - Dropping Act.b, the most binding spacing, merges the diffusions of two nets. That is an
        LVS short which DRC does not report, so ``fails = "drc"`` is not met. Cnt.f is in the
@@ -120,7 +131,9 @@ Findings
      - τ_s is measured with four more samples at the same Δ₀ and an early falling edge. MTBF
        and f_max use both, and both latches are built for regeneration (the plan, Sections 6
        and 9).
-     - Waits for the testbench under ``entrysync-own:bench:meta``.
+     - The testbench measures τ_s after an early falling edge and prints the slower latch as
+       tau_ps. tests/test_meta.py gives τ_m and τ_s in both orders. MTBF and f_max wait for
+       sync2r under ``entrysync-own:bench:meta``.
    * - DR-10
      - 720 metastability transients at 7 s and 4,800 characterisation transients at about 1 s
        need 82 to 122 minutes on 2 workers, before DRC, LVS, the simulations of ``signoff``,
@@ -170,7 +183,8 @@ Findings
      - High, because a clipped fit reads τ too small and a slow cell passes.
      - The window is at least t_cq,nom + 16τ. A sample with no crossing, or one in the last
        5 % of the window, fails the testbench (the plan, Section 9).
-     - Waits for the testbench under ``entrysync-own:bench:meta``.
+     - tests/test_meta.py fails a clipped sample, a missing crossing and a window shorter than
+       t_cq,nom + 16τ. In a 5 ns window sg13g2_dfrbp_1 measures τ_m = 145.06 ps at ss.
    * - DR-15
      - run_lvs.py, run with the PDK's inv_1 and a CDL in subcircuit form, prints "Netlists
        don't match" and exits 0. This version of the PDK also refuses
@@ -194,8 +208,10 @@ Findings
      - Shown on the schematic of entrysync_dffr_x1 by ``python3
        tests/cases/dffr_schematic/tau.py tt`` (commit 689e36d). The master balances with D
        155.1105 ps before CLK and the slave 158.4196 ps before it, 3.3 ps apart, so the case
-       holds with a wider gap than the review assumed. The testbench of the plan waits under
-       ``entrysync-own:review2:slave_balance``.
+       holds with a wider gap than the review assumed. The testbench bisects the slave's own
+       balance point within Δ₀ ± 5 ps and checks the slave's fit. tests/test_meta.py shows on a
+       flop by formula that samples from Δ₀ read a slave 0.04 ps off at under a third of its
+       τ_s, and that the testbench reads it right.
    * - R2-2
      - MTBF credits each stage of sync3r beyond the second with a whole period, although
        stage 2 also loses t_cq,nom + t_su. At 1 GHz the formula gives about 8,700 years where
@@ -290,13 +306,13 @@ Findings
 Cases of the second review
 --------------------------
 
-Four of the second review's cases concern parts that are not built yet, the metastability
-testbench and the characteriser. The rule that each part must keep is given below, and the case
-stands on signoff/pending under the key in the table. Apart from the schematic run named for
-R2-1, no simulation was run for cases R2-1 to R2-4, because no such part exists and no cell with
-a latch is laid out. Each will be shown by the shortest run that exposes it when its part is
-built. Every case was read against the plan
-and, where a part exists, against what the project has built.
+Three of the second review's cases, R2-2 to R2-4, concern parts that are not built yet, the
+MTBF and f_max of the metastability testbench, the characteriser and sync3r. The rule that each
+part must keep is given below, and the case stands on signoff/pending under the key in the
+table. No simulation was run for them, because no such part exists. Each will be shown by the
+shortest run that exposes it when its part is built. R2-1 is answered by the testbench of
+entrysync_dffr_x1 and its unit tests. Every case was read against the plan and, where a part
+exists, against what the project has built.
 
 **R2-1, the slave's balance point.** Step 5 of the bisection testbench (the plan, Section 9)
 samples the slave's
@@ -308,8 +324,8 @@ ln(Δ − Δ₀) gives a slope near a sixth of the true τ_s. Step 5 names no re
 tau_agree bounds only the master. The testbench must therefore, with the early CLK fall
 applied, bisect the slave's own balance point Δ₀ₛ to the same resolution, sample from the
 capture side of Δ₀ₛ, and apply the 2 % residual check to the slave's fit as to the master's.
-This adds one bisection of about 27 transients, and the plan's limit of 40 transients a corner
-rises with it by count.
+The testbench brackets the slave's point within Δ₀ ± 5 ps. The bracket and its bisection add
+26 transients, so the plan's limit of 40 a corner rises to 64 a flop, by count.
 
 **R2-2, the time of a further stage.** Stage 2 of sync3r must produce its output and meet the
 setup of stage 3, so it loses t_cq,nom + t_su as stage 1 does. With τ = 40 ps,

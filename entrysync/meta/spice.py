@@ -1,0 +1,203 @@
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from .fit import MetaError
+
+PDK = "ihp-sg13g2"
+TCLK_PS = 800.0
+RELEASE_PS = 100.0
+SLEW_PS = 20.0
+LOAD_F = 5e-15
+MAX_STEP_PS = 0.5
+# a latch counts as decided once its two nodes are this share of VDD apart, and Q once it is
+# this share of VDD high: a metastable slave holds Q near VDD/2, so a crossing of VDD/2 decides
+# nothing until Q has gone on to the rail
+DECIDED = 0.8
+Q_DECIDED = 0.9
+# the stop on a latch's difference is armed this long after the clock edge it waits for, once
+# the write devices are off
+ARM_PS = 100.0
+RESET_CYCLES = 10
+RESET_PERIOD_PS = 1000.0
+
+BENCH_NETS = {"D": "d", "CLK": "clk", "RESET_B": "reset_b", "Q": "q", "VDD": "vdd", "VSS": "0"}
+
+
+@dataclass(frozen=True)
+class Dut:
+    """A flop as the bench drives it: the subcircuit, and the inner nodes of both latches, the
+    first of each pair being high once D = 1 is stored."""
+    subckt: str
+    master: tuple[str, str]
+    slave: tuple[str, str]
+
+
+@dataclass(frozen=True)
+class Transient:
+    kind: str                  # "edge" or "reset"
+    delta_ps: float = 0.0      # data edge before the clock edge, 50 % points
+    tfall_ps: float | None = None  # clock's falling edge after its rising edge; None keeps it high
+    latch: str = "master"      # whose decision stops the run when D = 1 is not stored
+
+
+@dataclass(frozen=True)
+class Outcome:
+    stop: str | None           # "q", "latch" or None when the window ran out
+    tend_ps: float
+    tq_ps: float | None        # Q's last rise through VDD/2, after the clock edge
+    decided_ps: float | None   # Q's last rise through Q_DECIDED * VDD
+    latch_end: float = 0.0     # the latch's node difference at the end, V
+    qmax: float | None = None  # reset run: highest Q, V
+
+
+def subckt_ports(netlist: str, name: str) -> list[str]:
+    for line in netlist.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
+            return fields[2:]
+    raise MetaError(f"the netlist holds no .subckt {name}")
+
+
+def kit_wrapper(netlist: str, kit: str, name: str) -> str:
+    """A subcircuit with the bench's ports that calls the kit's flop by port name and loads Q_N
+    like Q."""
+    ports = subckt_ports(netlist, kit)
+    wanted = set(BENCH_NETS) | {"Q_N"}
+    if set(ports) != wanted or len(ports) != len(wanted):
+        raise MetaError(f"{kit} has ports {' '.join(ports)}; the wrapper maps {' '.join(sorted(wanted))}")
+    inner = {p: p for p in BENCH_NETS}
+    inner["Q_N"] = "qn"
+    return (f".subckt {name} {' '.join(BENCH_NETS)}\n"
+            f"x0 {' '.join(inner[p] for p in ports)} {kit}\n"
+            f"cqn qn VSS {LOAD_F!r}\n"
+            f".ends {name}\n")
+
+
+class Ngspice:
+    """Runs each transient in a run folder of its own, one ngspice thread each."""
+
+    def __init__(self, folder: Path, header: Path, netlists: list[Path], dut: Dut, vdd: float, window_ps: float):
+        self.folder, self.header, self.netlists = folder, header, netlists
+        self.dut, self.vdd, self.window_ps = dut, vdd, window_ps
+        self.count = 0
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise MetaError("PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2")
+        self.spiceinit = Path(root) / PDK / "libs.tech" / "ngspice" / ".spiceinit"
+        self.env = dict(os.environ, PDK=PDK)
+        ports = subckt_ports("\n".join(p.read_text() for p in netlists), dut.subckt)
+        missing = [p for p in ports if p not in BENCH_NETS]
+        if missing or len(ports) != len(BENCH_NETS):
+            raise MetaError(f"{dut.subckt} has ports {' '.join(ports)}; the bench drives {' '.join(BENCH_NETS)}")
+        self.nets = " ".join(BENCH_NETS[p] for p in ports)
+
+    def __call__(self, t: Transient) -> Outcome:
+        self.count += 1
+        run = self.folder / f"{self.count:03d}"
+        run.mkdir(parents=True, exist_ok=True)
+        (run / ".spiceinit").write_text(self.spiceinit.read_text() + "\nset num_threads=1\n")
+        (run / "bench.sp").write_text(self.deck(t))
+        log = run / "bench.log"
+        with open(log, "w") as out:
+            done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=run, env=self.env,
+                                  stdout=out, stderr=subprocess.STDOUT)
+        return read_log(log.read_text(), t, done.returncode, str(log))
+
+    def deck(self, t: Transient) -> str:
+        v, s = self.vdd, SLEW_PS * 1e-12
+        tclk = TCLK_PS * 1e-12
+        lines = [f"meta bench: {self.dut.subckt}, {t.kind} run",
+                 f".include {self.header}"]
+        lines += [f".include {p}" for p in self.netlists]
+        lines += [".option reltol=1e-6 vntol=1e-9 abstol=1e-15",
+                  f"x1 {self.nets} {self.dut.subckt}",
+                  f"vdd vdd 0 {v!r}",
+                  f"cq q 0 {LOAD_F!r}"]
+        if t.kind == "reset":
+            period = RESET_PERIOD_PS * 1e-12
+            stop = (RESET_CYCLES + 0.5) * period
+            lines += ["vreset reset_b 0 0",
+                      f"vd d 0 {v!r}",
+                      f"vclk clk 0 pulse(0 {v!r} {period / 2!r} {s!r} {s!r} {period / 2 - s!r} {period!r})",
+                      ".control",
+                      f"tran {MAX_STEP_PS}p {stop!r} 0 {MAX_STEP_PS}p",
+                      "meas tran qmax max v(q)",
+                      _ends(latch=False),
+                      ".endc", ".end", ""]
+            return "\n".join(lines)
+        release = RELEASE_PS * 1e-12
+        tdata = tclk - t.delta_ps * 1e-12
+        clock = f"0 0 {tclk - s / 2!r} 0 {tclk + s / 2!r} {v!r}"
+        arm = tclk + ARM_PS * 1e-12
+        if t.tfall_ps is not None:
+            tfall = tclk + t.tfall_ps * 1e-12
+            clock += f" {tfall - s / 2!r} {v!r} {tfall + s / 2!r} 0"
+            arm = tfall + ARM_PS * 1e-12
+        high, low = self.dut.master if t.latch == "master" else self.dut.slave
+        stop = tclk + self.window_ps * 1e-12
+        lines += [f"vreset reset_b 0 pwl(0 0 {release!r} 0 {release + s!r} {v!r})",
+                  f"vclk clk 0 pwl({clock})",
+                  f"vd d 0 pwl(0 0 {tdata - s / 2!r} 0 {tdata + s / 2!r} {v!r})",
+                  f"bdiff diff 0 v = v(x1.{high}) - v(x1.{low})",
+                  f"barm armed 0 v = time > {arm!r} ? v(diff) : 0",
+                  ".control",
+                  f"stop when v(q) > {Q_DECIDED * v!r}",
+                  f"stop when v(armed) < {-DECIDED * v!r}",
+                  f"tran {MAX_STEP_PS}p {stop!r} 0 {MAX_STEP_PS}p",
+                  f"meas tran tq when v(q)={v / 2!r} rise=last from={tclk!r}",
+                  f"meas tran tdecided when v(q)={Q_DECIDED * v!r} rise=last from={tclk!r}",
+                  _ends(latch=True),
+                  ".endc", ".end", ""]
+        return "\n".join(lines)
+
+
+def _ends(latch: bool) -> str:
+    lines = ["let last = length(time) - 1", "let tend = time[last]", "print tend"]
+    if latch:
+        lines += ["let latch_end = v(diff)[last]", "print latch_end"]
+    return "\n".join(lines)
+
+
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)(\s+at=\s*\S+)?\s*$")
+STOPPED = re.compile(r"condition met: stop\s+when\s+v\((\w+)\)")
+
+
+def read_log(text: str, t: Transient, returncode: int, where: str) -> Outcome:
+    """The outcome of one run from ngspice's log; anything unread is an error."""
+    lines = text.splitlines()
+    stops = [m.group(1) for line in lines for m in [STOPPED.search(line)] if m]
+    trouble = [line for line in lines
+               if re.search(r"error|abort|too small|singular|without convergence|interrupted", line, re.IGNORECASE)
+               and not line.startswith("Error: measure") and "measure" not in line]
+    if stops:
+        trouble = [line for line in trouble if "without convergence" not in line and "interrupted" not in line]
+    if returncode != 0 or trouble:
+        raise MetaError(f"ngspice failed ({returncode}): {trouble[0] if trouble else 'no message'}; see {where}")
+    values: dict[str, float] = {}
+    for line in lines:
+        m = FIGURE.match(line.strip())
+        if not m:
+            continue
+        try:
+            values[m.group(1).lower()] = float(m.group(2))
+        except ValueError:
+            raise MetaError(f"garbled ngspice output {line.strip()!r}; see {where}") from None
+    need = ["tend"] + (["qmax"] if t.kind == "reset" else ["latch_end"])
+    absent = [n for n in need if n not in values]
+    if absent:
+        raise MetaError(f"ngspice printed no {', '.join(absent)}; see {where}")
+    stop = None
+    if stops:
+        stop = {"q": "q", "armed": "latch"}.get(stops[-1])
+        if stop is None:
+            raise MetaError(f"ngspice stopped on an unknown condition v({stops[-1]}); see {where}")
+    tclk = TCLK_PS * 1e-12
+    tq, decided = values.get("tq"), values.get("tdecided")
+    return Outcome(stop, (values["tend"] - tclk) * 1e12, None if tq is None else (tq - tclk) * 1e12,
+                   None if decided is None else (decided - tclk) * 1e12,
+                   values.get("latch_end", 0.0), values.get("qmax"))

@@ -26,8 +26,11 @@ make check    # unit tests, then signoff run signoff/entrysync.toml
 
 `make` creates the virtual environment .venv with the pinned packages of pyproject.toml when it
 is missing or older than that file, and then builds the CDL, the layout solution, the GDS and
-the LEF of every cell under build/. `make check` runs the unit tests and then `signoff run` on
-what was just built.
+the LEF of every cell under build/. entrysync_dffr_x1 does not lay out yet, so only its CDL is
+built, and `signoff` measures its metastability rows on the schematic. `make check` runs the
+unit tests and then `signoff run` on what was just built. The metastability testbench of
+entrysync_dffr_x1 and sg13g2_dfrbp_1, which `signoff run` calls at both corners, takes about 15
+CPU-minutes of it (see "Metastability testbench").
 
 `make views` copies the built CDL and LEF over the committed copies (cells/CELL/CELL.cdl and
 lef/CELL.lef). It must be run after a change that moves them, and the result committed. CI
@@ -45,9 +48,9 @@ CI runs `bash .ci/run`. It installs with apt the system packages that a fresh ma
 | rules/sg13g2.toml | the rule table, every rule value the generator uses, by the PDK's rule name |
 | template/slice.toml | the slice template with height, rails, wells, implants, ties, bands, tracks and pins |
 | cells/CELL/ | CELL.sp (schematic source), CELL.cdl (generated, committed) and layout.toml (generator input) |
-| entrysync/ | netlist reader, CDL writer, rule table and template, with layout/ (placer, router, writer) and views/ (LEF) |
+| entrysync/ | netlist reader, CDL writer, rule table and template, with layout/ (placer, router, writer), views/ (LEF) and meta/ (metastability testbench) |
 | lef/ | committed LEF views |
 | signoff/ | entrysync.toml (configuration), entrysync.limits.toml (locked specification) and pending |
 | tests/ | pytest tests, with cases/ (inputs written here), faults/ (planted bugs) and fixtures/ (files from elsewhere) |
-| doc/ | template.md, generator.md, budget.md and design_review.rst |
+| doc/ | template.md, generator.md, metastability.md, budget.md and design_review.rst |
 | DEVELOPERS.md | how code, documents and tests are written here |

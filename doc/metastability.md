@@ -1,0 +1,126 @@
+# Metastability testbench
+
+The bisection testbench measures how fast a flip-flop resolves when data changes at the clock
+edge. It finds the data lead time at which the flop is balanced, samples the clock-to-Q delay
+ever closer to that point and fits the time constant τ of each latch. `signoff run` calls it as
+the [[bench]] meta_dffr at each corner, on the netlist of entrysync_dffr_x1 that `signoff`
+extracts, or on the schematic while the flop has no layout. The same code then measures the
+PDK's sg13g2_dfrbp_1 in the same run, so the two flops are compared by one method.
+
+```
+.venv/bin/python -m entrysync.meta entrysync_dffr_x1 --kit sg13g2_dfrbp_1
+```
+
+The command reads what `signoff` sets for a bench command: SIGNOFF_DIR (one run folder per
+transient below it), SIGNOFF_HEADER (models, temperature), SIGNOFF_NETLIST, SIGNOFF_CORNER and
+SIGNOFF_VDD. It extracts the PDK flop itself with `signoff extract` into the run folder.
+
+## The circuit around the flop
+
+Each transient drives the flop from ideal sources with 20 ps linear ramps. RESET_B is released
+at 100 ps, CLK rises at 800 ps, and D rises Δ before the clock edge, both measured at 50 %. Q
+carries 5 fF. The PDK flop sits in a wrapper subcircuit with the ports D CLK RESET_B Q VDD VSS,
+which calls sg13g2_dfrbp_1 by port name from its extracted .subckt line and loads Q_N with 5 fF
+as well.
+
+Each latch is watched through two inner nodes by their schematic names. The first node of each
+pair is high once D = 1 is stored.
+
+| flop | master | slave |
+|---|---|---|
+| entrysync_dffr_x1 | ma, mb | sa, sb |
+| sg13g2_dfrbp_1 | net4, net6 | net5, net2 |
+
+## When a transient stops
+
+A transient stops as soon as its outcome is decided, with ngspice's `stop when`. D = 1 counts
+as stored when Q rises above 90 % of VDD. It counts as lost when the watched latch's node
+difference falls below −80 % of VDD, a test that is armed 100 ps after the clock edge it waits
+for, because the master's write devices are still on at the edge. Q at 50 % decides nothing
+near balance, because a metastable slave holds Q close to VDD/2. In a run of entrysync_dffr_x1
+at tt, Q reached 0.600 V and fell back to 0 V while the slave resolved low. The sample times are
+therefore taken where Q passes 90 % of VDD. The nominal clock-to-Q is still given at 50 %.
+
+Every transient runs with reltol 1e-6, vntol 1e-9 V, abstol 1e-15 A and a time step of at most
+0.5 ps. The window after the clock edge is 3 ns at tt and 5 ns at ss.
+
+## Steps of one measurement
+
+| step | transients | what it does |
+|---|---|---|
+| bracket | 2 | Δ at the stated setup − 50 ps must lose D and at + 50 ps store it |
+| master bisection | 27 | halves the bracket to 1e-6 ps; Δ₀ is its storing end |
+| nominal | 1 | Δ₀ + 100 ps gives t_cq,nom at 50 % and the nominal time at 90 % |
+| master samples | 4 | Δ₀ + 0.1, 0.01, 0.001 and 0.0001 ps |
+| slave bracket | 2 | CLK falls t_cq,nom + 2τ_m after rising, and Δ₀ ± 5 ps must straddle the slave's balance |
+| slave bisection | 24 | halves that bracket to 1e-6 ps; Δ₀ₛ is its storing end |
+| slave samples | 4 | Δ₀ₛ + 0.1 to 0.0001 ps with the same early falling edge |
+| reset | 1 | entrysync_dffr_x1 only, RESET_B low with D high and CLK at 1 GHz for ten cycles |
+
+That is 64 transients for a flop and 65 with the reset run. A transient over that count is an
+error. The plan allowed 40. The slave's own bisection adds 26, because the slave balances at a
+point of its own (design review R2-1).
+
+The stated setups at which the first bracket is centred are 160 ps at tt and 280 ps at ss for
+entrysync_dffr_x1, and 110 ps and 190 ps for sg13g2_dfrbp_1. They were read from single
+transients of both flops.
+
+Each set of four sample times is fitted by least squares to t = a − τ·ln(Δ − Δ₀). The fit must
+have a slope of the right sense, and no sample may lie further from the line than 2 % of the
+samples' spread. τ_m and τ_s are the two slopes, and τ is the slower. T_w = 2·exp((a − t₉₀)/τ_m),
+where t₉₀ is the nominal run's time at 90 %, is the window of data offsets in which Q is later
+than nominal.
+
+## Errors
+
+Each of the following stops the testbench with a message, and `signoff` then has no figure.
+
+- A bracket whose two ends do not store and lose D.
+- A bisection transient that is still undecided when its window ends.
+- A sample in which Q does not cross VDD/2 and go on to 90 %, one decided in the last 5 % of the
+  window, or a slave sample decided before the clock falls.
+- A fit with a slope of the wrong sense or a residual over 2 % of the spread.
+- A window shorter than t_cq,nom + 16τ.
+- An ngspice run that fails, does not converge, or prints a figure that is garbled or missing.
+- A PDK flop whose ports are not Q Q_N CLK D RESET_B VDD VSS in some order.
+
+## Figures
+
+| name | meaning |
+|---|---|
+| tau_ps | the slower of τ_m and τ_s |
+| tau_m_ps, tau_s_ps | master's and slave's time constants |
+| tw_ps | T_w |
+| tcq_nom_ps | clock-to-Q at 50 % with data 100 ps before Δ₀ |
+| delta_m_ps, delta_s_ps | the two balance points, data lead before CLK |
+| reset_q_max_pct | highest Q of the reset run, in percent of VDD |
+| transients | transients of entrysync_dffr_x1 |
+| kit_* | the same figures of sg13g2_dfrbp_1 |
+| tau_vs_kit | tau_ps over kit_tau_ps |
+
+## Results
+
+Both corners of the schematic of entrysync_dffr_x1 were run by the command above with the
+environment that `signoff` sets, on the working tree that added the testbench. The PDK flop was
+extracted by `signoff extract`.
+
+| figure | dffr_x1 tt | dfrbp_1 tt | dffr_x1 ss | dfrbp_1 ss |
+|---|---|---|---|---|
+| τ_m (ps) | 33.34 | 77.26 | 60.52 | 145.06 |
+| τ_s (ps) | 33.13 | 90.90 | 61.24 | 174.73 |
+| T_w (ps) | 140.1 | 36.1 | 160.4 | 52.9 |
+| t_cq,nom (ps) | 173.3 | 169.3 | 312.0 | 286.3 |
+| Δ₀ (ps) | 155.11 | 109.46 | 261.57 | 187.14 |
+| Δ₀ₛ (ps) | 158.42 | 110.48 | 265.50 | 188.91 |
+| reset_q_max_pct | 0.20 | | 0.30 | |
+| transients | 65 | 64 | 65 | 64 |
+
+The time constants of sg13g2_dfrbp_1's master agree with the 77 ps at tt and 145 ps at ss that
+were measured for it before this testbench existed. This is the second measurement of τ that the
+project compares with. Its slave is slower than its master. The slave's fit passes the 2 % test,
+but its slope per decade falls from 96 ps to 85 ps across the four samples at tt. The whole
+command took 366 CPU-s at tt and 512 CPU-s at ss, both flops together.
+
+entrysync_dffr_x1 resolves 2.3 times as fast as the PDK flop at tt and 2.4 times at ss. Its T_w
+is four times the PDK flop's, and its balance point Δ₀ lies 46 ps further before the clock at tt.
+Neither has been studied yet.
