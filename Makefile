@@ -12,13 +12,18 @@ CDL := $(CELLS:%=build/cdl/%.cdl) $(SCHEMATIC_CELLS:%=build/cdl/%.cdl)
 SOLUTION := $(CELLS:%=build/layout/%.json)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
+# cells with devices are characterised on the netlist that signoff extracts
+EXTRACTED := build/extracted/entrysync_inv_x1.spice
+LIBS := build/lib/entrysync_typ_1p20V_25C.lib build/lib/entrysync_slow_1p08V_125C.lib
+VERILOG := $(CELLS:%=build/verilog/%.v)
+CHARACTERISER := $(wildcard entrysync/char/*.py)
 SOLVER := $(filter-out entrysync/layout/draw.py,$(wildcard entrysync/*.py entrysync/layout/*.py)) \
 	rules/sg13g2.toml template/slice.toml
 DRAWER := entrysync/layout/draw.py entrysync/layout/__main__.py entrysync/layout/grid.py \
 	entrysync/layers.py rules/sg13g2.toml template/slice.toml
 
 .PHONY: all views check test signoff gds draw clean bench-ci print-cells
-all: $(VENV) $(CDL) $(SOLUTION) $(GDS) $(LEF)
+all: $(VENV) $(CDL) $(SOLUTION) $(GDS) $(LEF) $(LIBS) $(VERILOG)
 
 # venv from the pins of pyproject.toml, made again when that file changes
 $(VENV): pyproject.toml
@@ -40,6 +45,19 @@ build/gds/%.gds: build/layout/%.json $(DRAWER) | $(VENV)
 build/lef/%.lef: build/gds/%.gds build/cdl/%.cdl entrysync/views/lef.py | $(VENV)
 	$(PYTHON) -m entrysync.views.lef $* --gds $< --cdl build/cdl/$*.cdl --out $@
 
+build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
+	signoff extract signoff/entrysync.toml $* --to build/extracted
+
+# the typical run also writes the Verilog views, whose delays come from its tables
+build/lib/entrysync_typ_1p20V_25C.lib: $(EXTRACTED) $(LEF) $(CHARACTERISER) | $(VENV)
+	$(PYTHON) -m entrysync.char tt $(CELLS) --verilog build/verilog
+
+build/lib/entrysync_slow_1p08V_125C.lib: $(EXTRACTED) $(LEF) $(CHARACTERISER) | $(VENV)
+	$(PYTHON) -m entrysync.char ss $(CELLS)
+
+$(VERILOG): build/lib/entrysync_typ_1p20V_25C.lib
+	@test -f $@ || { echo "$@ was not written by the typical characterisation"; exit 1; }
+
 # one cell again, whatever the time stamps say: solve and draw, or draw alone
 gds: | $(VENV)
 	@test -n "$(CELL)" || { echo "make gds needs CELL=name"; exit 2; }
@@ -55,6 +73,9 @@ views: all
 	mkdir -p lef
 	for c in $(CELLS); do cp build/cdl/$$c.cdl cells/$$c/$$c.cdl; cp build/lef/$$c.lef lef/$$c.lef; done
 	for c in $(SCHEMATIC_CELLS); do cp build/cdl/$$c.cdl cells/$$c/$$c.cdl; done
+	mkdir -p lib verilog
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
 
 test: all
 	$(PYTHON) -m pytest -q

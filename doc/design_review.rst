@@ -154,8 +154,10 @@ Findings
        visibly.
      - Brackets of ±8 ps seeded from the neighbour, steps of 0.25 ps, and rise and fall from
        one transient give about 380 transients (the plan, Section 8).
-     - Waits for the characteriser under ``entrysync-own:view:liberty`` and
-       ``entrysync-own:budget:characterisation``.
+     - tests/test_char.py bisects a stub with a known threshold from a ± 8 ps bracket to
+       within 0.25 ps in 8 runs and fails a bracket that does not straddle it. One transient
+       gives the rise and the fall arc of entrysync_inv_x1, 51 a corner. The flop's
+       constraint tables wait for its layout under ``entrysync-own:view:liberty``.
    * - DR-12
      - One CP-SAT worker rarely proves an optimum for the ~32 columns and ~28 nets of sync2r,
        so every solve runs to 200,000 conflicts (20 to 100 s by estimate). The cost is paid

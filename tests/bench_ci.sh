@@ -47,6 +47,13 @@ for attempt in $attempts; do
   fi
 done
 
+# each corner's characterisation again, alone
+for corner in tt ss; do
+  cpu "characterise $corner" .venv/bin/python -m entrysync.char "$corner" $(make -s print-cells) \
+    --out build/bench-char --runs build/bench-char/runs
+  sed -n 's/^\(.* transients\)$/  \1/p' "build/bench-ci.characterise-$corner.out"
+done
+
 cpu pytest .venv/bin/python -m pytest -q
 cpu signoff signoff run signoff/entrysync.toml
 grep -E '^(PASS|FAIL|ERROR|N/A|OPEN)' build/bench-ci.signoff.out | awk '{print "  signoff", $1, $2, $(NF-1), $NF}'

@@ -1,0 +1,42 @@
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+# the PDK's index grids of sg13g2_stdcell, ns and pF
+SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+
+# the table point whose delays the Verilog specify block takes, as indices into the grids
+SPECIFY_POINT = (1, 1)
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    library: str        # PDK's corner name in cornerMOSlv.lib
+    vdd: float
+    temp: float
+    suffix: str         # Liberty file name, as the PDK names its corners
+
+
+CORNERS = {
+    "tt": Corner("tt", "mos_tt", 1.2, 25.0, "typ_1p20V_25C"),
+    "ss": Corner("ss", "mos_ss", 1.08, 125.0, "slow_1p08V_125C"),
+}
+
+
+@dataclass(frozen=True)
+class Combinational:
+    """A cell with one input and one output."""
+    input: str
+    output: str
+    function: str       # Liberty's expression
+    primitive: str      # the Verilog gate that gives the function
+    sense: str          # Liberty's timing_sense
+
+
+COMBINATIONAL = {
+    "entrysync_inv_x1": Combinational("A", "Y", "!A", "not", "negative_unate"),
+}
+
+PHYSICAL = ("entrysync_tap",)

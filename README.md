@@ -26,17 +26,20 @@ make check    # unit tests, then signoff run signoff/entrysync.toml
 
 `make` creates the virtual environment .venv with the pinned packages of pyproject.toml when it
 is missing or older than that file, and then builds the CDL, the layout solution, the GDS and
-the LEF of every cell under build/. entrysync_dffr_x1 does not lay out yet, so only its CDL is
-built, and `signoff` measures its metastability rows on the schematic. `make check` runs the
-unit tests and then `signoff run` on what was just built. The metastability testbench of
-entrysync_dffr_x1 and sg13g2_dfrbp_1, which `signoff run` calls at both corners, takes about 15
-CPU-minutes of it (see "Metastability testbench").
+the LEF of every cell under build/. It then extracts each cell with devices by `signoff
+extract` and characterises it at tt and ss into the Liberty and Verilog views (see
+"Characterisation"). entrysync_dffr_x1 does not lay out yet, so only its CDL is built, and
+`signoff` measures its metastability rows on the schematic. `make check` runs the unit tests
+and then `signoff run` on what was just built. The metastability testbench of entrysync_dffr_x1
+and sg13g2_dfrbp_1, which `signoff run` calls at both corners, takes about 15 CPU-minutes of it
+(see "Metastability testbench").
 
-`make views` copies the built CDL and LEF over the committed copies (cells/CELL/CELL.cdl and
-lef/CELL.lef). It must be run after a change that moves them, and the result committed. CI
-never runs it, so the `rebuilt` check compares two different files. `make gds CELL=name` solves
-and draws one cell again, and `make draw CELL=name` draws it again from its solution alone.
-`make bench-ci` measures the CPU time on two cores that "CPU budget" records.
+`make views` copies the built CDL, LEF, Liberty and Verilog over the committed copies
+(cells/CELL/CELL.cdl, lef/CELL.lef, lib/ and verilog/). It must be run after a change that
+moves them, and the result committed. CI never runs it, so the `rebuilt` check compares two
+different files. `make gds CELL=name` solves and draws one cell again, and `make draw
+CELL=name` draws it again from its solution alone. `make bench-ci` measures the CPU time on two
+cores that "CPU budget" records.
 
 CI runs `bash .ci/run`. It installs with apt the system packages that a fresh machine may lack
 (python3-venv, make, patch and time), runs `make check` and prints signoff/pending.
@@ -48,9 +51,9 @@ CI runs `bash .ci/run`. It installs with apt the system packages that a fresh ma
 | rules/sg13g2.toml | the rule table, every rule value the generator uses, by the PDK's rule name |
 | template/slice.toml | the slice template with height, rails, wells, implants, ties, bands, tracks and pins |
 | cells/CELL/ | CELL.sp (schematic source), CELL.cdl (generated, committed) and layout.toml (generator input) |
-| entrysync/ | netlist reader, CDL writer, rule table and template, with layout/ (placer, router, writer), views/ (LEF) and meta/ (metastability testbench) |
-| lef/ | committed LEF views |
+| entrysync/ | netlist reader, CDL writer, rule table and template, with layout/ (placer, router, writer), views/ (LEF), char/ (characteriser, Liberty and Verilog writers) and meta/ (metastability testbench) |
+| lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views |
 | signoff/ | entrysync.toml (configuration), entrysync.limits.toml (locked specification) and pending |
 | tests/ | pytest tests, with cases/ (inputs written here), faults/ (planted bugs) and fixtures/ (files from elsewhere) |
-| doc/ | template.md, generator.md, metastability.md, budget.md and design_review.rst |
+| doc/ | template.md, generator.md, characterisation.md, metastability.md, budget.md and design_review.rst |
 | DEVELOPERS.md | how code, documents and tests are written here |

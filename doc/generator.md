@@ -197,6 +197,16 @@ The constraint groups are `spacing`, `pin_access`, and `trees:NET` for each net,
 the choice of one tree. Contacts and gate pads need no group, because every tree of a net
 reaches each of its terminals.
 
+The slice has little horizontal room. Every gate pad sits on the track at 1.68 um, and its
+Metal1 comes closer than M1.b to a vertical Metal1 on the slot beside it, so in a dense row each
+output joins its NMOS and PMOS through Metal2. Such a join would cross any horizontal Metal2,
+so the row's horizontal wiring is Metal1 alone. With every NMOS contact on 0.84 um and every
+PMOS contact on 2.94 um, the tracks at 1.26, 2.10 and 2.52 um pass every column, and the track
+at 1.68 um passes only between gate pads. A cell whose best column order has more nets across
+one cut than that does not route. entrysync_dffr_x1 has four across its densest cut in every
+column order. That was found once by an exhaustive search over the orders outside the build, and
+it is why the flop does not lay out on this template.
+
 ### Drawing
 
 The drawing step places one instance of entrysync_tap at every site, draws each device's Activ,
