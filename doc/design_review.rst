@@ -207,11 +207,11 @@ Findings
      - High, because a slow slave passes the tau rows.
      - The testbench must bisect the slave's own balance point and check the slave's fit, as
        the rule below states.
-     - Shown on the schematic of entrysync_dffr_x1 by ``python3
-       tests/cases/dffr_schematic/tau.py tt`` (commit 689e36d). The master balances with D
-       155.1105 ps before CLK and the slave 158.4196 ps before it, 3.3 ps apart, so the case
-       holds with a wider gap than the review assumed. The testbench bisects the slave's own
-       balance point within Δ₀ ± 5 ps and checks the slave's fit. tests/test_meta.py shows on a
+     - Shown on the schematic of entrysync_dffr_x1 by meta_dffr in ``signoff run`` (commit
+       507b1c2). At tt the master balances with D 155.1105 ps before CLK and the slave
+       158.4217 ps before it, 3.3 ps apart, so the case holds with a wider gap than the review
+       assumed. The testbench bisects the slave's own balance point within Δ₀ ± 5 ps and checks
+       the slave's fit. tests/test_meta.py shows on a
        flop by formula that samples from Δ₀ read a slave 0.04 ps off at under a third of its
        τ_s, and that the testbench reads it right.
    * - R2-2
