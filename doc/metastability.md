@@ -101,8 +101,9 @@ Each of the following stops the testbench with a message, and `signoff` then has
 ## Results
 
 Both corners of the schematic of entrysync_dffr_x1 were run by the command above with the
-environment that `signoff` sets, on the working tree that added the testbench. The PDK flop was
-extracted by `signoff extract`.
+environment that `signoff` sets, on the tree of commit 507b1c2. The PDK flop was extracted by
+`signoff extract`. `signoff run` on the same tree printed the same figures for the rows
+tau_dffr_tt, tau_dffr_ss, reset_hold_dffr and tau_vs_kit on the schematic.
 
 | figure | dffr_x1 tt | dfrbp_1 tt | dffr_x1 ss | dfrbp_1 ss |
 |---|---|---|---|---|
@@ -120,6 +121,10 @@ were measured for it before this testbench existed. This is the second measureme
 project compares with. Its slave is slower than its master. The slave's fit passes the 2 % test,
 but its slope per decade falls from 96 ps to 85 ps across the four samples at tt. The whole
 command took 366 CPU-s at tt and 512 CPU-s at ss, both flops together.
+
+The reset run's highest Q agrees with the schematic testbench of tests/cases/dffr_schematic,
+whose own deck holds RESET_B low with D high and CLK at 1 GHz. Run by `python3 check.py tt` and
+`check.py ss` in that folder, it prints clear_max_pct = 0.20 at tt and 0.30 at ss.
 
 entrysync_dffr_x1 resolves 2.3 times as fast as the PDK flop at tt and 2.4 times at ss. Its T_w
 is four times the PDK flop's, and its balance point Δ₀ lies 46 ps further before the clock at tt.
