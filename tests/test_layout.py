@@ -10,7 +10,8 @@ from entrysync.layout.config import ConfigError, load_config
 from entrysync.layout.devices import Column, Device, DeviceError, devices_from_cdl, pair_columns
 from entrysync.layout.draw import write_gds
 from entrysync.layout.grid import build_grid
-from entrysync.layout.place import PlaceError, break_bound, place
+from entrysync.layout.devices import RAILS
+from entrysync.layout.place import PlaceError, _net_columns, break_bound, place
 from entrysync.layout.route import RouteError, RouteSettings, route
 from entrysync.layout.shapes import NetCheck
 from entrysync.layout.solve import GroupedModel, SolveError, solve
@@ -130,6 +131,45 @@ def test_the_flop_meets_its_bound(grid):
     pl = place("entrysync_dffr_x1", cols, config.hints, config.place_conflicts, order=config.order)
     assert (pl.solve["bound"], pl.solve["breaks"], pl.solve["gap"]) == (1, 1, 0)
     assert pl.solve["step1"]["stopped_at_target"]
+
+
+def least_density(cols) -> int:
+    """Fewest nets across the densest cut over every order of the columns, by the placer's
+    count of nets (dynamic programming over the sets of columns placed first)."""
+    touch = [c for n, c in _net_columns(cols).items() if n not in RAILS and len(c) > 1]
+    masks = [sum(1 << i for i in c) for c in touch]
+    full = (1 << len(cols)) - 1
+    cut = [sum(1 for m in masks if m & placed and m & ~placed & full) for placed in range(full + 1)]
+    best = [len(masks) + 1] * (full + 1)
+    best[0] = 0
+    for placed in range(full + 1):
+        for i in range(len(cols)):
+            more = placed | (1 << i)
+            if more != placed:
+                best[more] = min(best[more], max(best[placed], cut[more]))
+    return best[full]
+
+
+def test_least_density_against_hand_counts():
+    # a chain of inverters: one net between each pair, so one track in the best order
+    chain = [Column(a, nmos(f"N{i}", y, a), pmos(f"P{i}", y, a)) for i, (a, y) in enumerate(["AB", "BC", "CD"])]
+    assert least_density(chain) == 1
+    # X drives two gates whose outputs Y and Z meet in a fourth column: any two columns placed
+    # first leave two of X, Y and Z across the middle cut, and 0, 1, 2, 3 needs no more
+    star = [Column("A", nmos("N0", "X", "A"), None), Column("X", nmos("N1", "Y", "X"), None),
+            Column("X", nmos("N2", "Z", "X"), None), Column("Y", nmos("N3", "W", "Y", "Z"), None)]
+    assert least_density(star) == 2
+    assert least_density(list(reversed(star))) == 2
+
+
+def test_no_column_order_of_the_flop_fits_three_tracks(grid):
+    # only the tracks at 1.26, 2.10 and 2.52 um pass every column (The generator, Routing), and
+    # every order of the flop's 18 columns has four nets across some cut
+    folder = ROOT / "cells/entrysync_dffr_x1"
+    source = folder / "entrysync_dffr_x1.sp"
+    _, cols = columns_of(source, grid, build_cdl(source, folder / "layout.toml"))
+    assert len(cols) == 18
+    assert least_density(cols) == 4
 
 
 def test_a_device_is_folded_into_the_fewest_fingers_on_the_grid(grid):

@@ -204,8 +204,8 @@ so the row's horizontal wiring is Metal1 alone. With every NMOS contact on 0.84 
 PMOS contact on 2.94 um, the tracks at 1.26, 2.10 and 2.52 um pass every column, and the track
 at 1.68 um passes only between gate pads. A cell whose best column order has more nets across
 one cut than that does not route. entrysync_dffr_x1 has four across its densest cut in every
-column order. That was found once by an exhaustive search over the orders outside the build, and
-it is why the flop does not lay out on this template.
+column order, which a unit test finds by a search over all orders. That is why the flop does not
+lay out on this template.
 
 ### Drawing
 
