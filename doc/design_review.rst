@@ -145,9 +145,9 @@ Findings
        Section 15).
      - ``make bench-ci`` under ``taskset -c 0,1``, recorded in "CPU budget". Answered so far,
        since the stages built are measured (commit e7c6dbe, 17.1 CPU-minutes for what CI runs)
-       while the flop's layout and characterisation, the loop-gain testbench and the block
-       wait. meta_dffr alone takes 14.6 of the 15 CPU-minutes that the plan gives all
-       testbenches.
+       while the flop's layout and characterisation and the block wait. meta_dffr alone took
+       14.6 of the 15 CPU-minutes that the plan gives all testbenches, before its loop-gain
+       run was added.
    * - DR-11
      - entrysync_dffr_x1 at tt needs 54 constraint bisections × 12 runs + 49 + 36 + 4, about
        737 transients against 400. Steps of 1 ps can also differ by a step between machines,

@@ -6,6 +6,7 @@ import pytest
 
 from entrysync.meta.bench import OFFSETS_PS, PLANNED, RESET_RUNS, Bench, bisections
 from entrysync.meta.fit import Fit, MetaError, figures, fit_tau, window_ps
+from entrysync.meta.loop import agreement, loop_tau, open_loop, read_loop
 from entrysync.meta.spice import BENCH_NETS, Outcome, Transient, kit_wrapper, read_log, subckt_ports
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -231,3 +232,49 @@ def test_a_kit_flop_with_other_ports_is_refused():
         kit_wrapper(netlist, "sg13g2_dfrbp_1", "kit_flop")
     with pytest.raises(MetaError, match="no .subckt"):
         kit_wrapper(netlist, "nokit_dfrbp_1", "kit_flop")
+
+
+# the loop-gain estimate
+
+def test_loop_tau_against_a_hand_calculation():
+    # A0 = sqrt(289) = 17; tau0 = 1 / (2 pi 397.887 MHz) = 400 ps; 400 / (17 - 1) = 25 ps
+    a0, tau0, tau = loop_tau(289.0, 1 / (2 * math.pi * 400e-12))
+    assert (a0, tau0 * 1e12, tau * 1e12) == pytest.approx((17.0, 400.0, 25.0))
+
+
+def test_a_loop_that_does_not_regenerate_fails():
+    with pytest.raises(MetaError, match="does not exceed 1"):
+        loop_tau(0.9, 4e8)
+    with pytest.raises(MetaError, match="not a frequency"):
+        loop_tau(289.0, 0.0)
+
+
+def test_agreement_is_the_master_s():
+    assert agreement(26.0, 33.0) == pytest.approx(26.0 / 33.0)
+    assert agreement(26.0, 40.0) == pytest.approx(26.0 / 40.0)
+    with pytest.raises(MetaError):
+        agreement(26.0, 0.0)
+
+
+def test_the_loop_opens_at_the_feedback_inverter():
+    netlist = (ROOT / "cells" / "entrysync_dffr_x1" / "entrysync_dffr_x1.cdl").read_text()
+    netlist = "\n".join("X" + line if line[:1] == "M" else line for line in netlist.splitlines())
+    opened = open_loop(netlist, "entrysync_dffr_x1", "mb", "ma").splitlines()
+    assert any(line.startswith(".SUBCKT entrysync_dffr_x1_open ") and line.endswith(" INJ DUMMY") for line in opened)
+    moved = [line.split()[:5] for line in opened if line.startswith(("XMN6", "XMP6"))]
+    assert moved == [["XMN6", "ma", "INJ", "VSS", "VSS"], ["XMN6_load", "DUMMY", "mb", "VSS", "VSS"],
+                     ["XMP6", "ma", "INJ", "VDD", "VDD"], ["XMP6_load", "DUMMY", "mb", "VDD", "VDD"]]
+    assert any(line.split()[:4] == ["XMN7", "mb", "ma", "VSS"] for line in opened)
+    with pytest.raises(MetaError, match="no device"):
+        open_loop(netlist, "entrysync_dffr_x1", "mb", "sa")
+
+
+def test_a_garbled_or_missing_loop_figure_fails():
+    good = "balance = 5.9e-01\na0_squared = 2.92e+02\nf90 = 3.81e+08\n"
+    assert read_loop(good, 0, "log")["loop_a0"] == pytest.approx(math.sqrt(292.0))
+    with pytest.raises(MetaError, match="garbled"):
+        read_loop(good.replace("3.81e+08", "3.8x1e+08"), 0, "log")
+    with pytest.raises(MetaError, match="printed no f90"):
+        read_loop(good.replace("f90 = 3.81e+08\n", ""), 0, "log")
+    with pytest.raises(MetaError, match="failed"):
+        read_loop(good + " meas ac f90 when phase=-1.570796e+00 failed!\n", 0, "log")

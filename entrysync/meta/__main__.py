@@ -8,6 +8,7 @@ from pathlib import Path
 
 from .bench import PLANNED, RESET_RUNS, Bench
 from .fit import MetaError
+from .loop import agreement, measure_loop
 from .spice import Dut, Ngspice, kit_wrapper
 
 # each corner's window after the clock edge, ps
@@ -66,6 +67,13 @@ def main(argv: list[str] | None = None) -> int:
         out = measure(args.cell, [netlist], folder / args.cell, header, corner, vdd, reset=True)
         figures = {k: v for k, v in out.items() if k != "reset_q_max"}
         figures["reset_q_max_pct"] = 100 * out["reset_q_max"] / vdd
+
+        # the master's loop, opened at the gates of the inverter that drives its first node
+        dut = FLOPS[args.cell][0]
+        loop = measure_loop(folder / args.cell / "loop", header, netlist, dut.subckt, dut.master[1],
+                            dut.master[0], vdd)
+        figures.update(loop)
+        figures["tau_agree"] = agreement(loop["tau_loop_ps"], figures["tau_m_ps"])
         if args.kit:
             if args.kit not in FLOPS:
                 raise MetaError(f"no bench entry for the kit flop {args.kit}")

@@ -71,6 +71,17 @@ samples' spread. τ_m and τ_s are the two slopes, and τ is the slower. T_w = 2
 where t₉₀ is the nominal run's time at 90 %, is the window of data offsets in which Q is later
 than nominal.
 
+## Loop gain
+
+A second, independent estimate of the master's τ comes from its small-signal loop gain. With CLK
+held high and D low, the loop is opened at the gates of the inverter that drives ma from mb. Those
+gates are driven by a new source, and copies of the two devices keep mb's load, their drains held
+at the loop's balance voltage. A DC sweep finds the balance, where mb equals the driven gates. An
+AC analysis there gives the loop gain from the driven gates back to mb. Its value at 1 MHz is
+A₀², and the frequency at which its phase has turned by 90 degrees is that of the single-stage
+pole, 1/(2πτ₀). The estimate is τ_loop = τ₀/(A₀ − 1), and tau_agree is τ_loop over the
+bisection's τ_m. The specification bounds tau_agree to 0.7 to 1.4.
+
 ## Errors
 
 Each of the following stops the testbench with a message, and `signoff` then has no figure.
@@ -83,6 +94,8 @@ Each of the following stops the testbench with a message, and `signoff` then has
 - A window shorter than t_cq,nom + 16τ.
 - An ngspice run that fails, does not converge, or prints a figure that is garbled or missing.
 - A PDK flop whose ports are not Q Q_N CLK D RESET_B VDD VSS in some order.
+- A loop whose gain at 1 MHz does not exceed 1, a phase that never turns by 90 degrees, or no
+  device whose gate is mb and whose drain is ma.
 
 ## Figures
 
@@ -95,7 +108,9 @@ Each of the following stops the testbench with a message, and `signoff` then has
 | delta_m_ps, delta_s_ps | the two balance points, data lead before CLK |
 | reset_q_max_pct | highest Q of the reset run, in percent of VDD |
 | transients | transients of entrysync_dffr_x1 |
-| kit_* | the same figures of sg13g2_dfrbp_1 |
+| loop_balance_v, loop_a0, loop_tau0_ps | the loop's balance voltage, A₀ and τ₀ |
+| tau_loop_ps, tau_agree | τ_loop, and τ_loop over τ_m |
+| kit_* | the same figures of sg13g2_dfrbp_1, with no loop gain |
 | tau_vs_kit | tau_ps over kit_tau_ps |
 
 ## Results
@@ -121,6 +136,19 @@ were measured for it before this testbench existed. This is the second measureme
 project compares with. Its slave is slower than its master. The slave's fit passes the 2 % test,
 but its slope per decade falls from 96 ps to 85 ps across the four samples at tt. The whole
 command took 366 CPU-s at tt and 512 CPU-s at ss, both flops together.
+
+The loop gain was added later and run by hand on the same schematic netlist, with the
+commands of entrysync/meta/loop.py. It gives the following, and tau_agree lies 11 % above the
+specification's lower bound at both corners. The cause of the gap between the two methods has
+not been studied.
+
+| figure | tt | ss |
+|---|---|---|
+| balance (V) | 0.596 | 0.536 |
+| A₀ | 17.09 | 15.61 |
+| τ₀ (ps) | 417.5 | 692.4 |
+| τ_loop (ps) | 25.94 | 47.38 |
+| tau_agree | 0.778 | 0.783 |
 
 The reset run's highest Q agrees with the schematic testbench of tests/cases/dffr_schematic,
 whose own deck holds RESET_B low with D high and CLK at 1 GHz. Run by `python3 check.py tt` and
