@@ -137,9 +137,8 @@ project compares with. Its slave is slower than its master. The slave's fit pass
 but its slope per decade falls from 96 ps to 85 ps across the four samples at tt. The whole
 command took 366 CPU-s at tt and 512 CPU-s at ss, both flops together.
 
-The loop gain was added later and run by hand on the same schematic netlist, with the
-commands of entrysync/meta/loop.py. It gives the following, and tau_agree lies 11 % above the
-specification's lower bound at both corners. The cause of the gap between the two methods has
+The loop gain was added later. `signoff run --only spec` on the tree of commit af6ab07 gives
+the following, and tau_agree lies 11 % above the specification's lower bound at both corners. The cause of the gap between the two methods has
 not been studied.
 
 | figure | tt | ss |
