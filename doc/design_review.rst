@@ -144,7 +144,7 @@ Findings
        crosses, and the two-flop crossing of the PDK is computed, not simulated (the plan,
        Section 15).
      - ``make bench-ci`` under ``taskset -c 0,1``, recorded in "CPU budget". Answered so far,
-       since the stages built are measured (commit e7c6dbe, 17.1 CPU-minutes for what CI runs)
+       since the stages built are measured (commit 143cdbd, 15.7 CPU-minutes for what CI runs)
        while the flop's layout and characterisation and the block wait. meta_dffr alone took
        14.6 of the 15 CPU-minutes that the plan gives all testbenches, before its loop-gain
        run was added.

@@ -1,4 +1,4 @@
-entrysync_inv_x1 energy and leakage at one table point, integrated by hand for the characteriser's test
+entrysync_inv_x1 energy and leakage at one table point, from the supply current integrated by this deck's own .meas lines
 .include corner.spice
 .include netlist.spice
 

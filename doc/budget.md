@@ -12,31 +12,32 @@ CP-SAT step. A solve that fails is timed all the same, and its error is printed.
 make bench-ci
 ```
 
-## Run of commit e7c6dbe, 2026-12-20
+## Run of commit 143cdbd, 2026-12-20
 
 | stage | what it ran | CPU | wall | peak memory |
 |---|---|---|---|---|
-| `make` | CDL of all three cells, solution, GDS, LEF and extraction of entrysync_tap and entrysync_inv_x1, and both corners of the characterisation | 87.8 CPU-s | 55.2 s | 167 MB |
-| solve of entrysync_tap | the template alone | 1.4 CPU-s | 1.2 s | 153 MB |
-| solve of entrysync_inv_x1 | placement and routing | 1.7 CPU-s | 1.5 s | 166 MB |
-| solves of entrysync_dffr_x1 | its layout.toml and three trial inputs, each ending INFEASIBLE | 165.4 CPU-s | 164.9 s | 289 MB |
-| characterisation at tt | entrysync_inv_x1, 51 transients, and entrysync_tap | 36.5 CPU-s | 22.2 s | 33 MB |
-| characterisation at ss | the same | 32.6 CPU-s | 18.9 s | 33 MB |
-| `pytest` | 171 unit tests and one listed miss, with three more layouts of entrysync_inv_x1 and one ngspice run | 37.2 CPU-s | 36.6 s | 211 MB |
-| `signoff run` | every check, with meta_dffr on the schematic of entrysync_dffr_x1 and on sg13g2_dfrbp_1 at both corners | 900.0 CPU-s | 497.8 s | 401 MB |
+| `make` | CDL of all three cells, solution, GDS, LEF and extraction of entrysync_tap and entrysync_inv_x1, and both corners of the characterisation | 85.3 CPU-s | 53.6 s | 166 MB |
+| solve of entrysync_tap | the template alone | 1.3 CPU-s | 1.2 s | 153 MB |
+| solve of entrysync_inv_x1 | placement and routing | 1.8 CPU-s | 1.7 s | 166 MB |
+| solves of entrysync_dffr_x1 | its layout.toml and three trial inputs, each ending INFEASIBLE | 168.8 CPU-s | 168.4 s | 288 MB |
+| characterisation at tt | entrysync_inv_x1, 51 transients, and entrysync_tap | 39.5 CPU-s | 23.2 s | 33 MB |
+| characterisation at ss | the same | 42.1 CPU-s | 24.4 s | 33 MB |
+| `pytest` | 178 unit tests and one listed miss, with three more layouts of entrysync_inv_x1 and a few ngspice runs | 41.9 CPU-s | 41.3 s | 210 MB |
+| `signoff run` | every check, with meta_dffr on the schematic of entrysync_dffr_x1 and on sg13g2_dfrbp_1 at both corners | 815.2 CPU-s | 468.0 s | 402 MB |
 
-By its own report, `signoff run` spent 477 s in spec, which runs meta_dffr at tt and ss side by
-side. The checks that ran beside it on the second core took 370 s to 398 s each. meta_dffr alone,
-run by hand with the environment that `signoff` sets and outside `taskset`, took 366 CPU-s at tt
-and 512 CPU-s at ss for 65 transients of entrysync_dffr_x1 and 64 of sg13g2_dfrbp_1 at each
-corner (commit 507b1c2, "Metastability testbench").
+By its own report, `signoff run` spent 448 s in spec, which runs meta_dffr at tt and ss side by
+side. The checks that ran beside it on the second core took 318 s to 343 s each. This run does
+not time meta_dffr apart. Run outside `signoff` and `taskset` with the environment that
+`signoff` sets, before its loop-gain part was added, it took 366 CPU-s at tt and 512 CPU-s at
+ss for 65 transients of entrysync_dffr_x1 and 64 of sg13g2_dfrbp_1 at each corner (commit
+507b1c2, "Metastability testbench").
 
 The peak memory of the characterisation is that of one ngspice process, not of the Python
 process that starts them.
 
 entrysync_inv_x1 takes 4 sites. Both placement steps end OPTIMAL with no conflict, and the
 routing solve ends OPTIMAL after 8 conflicts, because the negotiated routing hands CP-SAT trees
-that already fit together. Most of its 1.7 CPU-s is Python start-up and the negotiation.
+that already fit together. Most of its 1.8 CPU-s is Python start-up and the negotiation.
 
 ## The flop
 
@@ -50,10 +51,10 @@ the width of sg13g2_dfrbp_1.
 
 | input | sites | CPU | peak memory | groups named by the INFEASIBLE solve |
 |---|---|---|---|---|
-| cells/entrysync_dffr_x1/layout.toml | 23 | 57.6 CPU-s | 269 MB | pin_access, spacing, trees:VDD, trees:WRITE0 |
-| gaps | 29 | 83.0 CPU-s | 289 MB | pin_access, spacing, trees:WRITE0 |
-| gaps_reserve_high, CLK on 2.10 um and RESET_B on 2.52 um | 29 | 14.4 CPU-s | 195 MB | spacing, trees:VDD, trees:sa |
-| gaps_reserve_low, CLK on 2.10 um and RESET_B on 1.26 um | 29 | 10.4 CPU-s | 190 MB | pin_access, trees:WRITE0 |
+| cells/entrysync_dffr_x1/layout.toml | 23 | 62.1 CPU-s | 269 MB | pin_access, spacing, trees:VDD, trees:WRITE0 |
+| gaps | 29 | 79.3 CPU-s | 288 MB | pin_access, spacing, trees:WRITE0 |
+| gaps_reserve_high, CLK on 2.10 um and RESET_B on 2.52 um | 29 | 13.7 CPU-s | 195 MB | spacing, trees:VDD, trees:sa |
+| gaps_reserve_low, CLK on 2.10 um and RESET_B on 1.26 um | 29 | 13.7 CPU-s | 190 MB | pin_access, trees:WRITE0 |
 
 The same four solves took 29.0, 36.5, 6.5 and 5.5 CPU-s in the run of commit 1e617b8 with the
 same generator. The cause of the difference between the two runs was not looked into.
@@ -70,11 +71,11 @@ are those of the run above.
 | stage | CPU-minutes now | target | state |
 |---|---|---|---|
 | placer and router | 0.05 | 8 | two cells of twelve; the flop waits under entrysync-own:budget:generator |
-| characterisation | 1.15 | 35 | entrysync_inv_x1 only; the flop waits under entrysync-own:budget:characterisation |
-| metastability and loop-gain testbenches | 14.6 | 15 | meta_dffr only, run by hand; the loop-gain testbench is not built |
+| characterisation | 1.36 | 35 | entrysync_inv_x1 only; the flop waits under entrysync-own:budget:characterisation |
+| metastability and loop-gain testbenches | not timed apart | 15 | meta_dffr runs inside `signoff run`; timed apart before its loop-gain part was added, it took 14.6 |
 | OpenROAD block | — | 12 | not built |
-| `signoff run` without its testbenches | 0.4 | 30 | 900.0 CPU-s in all, less meta_dffr's 878 CPU-s |
-| total | 17.1 for what CI runs (`make`, the unit tests and `signoff run`), 21.0 with the solves and characterisations run again alone | ≤ 100 | |
+| `signoff run` without its testbenches | not timed apart | 30 | 13.6 CPU-minutes with meta_dffr |
+| total | 15.7 for what CI runs (`make`, the unit tests and `signoff run`), 19.9 with the solves and characterisations run again alone | ≤ 100 | |
 
 CI also creates the venv and installs the Python packages of pyproject.toml, which the run above
 does not count.

@@ -137,10 +137,9 @@ project compares with. Its slave is slower than its master. The slave's fit pass
 but its slope per decade falls from 96 ps to 85 ps across the four samples at tt. The whole
 command took 366 CPU-s at tt and 512 CPU-s at ss, both flops together.
 
-The loop gain was added later. `signoff run --only spec` on the tree of commit af6ab07 printed
-tau_agree = 0.778 at tt and 0.783 at ss. The other figures below are from measure_loop of
-entrysync/meta/loop.py, run by hand on the netlist that `signoff` gave meta_dffr. tau_agree lies
-11 % above the specification's lower bound at both corners. The cause of the gap between the two methods has
+The loop gain was added later. The figures below are those that meta_dffr printed in the
+`signoff run` of `make bench-ci` on commit 143cdbd. tau_agree lies 11 % above the
+specification's lower bound at both corners. The cause of the gap between the two methods has
 not been studied.
 
 | figure | tt | ss |
