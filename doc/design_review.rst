@@ -222,7 +222,9 @@ Findings
        the true MTBF is about 8 years.
      - High, because sync3r passes fmax_sync3r with an MTBF under the 1,000-year bar.
      - Each further stage adds 1/f − t_cq,nom − t_su, as the rule below states.
-     - ``entrysync-own:review2:further_stage_time``
+     - entrysync/meta/mtbf.py gives a further stage that time. tests/test_meta.py works the
+       case through by hand and gets 8.39 years. No testbench uses the formula before sync2r,
+       so the case stays under ``entrysync-own:review2:further_stage_time``.
    * - R2-3
      - A constraint point passes when the first stage settles before the next edge, however
        late. The setup then lies near the balance point, where clock-to-Q is about 171 ps
@@ -311,7 +313,7 @@ Cases of the second review
 --------------------------
 
 Three of the second review's cases, R2-2 to R2-4, concern parts that are not built yet, the
-MTBF and f_max of the metastability testbench, the characteriser and sync3r. The rule that each
+synchronisers whose testbenches use MTBF and f_max, the flop's constraint tables and sync3r. The rule that each
 part must keep is given below, and the case stands on signoff/pending under the key in the
 table. No simulation was run for them, because no such part exists. Each will be shown by the
 shortest run that exposes it when its part is built. R2-1 is answered by the testbench of

@@ -7,6 +7,7 @@ import pytest
 from entrysync.meta.bench import OFFSETS_PS, PLANNED, RESET_RUNS, Bench, bisections
 from entrysync.meta.fit import Fit, MetaError, figures, fit_tau, window_ps
 from entrysync.meta.loop import agreement, loop_tau, open_loop, read_loop
+from entrysync.meta.mtbf import YEAR_S, fmax_hz, log_mtbf, resolve_time_ps
 from entrysync.meta.spice import BENCH_NETS, Outcome, Transient, kit_wrapper, read_log, subckt_ports
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -278,3 +279,36 @@ def test_a_garbled_or_missing_loop_figure_fails():
         read_loop(good.replace("f90 = 3.81e+08\n", ""), 0, "log")
     with pytest.raises(MetaError, match="failed"):
         read_loop(good + " meas ac f90 when phase=-1.570796e+00 failed!\n", 0, "log")
+
+
+# MTBF and f_max, for the synchronisers
+
+def test_a_further_stage_loses_clock_to_q_and_setup():
+    # sync3r at 1 GHz, tau 40 ps, t_cq 169 ps, t_su 109 ps, T_w 36 ps: 331 + 391 + 722 = 1,444 ps
+    # of resolution; exp(1444 / 40) = 4.765e15 over 36e-12 * 1e9 * 5e8 = 1.8e7 gives 2.647e8 s, 8.39
+    # years, where a whole period for the third stage (1,722 ps) would give some 8,700 years
+    assert resolve_time_ps(1e9, 3, 169.0, 109.0) == pytest.approx((331.0, 391.0, 722.0))
+    years = math.exp(log_mtbf(1e9, 3, 40.0, 40.0, 36.0, 169.0, 109.0)) / YEAR_S
+    assert years == pytest.approx(8.39, rel=0.005)
+
+
+def test_two_stages_have_no_further_term():
+    assert resolve_time_ps(1e9, 2, 169.0, 109.0)[2] == 0.0
+    with pytest.raises(MetaError, match="two stages"):
+        resolve_time_ps(1e9, 1, 169.0, 109.0)
+
+
+def test_fmax_meets_the_target_and_changes_with_the_latches_swapped():
+    slow_slave = fmax_hz(2, 30.0, 45.0, 36.0, 169.0, 109.0)
+    slow_master = fmax_hz(2, 45.0, 30.0, 36.0, 169.0, 109.0)
+    for f, (tm, ts) in ((slow_slave, (30.0, 45.0)), (slow_master, (45.0, 30.0))):
+        assert log_mtbf(f, 2, tm, ts, 36.0, 169.0, 109.0) >= math.log(1000 * YEAR_S)
+        assert log_mtbf(f * 1.001, 2, tm, ts, 36.0, 169.0, 109.0) < math.log(1000 * YEAR_S)
+    assert slow_slave != pytest.approx(slow_master, rel=1e-3)
+
+
+def test_fmax_out_of_range_fails():
+    with pytest.raises(MetaError, match="under 1,000 years"):
+        fmax_hz(2, 1e6, 1e6, 36.0, 169.0, 109.0)
+    with pytest.raises(MetaError):
+        log_mtbf(1e9, 2, 0.0, 30.0, 36.0, 169.0, 109.0)

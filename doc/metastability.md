@@ -82,6 +82,16 @@ A₀², and the frequency at which its phase has turned by 90 degrees is that of
 pole, 1/(2πτ₀). The estimate is τ_loop = τ₀/(A₀ − 1), and tau_agree is τ_loop over the
 bisection's τ_m. The specification bounds tau_agree to 0.7 to 1.4.
 
+## MTBF and f_max
+
+The synchronisers' testbenches will report f_max from entrysync/meta/mtbf.py. With data changing
+at half the clock frequency f, the master has t_m = 1/(2f) − t_cq,nom to resolve and the slave
+t_s = 1/(2f) − t_su. Every stage after the second gains 1/f − t_cq,nom − t_su at the slower of
+τ_m and τ_s, because it must itself produce its output and meet the next stage's setup. MTBF is
+exp(t_m/τ_m + t_s/τ_s + (N − 2)(1/f − t_cq,nom − t_su)/max(τ_m, τ_s)) / (T_w·f·f/2), and f_max
+is the highest f, bisected to 1e-4 of itself, at which it is still 1,000 years. meta_dffr
+reports no f_max, because a single flop is no synchroniser.
+
 ## Errors
 
 Each of the following stops the testbench with a message, and `signoff` then has no figure.
