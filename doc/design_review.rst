@@ -145,9 +145,8 @@ Findings
        Section 15).
      - ``make bench-ci`` under ``taskset -c 0,1``, recorded in "CPU budget". Answered so far,
        since the stages built are measured (commit 143cdbd, 15.7 CPU-minutes for what CI runs)
-       while the flop's layout and characterisation and the block wait. meta_dffr alone took
-       14.6 of the 15 CPU-minutes that the plan gives all testbenches, before its loop-gain
-       run was added.
+       while the flop's layout and characterisation and the block wait. meta_dffr alone takes
+       12.1 of the 15 CPU-minutes that the plan gives all testbenches.
    * - DR-11
      - entrysync_dffr_x1 at tt needs 54 constraint bisections × 12 runs + 49 + 36 + 4, about
        737 transients against 400. Steps of 1 ps can also differ by a step between machines,

@@ -27,10 +27,10 @@ make bench-ci
 
 By its own report, `signoff run` spent 448 s in spec, which runs meta_dffr at tt and ss side by
 side. The checks that ran beside it on the second core took 318 s to 343 s each. This run does
-not time meta_dffr apart. Run outside `signoff` and `taskset` with the environment that
-`signoff` sets, before its loop-gain part was added, it took 366 CPU-s at tt and 512 CPU-s at
-ss for 65 transients of entrysync_dffr_x1 and 64 of sg13g2_dfrbp_1 at each corner (commit
-507b1c2, "Metastability testbench").
+not time meta_dffr apart. On commit b669785 its command was run outside `signoff` with the
+environment and netlists that `signoff` had set, both corners side by side under
+`taskset -c 0,1`. It took 308.5 CPU-s at tt and 415.6 CPU-s at ss, each for 65 transients of
+entrysync_dffr_x1, 64 of sg13g2_dfrbp_1 and one loop-gain run.
 
 The peak memory of the characterisation is that of one ngspice process, not of the Python
 process that starts them.
@@ -66,15 +66,15 @@ between rounds, the solve with the flop's own layout.toml took 749 CPU-s and 496
 ## Against the plan's budget
 
 The plan, Section 15, sets a target for each stage and binds the total. The CPU-minutes below
-are those of the run above.
+are those of the run above, but for the testbench, which was timed apart.
 
 | stage | CPU-minutes now | target | state |
 |---|---|---|---|
 | placer and router | 0.05 | 8 | two cells of twelve; the flop waits under entrysync-own:budget:generator |
 | characterisation | 1.36 | 35 | entrysync_inv_x1 only; the flop waits under entrysync-own:budget:characterisation |
-| metastability and loop-gain testbenches | not timed apart | 15 | meta_dffr runs inside `signoff run`; timed apart before its loop-gain part was added, it took 14.6 |
+| metastability and loop-gain testbenches | 12.1 | 15 | meta_dffr only, timed apart on commit b669785 |
 | OpenROAD block | — | 12 | not built |
-| `signoff run` without its testbenches | not timed apart | 30 | 13.6 CPU-minutes with meta_dffr |
+| `signoff run` without its testbenches | 1.5 | 30 | 13.6 CPU-minutes with meta_dffr, less its 12.1 from the other run |
 | total | 15.7 for what CI runs (`make`, the unit tests and `signoff run`), 19.9 with the solves and characterisations run again alone | ≤ 100 | |
 
 CI also creates the venv and installs the Python packages of pyproject.toml, which the run above
