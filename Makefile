@@ -16,8 +16,8 @@ LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := build/extracted/entrysync_inv_x1.spice
 LIBS := build/lib/entrysync_typ_1p20V_25C.lib build/lib/entrysync_slow_1p08V_125C.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)
-CHARACTERISER := $(wildcard entrysync/char/*.py)
-SOLVER := $(filter-out entrysync/layout/draw.py,$(wildcard entrysync/*.py entrysync/layout/*.py)) \
+CHARACTERISER := $(wildcard entrysync/char/*.py) entrysync/ngspice.py
+SOLVER := $(filter-out entrysync/layout/draw.py entrysync/ngspice.py,$(wildcard entrysync/*.py entrysync/layout/*.py)) \
 	rules/sg13g2.toml template/slice.toml
 DRAWER := entrysync/layout/draw.py entrysync/layout/__main__.py entrysync/layout/grid.py \
 	entrysync/layers.py rules/sg13g2.toml template/slice.toml

@@ -1,7 +1,5 @@
-import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -12,6 +10,7 @@ from entrysync.char.liberty import write_liberty
 from entrysync.char.spice import CharError, models, read_figures, read_points
 from entrysync.char.tables import CellTables, point_figures
 from entrysync.char.verilog import write_verilog
+from entrysync.ngspice import SpiceError, run
 
 ROOT = Path(__file__).resolve().parents[1]
 TYPICAL = ROOT / "build" / "lib" / "entrysync_typ_1p20V_25C.lib"
@@ -120,7 +119,7 @@ def test_points_are_read_in_order():
 
 def test_garbled_truncated_or_failed_output_is_an_error():
     good = log_of([{"a": 1.0, "b": 2.0}, {"a": 3.0, "b": 4.0}])
-    with pytest.raises(CharError, match="garbled"):
+    with pytest.raises(SpiceError, match="garbled"):
         read_points(good.replace("= 3.0", "= 3.0x"), ["a", "b"], 2, "case")
     with pytest.raises(CharError, match="of 2 loads"):
         read_points(good.split("point")[0] + "point" + good.split("point")[1], ["a", "b"], 2, "case")
@@ -154,16 +153,11 @@ def test_the_written_verilog_takes_the_point_it_names():
 
 
 def test_energy_and_leakage_agree_with_a_hand_integration(tmp_path):
-    netlist = ROOT / "build" / "extracted" / "entrysync_inv_x1.spice"
-    shutil.copy(netlist, tmp_path / "netlist.spice")
-    shutil.copy(ROOT / "tests" / "cases" / "char" / "inv_energy.sp", tmp_path)
+    shutil.copy(ROOT / "build" / "extracted" / "entrysync_inv_x1.spice", tmp_path / "netlist.spice")
     (tmp_path / "corner.spice").write_text(models(CORNERS["tt"]))
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    (tmp_path / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "inv_energy.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env=dict(os.environ, PDK="ihp-sg13g2"))
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    hand = read_figures(done.stdout, ["e_fall", "e_rise", "i_high", "i_low"], "hand deck")
+    code, log = run(tmp_path, (ROOT / "tests" / "cases" / "char" / "inv_energy.sp").read_text(), "inv_energy")
+    assert code == 0, log[-2000:]
+    hand = read_figures(log, ["e_fall", "e_rise", "i_high", "i_low"], "hand deck")
     liberty = TYPICAL.read_text()
     rise = table(liberty, "entrysync_inv_x1", "rise_power")[0][0] * 1e-12
     fall = table(liberty, "entrysync_inv_x1", "fall_power")[0][0] * 1e-12

@@ -8,7 +8,8 @@ from entrysync.meta.bench import OFFSETS_PS, PLANNED, RESET_RUNS, Bench, bisecti
 from entrysync.meta.fit import Fit, MetaError, figures, fit_tau, window_ps
 from entrysync.meta.loop import agreement, loop_tau, open_loop, read_loop
 from entrysync.meta.mtbf import YEAR_S, fmax_hz, log_mtbf, resolve_time_ps
-from entrysync.meta.spice import BENCH_NETS, Outcome, Transient, kit_wrapper, read_log, subckt_ports
+from entrysync.meta.spice import BENCH_NETS, Outcome, Transient, kit_wrapper, read_log
+from entrysync.ngspice import SpiceError, subckt_ports
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -190,7 +191,7 @@ def test_a_reset_run_is_read():
 
 
 def test_a_garbled_figure_fails():
-    with pytest.raises(MetaError, match="garbled"):
+    with pytest.raises(SpiceError, match="garbled"):
         read_log(GOOD.replace("9.663724e-10", "9.66x3724e-10"), EDGE, 0, "log")
 
 
@@ -231,7 +232,7 @@ def test_a_kit_flop_with_other_ports_is_refused():
     netlist = ".subckt sg13g2_dfrbp_1 Q CLK D RESET_B VDD VSS\n.ends\n"
     with pytest.raises(MetaError, match="ports"):
         kit_wrapper(netlist, "sg13g2_dfrbp_1", "kit_flop")
-    with pytest.raises(MetaError, match="no .subckt"):
+    with pytest.raises(SpiceError, match="no .subckt"):
         kit_wrapper(netlist, "nokit_dfrbp_1", "kit_flop")
 
 
@@ -273,7 +274,7 @@ def test_the_loop_opens_at_the_feedback_inverter():
 def test_a_garbled_or_missing_loop_figure_fails():
     good = "balance = 5.9e-01\na0_squared = 2.92e+02\nf90 = 3.81e+08\n"
     assert read_loop(good, 0, "log")["loop_a0"] == pytest.approx(math.sqrt(292.0))
-    with pytest.raises(MetaError, match="garbled"):
+    with pytest.raises(SpiceError, match="garbled"):
         read_loop(good.replace("3.81e+08", "3.8x1e+08"), 0, "log")
     with pytest.raises(MetaError, match="printed no f90"):
         read_loop(good.replace("f90 = 3.81e+08\n", ""), 0, "log")

@@ -4,6 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from ..ngspice import SpiceError
 from .cells import COMBINATIONAL, CORNERS, PHYSICAL
 from .liberty import area_from_lef, library_name, write_liberty
 from .spice import CharError
@@ -43,7 +44,7 @@ def main(argv: list[str] | None = None) -> int:
             for cell in args.cells:
                 (folder / f"{cell}.v").write_text(write_verilog(cell, tables.get(cell)))
                 print(f"wrote {folder / cell}.v")
-    except (CharError, OSError, ValueError) as e:
+    except (SpiceError, OSError, ValueError) as e:
         print(f"entrysync.char: error: {e}", file=sys.stderr)
         return 1
     return 0

@@ -1,13 +1,11 @@
 from __future__ import annotations
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
+from ..ngspice import PDK, SpiceError, figure, instance, pdk_root, run
 from .cells import LOADS_PF, Combinational, Corner
 
-PDK = "ihp-sg13g2"
 START_NS = 0.2
 SETTLE_NS = 4.0
 # a straight ramp whose 20 to 80 % time is the table's slew
@@ -15,36 +13,13 @@ RAMP_SHARE = 0.6
 LOW, HIGH = 0.2, 0.8
 
 
-class CharError(Exception):
+class CharError(SpiceError):
     pass
-
-
-def pdk_root() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CharError("PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2")
-    return Path(root)
 
 
 def models(corner: Corner) -> str:
     lib = pdk_root() / PDK / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
     return f".lib {lib} {corner.library}\n.temp {corner.temp}\n"
-
-
-def subckt_ports(netlist: str, cell: str) -> list[str]:
-    for line in netlist.splitlines():
-        fields = line.split()
-        if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
-            return fields[2:]
-    raise CharError(f"{cell}: the extracted netlist holds no .subckt {cell}")
-
-
-def instance(netlist: str, cell: str, nets: dict[str, str]) -> str:
-    ports = subckt_ports(netlist, cell)
-    missing = [p for p in ports if p not in nets]
-    if missing:
-        raise CharError(f"{cell}: the characteriser does not drive port(s) {' '.join(missing)}")
-    return f"x1 {' '.join(nets[p] for p in ports)} {cell}"
 
 
 def edges(slew_ns: float) -> tuple[float, float, float, float]:
@@ -115,22 +90,13 @@ def leakage_deck(cell: str, c: Combinational, corner: Corner, netlist: Path) -> 
     return "\n".join(lines)
 
 
-# a figure, and what a .meas may print after it (at=, from= to=)
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)(\s+\w+=.*)?$")
 POINT = re.compile(r"^point\s+(\S+)\s*$")
 
 
-def run(folder: Path, deck: str, where: str) -> str:
-    folder.mkdir(parents=True, exist_ok=True)
-    init = pdk_root() / PDK / "libs.tech" / "ngspice" / ".spiceinit"
-    (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
-    (folder / "deck.sp").write_text(deck)
-    env = dict(os.environ, PDK=PDK)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "deck.log").write_text(log)
-    if done.returncode != 0:
-        raise CharError(f"{where}: ngspice exited with {done.returncode}; see {folder / 'deck.log'}")
+def simulate(folder: Path, deck: str, where: str) -> str:
+    code, log = run(folder, deck)
+    if code != 0:
+        raise CharError(f"{where}: ngspice exited with {code}; see {folder / 'deck.log'}")
     return log
 
 
@@ -144,12 +110,9 @@ def read_points(log: str, names: list[str], loads: int, where: str) -> list[dict
             continue
         if re.search(r"\berror\b|failed|aborted|too small|singular|no convergence", line, re.IGNORECASE):
             raise CharError(f"{where}, load {len(points)}: ngspice reports {line!r}")
-        m = FIGURE.match(line)
-        if m and points and m.group(1).lower() in names:
-            try:
-                points[-1][m.group(1).lower()] = float(m.group(2))
-            except ValueError:
-                raise CharError(f"{where}, load {len(points) - 1}: garbled figure {line!r}") from None
+        found = figure(line, f"{where}, load {len(points) - 1}")
+        if found and points and found[0] in names:
+            points[-1][found[0]] = found[1]
     if len(points) != loads:
         raise CharError(f"{where}: {len(points)} of {loads} loads were printed")
     for i, p in enumerate(points):
@@ -160,14 +123,7 @@ def read_points(log: str, names: list[str], loads: int, where: str) -> list[dict
 
 
 def read_figures(log: str, names: list[str], where: str) -> dict[str, float]:
-    out: dict[str, float] = {}
-    for line in log.splitlines():
-        m = FIGURE.match(line.strip())
-        if m and m.group(1).lower() in names:
-            try:
-                out[m.group(1).lower()] = float(m.group(2))
-            except ValueError:
-                raise CharError(f"{where}: garbled figure {line.strip()!r}") from None
+    out = dict(f for f in (figure(line, where) for line in log.splitlines()) if f and f[0] in names)
     absent = [n for n in names if n not in out]
     if absent:
         raise CharError(f"{where}: no {', '.join(absent)}")

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .cells import LOADS_PF, SLEWS_NS, SPECIFY_POINT, Combinational, Corner
-from .spice import CharError, edges, leakage_deck, read_figures, read_points, run, table_deck
+from .spice import CharError, edges, leakage_deck, read_figures, read_points, simulate, table_deck
 
 POINT_NAMES = ["in1", "in2", "out1", "out2", "hi1", "lo1", "lo2", "hi2", "y1", "y2",
                "supply1", "supply2", "input1", "input2"]
@@ -33,9 +33,9 @@ class CellTables:
 
 def point_figures(p: dict[str, float], c: Combinational, vdd: float, load_pf: float, slew_ns: float,
                   leak_pw: dict[str, float], where: str) -> dict[str, float]:
-    """Delays, slews, energies and input charges of one transient with the input rising first."""
+    """Delays, slews, energies and input capacitances of one transient with the input rising first."""
     inverting = c.sense == "negative_unate"
-    first_end, second_end = (p["y1"], p["y2"])
+    first_end, second_end = p["y1"], p["y2"]
     want_first, want_second = (0.0, vdd) if inverting else (vdd, 0.0)
     if abs(first_end - want_first) > SETTLED * vdd or abs(second_end - want_second) > SETTLED * vdd:
         raise CharError(f"{where}: the output ends at {first_end:.3f} V and {second_end:.3f} V, "
@@ -52,9 +52,7 @@ def point_figures(p: dict[str, float], c: Combinational, vdd: float, load_pf: fl
         e2 -= load_f * vdd * vdd
     else:
         e1 -= load_f * vdd * vdd
-    q1, q2 = -p["input1"], p["input2"]
-    out = {"d_up": d1, "s_up": s1, "e_up": e1, "d_down": d2, "s_down": s2, "e_down": e2,
-           "c_rise": q1 / vdd, "c_fall": q2 / vdd}
+    out = {"c_rise": -p["input1"] / vdd, "c_fall": p["input2"] / vdd}
     if inverting:
         named = {"cell_fall": d1, "fall_transition": s1, "fall_energy": e1,
                  "cell_rise": d2, "rise_transition": s2, "rise_energy": e2}
@@ -71,7 +69,7 @@ def point_figures(p: dict[str, float], c: Combinational, vdd: float, load_pf: fl
 def characterise(cell: str, c: Combinational, corner: Corner, netlist: Path, folder: Path,
                  workers: int | None = None) -> CellTables:
     where = f"{cell} at {corner.name}"
-    log = run(folder / "leakage", leakage_deck(cell, c, corner, netlist), f"{where}, leakage")
+    log = simulate(folder / "leakage", leakage_deck(cell, c, corner, netlist), f"{where}, leakage")
     leak = read_figures(log, ["low", "high", "gate"], f"{where}, leakage")
     # Liberty's leakage counts every source, the input's gate leakage too; the energies are
     # taken from VDD alone, so only VDD's leakage comes off them
@@ -84,7 +82,7 @@ def characterise(cell: str, c: Combinational, corner: Corner, netlist: Path, fol
     def one_slew(i: int):
         slew = SLEWS_NS[i]
         arc = f"{where}, input slew {slew} ns"
-        text = run(folder / f"slew{i}", table_deck(cell, c, corner, netlist, slew), arc)
+        text = simulate(folder / f"slew{i}", table_deck(cell, c, corner, netlist, slew), arc)
         points = read_points(text, POINT_NAMES, len(LOADS_PF), arc)
         return [point_figures(p, c, corner.vdd, LOADS_PF[j], slew, supply_pw, f"{arc}, load {LOADS_PF[j]} pF")
                 for j, p in enumerate(points)]

@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from ..ngspice import SpiceError
 from .bench import PLANNED, RESET_RUNS, Bench
 from .fit import MetaError
 from .loop import agreement, measure_loop
@@ -83,11 +84,11 @@ def main(argv: list[str] | None = None) -> int:
             kit = measure(args.kit, [extracted, wrapper], folder / args.kit, header, corner, vdd, reset=False)
             figures.update({f"kit_{k}": v for k, v in kit.items()})
             figures["tau_vs_kit"] = figures["tau_ps"] / kit["tau_ps"]
-    except (MetaError, OSError, ValueError) as e:
+    except (SpiceError, OSError, ValueError) as e:
         print(f"entrysync.meta: error: {e}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.7g}" if not name.startswith(("delta", "kit_delta")) else f"{name} = {value:.9f}")
+        print(f"{name} = {value:.12g}")
     return 0
 
 

@@ -3,11 +3,13 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
+from ..ngspice import SpiceError
+
 # largest fit residual, as a share of the samples' spread
 RESIDUAL_SHARE = 0.02
 
 
-class MetaError(Exception):
+class MetaError(SpiceError):
     pass
 
 

@@ -1,13 +1,12 @@
 from __future__ import annotations
 
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
+from ..ngspice import figure, instance, run
 from .fit import MetaError
-from .spice import BENCH_NETS, PDK
+from .spice import BENCH_NETS
 
 # the low frequency at which the loop's DC gain is read, and the sweep, Hz
 LOW_HZ = 1e6
@@ -56,15 +55,15 @@ def loop_tau(a0_squared: float, f90_hz: float) -> tuple[float, float, float]:
     return a0, tau0, tau0 / (a0 - 1)
 
 
-def loop_deck(header: Path, netlist: Path, subckt: str, ports: list[str], gate: str, vdd: float) -> str:
+def loop_deck(header: Path, opened: Path, subckt: str, gate: str, vdd: float) -> str:
     """The loop runs from INJ through both inverters back to `gate`, whose devices now load it alone."""
     held = {"D": "0", "CLK": f"{vdd!r}", "RESET_B": f"{vdd!r}"}
-    nets = {p: BENCH_NETS[p] for p in BENCH_NETS}
+    call = instance(opened.read_text(), f"{subckt}_open", dict(BENCH_NETS, INJ="inj", DUMMY="dummy"))
     return "\n".join([
         f"loop gain of {subckt}, master latch opened, CLK held high",
         f".include {header}",
-        f".include {netlist}",
-        f"x1 {' '.join(nets[p] for p in ports)} inj dummy {subckt}_open",
+        f".include {opened}",
+        call,
         f"vdd vdd 0 {vdd!r}",
         *[f"v{p.lower()} {BENCH_NETS[p]} 0 {value}" for p, value in held.items()],
         "vinj inj 0 dc 0 ac 1",
@@ -86,26 +85,14 @@ def loop_deck(header: Path, netlist: Path, subckt: str, ports: list[str], gate: 
 
 def measure_loop(folder: Path, header: Path, netlist: Path, subckt: str, gate: str, drain: str,
                  vdd: float) -> dict[str, float]:
-    text = netlist.read_text()
     folder.mkdir(parents=True, exist_ok=True)
     opened = folder / "open.spice"
-    opened.write_text(open_loop(text, subckt, gate, drain))
-    ports = next(line.split()[2:] for line in text.splitlines()
-                 if line.split()[:1] and line.split()[0].lower() == ".subckt" and line.split()[1] == subckt)
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise MetaError("PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2")
-    init = Path(root) / PDK / "libs.tech" / "ngspice" / ".spiceinit"
-    (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
-    (folder / "loop.sp").write_text(loop_deck(header, opened, subckt, ports, gate, vdd))
-    done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, PDK=PDK))
-    log = done.stdout + done.stderr
-    (folder / "loop.log").write_text(log)
-    return read_loop(log, done.returncode, str(folder / "loop.log"))
+    opened.write_text(open_loop(netlist.read_text(), subckt, gate, drain))
+    code, log = run(folder, loop_deck(header, opened, subckt, gate, vdd), "loop")
+    return read_loop(log, code, str(folder / "loop.log"))
 
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)(\s+\w+=.*)?$")
+LOOP_FIGURES = ("balance", "a0_squared", "f90")
 
 
 def read_loop(log: str, returncode: int, where: str) -> dict[str, float]:
@@ -113,15 +100,8 @@ def read_loop(log: str, returncode: int, where: str) -> dict[str, float]:
                if re.search(r"error|abort|singular|no convergence|failed", line, re.IGNORECASE)]
     if returncode != 0 or trouble:
         raise MetaError(f"loop-gain run failed ({returncode}): {trouble[0] if trouble else 'no message'}; see {where}")
-    values: dict[str, float] = {}
-    for line in log.splitlines():
-        m = FIGURE.match(line.strip())
-        if m and m.group(1).lower() in ("balance", "a0_squared", "f90"):
-            try:
-                values[m.group(1).lower()] = float(m.group(2))
-            except ValueError:
-                raise MetaError(f"garbled loop-gain figure {line.strip()!r}; see {where}") from None
-    absent = [n for n in ("balance", "a0_squared", "f90") if n not in values]
+    values = dict(f for f in (figure(line, where) for line in log.splitlines()) if f and f[0] in LOOP_FIGURES)
+    absent = [n for n in LOOP_FIGURES if n not in values]
     if absent:
         raise MetaError(f"the loop-gain run printed no {', '.join(absent)}; see {where}")
     a0, tau0, tau = loop_tau(values["a0_squared"], values["f90"])

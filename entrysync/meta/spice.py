@@ -1,14 +1,12 @@
 from __future__ import annotations
 
-import os
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..ngspice import figure, instance, run, subckt_ports
 from .fit import MetaError
 
-PDK = "ihp-sg13g2"
 TCLK_PS = 800.0
 RELEASE_PS = 100.0
 SLEW_PS = 20.0
@@ -55,14 +53,6 @@ class Outcome:
     qmax: float | None = None  # reset run: highest Q, V
 
 
-def subckt_ports(netlist: str, name: str) -> list[str]:
-    for line in netlist.splitlines():
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
-            return fields[2:]
-    raise MetaError(f"the netlist holds no .subckt {name}")
-
-
 def kit_wrapper(netlist: str, kit: str, name: str) -> str:
     """A subcircuit with the bench's ports that calls the kit's flop by port name and loads Q_N
     like Q."""
@@ -85,28 +75,17 @@ class Ngspice:
         self.folder, self.header, self.netlists = folder, header, netlists
         self.dut, self.vdd, self.window_ps = dut, vdd, window_ps
         self.count = 0
-        root = os.environ.get("PDK_ROOT")
-        if not root:
-            raise MetaError("PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2")
-        self.spiceinit = Path(root) / PDK / "libs.tech" / "ngspice" / ".spiceinit"
-        self.env = dict(os.environ, PDK=PDK)
-        ports = subckt_ports("\n".join(p.read_text() for p in netlists), dut.subckt)
-        missing = [p for p in ports if p not in BENCH_NETS]
-        if missing or len(ports) != len(BENCH_NETS):
+        text = "\n".join(p.read_text() for p in netlists)
+        ports = subckt_ports(text, dut.subckt)
+        if sorted(ports) != sorted(BENCH_NETS):
             raise MetaError(f"{dut.subckt} has ports {' '.join(ports)}; the bench drives {' '.join(BENCH_NETS)}")
-        self.nets = " ".join(BENCH_NETS[p] for p in ports)
+        self.instance = instance(text, dut.subckt, BENCH_NETS)
 
     def __call__(self, t: Transient) -> Outcome:
         self.count += 1
-        run = self.folder / f"{self.count:03d}"
-        run.mkdir(parents=True, exist_ok=True)
-        (run / ".spiceinit").write_text(self.spiceinit.read_text() + "\nset num_threads=1\n")
-        (run / "bench.sp").write_text(self.deck(t))
-        log = run / "bench.log"
-        with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=run, env=self.env,
-                                  stdout=out, stderr=subprocess.STDOUT)
-        return read_log(log.read_text(), t, done.returncode, str(log))
+        folder = self.folder / f"{self.count:03d}"
+        code, log = run(folder, self.deck(t), "bench")
+        return read_log(log, t, code, str(folder / "bench.log"))
 
     def deck(self, t: Transient) -> str:
         v, s = self.vdd, SLEW_PS * 1e-12
@@ -115,7 +94,7 @@ class Ngspice:
                  f".include {self.header}"]
         lines += [f".include {p}" for p in self.netlists]
         lines += [".option reltol=1e-6 vntol=1e-9 abstol=1e-15",
-                  f"x1 {self.nets} {self.dut.subckt}",
+                  self.instance,
                   f"vdd vdd 0 {v!r}",
                   f"cq q 0 {LOAD_F!r}"]
         if t.kind == "reset":
@@ -163,7 +142,7 @@ def _ends(latch: bool) -> str:
     return "\n".join(lines)
 
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)(\s+at=\s*\S+)?\s*$")
+FIGURES = ("tend", "latch_end", "tq", "tdecided", "qmax")
 STOPPED = re.compile(r"condition met: stop\s+when\s+v\((\w+)\)")
 
 
@@ -178,15 +157,7 @@ def read_log(text: str, t: Transient, returncode: int, where: str) -> Outcome:
         trouble = [line for line in trouble if "without convergence" not in line and "interrupted" not in line]
     if returncode != 0 or trouble:
         raise MetaError(f"ngspice failed ({returncode}): {trouble[0] if trouble else 'no message'}; see {where}")
-    values: dict[str, float] = {}
-    for line in lines:
-        m = FIGURE.match(line.strip())
-        if not m:
-            continue
-        try:
-            values[m.group(1).lower()] = float(m.group(2))
-        except ValueError:
-            raise MetaError(f"garbled ngspice output {line.strip()!r}; see {where}") from None
+    values = dict(f for f in (figure(line, where) for line in lines) if f and f[0] in FIGURES)
     need = ["tend"] + (["qmax"] if t.kind == "reset" else ["latch_end"])
     absent = [n for n in need if n not in values]
     if absent:
