@@ -221,9 +221,10 @@ Findings
        the true MTBF is about 8 years.
      - High, because sync3r passes fmax_sync3r with an MTBF under the 1,000-year bar.
      - Each further stage adds 1/f − t_cq,nom − t_su, as the rule below states.
-     - entrysync/meta/mtbf.py gives a further stage that time. tests/test_meta.py works the
-       case through by hand and gets 8.39 years. No testbench uses the formula before sync2r,
-       so the case stays under ``entrysync-own:review2:further_stage_time``.
+     - entrysync/meta/mtbf.py gives a further stage that time. tests/test_meta.py compares
+       the case with a hand calculation in its comments, 8.39 years. No testbench uses the
+       formula before sync2r, so the case stays under
+       ``entrysync-own:review2:further_stage_time``.
    * - R2-3
      - A constraint point passes when the first stage settles before the next edge, however
        late. The setup then lies near the balance point, where clock-to-Q is about 171 ps
