@@ -7,10 +7,9 @@ import pytest
 from entrysync.cdl import build_cdl, check_cdl
 from entrysync.layout.__main__ import draw_cell, layout_cell, max_span_for, solve_cell
 from entrysync.layout.config import ConfigError, load_config
-from entrysync.layout.devices import Column, Device, DeviceError, devices_from_cdl, pair_columns
+from entrysync.layout.devices import RAILS, Column, Device, DeviceError, devices_from_cdl, pair_columns
 from entrysync.layout.draw import write_gds
 from entrysync.layout.grid import build_grid
-from entrysync.layout.devices import RAILS
 from entrysync.layout.place import PlaceError, _net_columns, break_bound, place
 from entrysync.layout.route import RouteError, RouteSettings, route
 from entrysync.layout.shapes import NetCheck

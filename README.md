@@ -31,7 +31,7 @@ extract` and characterises it at tt and ss into the Liberty and Verilog views (s
 "Characterisation"). entrysync_dffr_x1 does not lay out yet, so only its CDL is built, and
 `signoff` measures its metastability rows on the schematic. `make check` runs the unit tests
 and then `signoff run` on what was just built. The metastability testbench of entrysync_dffr_x1
-and sg13g2_dfrbp_1, which `signoff run` calls at both corners, takes about 15 CPU-minutes of it
+and sg13g2_dfrbp_1, which `signoff run` calls at both corners, takes about 12 CPU-minutes of it
 (see "Metastability testbench").
 
 `make views` copies the built CDL, LEF, Liberty and Verilog over the committed copies

@@ -60,7 +60,7 @@ as 0 or interpolated.
 
 ## Results
 
-The figures below are from `make` on the working tree that added the characteriser, beside the
+The figures below are from `make` on commit e7c6dbe, which added the characteriser, beside the
 PDK's sg13g2_inv_1 Liberty at the same point, an input slew of 0.0966 ns and a load of 0.0234 pF.
 Both inverters have the same device widths.
 
@@ -80,5 +80,6 @@ integrates the supply current with its own `.meas` lines and windows
 (tests/cases/char/inv_energy.sp). It gives 4.038 fJ for the rising and −0.722 fJ for the falling
 output at tt, and the Liberty holds 4.038 fJ and −0.719 fJ.
 
-Each corner takes 51 transients for entrysync_inv_x1, 49 table points and two operating points,
-in 38 CPU-s.
+Each corner takes 51 transients for entrysync_inv_x1, 49 table points and two operating points.
+In `make bench-ci` on commit 143cdbd they took 39.5 CPU-s at tt and 42.1 CPU-s at ss ("CPU
+budget").
