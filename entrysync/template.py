@@ -29,11 +29,13 @@ class Template:
     nmos_band: tuple[float, float]
     pmos_band: tuple[float, float]
     tracks: tuple[float, ...]
-    gate_track: float
+    between_bands: float
+    poly_span_slots: int
     m2_keep_from_rails: float
     block_m2_pitch: float
     access_points: int
     via_m1: tuple[float, float]
+    landing_m2: tuple[float, float]
 
 
 def _pair(section: dict, key: str, where: str) -> tuple[float, float]:
@@ -55,6 +57,13 @@ def _num(section: dict, key: str, where: str) -> float:
     if isinstance(v, bool) or not isinstance(v, (int, float)):
         raise TemplateError(f"{where}.{key} must be a number; found {v!r}")
     return float(v)
+
+
+def _count(section: dict, key: str, where: str) -> int:
+    v = section.get(key)
+    if isinstance(v, bool) or not isinstance(v, int) or v < 1:
+        raise TemplateError(f"{where}.{key} must be a whole number of at least 1; found {v!r}")
+    return v
 
 
 def load_template(path: str | Path) -> Template:
@@ -82,11 +91,13 @@ def load_template(path: str | Path) -> Template:
             nmos_band=_pair(d["bands"], "nmos", "bands"),
             pmos_band=_pair(d["bands"], "pmos", "bands"),
             tracks=tuple(float(x) for x in tracks),
-            gate_track=_num(m1, "gate_track", "metal1"),
+            between_bands=_num(d["gates"], "between_bands", "gates"),
+            poly_span_slots=_count(d["gates"], "poly_span_slots", "gates"),
             m2_keep_from_rails=_num(d["metal2"], "keep_from_rails", "metal2"),
             block_m2_pitch=_num(d["pins"], "block_m2_pitch", "pins"),
             access_points=int(d["pins"]["access_points"]),
             via_m1=_size(d["pins"], "via_m1", "pins"),
+            landing_m2=_size(d["pins"], "landing_m2", "pins"),
         )
     except KeyError as e:
         raise TemplateError(f"the template lacks {e}") from None
@@ -94,8 +105,10 @@ def load_template(path: str | Path) -> Template:
     # tracks
     if list(t.tracks) != sorted(t.tracks) or len(set(t.tracks)) != len(t.tracks):
         raise TemplateError("metal1.tracks must rise strictly")
-    if t.gate_track not in t.tracks:
-        raise TemplateError("metal1.gate_track must be one of the tracks")
+    if t.between_bands not in t.tracks:
+        raise TemplateError("gates.between_bands must be one of the tracks")
+    if not t.nmos_band[1] < t.between_bands < t.pmos_band[0]:
+        raise TemplateError("gates.between_bands must lie between the NMOS and the PMOS band")
     return t
 
 

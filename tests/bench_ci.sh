@@ -21,8 +21,9 @@ for cell in $(make -s print-cells); do
   .venv/bin/python tests/solve_report.py "build/layout/$cell.json"
 done
 
-# cells that do not lay out yet: timed, their result shown, and the run goes on
-# keep their files out of build/cdl, because signoff's rebuilt check counts what lies there
+# the flop's own layout input and the trial inputs of the stage: timed, their result shown,
+# and the run goes on; keep their files out of build/cdl, because signoff's rebuilt check
+# counts what lies there
 attempts="entrysync_dffr_x1:cells/entrysync_dffr_x1"
 for variant in tests/cases/dffr_layout/*/; do
   attempts="$attempts entrysync_dffr_x1:${variant}entrysync_dffr_x1"

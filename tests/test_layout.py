@@ -20,6 +20,7 @@ from entrysync.template import load_template
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "layout"
 RULES = load_rules(ROOT / "rules/sg13g2.toml")
+FLOP_PINS = ["D", "CLK", "RESET_B", "Q"]
 
 
 @pytest.fixture(scope="module")
@@ -119,17 +120,40 @@ def test_folding_comes_before_the_bound(grid):
     assert break_bound(unfolded) == 1
 
 
-def test_the_flop_meets_its_bound(grid):
-    # nmos: write0_n, sa, RST and Q are odd, so two strips and one break
-    # pmos: VDD and seven outputs are odd, four strips, but seven nmos-only columns part the row
+def flop_columns(grid):
     folder = ROOT / "cells/entrysync_dffr_x1"
     source = folder / "entrysync_dffr_x1.sp"
     _, cols = columns_of(source, grid, build_cdl(source, folder / "layout.toml"))
+    return cols, load_config(folder / "layout.toml")
+
+
+def test_the_flop_meets_its_bound(grid):
+    # nmos: write0_n, sa, RST and Q are odd, so two strips and one break
+    # pmos: VDD and seven outputs are odd, four strips, but seven nmos-only columns part the row
+    cols, config = flop_columns(grid)
     assert break_bound(cols) == 1
-    config = load_config(folder / "layout.toml")
-    pl = place("entrysync_dffr_x1", cols, config.hints, config.place_conflicts, order=config.order)
-    assert (pl.solve["bound"], pl.solve["breaks"], pl.solve["gap"]) == (1, 1, 0)
-    assert pl.solve["step1"]["stopped_at_target"]
+    pl = place("entrysync_dffr_x1", cols, config.hints, config.place_conflicts, order=config.order,
+               grid=grid, pins=FLOP_PINS)
+    # the column order asks for an empty gate slot between its eight groups, seven in all, and
+    # the one break the bound needs (after N0, where write0_n ends the WRITE0 gate) is one of them
+    assert config.order.count("|") == 7
+    assert (pl.solve["bound"], pl.solve["breaks"], pl.solve["empty_slots"]) == (1, 7, 7)
+
+
+def test_the_flop_has_room_at_every_cut(grid):
+    # The tightest cut lies at slot 24 between N7 and N9, where mb's NMOS diffusion, shared by
+    # MN7 and MN9, and MP7's drain meet. With gate contacts of ma (N7) and WRITE1 (N9) on 1.68 um
+    # either side, mb joins its Conts on 1.26 and 2.52 um through Metal2 there, which leaves
+    # Metal1 on 0.84, 2.10 and 2.94 um and Metal2 on 0.84 and 2.94 um: an offer of 5. Across it
+    # run CLK (N0 to N14), RST (N5 to N16), WRITE1 (N4 to N9) and ma (N8 to N13): 4 nets.
+    cols, config = flop_columns(grid)
+    pl = place("entrysync_dffr_x1", cols, config.hints, config.place_conflicts, order=config.order,
+               grid=grid, pins=FLOP_PINS)
+    cuts = pl.solve["cuts"]
+    assert all(len(c["nets"]) <= c["offer"] for c in cuts)
+    tightest = max(cuts, key=lambda c: (len(c["nets"]) - c["offer"], -c["slot"]))
+    assert (tightest["slot"], tightest["left"], tightest["right"]) == (24, "N7", "N9")
+    assert tightest["nets"] == ["CLK", "RST", "WRITE1", "ma"] and tightest["offer"] == 5
 
 
 def least_density(cols) -> int:
@@ -161,12 +185,10 @@ def test_least_density_against_hand_counts():
     assert least_density(list(reversed(star))) == 2
 
 
-def test_no_column_order_of_the_flop_fits_three_tracks(grid):
-    # only the tracks at 1.26, 2.10 and 2.52 um pass every column (The generator, Routing), and
-    # every order of the flop's 18 columns has four nets across some cut
-    folder = ROOT / "cells/entrysync_dffr_x1"
-    source = folder / "entrysync_dffr_x1.sp"
-    _, cols = columns_of(source, grid, build_cdl(source, folder / "layout.toml"))
+def test_every_column_order_of_the_flop_has_four_nets_across_a_cut(grid):
+    # the first template offered three tracks at every column (The generator, Routing); the
+    # widened slice offers five at the flop's tightest cut (test_the_flop_has_room_at_every_cut)
+    cols, _ = flop_columns(grid)
     assert len(cols) == 18
     assert least_density(cols) == 4
 
@@ -232,8 +254,8 @@ def test_an_infeasible_model_names_its_group_from_one_solve():
 
 
 def test_a_window_too_small_fails_naming_its_net(grid):
-    # one slot short of the output pin's access runs: stopped before the solve
-    with pytest.raises(RouteError, match=r"pin Y has no place for an access run inside its window \(margin 1 slots\)"):
+    # one slot short of the input pin's access runs: stopped before the solve
+    with pytest.raises(RouteError, match=r"pin A has no place for an access run inside its window \(margin 1 slots\)"):
         inv_route(grid, margin=1)
     # one slot more passes the check, but the trees found do not fit together: the solve names nets
     with pytest.raises(SolveError, match=r"INFEASIBLE; conflicting constraint group\(s\): .*trees:"):
@@ -241,9 +263,17 @@ def test_a_window_too_small_fails_naming_its_net(grid):
     assert inv_route(grid, margin=3).sites == 4
 
 
+def test_the_inverter_does_not_route_in_three_sites(grid):
+    # each pin needs two runs across the whole cell, and Y's join under A's runs meets the
+    # landings of A's places (The entrysync slice template, Pins)
+    for margin in (2, 3, 4):
+        with pytest.raises(SolveError, match=r"routing in 3 sites: INFEASIBLE; .*pin_access:Y"):
+            inv_route(grid, spare_sites=0, margin=margin)
+
+
 def test_a_reserved_track_must_be_a_free_track_of_a_pin(grid):
     with pytest.raises(RouteError, match="no free Metal1 track"):
-        inv_route(grid, reserve={"A": grid.tracks[grid.gate_track]})
+        inv_route(grid, reserve={"A": grid.tracks[grid.between]})
     with pytest.raises(RouteError, match="no signal pin"):
         inv_route(grid, reserve={"VSS": grid.tracks[3]})
 
@@ -253,6 +283,18 @@ def test_the_master_latch_routes_in_its_dense_order(grid):
     r = route_case(grid, CASES / "master_latch.cdl", {}, order=["N9", "N7", "N8", "N6", "N17"])
     assert r.sites == 8 and r.solve["status"] == "OPTIMAL"
     assert set(r.nets) == {"ma", "mb", "Q", "VDD", "VSS"}
+
+
+def test_the_master_latch_with_its_write_devices_routes(grid):
+    r = route_case(grid, CASES / "master_write.cdl", {})
+    assert r.sites == 7 and set(r.nets) == {"ma", "mb", "VDD", "VSS"}
+
+
+def test_the_slave_latch_with_its_write_stacks_and_clear_routes(grid):
+    r = route_case(grid, CASES / "slave_write.cdl", {})
+    assert r.sites == 10 and set(r.nets) == {"CLK", "sa", "sb", "VDD", "VSS"}
+    # CLK joins the gates of MN12 and MN14, and no gate is contacted over Activ
+    assert any(e[0] in ("gc", "gjr", "gjl") for e in r.nets["CLK"].elements)
 
 
 def test_a_chain_of_inverters_routes_with_room_for_its_input_pin(grid):
@@ -274,11 +316,13 @@ def test_layout_toml_guards(tmp_path):
     f = cell / "layout.toml"
     good = 'cell = "x_cell"\n[place]\nmax_conflicts = 10\n[route]\nmax_conflicts = 10\nspare_sites = 0\nmargin = 2\n'
     f.write_text(good)
-    assert load_config(f).place_conflicts == 10 and load_config(f).margin == 2
+    assert load_config(f).place_conflicts == 10 and load_config(f).margin == 2 and load_config(f).choices == 8
     for bad in ('cell = "other"\n', 'cell = "x_cell"\ncolour = 1\n',
                 good.replace("max_conflicts = 10\n[route]", "max_conflicts = 0\n[route]"),
                 good + '[pins]\nA = "up"\n',
                 good.replace("margin = 2", "margin = -1"),
+                good.replace("margin = 2", "margin = 2\nchoices = 0"),
+                good.replace("margin = 2", "margin = 2\nchoices = \"many\""),
                 good.replace("margin = 2", 'margin = 2\nreserve = { CLK = "high" }'),
                 good.replace("max_conflicts = 10\n[route]", 'max_conflicts = 10\norder = "N0"\n[route]'),
                 'cell = "x_cell"\nphysical_only = true\nsites = 1\n[place]\nmax_conflicts = 1\n'):
@@ -312,7 +356,7 @@ def test_the_drawing_reads_the_solution_alone(tmp_path):
 
 def test_a_layout_input_of_another_cell_is_refused():
     cdl = ROOT / "cells/entrysync_inv_x1/entrysync_inv_x1.cdl"
-    other = ROOT / "tests/cases/dffr_layout/gaps/entrysync_dffr_x1/layout.toml"
+    other = ROOT / "tests/cases/dffr_layout/reserve_high/entrysync_dffr_x1/layout.toml"
     with pytest.raises(ConfigError, match="layout input of entrysync_dffr_x1, not of entrysync_inv_x1"):
         solve_cell("entrysync_inv_x1", ROOT, cdl, other)
 

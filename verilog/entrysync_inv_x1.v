@@ -9,7 +9,7 @@ module entrysync_inv_x1 (Y, A);
 
   // output rise and fall at input slew 0.0966 ns and load 0.0234 pF
   specify
-    (A => Y) = (0.116013, 0.103499);
+    (A => Y) = (0.116153, 0.103627);
   endspecify
 endmodule
 `endcelldefine

@@ -10,8 +10,9 @@ from ..cdl import CdlError, check_cdl
 from ..netlist import NetlistError
 from ..rules import RuleTableError, load_rules
 from ..template import TemplateError, load_template
+from .capacity import CapacityError
 from .config import ConfigError, load_config
-from .devices import Column, Device, DeviceError, devices_from_cdl, pair_columns
+from .devices import RAILS, Column, Device, DeviceError, devices_from_cdl, pair_columns
 from .draw import DrawError, draw_slice, draw_tap_cell, write_gds
 from .grid import build_grid, nm
 from .place import PlaceError, Placed, Placement, place
@@ -19,7 +20,7 @@ from .route import NetRoute, RouteError, RouteSettings, Routing, route
 from .solve import SolveError
 
 ERRORS = (CdlError, NetlistError, RuleTableError, TemplateError, ConfigError, DeviceError, PlaceError,
-          DrawError, RouteError, SolveError, OSError, KeyError, ValueError, TypeError)
+          CapacityError, DrawError, RouteError, SolveError, OSError, KeyError, ValueError, TypeError)
 
 
 def max_span_for(sites: int, grid) -> int:
@@ -52,9 +53,12 @@ def solve_cell(cell: str, root: Path, cdl: Path, config_path: Path | None = None
     devices = devices_from_cdl(cell, [vars(m) for m in flat.mos()], grid)
     columns = pair_columns(devices)
     max_span = None if config.max_sites is None else max_span_for(config.max_sites, grid)
-    placement = place(cell, columns, config.hints, config.place_conflicts, max_span, config.order)
+    pins = [p for p in flat.ports if p not in RAILS]
+    placement = place(cell, columns, config.hints, config.place_conflicts, max_span, config.order,
+                      grid=grid, pins=pins)
     settings = RouteSettings(config.route_conflicts, config.spare_sites, config.margin,
-                             {n: nm(y) for n, y in config.reserve.items()}, config.rounds, config.offset)
+                             {n: nm(y) for n, y in config.reserve.items()}, config.rounds, config.offset,
+                             config.choices)
     routing = route(cell, placement, grid, rules, dict(flat.pininfo), config.hints, settings)
     return {
         "cell": cell,
@@ -78,15 +82,16 @@ def _placed_out(p: Placed) -> dict:
 
 
 def _routing_out(r: Routing) -> dict:
-    nets = {n: {k: sorted(list(x) if isinstance(x, tuple) else x for x in getattr(nr, k))
-                for k in ("nodes1", "h1", "v1", "rail", "nodes2", "v2", "vias")}
-            for n, nr in sorted(r.nets.items())}
+    nets = {n: sorted(list(e) for e in nr.elements) for n, nr in sorted(r.nets.items())}
+    counts: dict = {}
+    for nr in r.nets.values():
+        for e in nr.elements:
+            counts[e[0]] = counts.get(e[0], 0) + 1
     return {"offset": r.offset, "sites": r.sites, "width": r.width,
-            "contacts": [list(c) for c in r.contacts], "gate_pads": [list(g) for g in r.gate_pads],
+            "contacts": [list(c) for c in r.contacts],
             "nets": nets, "access": {n: [list(a) for a in v] for n, v in sorted(r.access.items())},
             "activ": {n: list(v) for n, v in sorted(r.activ.items())}, "solve": r.solve,
-            "contact_count": len(r.contacts),
-            "via_count": sum(len(nr.vias) for nr in r.nets.values())}
+            "contact_count": len(r.contacts), "element_counts": dict(sorted(counts.items()))}
 
 
 def _device_in(v) -> Device | None:
@@ -98,11 +103,8 @@ def solution_in(d: dict) -> tuple[Placement, Routing]:
     placed = tuple(Placed(Column(c["gate"], _device_in(c["n"]), _device_in(c["p"])), c["pos"],
                           c["flip_n"], c["flip_p"]) for c in pl["columns"])
     r = d["routing"]
-    nets = {}
-    for n, v in r["nets"].items():
-        nets[n] = NetRoute(**{k: {tuple(x) if isinstance(x, list) else x for x in v[k]} for k in v})
-    routing = Routing(r["offset"], r["sites"], r["width"], [tuple(c) for c in r["contacts"]],
-                      [tuple(g) for g in r["gate_pads"]], nets,
+    nets = {n: NetRoute({tuple(e) for e in v}) for n, v in r["nets"].items()}
+    routing = Routing(r["offset"], r["sites"], r["width"], [tuple(c) for c in r["contacts"]], nets,
                       {n: [tuple(a) for a in v] for n, v in r["access"].items()},
                       {n: tuple(v) for n, v in r["activ"].items()}, r["solve"])
     return Placement(placed, pl["span"], pl["solve"]), routing

@@ -23,6 +23,7 @@ class CellConfig:
     margin: int = 0                       # router window margin, in slots
     offset: int = 0                       # slots left free before the placement
     rounds: int = 30                      # rounds of negotiated routing
+    choices: int = 8                      # choices of the most nets that fit
     reserve: dict = field(default_factory=dict)  # pin -> track y in um, held edge to edge
     hints: dict = field(default_factory=dict)    # pin -> "left" or "right"
     order: tuple = ()                     # device names, one a column, left to right
@@ -60,7 +61,7 @@ def load_config(path: str | Path) -> CellConfig:
         return CellConfig(cell, True, sites=_int(d, "sites", str(path)))
     place, route, pins = d.get("place", {}), d.get("route", {}), d.get("pins", {})
     for name, table, keys in (("place", place, {"max_conflicts", "max_sites", "order"}),
-                              ("route", route, {"max_conflicts", "spare_sites", "margin", "reserve", "offset", "rounds"})):
+                              ("route", route, {"max_conflicts", "spare_sites", "margin", "reserve", "offset", "rounds", "choices"})):
         if set(table) - keys:
             raise ConfigError(f"{path}: [{name}] has unknown key(s) {sorted(set(table) - keys)}")
     for pin, side in pins.items():
@@ -83,6 +84,7 @@ def load_config(path: str | Path) -> CellConfig:
         margin=_int(route, "margin", f"{path} [route]"),
         offset=_int(route, "offset", f"{path} [route]", required=False) or 0,
         rounds=_int(route, "rounds", f"{path} [route]", required=False) or 30,
+        choices=_int(route, "choices", f"{path} [route]", required=False) or 8,
         reserve=dict(reserve),
         hints=dict(pins),
         order=tuple(order),

@@ -86,11 +86,11 @@ def pair_columns(devices: list[Device]) -> list[Column]:
 def activ_range(dev: Device, grid: Grid, reserved=()) -> tuple[int, int]:
     """Activ y-range of a device: the place in its band that reaches the most contact windows,
     and of those the nearest to its rail when a source or drain is on it, else the nearest to
-    the gate track."""
+    the track between the bands."""
     band = grid.nmos_band if dev.kind == "n" else grid.pmos_band
     windows = grid.windows_n if dev.kind == "n" else grid.windows_p
     windows = {y: w for y, w in windows.items() if y not in reserved}
-    gate_y = grid.tracks[grid.gate_track]
+    gate_y = grid.tracks[grid.between]
     # a supply contact next to its rail reaches it without crossing a track
     to_rail = bool({dev.d, dev.s} & set(RAILS))
     best = None

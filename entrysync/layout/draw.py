@@ -6,6 +6,7 @@ import klayout.db as kdb
 
 from ..layers import LAYERS
 from .devices import RAILS
+from .fixed import fixed_geometry
 from .grid import Grid, Rect, nm
 from .place import Placement
 from .route import Routing
@@ -86,7 +87,7 @@ def draw_slice(cell_name: str, grid: Grid, t, placement: Placement, routing: Rou
         top.insert(kdb.CellInstArray(tap.cell_index(), kdb.Trans(i * grid.site, 0)))
     c.box("prBoundary", (0, 0, width, grid.height))
     _devices(c, grid, placement, routing)
-    metal = _metal(c, grid, routing)
+    metal = _nets(c, grid, routing)
     label_rails(c, grid, width)
     for name in ports:
         if name in RAILS:
@@ -97,78 +98,29 @@ def draw_slice(cell_name: str, grid: Grid, t, placement: Placement, routing: Rou
 
 
 def _devices(c: Canvas, grid: Grid, placement: Placement, routing: Routing):
-    o, activ = routing.offset, routing.activ
-    x = grid.x
-    act_half = grid.cont // 2 + grid.act_enc
-    retract = grid.h - grid.gate_l // 2 - grid.gat_d
-    at_slot: dict[tuple[str, int], list] = {}
-    for p in placement.columns:
-        g = o + 2 * p.pos + 1
-        for kind in "np":
-            dev = getattr(p.column, kind)
-            if dev is not None:
-                at_slot.setdefault((kind, g - 1), []).append(dev)
-                at_slot.setdefault((kind, g + 1), []).append(dev)
-
-    def reach(dev, kind, slot):
-        """How far a device's Activ goes past a diffusion slot: the full contact enclosure, or,
-        where a neighbour's gate comes close and this Activ is not inside the neighbour's,
-        only as far as Gat.d allows."""
-        others = [d for d in at_slot[(kind, slot)] if d is not dev]
-        if not others:
-            return act_half
-        mine, theirs = activ[dev.name], activ[others[0].name]
-        inside = theirs[0] <= mine[0] and mine[1] <= theirs[1]
-        return act_half if inside else retract
-
-    yg = grid.tracks[grid.gate_track]
-    pad = grid.cont // 2 + grid.poly_enc
-    for p in placement.columns:
-        g = o + 2 * p.pos + 1
-        lo, hi = yg - pad, yg + pad
-        for kind in "np":
-            dev = getattr(p.column, kind)
-            if dev is None:
-                continue
-            yb, yt = activ[dev.name]
-            c.box("Activ", (x(g - 1) - reach(dev, kind, g - 1), yb, x(g + 1) + reach(dev, kind, g + 1), yt))
-            if kind == "n":
-                lo = yb - grid.endcap
-                hi = max(hi, yt + grid.endcap)
-            else:
-                hi = yt + grid.endcap
-                lo = min(lo, yb - grid.endcap)
-        c.box("GatPoly", (x(g) - grid.gate_l // 2, lo, x(g) + grid.gate_l // 2, hi))
+    fixed = fixed_geometry(placement, routing.activ, grid, routing.offset, routing.width)
+    for _, box in fixed.activ:
+        if _ != "tie":
+            c.box("Activ", box)
+    for stripe in fixed.stripes:
+        c.box("GatPoly", stripe.rect)
     half = grid.cont // 2
-    for gi, j, g in routing.gate_pads:
-        c.box("GatPoly", (x(j) - pad, yg - pad, x(j) + pad, yg + pad))
-        if j != g:
-            c.box("GatPoly", (min(x(j), x(g)), yg - pad, max(x(j), x(g)), yg + pad))
-        c.box("Cont", (x(j) - half, yg - half, x(j) + half, yg + half))
     for k, t, net in routing.contacts:
-        y = grid.tracks[t]
-        c.box("Cont", (x(k) - half, y - half, x(k) + half, y + half))
+        x, y = grid.x(k), grid.tracks[t]
+        c.box("Cont", (x - half, y - half, x + half, y + half))
 
 
-def _metal(c: Canvas, grid: Grid, routing: Routing) -> dict[str, list[Rect]]:
-    """Draw every net's Metal1, Via1 and Metal2; return each net's Metal1 boxes."""
+def _nets(c: Canvas, grid: Grid, routing: Routing) -> dict[str, list[Rect]]:
+    """Draw every net's GatPoly, gate contacts, Metal1, Via1 and Metal2; return each net's
+    Metal1 boxes."""
     cpads = {(k, t) for k, t, _ in routing.contacts}
-    cpads |= {(j, grid.gate_track) for _, j, _ in routing.gate_pads}
     out = {}
     for net, r in sorted(routing.nets.items()):
-        own = {(k, t) for k, t in r.nodes1 if (k, t) in cpads}
-        boxes = net_boxes(grid, net, route_elements(r), own)
+        own = {(e[1], e[2]) for e in r.elements if e[0] == "u1" and (e[1], e[2]) in cpads}
+        boxes = net_boxes(grid, net, r.elements, own)
         for layer, box in boxes:
             c.box(layer, box)
         out[net] = [box for layer, box in boxes if layer == "Metal1"]
-    return out
-
-
-def route_elements(r) -> set:
-    out = set()
-    for kind, attr in (("u1", "nodes1"), ("h1", "h1"), ("v1", "v1"), ("u2", "nodes2"), ("v2", "v2"), ("via", "vias")):
-        out |= {(kind, k, t) for k, t in getattr(r, attr)}
-    out |= {("rail", k) for k in r.rail}
     return out
 
 

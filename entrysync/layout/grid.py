@@ -29,21 +29,27 @@ class Grid:
     site: int
     height: int
     tracks: tuple[int, ...]
-    gate_track: int           # index into tracks
+    between: int              # index of the track between the bands
     nmos_band: tuple[int, int]
     pmos_band: tuple[int, int]
     rail_half: int
-    gate_l: int               # GatPoly width of every gate (Gat.a)
+    gate_l: int               # GatPoly width of every gate and every GatPoly wire (Gat.a)
     cont: int                 # Cont size (Cnt.a)
     act_enc: int              # Activ enclosure of Cont (Cnt.c)
     cont_to_gate: int         # Cont on Activ to GatPoly (Cnt.f)
+    cont_space: int           # Cnt.b
+    cont_to_activ: int        # Cont on GatPoly to Activ (Cnt.e)
     poly_enc: int             # GatPoly enclosure of Cont (Cnt.d)
+    poly_pad: int             # half the GatPoly pad under a gate Cont
+    poly_area: int            # Gat.e in nm2
+    poly_span: int            # widest GatPoly of one net, in slots
     endcap: int               # GatPoly extension over Activ (Gat.c)
     gat_d: int                # GatPoly space to Activ (Gat.d)
     m1_half: int              # half the Metal1 wire width (M1.a / 2)
     cont_pad: tuple[int, int] # half sizes (x, y) of Metal1 over a Cont (M1.c1 end caps in x)
-    via_pad1: tuple[int, int] # half sizes of Metal1 over a Via1 (V1.c, V1.c1)
-    via_pad2: tuple[int, int] # half sizes of Metal2 over a Via1 (M2.c, M2.c1 and M2.d)
+    via_pad1: tuple[int, int] # half sizes of Metal1 over a Via1 (V1.c1 end caps in x, V1.c in y)
+    via_pad2: tuple[int, int] # half sizes of Metal2 over a Via1 (M2.c1 end caps in x, across a vertical wire)
+    area_pad: tuple[int, int] # half sizes of a Metal1 pad as wide as a Via1's that meets M1.d alone
     via: int                  # Via1 size (V1.a)
     m2_half: int
     m1_space: int             # M1.b
@@ -60,6 +66,7 @@ class Grid:
     block_pitch: int
     access_points: int
     block_via_m1: tuple[int, int]  # half sizes of the block router's Via1 Metal1
+    block_landing: tuple[int, int] # half sizes of the block router's Metal2 over its Via1
 
     def x(self, k: int) -> int:
         return self.x0 + k * self.h
@@ -84,14 +91,11 @@ def build_grid(r: RuleTable, t: Template) -> Grid:
     via = nm(r["V1.a"])
     via_pad1 = (via // 2 + nm(r["V1.c1"]), via // 2 + nm(r["V1.c"]))
     m2_w = nm(r["M2.a"])
-    track_pitch = nm(t.tracks[1] - t.tracks[0])
-    # A Metal2 piece always joins two vias at least one track apart; its end caps make up the
-    # area that M2.d asks for, and never less than the M2.c1 end cap.
-    need_len = math.ceil(nm(r["M2.d"]) * NM / m2_w)  # um2 -> nm2 over nm width
-    area_cap = ceil_to(max(0, (need_len - track_pitch + 1) // 2 - via // 2), g)
-    via_pad2 = (via // 2 + nm(r["M2.c"]), via // 2 + max(nm(r["M2.c1"]), area_cap))
-    via_pad2 = (max(via_pad2[0], m2_w // 2), via_pad2[1])
+    # end caps across the wire, so that a horizontal Metal2 on the next track keeps M2.b
+    via_pad2 = (via // 2 + nm(r["M2.c1"]), max(via // 2 + nm(r["M2.c"]), m2_w // 2))
     poly_pad = cont // 2 + nm(r["Cnt.d"])
+    m1_area = int(round(r["M1.d"] * NM * NM))
+    area_pad = (via_pad1[0], ceil_to(math.ceil(m1_area / (2 * via_pad1[0]) / 2), g))
 
     pitch = max(
         gate_l + 2 * nm(r["Cnt.f"]) + cont,             # Cont - gate - Cont
@@ -123,18 +127,22 @@ def build_grid(r: RuleTable, t: Template) -> Grid:
     keep_rails = nm(t.m2_keep_from_rails)
     return Grid(
         grid=g, pitch=pitch, h=h, x0=x0, site=nm(t.site_width), height=nm(t.height),
-        tracks=tracks, gate_track=tracks.index(nm(t.gate_track)),
+        tracks=tracks, between=tracks.index(nm(t.between_bands)),
         nmos_band=nb, pmos_band=pb, rail_half=nm(t.rail_width) // 2,
         gate_l=gate_l, cont=cont, act_enc=nm(r["Cnt.c"]), cont_to_gate=nm(r["Cnt.f"]),
-        poly_enc=nm(r["Cnt.d"]), endcap=nm(r["Gat.c"]), gat_d=nm(r["Gat.d"]),
-        m1_half=m1_w // 2, cont_pad=cont_pad, via_pad1=via_pad1, via_pad2=via_pad2, via=via,
+        cont_space=nm(r["Cnt.b"]), cont_to_activ=nm(r["Cnt.e"]),
+        poly_enc=nm(r["Cnt.d"]), poly_pad=poly_pad, poly_area=int(round(r["Gat.e"] * NM * NM)),
+        poly_span=t.poly_span_slots,
+        endcap=nm(r["Gat.c"]), gat_d=nm(r["Gat.d"]),
+        m1_half=m1_w // 2, cont_pad=cont_pad, via_pad1=via_pad1, via_pad2=via_pad2, area_pad=area_pad, via=via,
         m2_half=m2_w // 2, m1_space=nm(r["M1.b"]), m1_space_wide=nm(r["M1.e"]),
         m2_space=nm(r["M2.b"]), act_space=nm(r["Act.b"]), poly_space=nm(r["Gat.b"]),
-        keep=keep, m1_area=int(round(r["M1.d"] * NM * NM)), m2_area=int(round(r["M2.d"] * NM * NM)),
+        keep=keep, m1_area=m1_area, m2_area=int(round(r["M2.d"] * NM * NM)),
         m2_window=(keep_rails, nm(t.height) - keep_rails),
         windows_n=windows_n, windows_p=windows_p,
         block_pitch=nm(t.block_m2_pitch), access_points=t.access_points,
         block_via_m1=(nm(t.via_m1[0]) // 2, nm(t.via_m1[1]) // 2),
+        block_landing=(nm(t.landing_m2[0]) // 2, nm(t.landing_m2[1]) // 2),
     )
 
 

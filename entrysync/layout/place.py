@@ -1,7 +1,9 @@
 from __future__ import annotations
 
+import itertools
 from dataclasses import dataclass
 
+from . import capacity
 from .devices import RAILS, Column
 from .solve import GroupedModel, solve
 
@@ -74,7 +76,10 @@ def _neq(flip, value: int):
 
 
 def place(cell: str, columns: list[Column], hints: dict[str, str], max_conflicts: int,
-          max_span: int | None = None, order: list[str] = ()) -> Placement:
+          max_span: int | None = None, order: list[str] = (), grid=None, pins=()) -> Placement:
+    """Order and flip the columns. Given the grid and the pins, the second step weighs each
+    cut's nets against its offer, may spend the width up to max_span on empty gate slots, and
+    a placement whose densest cut still exceeds its offer is an error."""
     ncol = len(columns)
     bound = break_bound(columns)
     chain = _chain(cell, columns, order)
@@ -90,19 +95,35 @@ def place(cell: str, columns: list[Column], hints: dict[str, str], max_conflicts
     second = _model(columns, hints, max_span, chain)
     pos, flip, span = second.vars
     m = second.model
-    m.Add(span == ncol + breaks)
+    spend = grid is not None and max_span is not None
+    if spend:
+        m.Add(span >= ncol + breaks)
+    else:
+        m.Add(span == ncol + breaks)
+    slots = max_span if spend else ncol + breaks
     spans, bounds = _net_spans(m, columns, pos)
-    density = _density(m, bounds, ncol + breaks)
-    m.Minimize((len(bounds) * 2 * ncol + 1) * density + sum(spans))
+    density = _density(m, bounds, slots)
+    weight = len(bounds) * 2 * ncol + 1
+    objective = weight * density + sum(spans)
+    if grid is not None:
+        excess = _excess(second, columns, grid, pins)
+        wide = weight * (len(bounds) + 1)
+        objective += wide * (span - ncol - breaks) + wide * (slots + 1) * excess
+    m.Minimize(objective)
     for var, value in zip(pos + list(flip.values()), seed):
         m.AddHint(var, value)
     solver = solve(second, f"{cell}: placement, wire length at {breaks} breaks", max_conflicts)
     placed = [Placed(columns[i], solver.Value(pos[i]), bool(solver.Value(flip[i, "n"])),
                      bool(solver.Value(flip[i, "p"]))) for i in range(ncol)]
     placed.sort(key=lambda p: p.pos)
+    result = Placement(tuple(placed), solver.Value(span), {})
     report = {"bound": bound, "breaks": breaks, "gap": breaks - bound, "density": solver.Value(density),
-              "step1": step1, "step2": dict(second.stats)}
-    return Placement(tuple(placed), solver.Value(span), report)
+              "empty_slots": solver.Value(span) - ncol, "step1": step1, "step2": dict(second.stats)}
+    if grid is not None:
+        cuts = capacity.cuts(result, grid, pins)
+        report["cuts"] = capacity.report(cuts)
+        capacity.check(cell, cuts)
+    return Placement(result.columns, result.span, report)
 
 
 def _chain(cell: str, columns: list[Column], order) -> list[int]:
@@ -151,6 +172,8 @@ def _model(columns: list[Column], hints: dict[str, str], max_span: int | None, c
             brk[i, j] = (a, b)
             m.Add(pos[j] == pos[i] + 1 + b).OnlyEnforceIf(a)
     m.AddCircuit(arcs)
+    gm.arcs = brk
+    gm.tails = {i - 1: lit for i, j, lit in arcs if j == 0}
 
     sharing = gm.group("sharing")
     for (i, j), (a, b) in brk.items():
@@ -188,6 +211,98 @@ def _model(columns: list[Column], hints: dict[str, str], max_span: int | None, c
             m.Add(2 * edge >= span - 1).OnlyEnforceIf(gm.group("pin_hints"))
     gm.vars = (pos, flip, span)
     return gm
+
+
+def _excess(gm: GroupedModel, columns: list[Column], grid, pins):
+    """Most nets by which a cut exceeds its offer (0 when none does), for the cut right of each
+    column and the cut left of a column after an empty gate slot."""
+    m = gm.model
+    pos, flip, span = gm.vars
+    routed = capacity.routed_nets(columns, pins)
+    touch = {n: cols for n, cols in sorted(_net_columns(columns).items()) if n in routed and len(cols) > 1}
+    top = 2 * len(columns)
+    ends = {}
+    for n, cols in touch.items():
+        lo, hi = m.NewIntVar(0, top, f"clo_{n}"), m.NewIntVar(0, top, f"chi_{n}")
+        m.AddMinEquality(lo, [pos[i] for i in cols])
+        m.AddMaxEquality(hi, [pos[i] for i in cols])
+        ends[n] = (lo, hi)
+    excess = m.NewIntVar(0, len(touch), "excess")
+
+    def both(a, b):
+        x = m.NewBoolVar("")
+        m.AddBoolAnd([a, b]).OnlyEnforceIf(x)
+        m.AddBoolOr([a.Not(), b.Not()]).OnlyEnforceIf(x.Not())
+        return x
+
+    broken = {key: both(a, b) for key, (a, b) in gm.arcs.items()}
+    shared = {key: both(a, b.Not()) for key, (a, b) in gm.arcs.items()}
+    for i, c in enumerate(columns):
+        kinds = [k for k in "np" if getattr(c, k) is not None]
+        outs = [broken[i, j] for j in range(len(columns)) if (i, j) in broken]
+        ins = [broken[h, i] for h in range(len(columns)) if (h, i) in broken]
+        for side, gap, cut_right in (("right", _any(m, outs), True), ("left", _any(m, ins), False)):
+            free = []
+            for combo in itertools.product((0, 1), repeat=len(kinds)):
+                flips = {"n": 0, "p": 0, **dict(zip(kinds, combo))}
+                lit = _all(m, [flip[i, k] if v else flip[i, k].Not() for k, v in zip(kinds, combo)])
+                for empty in ((False, True) if side == "right" else (True,)):
+                    value = capacity.side_offer(c, flips, side, empty, grid, routed)
+                    if side == "right":
+                        lit_e = both(lit, gap if empty else gap.Not())
+                    else:
+                        lit_e = lit
+                    free.append(value * lit_e)
+            poly = [shared[i, j] for j, other in enumerate(columns)
+                    if cut_right and (i, j) in shared and other.gate == c.gate]
+            across = []
+            for n, (lo, hi) in ends.items():
+                # the net is across when it has a column on each side of the cut
+                cut = pos[i] if cut_right else pos[i] - 1
+                starts, goes_on, inside = m.NewBoolVar(""), m.NewBoolVar(""), m.NewBoolVar("")
+                m.Add(lo <= cut).OnlyEnforceIf(starts)
+                m.Add(lo > cut).OnlyEnforceIf(starts.Not())
+                m.Add(hi > cut).OnlyEnforceIf(goes_on)
+                m.Add(hi <= cut).OnlyEnforceIf(goes_on.Not())
+                m.AddBoolOr([starts.Not(), goes_on.Not(), inside])
+                own = []
+                for k in kinds:
+                    dev = getattr(c, k)
+                    # the end on this side: s when flipped for the right, d when flipped for the left
+                    at_flip = dev.s if cut_right else dev.d
+                    at_plain = dev.d if cut_right else dev.s
+                    if at_flip == n and at_plain == n:
+                        own.append(None)
+                    elif at_flip == n:
+                        own.append(flip[i, k])
+                    elif at_plain == n:
+                        own.append(flip[i, k].Not())
+                x = m.NewBoolVar("")
+                if not any(o is None for o in own):
+                    # x counts the net where it crosses and ends on no diffusion at the cut
+                    m.AddBoolOr([inside.Not(), x] + own)
+                    across.append(x)
+            enforce = gm.tails[i].Not() if cut_right else gap
+            m.Add(excess >= sum(across) - sum(free) - sum(poly)).OnlyEnforceIf(enforce)
+    return excess
+
+
+def _any(m, lits):
+    x = m.NewBoolVar("")
+    if lits:
+        m.AddMaxEquality(x, lits)
+    else:
+        m.Add(x == 0)
+    return x
+
+
+def _all(m, lits):
+    x = m.NewBoolVar("")
+    if lits:
+        m.AddMinEquality(x, lits)
+    else:
+        m.Add(x == 1)
+    return x
 
 
 def _density(m, bounds, slots: int):

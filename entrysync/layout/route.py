@@ -6,9 +6,10 @@ from dataclasses import dataclass, field
 
 from .candidates import COST, NetGrid, Negotiator
 from .devices import RAILS, Device, activ_range, windows_in
+from .fixed import Fixed, fixed_geometry, subtract
 from .grid import Grid, Rect, rect_distance
 from .place import Placement
-from .shapes import element_box
+from .shapes import GATE_CONTACTS, KINDS, element_box, pad_slot
 from .solve import GroupedModel, solve
 
 
@@ -30,8 +31,6 @@ class Gate:
     index: int                # column index in placement order
     slot: int                 # local gate slot
     net: str
-    jog_left: bool            # the slot two to the left holds no gate, so a jog may go there
-    jog_right: bool
 
 
 @dataclass(frozen=True)
@@ -50,16 +49,16 @@ class RouteSettings:
     reserve: dict = field(default_factory=dict)  # net -> track y (nm) it holds edge to edge
     rounds: int = 30                         # rounds of negotiated routing that propose trees
     offset: int = 0                          # slots between the cell's first slot and the placement
+    choices: int = 8                         # choices of the most nets that fit, each routing the rest again
 
 
 def frame_of(placement: Placement, grid: Grid, reserved=()) -> Frame:
     activ: dict[str, tuple[int, int]] = {}
     diff: dict[tuple[str, int], dict] = {}
     gates = []
-    gate_slots = {2 * p.pos + 1 for p in placement.columns}
     for i, p in enumerate(placement.columns):
         g = 2 * p.pos + 1
-        gates.append(Gate(i, g, p.column.gate, g - 2 not in gate_slots, g + 2 not in gate_slots))
+        gates.append(Gate(i, g, p.column.gate))
         for kind in "np":
             dev: Device | None = getattr(p.column, kind)
             if dev is None:
@@ -83,13 +82,7 @@ def frame_of(placement: Placement, grid: Grid, reserved=()) -> Frame:
 
 @dataclass
 class NetRoute:
-    nodes1: set = field(default_factory=set)   # (k, t)
-    h1: set = field(default_factory=set)       # (k, t): from slot k to k+1 on track t
-    v1: set = field(default_factory=set)       # (k, t): from track t to t+1 at slot k
-    rail: set = field(default_factory=set)     # k
-    nodes2: set = field(default_factory=set)
-    v2: set = field(default_factory=set)
-    vias: set = field(default_factory=set)
+    elements: set = field(default_factory=set)   # (kind, k, t), and ("rail", k)
 
 
 @dataclass
@@ -98,7 +91,6 @@ class Routing:
     sites: int
     width: int
     contacts: list        # (k, t, net): source/drain Cont at slot k, track index t
-    gate_pads: list       # (gate index, pad slot k, gate slot k)
     nets: dict            # net -> NetRoute
     access: dict          # pin net -> sorted list of (track index, x0, x1) of the runs the count used
     activ: dict           # device name -> Activ y-range
@@ -107,7 +99,7 @@ class Routing:
 
 @dataclass
 class Shape:
-    layer: str            # "M1" or "M2"
+    layer: str            # "Metal1", "Metal2" or "GatPoly"
     rect: Rect
     lits: dict            # net -> literal
     kind: str
@@ -128,17 +120,29 @@ def route(cell: str, placement: Placement, grid: Grid, rules, ports: dict[str, s
     for net, y in settings.reserve.items():
         if net not in signal_pins:
             raise RouteError(f"{cell}: reserved track for {net}, which is no signal pin")
-        if y not in grid.tracks or grid.tracks.index(y) == grid.gate_track:
+        if y not in grid.tracks or grid.tracks.index(y) == grid.between:
             raise RouteError(f"{cell}: {net} is reserved on y = {y / 1000} um, which is no free Metal1 track")
     if len(set(settings.reserve.values())) != len(settings.reserve):
         raise RouteError(f"{cell}: two nets reserve one track")
     for d in frame.diffusions:
         if _needs_contact(d, frame, signal_pins) and not _free_tracks(d, grid, settings.reserve):
             raise RouteError(f"{cell}: the {d.kind} diffusion of {d.net} at slot {d.slot} has no free contact window")
-    model = _Model(cell, frame, grid, signal_pins, hints, offset, nslots, sites, settings, rules)
+    model = _Model(cell, frame, grid, signal_pins, hints, offset, nslots, sites, settings, rules, placement)
     model.check_windows()
-    model.build()
+    model.negotiate()
     note = f"; window margin {settings.margin} slots"
+
+    # choose the most nets whose trees fit together, route the rest around them, and again
+    for attempt in range(settings.choices):
+        model.build(partial=True)
+        solver = solve(model.gm, f"{cell}: routing in {sites} sites, choice {attempt + 1}",
+                       settings.max_conflicts, limit_note=note)
+        left_out = model.left_out(solver)
+        model.choices.append(len(left_out))
+        if not left_out:
+            break
+        model.reroute(solver, left_out)
+    model.build(partial=False)
     solver = solve(model.gm, f"{cell}: routing in {sites} sites", settings.max_conflicts, limit_note=note)
     return model.extract(solver)
 
@@ -170,14 +174,38 @@ def _needs_contact(d: Diffusion, frame: Frame, signal_pins) -> bool:
     return _terminal_count(d.net, frame) >= 2 or d.net in signal_pins
 
 
+# shapes that every use of a shape brings with it on the same net, by shape kind: the kind of
+# the parent shape and its place relative to the child's
+PARENTS = {
+    "h1:Metal1": [("u1:Metal1", 0, 0), ("u1:Metal1", 1, 0)],
+    "a1:Metal1": [("u1:Metal1", 0, 0)],
+    "v1:Metal1": [("u1:Metal1", 0, 0), ("u1:Metal1", 0, 1)],
+    "via:Metal1": [("u1:Metal1", 0, 0)],
+    "via:Metal2": [("u2:Metal2", 0, 0)],
+    "h2:Metal2": [("u2:Metal2", 0, 0), ("u2:Metal2", 1, 0)],
+    "v2:Metal2": [("u2:Metal2", 0, 0), ("u2:Metal2", 0, 1)],
+    "cpad:Metal1": [("u1:Metal1", 0, 0)],
+    "gc:Metal1": [("u1:Metal1", 0, 0)],
+    "gjr:Metal1": [("u1:Metal1", 1, 0)],
+    "gjl:Metal1": [("u1:Metal1", -1, 0)],
+}
+
+SPACE = {"Metal1": "m1_space", "Metal2": "m2_space", "GatPoly": "poly_space"}
+
+# trees of a net that CP-SAT chooses among: the most recent ones the negotiation found
+POOL = 48
+
+
 class _Model:
-    def __init__(self, cell, frame, grid, pins, hints, offset, nslots, sites, settings, rules):
+    def __init__(self, cell, frame, grid, pins, hints, offset, nslots, sites, settings, rules, placement):
         self.cell, self.frame, self.grid, self.rules = cell, frame, grid, rules
         self.pins, self.hints, self.offset, self.K = pins, hints, offset, nslots
         self.sites, self.settings = sites, settings
+        self.width = sites * grid.site
         self.T = len(grid.tracks)
         self.gm = GroupedModel()
         self.m = self.gm.model
+        self.fixed: Fixed = fixed_geometry(placement, frame.activ, grid, offset, self.width)
         names = {d.net for d in frame.diffusions} | {g.net for g in frame.gates} | set(pins)
         self.routed = sorted(n for n in names if _terminal_count(n, frame) >= 2 or n in pins)
         self.reserved = {n: grid.tracks.index(y) for n, y in settings.reserve.items()}
@@ -186,9 +214,41 @@ class _Model:
         self.phase_spans: dict = {}
         self._terminals()
         self._windows()
+        self.nets = {n: self._net_grid(n) for n in self.routed}
 
-    def build(self):
-        self._candidates()
+    def negotiate(self):
+        nets = [self.nets[n] for n in self.routed]
+        self.negotiator = Negotiator(nets, self.grid, self.rules, self.settings.rounds, self.fixed)
+        self.negotiator.run()
+        self.found = self._pool()
+        for n in self.routed:
+            if not self.found[n]:
+                raise RouteError(f"{self.cell}: net {n} has no tree inside its window "
+                                 f"(margin {self.settings.margin} slots)")
+        self.choices: list[int] = []
+        self.left = {n: 0 for n in self.routed}
+
+    def _pool(self) -> dict:
+        """The trees CP-SAT chooses among: each net's most recent ones, and its current one."""
+        neg = self.negotiator
+        pool = {}
+        for n in self.routed:
+            trees = list(neg.found[n])
+            kept = trees[-POOL:]
+            current = neg.current.get(n)
+            if current in neg.found[n] and current not in kept:
+                kept.insert(0, current)
+            pool[n] = kept
+        return pool
+
+    def build(self, partial: bool = False):
+        """The CP-SAT model over the trees found so far. A partial model may leave nets out,
+        and asks for the most nets in."""
+        self.partial = partial
+        self.gm = GroupedModel()
+        self.m = self.gm.model
+        self.shapes = []
+        self.cover = {}
         self._variables()
         self._options()
         self._structure()
@@ -200,32 +260,23 @@ class _Model:
 
     # terminals and windows
     def _terminals(self):
-        """Each net's contact options: (terminal, slot, track index)."""
+        """Each net's terminals, as lists of (node, attach) options, with the slot of each."""
         g, o = self.grid, self.offset
         track_index = {y: i for i, y in enumerate(g.tracks)}
         self.options: dict[str, list] = {n: [] for n in self.routed}
-        self.diff_options: dict[int, list] = {}
         for di, d in enumerate(self.frame.diffusions):
             if d.net not in self.routed or not _needs_contact(d, self.frame, self.pins):
                 continue
             ts = [track_index[y] for y in _free_tracks(d, g, self.settings.reserve)]
-            self.diff_options[di] = ts
-            self.options[d.net] += [(("diff", di), o + d.slot, t) for t in ts]
-        self.gate_options: dict[int, list] = {}
+            self.options[d.net].append([(("1", o + d.slot, t), ("contact", (di, t))) for t in ts])
+        self.stripe_of = {s.gate: s for s in self.fixed.stripes}
         for gate in self.frame.gates:
             if gate.net not in self.routed:
                 continue
-            choices = [gate.slot]
-            if gate.jog_left and self._poly_pad_fits(o + gate.slot - 1):
-                choices.append(gate.slot - 1)
-            if gate.jog_right and self._poly_pad_fits(o + gate.slot + 1):
-                choices.append(gate.slot + 1)
-            self.gate_options[gate.index] = choices
-            self.options[gate.net] += [(("gate", gate.index), o + j, g.gate_track) for j in choices]
-
-    def _poly_pad_fits(self, k: int) -> bool:
-        g = self.grid
-        return 0 <= k < self.K and g.x(k) - g.cont // 2 - g.poly_enc >= g.keep["GatPoly"]
+            stripe = self.stripe_of[gate.index]
+            if not stripe.tracks:
+                raise RouteError(f"{self.cell}: the gate of column {gate.index} ({gate.net}) covers no track")
+            self.options[gate.net].append([(("P", stripe.slot, t), ("gate", gate.index)) for t in stripe.tracks])
 
     def _windows(self):
         margin, K = self.settings.margin, self.K
@@ -234,7 +285,7 @@ class _Model:
             if n in self.reserved:
                 self.window[n] = list(range(K))
                 continue
-            slots = [k for _, k, _ in self.options[n]]
+            slots = [node[1] for options in self.options[n] for node, _ in options]
             if not slots:
                 raise RouteError(f"{self.cell}: net {n} reaches no device")
             if n in RAILS:
@@ -248,7 +299,7 @@ class _Model:
                           for n in self.routed}
 
     def _grid_of(self, n):
-        """The nodes and edges a net may use: (layer, k, t) tuples and their neighbours."""
+        """The Metal1 and Metal2 nodes a net may use."""
         g = self.grid
         slots, tracks = set(self.window[n]), set(self.tracks_of[n])
         lo, hi = g.m2_window
@@ -257,35 +308,71 @@ class _Model:
         nodes2 = {(k, t) for k in slots for t in m2_tracks}
         return nodes1, nodes2
 
+    def _poly_places(self, n) -> tuple[dict, set]:
+        return poly_places(self.grid, self.fixed, n, self.window[n], self.tracks_of[n],
+                           (self.offset + 1) % 2, self.width)
+
+    def _net_grid(self, n) -> NetGrid:
+        nodes1, nodes2 = self._grid_of(n)
+        rail = (0 if n == "VSS" else self.T - 1) if n in RAILS else None
+        fixed = frozenset()
+        if n in self.reserved:
+            t = self.reserved[n]
+            fixed = frozenset([("u1", k, t) for k in range(self.K)] + [("h1", k, t) for k in range(self.K - 1)])
+        terminals = [[(node, attach) for node, attach in options if node[0] == "P" or node[1:] in nodes1]
+                     for options in self.options[n]]
+        places, stripe_nodes = self._poly_places(n)
+        stripes = {s.gate: frozenset(("P", s.slot, t) for t in s.tracks) for s in self.fixed.stripes_of(n)}
+        net = NetGrid(n, nodes1, nodes2, terminals, rail, fixed, poly=places, stripes=stripes,
+                      stripe_nodes=frozenset(("P",) + node for node in stripe_nodes))
+        if n in self.pins and n not in self.reserved:
+            net.runs, net.shadows = self._runs(n, nodes1, nodes2)
+            if not net.runs:
+                raise RouteError(f"{self.cell}: pin {n} has no place for an access run inside its window "
+                                 f"(margin {self.settings.margin} slots)")
+        return net
+
     def check_windows(self):
         """Each net on its own: its terminals connect through its window, or the build stops."""
         for n in self.routed:
-            nodes1, nodes2 = self._grid_of(n)
+            net = self.nets[n]
             adj: dict = {}
 
             def link(a, b):
                 adj.setdefault(a, []).append(b)
                 adj.setdefault(b, []).append(a)
 
-            for k, t in nodes1:
-                if (k + 1, t) in nodes1:
-                    link(("1", k, t), ("1", k + 1, t))
-                if (k, t + 1) in nodes1:
-                    link(("1", k, t), ("1", k, t + 1))
-                if (k, t) in nodes2:
+            for k, t in net.nodes1:
+                for dk, dt in ((1, 0), (0, 1)):
+                    if (k + dk, t + dt) in net.nodes1:
+                        link(("1", k, t), ("1", k + dk, t + dt))
+                if (k, t) in net.nodes2:
                     link(("1", k, t), ("2", k, t))
-            for k, t in nodes2:
-                if (k, t + 1) in nodes2:
-                    link(("2", k, t), ("2", k, t + 1))
+            for k, t in net.nodes2:
+                for dk, dt in ((1, 0), (0, 1)):
+                    if (k + dk, t + dt) in net.nodes2:
+                        link(("2", k, t), ("2", k + dk, t + dt))
+            for k, t in net.poly.get("hp", ()):
+                link(("P", k, t), ("P", k + 1, t))
+            for k, t in net.poly.get("vp", ()):
+                link(("P", k, t), ("P", k, t + 1))
+            for kind in GATE_CONTACTS:
+                for k, t in net.poly.get(kind, ()):
+                    link(("P", k, t), ("1", pad_slot(kind, k), t))
+            for nodes in net.stripes.values():
+                first = min(nodes)
+                for node in nodes:
+                    link(first, node)
             if n in RAILS:
-                end = 0 if n == "VSS" else self.T - 1
-                for k, t in nodes1:
-                    if t == end:
+                for k, t in net.nodes1:
+                    if t == net.rail_track:
                         link(("rail",), ("1", k, t))
-            for term, k, t in self.options[n]:
-                if (k, t) in nodes1:
-                    link(term, ("1", k, t))
-            terminals = list(dict.fromkeys(term for term, _, _ in self.options[n]))
+            terminals = []
+            for options in net.terminals:
+                term = ("terminal", len(terminals))
+                terminals.append(term)
+                for node, _ in options:
+                    link(term, node)
             if n in RAILS:
                 terminals.insert(0, ("rail",))
             if n in self.reserved:
@@ -302,32 +389,12 @@ class _Model:
                 raise RouteError(f"{self.cell}: net {n} cannot join its terminals inside its window "
                                  f"(margin {self.settings.margin} slots); {len(cut)} terminal(s) cut off")
 
-    # candidate trees
-    def _net_grid(self, n) -> NetGrid:
-        nodes1, nodes2 = self._grid_of(n)
-        terms: dict = {}
-        for term, k, t in self.options[n]:
-            kind, index = term
-            attach = ("contact", (index, t)) if kind == "diff" else ("pad", (index, k - self.offset))
-            terms.setdefault(term, []).append(((k, t), attach))
-        rail = (0 if n == "VSS" else self.T - 1) if n in RAILS else None
-        fixed = frozenset()
-        if n in self.reserved:
-            t = self.reserved[n]
-            fixed = frozenset([("u1", k, t) for k in range(self.K)] + [("h1", k, t) for k in range(self.K - 1)])
-        net = NetGrid(n, nodes1, nodes2, list(terms.values()), rail, fixed)
-        if n in self.pins and n not in self.reserved:
-            net.runs, net.shadows = self._runs(n, nodes1, nodes2)
-            net.access = lambda elements, n=n: self._access_alone(n, elements)
-            if not net.runs:
-                raise RouteError(f"{self.cell}: pin {n} has no place for an access run inside its window "
-                                 f"(margin {self.settings.margin} slots)")
-        return net
-
+    # pin access runs
     def _runs(self, n, nodes1, nodes2):
         """Access runs that alone give the pin its places at every phase: one horizontal run, or
-        two of equal span on two tracks; nearest the pin's terminals first."""
-        near = sorted({k for _, k, _ in self.options[n]})
+        two of equal span on two tracks, of the least span that serves; nearest the pin's
+        terminals first."""
+        near = sorted({node[1] for options in self.options[n] for node, _ in options})
         tracks = self.tracks_of[n]
         found = []
         for pieces in (1, 2):
@@ -343,9 +410,8 @@ class _Model:
                             found.append((gap, pieces, pick, lo, hi))
                 break
         found.sort()
-        kept = [f for f in found if f[1] == 1][:16] + [f for f in found if f[1] == 2][:32]
         chosen, shadows = [], {}
-        for gap, pieces, pick, lo, hi in kept:
+        for gap, pieces, pick, lo, hi in found:
             run = tuple(frozenset([("u1", k, t) for k in range(lo, hi + 1)] + [("h1", k, t) for k in range(lo, hi)])
                         for t in pick)
             chosen.append(run)
@@ -353,26 +419,29 @@ class _Model:
         return chosen, shadows
 
     def _shadow(self, t, lo, hi, nodes2):
-        """Metal2 places too near the block router's via on a run."""
+        """Metal2 places whose via pad, or a wire from them, would come within M2.b of the
+        block router's Metal2 landing on a run ("s2"), and Metal1 places where an area pad
+        would come within M1.b of its Via1 ("s1")."""
         g = self.grid
-        x0, x1 = g.x(lo) - g.m1_half, g.x(hi) + g.m1_half
-        hy = g.block_via_m1[1]
-        via_rect = (x0, g.tracks[t] - hy, x1, g.tracks[t] + hy)
+        landing = landing_region(g, t, lo, hi)
         out = set()
         for k, tt in nodes2:
-            pad = (g.x(k) - g.via_pad2[0], g.tracks[tt] - g.via_pad2[1],
-                   g.x(k) + g.via_pad2[0], g.tracks[tt] + g.via_pad2[1])
-            if rect_distance(via_rect, pad) < g.m2_space + g.block_via_m1[0]:
+            boxes = element_box(g, "via", k, tt) + element_box(g, "h2", k, tt) + element_box(g, "h2", k - 1, tt)
+            if 0 < tt:
+                boxes += element_box(g, "v2", k, tt - 1)
+            if tt < self.T - 1:
+                boxes += element_box(g, "v2", k, tt)
+            if any(layer == "Metal2" and not landing_clear(g, landing, r) for layer, r in boxes):
                 out.add(("s2", k, tt))
+        # the block router's Via1 Metal1 is taller than the run: an area pad on the next track
+        # comes within M1.b of it
+        y, hy = g.tracks[t], g.block_via_m1[1]
+        via_rect = (g.x(lo) - g.m1_half, y - hy, g.x(hi) + g.m1_half, y + hy)
+        for k in range(lo - 1, hi + 2):
+            for tt in (t - 1, t + 1):
+                if 0 <= tt < self.T and rect_distance(via_rect, element_box(g, "a1", k, tt)[0][1]) < g.m1_space:
+                    out.add(("s1", k, tt))
         return out
-
-    def _access_alone(self, n, elements) -> bool:
-        """True when a tree's own horizontal Metal1 gives the pin its places at every phase."""
-        def places(lo, hi):
-            return sum(1 for t in range(self.T)
-                       if all(("u1", k, t) in elements for k in range(lo, hi + 1))
-                       and all(("h1", k, t) in elements for k in range(lo, hi)))
-        return self._every_phase(n, places)
 
     def _serves(self, n, span, pieces) -> bool:
         """True when runs over this span of slots, on this many tracks, give every phase its
@@ -391,7 +460,7 @@ class _Model:
         if n in self.phase_spans:
             return self.phase_spans[n]
         g = self.grid
-        width = self.sites * g.site
+        width = self.width
         side = self.hints.get(n)
         hx = g.block_via_m1[0]
         out = []
@@ -407,51 +476,63 @@ class _Model:
         self.phase_spans[n] = out
         return out
 
-    def _candidates(self):
-        nets = [self._net_grid(n) for n in self.routed]
-        self.negotiator = Negotiator(nets, self.grid, self.rules, self.settings.rounds)
-        found = self.negotiator.run()
-        for n in self.routed:
-            if not found[n]:
-                raise RouteError(f"{self.cell}: net {n} has no tree inside its window "
-                                 f"(margin {self.settings.margin} slots)")
-        self.found = found
+    def left_out(self, solver) -> list[str]:
+        out = [n for n in self.routed if not any(solver.Value(x) for x in self.choice[n])]
+        for n in out:
+            self.left[n] += 1
+        return out
+
+    def reroute(self, solver, left_out) -> bool:
+        """Route the nets left out again around the chosen trees; True when that found a new
+        tree for any of them."""
+        neg = self.negotiator
+        neg.current = {n: self.found[n][i] for n in self.routed if n not in left_out
+                       for i, x in enumerate(self.choice[n]) if solver.Value(x)}
+        before = {n: len(v) for n, v in neg.found.items()}
+        for n in left_out:
+            if neg.hard_route(self.nets[n]):
+                continue
+            # negotiate among the net and those that a tree of its own would displace
+            alone = neg.alone(self.nets[n])
+            names = {n}
+            if alone is not None:
+                current = neg.current.pop(n, None)
+                neg.current[n] = alone
+                names |= neg.clashes(n) - set(RAILS)
+                neg.current.pop(n)
+                if current is not None:
+                    neg.current[n] = current
+            neg.local(sorted(names))
+        self.found = self._pool()
+        return any(len(neg.found[n]) > before[n] for n in self.routed)
 
     # variables
     def _variables(self):
         m = self.m
-        tables = {"u1": {}, "u2": {}, "h1": {}, "v1": {}, "v2": {}, "via": {}, "rail": {}}
+        tables: dict = {kind: {} for kind in KINDS}
         for n in self.routed:
             elements = set()
             for c in self.found[n]:
                 elements |= c.elements
             for e in sorted(elements):
                 tables[e[0]][(n,) + e[1:]] = m.NewBoolVar(f"{e[0]}[{n},{','.join(map(str, e[1:]))}]")
-        self.u1, self.u2, self.h1, self.v1 = tables["u1"], tables["u2"], tables["h1"], tables["v1"]
-        self.v2, self.via, self.rail = tables["v2"], tables["via"], tables["rail"]
         self.tables = tables
+        self.u1, self.h1 = tables["u1"], tables["h1"]
 
-    # contacts and gate pads, as the trees take them: every tree of a net reaches each terminal
+    # source and drain contacts, as the trees take them: every tree of a net reaches each terminal
     def _options(self):
-        m, g, o = self.m, self.grid, self.offset
+        m = self.m
         self.contact = {}   # (diffusion index, track index) -> literal
-        self.gatepad = {}   # (gate index, pad local slot) -> literal
         for n in self.routed:
             for c in self.found[n]:
                 for key in sorted(c.contacts):
                     if key not in self.contact:
                         self.contact[key] = m.NewBoolVar(f"cont[{key}]")
-                for key in sorted(c.pads):
-                    if key not in self.gatepad:
-                        self.gatepad[key] = m.NewBoolVar(f"gpad[{key}]")
         self.cpad = {}
         by_node: dict[tuple, list] = {}
         for (di, t), lit in self.contact.items():
             d = self.frame.diffusions[di]
-            by_node.setdefault((d.net, o + d.slot, t), []).append(lit)
-        for (gi, j), lit in self.gatepad.items():
-            gate = self.frame.gates[gi]
-            by_node.setdefault((gate.net, o + j, g.gate_track), []).append(lit)
+            by_node.setdefault((d.net, self.offset + d.slot, t), []).append(lit)
         for (n, k, t), lits in sorted(by_node.items()):
             if (n, k, t) not in self.u1:
                 for lit in lits:
@@ -464,19 +545,26 @@ class _Model:
             m.AddImplication(c, self.u1[n, k, t])
             self.cpad[n, k, t] = c
 
-    # structure: every edge and via needs its nodes; each net's own rules hold in its trees
+    # structure: every wire, via and gate contact needs its nodes (a stripe's nodes are drawn anyway)
     def _structure(self):
-        m, T = self.m, self.T
-        for (n, k, t), via in self.via.items():
-            m.AddImplication(via, self.u1[n, k, t])
-            m.AddImplication(via, self.u2[n, k, t])
-        for table, nodes, step in ((self.h1, self.u1, (1, 0)), (self.v1, self.u1, (0, 1)),
-                                   (self.v2, self.u2, (0, 1))):
-            for (n, k, t), e in table.items():
-                m.AddImplication(e, nodes[n, k, t])
-                m.AddImplication(e, nodes[n, k + step[0], t + step[1]])
-        for (n, k), r in self.rail.items():
-            m.AddImplication(r, self.u1[n, k, 0 if n == "VSS" else T - 1])
+        m, T, t_ = self.m, self.T, self.tables
+        ends = {"h1": ("u1", [(0, 0), (1, 0)]), "v1": ("u1", [(0, 0), (0, 1)]),
+                "h2": ("u2", [(0, 0), (1, 0)]), "v2": ("u2", [(0, 0), (0, 1)]),
+                "hp": ("up", [(0, 0), (1, 0)]), "vp": ("up", [(0, 0), (0, 1)]),
+                "gc": ("u1", [(0, 0)]), "gjr": ("u1", [(1, 0)]), "gjl": ("u1", [(-1, 0)]),
+                "a1": ("u1", [(0, 0)])}
+        for kind, (node, offsets) in ends.items():
+            for (n, k, t), e in t_[kind].items():
+                stripe = self.nets[n].stripe_nodes
+                for dk, dt in offsets:
+                    if node == "up" and ("P", k + dk, t + dt) in stripe:
+                        continue
+                    m.AddImplication(e, t_[node][n, k + dk, t + dt])
+        for (n, k, t), via in t_["via"].items():
+            m.AddImplication(via, t_["u1"][n, k, t])
+            m.AddImplication(via, t_["u2"][n, k, t])
+        for (n, k), r in t_["rail"].items():
+            m.AddImplication(r, t_["u1"][n, k, 0 if n == "VSS" else T - 1])
 
     def _occupancy(self, lits, name):
         if len(lits) == 1:
@@ -489,11 +577,10 @@ class _Model:
     def _edges_of_cell(self):
         self._collect_shapes()
         m, g = self.m, self.grid
-        width = self.sites * g.site
         for s in self.shapes:
-            keep = g.keep["Metal1" if s.layer == "M1" else "Metal2"]
-            outside = s.rect[0] < keep or s.rect[2] + keep > width
-            if s.layer == "M2":
+            keep = g.keep[s.layer]
+            outside = s.rect[0] < keep or s.rect[2] + keep > self.width
+            if s.layer == "Metal2":
                 lo, hi = g.m2_window
                 outside = outside or s.rect[1] < lo or s.rect[3] > hi
             if outside:
@@ -501,27 +588,23 @@ class _Model:
                     m.Add(lit == 0)
 
     def _collect_shapes(self):
-        g, K, T = self.grid, self.K, self.T
-        cpads: dict[tuple, dict] = {}
+        g = self.grid
+        places: dict = {}
+        for kind, table in self.tables.items():
+            for key, lit in table.items():
+                n, where = key[0], key[1:]
+                places.setdefault((kind, where), {})[n] = lit
         for (n, k, t), lit in self.cpad.items():
-            cpads.setdefault((k, t), {})[n] = lit
-        for k in range(K):
-            for t in range(T):
-                for kind, table in (("u1", self.u1), ("via", self.via), ("u2", self.u2), ("h1", self.h1),
-                                    ("v1", self.v1), ("v2", self.v2)):
-                    lits = {n: table[n, k, t] for n in self.routed if (n, k, t) in table}
-                    if not lits:
-                        continue
-                    for layer, rect in element_box(g, kind, k, t):
-                        if layer == "Via1":
-                            continue
-                        name = {"u1": "node", "u2": "node2", "via": "vpad" if layer == "Metal1" else "vpad2"}.get(kind, kind)
-                        self.shapes.append(Shape("M1" if layer == "Metal1" else "M2", rect, lits, name, (k, t)))
-                if (k, t) in cpads:
-                    self.shapes.append(Shape("M1", element_box(g, "cpad", k, t)[0][1], cpads[k, t], "cpad", (k, t)))
-            for n in RAILS:
-                if (n, k) in self.rail:
-                    self.shapes.append(Shape("M1", element_box(g, "rail", k, 0, n)[0][1], {n: self.rail[n, k]}, "rail", (k,)))
+            places.setdefault(("cpad", (k, t)), {})[n] = lit
+        for (kind, where), lits in sorted(places.items()):
+            if kind == "rail":
+                for n, lit in sorted(lits.items()):
+                    box = element_box(g, "rail", where[0], 0, n)[0][1]
+                    self.shapes.append(Shape("Metal1", box, {n: lit}, f"rail:{n}", where))
+                continue
+            for layer, rect in element_box(g, kind, *where):
+                if layer in SPACE:
+                    self.shapes.append(Shape(layer, rect, lits, f"{kind}:{layer}", where))
 
     # spacing between nets
     def _spacing(self):
@@ -529,21 +612,22 @@ class _Model:
         group = self.gm.group("spacing")
         for s in self.shapes:
             s.occ = self._occupancy(list(s.lits.values()), f"occ_{s.kind}{s.where}")
-            if len(s.lits) > 1 and s.kind in ("node", "node2"):
+            if len(s.lits) > 1 and s.kind in ("u1:Metal1", "u2:Metal2", "up:GatPoly"):
                 self._at_most_one(list(s.lits.values()), group)
         self.by_place = {(s.kind, s.where): s for s in self.shapes}
         self.by_slot: dict[int, list[Shape]] = {}
         for s in self.shapes:
             self.by_slot.setdefault(s.where[0], []).append(s)
-        reach = 2 * g.h + max(g.via_pad1[0], g.via_pad2[0]) * 2
-        by_layer = {"M1": [], "M2": []}
+        reach = max(getattr(g, v) for v in SPACE.values())
+        by_layer: dict = {layer: [] for layer in SPACE}
         for s in self.shapes:
             by_layer[s.layer].append(s)
         for shapes in by_layer.values():
             shapes.sort(key=lambda s: s.rect[0])
+            widest = max((s.rect[2] - s.rect[0] for s in shapes), default=0)
             for i, a in enumerate(shapes):
                 for b in shapes[i + 1:]:
-                    if b.rect[0] - a.rect[2] > reach:
+                    if b.rect[0] - a.rect[0] > widest + reach:
                         break
                     if not self._too_near(a, b) or self._implied(a, b) or self._implied(b, a):
                         continue
@@ -551,29 +635,16 @@ class _Model:
 
     def _too_near(self, a: Shape, b: Shape) -> bool:
         """True when two nets may not use both shapes."""
-        g = self.grid
-        return rect_distance(a.rect, b.rect) < (g.m1_space if a.layer == "M1" else g.m2_space)
+        return rect_distance(a.rect, b.rect) < getattr(self.grid, SPACE[a.layer])
 
     def _parents(self, s: Shape) -> list[Shape]:
         """Shapes that every use of s brings with it, on the same net."""
-        if s.kind in ("vpad", "cpad"):
-            keys = [("node", s.where)]
-        elif s.kind == "vpad2":
-            keys = [("node2", s.where)]
-        elif s.kind == "h1":
-            k, t = s.where
-            keys = [("node", (k, t)), ("node", (k + 1, t))]
-        elif s.kind == "v1":
-            k, t = s.where
-            keys = [("node", (k, t)), ("node", (k, t + 1))]
-        elif s.kind == "v2":
-            k, t = s.where
-            keys = [("node2", (k, t)), ("node2", (k, t + 1))]
-        elif s.kind == "rail":
-            net = next(iter(s.lits))
-            keys = [("node", (s.where[0], 0 if net == "VSS" else self.T - 1))]
+        if s.kind.startswith("rail:"):
+            net = s.kind.split(":")[1]
+            keys = [("u1:Metal1", (s.where[0], 0 if net == "VSS" else self.T - 1))]
         else:
-            keys = []
+            k, t = s.where
+            keys = [(kind, (k + dk, t + dt)) for kind, dk, dt in PARENTS.get(s.kind, ())]
         return [self.by_place[key] for key in keys if key in self.by_place]
 
     def _implied(self, a: Shape, b: Shape) -> bool:
@@ -597,7 +668,7 @@ class _Model:
             if n not in a.lits:
                 m.AddBoolOr([lit.Not(), a.occ.Not()]).OnlyEnforceIf(group)
 
-    # one tree a net: every element, contact and pad is on exactly when its tree is chosen
+    # one tree a net: every element and contact is on exactly when its tree is chosen
     def _choice(self):
         m = self.m
         self.choice = {}
@@ -611,9 +682,8 @@ class _Model:
                     holders.setdefault((e[0], (n,) + e[1:]), []).append(x)
                 for key in c.contacts:
                     holders.setdefault(("contact", key), []).append(x)
-                for key in c.pads:
-                    holders.setdefault(("pad", key), []).append(x)
-            m.AddBoolOr(xs).OnlyEnforceIf(self.gm.group(f"trees:{n}"))
+            if not self.partial:
+                m.AddBoolOr(xs).OnlyEnforceIf(self.gm.group(f"trees:{n}"))
             m.AddAtMostOne(xs)
             self.choice[n] = xs
         for kind, table in self.tables.items():
@@ -621,30 +691,28 @@ class _Model:
                 m.Add(var == sum(holders.get((kind, key), [])))
         for key, var in self.contact.items():
             m.Add(var == sum(holders.get(("contact", key), [])))
-        for key, var in self.gatepad.items():
-            m.Add(var == sum(holders.get(("pad", key), [])))
 
     # pins: Via1 places on the block router's Metal2 tracks, at every phase of that grid
     def _pin_access(self):
         if not self.pins:
             return
         m, g = self.m, self.grid
-        group = self.gm.group("pin_access")
-        hy = g.block_via_m1[1]
         for n in self.pins:
+            group = self.gm.group(f"pin_access:{n}")
             per_phase = []
             for spans in self._phase_spans(n):
-                lits = (self._cover(n, t, span, hy) for span in spans for t in self.tracks_of[n])
+                lits = (self._cover(n, t, span) for span in spans for t in self.tracks_of[n])
                 per_phase.append([lit for lit in lits if lit is not None])
             distinct = {tuple(sorted(p.Index() for p in points)): points for points in per_phase}
+            routed = sum(self.choice[n])
             for key in sorted(distinct):
-                m.Add(sum(distinct[key]) >= g.access_points).OnlyEnforceIf(group)
+                m.Add(sum(distinct[key]) >= g.access_points * routed).OnlyEnforceIf(group)
 
     def _near(self, rect):
-        """Shapes whose slot lies within two slots of a rectangle."""
+        """Shapes whose slot lies within three slots of a rectangle."""
         g = self.grid
-        lo = (rect[0] - g.x0) // g.h - 2
-        hi = (rect[2] - g.x0) // g.h + 3
+        lo = (rect[0] - g.x0) // g.h - 3
+        hi = (rect[2] - g.x0) // g.h + 4
         return [s for k in range(lo, hi + 1) for s in self.by_slot.get(k, [])]
 
     def _covering_slots(self, x0, x1):
@@ -656,7 +724,7 @@ class _Model:
             return None
         return (lo, hi)
 
-    def _cover(self, n, t, span, hy):
+    def _cover(self, n, t, span):
         key = (n, t, span)
         if key in self.cover:
             return self.cover[key][0]
@@ -672,18 +740,19 @@ class _Model:
             if k < hi:
                 m.AddImplication(lit, self.h1[n, k, t])
         # the block router's Via1 Metal1 is taller than the wire: keep other nets off it by M1.b,
-        # and the cell's Metal2 off its Metal2 by M2.b
-        y = g.tracks[t]
+        # and every Metal2 of the cell off its Metal2 landing by M2.b
+        y, hy = g.tracks[t], g.block_via_m1[1]
         x0, x1 = g.x(lo) - g.m1_half, g.x(hi) + g.m1_half
         via_rect = (x0, y - hy, x1, y + hy)
-        near = [s for s in self._near(via_rect)
-                if (s.layer == "M1" and rect_distance(via_rect, s.rect) < g.m1_space)
-                or (s.layer == "M2" and rect_distance(via_rect, s.rect) < g.m2_space + g.block_via_m1[0])]
+        landing = landing_region(g, t, lo, hi)
+        near = [s for s in self._near(landing)
+                if (s.layer == "Metal1" and rect_distance(via_rect, s.rect) < g.m1_space)
+                or (s.layer == "Metal2" and not landing_clear(g, landing, s.rect))]
         kept = {id(s) for s in near}
         for s in near:
             if any(id(p) in kept for p in self._parents(s)):
                 continue
-            if s.layer == "M2":
+            if s.layer == "Metal2":
                 m.AddImplication(lit, s.occ.Not())
             elif n in s.lits:
                 m.AddBoolOr([lit.Not(), s.occ.Not(), s.lits[n]])
@@ -694,30 +763,105 @@ class _Model:
 
     # objective: least wire and fewest vias, by the negotiation's costs; then most contacts
     def _objective(self):
-        wire = sum(COST[kind] * var for kind in ("h1", "v1", "rail", "v2", "via")
-                   for var in self.tables[kind].values())
+        wire = sum(COST[kind] * var for kind in COST for var in self.tables[kind].values())
         contacts = sum(self.contact.values())
-        self.m.Minimize((len(self.contact) + 1) * wire - contacts)
+        cost = (len(self.contact) + 1) * wire - contacts
+        if self.partial:
+            # a net left out before weighs more, so that the next choice leaves out others
+            self.m.Maximize(sum((1 + self.left[n]) * x for n in self.routed for x in self.choice[n]))
+            return
+        self.m.Minimize(cost)
 
     def extract(self, solver) -> Routing:
         v = solver.Value
-        nets = {}
-        for n in self.routed:
-            r = NetRoute()
-            for attr, table in (("nodes1", self.u1), ("h1", self.h1), ("v1", self.v1),
-                                ("nodes2", self.u2), ("v2", self.v2), ("vias", self.via)):
-                getattr(r, attr).update((k, t) for (nn, k, t), lit in table.items() if nn == n and v(lit))
-            r.rail.update(k for (nn, k), lit in self.rail.items() if nn == n and v(lit))
-            nets[n] = r
+        nets = {n: NetRoute() for n in self.routed}
+        for kind, table in self.tables.items():
+            for key, lit in table.items():
+                if v(lit):
+                    nets[key[0]].elements.add((kind,) + key[1:])
         o = self.offset
         contacts = sorted((o + self.frame.diffusions[di].slot, t, self.frame.diffusions[di].net)
                           for (di, t), lit in self.contact.items() if v(lit))
-        pads = sorted((gi, o + j, o + self.frame.gates[gi].slot)
-                      for (gi, j), lit in self.gatepad.items() if v(lit))
         access = {}
         for (n, t, span), (lit, tt, x0, x1) in self.cover.items():
             if lit is not None and v(lit):
                 access.setdefault(n, []).append((t, x0, x1))
-        return Routing(o, self.sites, self.sites * self.grid.site, contacts, pads, nets,
-                       {n: sorted(a) for n, a in access.items()}, dict(self.frame.activ),
-                       dict(self.gm.stats))
+        stats = dict(self.gm.stats, rounds=len(self.negotiator.trace), left_out=list(self.choices))
+        return Routing(o, self.sites, self.width, contacts, nets,
+                       {n: sorted(a) for n, a in access.items()}, dict(self.frame.activ), stats)
+
+
+def poly_places(grid: Grid, fixed: Fixed, net: str, slots, tracks, gate_parity: int, width: int) -> tuple[dict, set]:
+    """Where a gate net may put GatPoly nodes and wires and gate contacts, by the placement's
+    fixed geometry: each kind's places, and the nodes of the net's own stripes. Vertical
+    GatPoly runs on gate slots only (those of the given parity); a gate contact needs a Metal1
+    track, and one beside the net's own stripe is drawn as a jog from that stripe."""
+    own = fixed.stripes_of(net)
+    stripe_nodes = {(s.slot, t) for s in own for t in s.tracks}
+    places: dict = {kind: set() for kind in ("up", "hp", "vp") + GATE_CONTACTS}
+    if not own:
+        return places, stripe_nodes
+    slots = set(slots)
+    for k in sorted(slots):
+        for t in range(len(grid.tracks)):
+            if (k, t) in stripe_nodes or clear_of_fixed(grid, fixed, net, "up", k, t, width):
+                places["up"].add((k, t))
+    for k, t in sorted(places["up"]):
+        if (k + 1, t) in places["up"] and clear_of_fixed(grid, fixed, net, "hp", k, t, width):
+            places["hp"].add((k, t))
+        if k % 2 == gate_parity and (k, t + 1) in places["up"] and clear_of_fixed(grid, fixed, net, "vp", k, t, width):
+            places["vp"].add((k, t))
+        beside_own = (k - 1, t) in stripe_nodes or (k + 1, t) in stripe_nodes
+        if t in tracks and not beside_own and clear_of_fixed(grid, fixed, net, "gc", k, t, width):
+            places["gc"].add((k, t))
+        if (k, t) in stripe_nodes and t in tracks:
+            for kind in ("gjr", "gjl"):
+                if pad_slot(kind, k) in slots and clear_of_fixed(grid, fixed, net, kind, k, t, width):
+                    places[kind].add((k, t))
+    return places, stripe_nodes
+
+
+def clear_of_fixed(grid: Grid, fixed: Fixed, net: str, kind: str, k: int, t: int, width: int) -> bool:
+    """True when an element of a net keeps its rules from the placement's fixed geometry: its
+    GatPoly off the net's own stripes keeps Gat.d from Activ, all its GatPoly keeps Gat.b from
+    other nets' stripes and the cell's edges, a gate contact's pad touches its own stripes or
+    keeps Gat.b from them, and a gate Cont keeps Cnt.e from Activ and Cnt.f from other nets'
+    gates."""
+    keep = grid.keep["GatPoly"]
+    own = [s.rect for s in fixed.stripes_of(net)]
+    others = [s.rect for s in fixed.stripes if s.net != net]
+    for layer, box in element_box(grid, kind, k, t):
+        if layer == "GatPoly":
+            if box[0] < keep or box[2] > width - keep:
+                return False
+            for piece in subtract(box, own):
+                if any(rect_distance(piece, a) < grid.gat_d for _, a in fixed.activ):
+                    return False
+            if any(rect_distance(box, r) < grid.poly_space for r in others):
+                return False
+            # a gate contact's pad touches the net's own stripe or keeps Gat.b from it, so that
+            # it leaves no notch
+            if kind in GATE_CONTACTS and any(0 < rect_distance(box, r) < grid.poly_space for r in own):
+                return False
+        elif layer == "Cont":
+            if any(rect_distance(box, a) < grid.cont_to_activ for _, a in fixed.activ):
+                return False
+            if any(rect_distance(box, r) < grid.cont_to_gate for r in others):
+                return False
+    return True
+
+
+def landing_region(grid: Grid, t: int, lo: int, hi: int) -> Rect:
+    """Where the block router's Metal2 landing may lie on a run of Metal1 over slots lo to hi:
+    its via anywhere on the run, its landing around it."""
+    hx = grid.block_via_m1[0]
+    lx, ly = grid.block_landing
+    left, right = grid.x(lo) - grid.m1_half + hx, grid.x(hi) + grid.m1_half - hx
+    y = grid.tracks[t]
+    return (left - lx, y - ly, max(left, right) + lx, y + ly)
+
+
+def landing_clear(grid: Grid, landing: Rect, metal2: Rect) -> bool:
+    """True when a Metal2 shape of the cell keeps M2.b from the block router's landing."""
+    return rect_distance(landing, metal2) >= grid.m2_space
+
