@@ -8,8 +8,10 @@ it, and all five hold for the plan as written. The third review worked cases thr
 of the generator in the plan, Section 5, which followed a measurement of the first generator on
 a 30-transistor flop (placement 576 CPU-s without a proof, routing unfinished after 20
 CPU-minutes at 2.9 GB). It gave four findings, DR-16 to DR-19, and one finding that was wrong.
-The plan carries the fixes of the first and the third review. The rules that answer the second
-review are given below the table.
+The fourth worked cases through the plan's change of the slice's routing room (the plan,
+Sections 3 and 5), after the flop could not be routed on the first template, and gave five
+findings, DR-20 to DR-24. The plan carries the fixes of the first, third and fourth review. The
+rules that answer the second review are given below the table.
 
 Each finding needs a test or a run in this project that shows its fix holds. The table names
 that test or run. Where the part concerned is not built yet, the table names the key in
@@ -259,9 +261,10 @@ Findings
        reserved Metal1 tracks and D and Q at its edges. A unit test checks the path of each
        shared net before any solve. If the flop does not route with the tracks reserved,
        sync2r and sync3r are laid out flat (the plan, Section 5).
-     - Not built. The flop does not route yet, with the tracks reserved or without them, so
-       neither the stage nor its composition test exists. Waits under
-       ``entrysync-own:generator:stage`` and ``entrysync-own:cell:entrysync_dffr_x1``.
+     - Not built. The flop routes on the widened slice without reserved tracks, but its two
+       trial inputs with CLK and RESET_B on reserved Metal1 tracks still fail (tests/cases/
+       dffr_layout, timed by ``make bench-ci``), so neither the stage nor its composition test
+       exists. Waits under ``entrysync-own:generator:stage``.
    * - DR-17
      - At least seven flop-sized solves in one CI run (dffr, its determinism copy, rstsync_x2
        and the three flops of togsync) at 3 CPU-minutes each give 21 CPU-minutes against a
@@ -272,9 +275,9 @@ Findings
        faults that change only geometry redraw without solving (the plan, Section 15).
      - Drawing is a make step of its own (``make draw CELL=...``). ``make bench-ci`` reports
        each cell's solve with its conflicts, CPU time and peak memory, in "CPU budget", and
-       times the flop's solves, which end INFEASIBLE (29.0 CPU-s for its own layout input in
-       the run that "CPU budget" records). The flop's row waits under
-       ``entrysync-own:budget:generator``.
+       times the flop's solves (68.7 CPU-s and 221 MB for its own layout input, which lays out
+       in 29 sites, in the run that "CPU budget" records). The flop's row waits under
+       ``entrysync-own:budget:generator`` until ``make`` builds it.
    * - DR-18
      - A window margin one slot too small usually ends UNKNOWN at the count, not INFEASIBLE.
        Naming the group by dropping it rebuilds the whole-grid model, which takes over 20
@@ -283,10 +286,10 @@ Findings
      - Each net's window is checked on its own before the solve and fails with the net and
        its margin. INFEASIBLE groups are read from assumption literals in one solve, and
        UNKNOWN with windows names the margin and the count (the plan, Section 5).
-     - tests/test_layout.py: a margin of 1 slot stops before the solve and names the pin Y of
+     - tests/test_layout.py: a margin of 1 slot stops before the solve and names the pin A of
        entrysync_inv_x1 and the margin. A margin of 2 passes that check but the solve ends
-       INFEASIBLE and names the nets whose trees clash, and a margin of 3 routes, so one slot more is not
-       always enough. A count of 1 ends UNKNOWN with the margin named, and the groups of an
+       INFEASIBLE and names the nets whose trees clash, and a margin of 3 routes, so one slot
+       more is not always enough. A count of 1 ends UNKNOWN with the margin named, and the groups of an
        INFEASIBLE model come from one solve under assumptions.
    * - DR-19
      - Three inverters on VSS, one of them folded into two fingers, give 4 odd nets unfolded
@@ -298,8 +301,66 @@ Findings
      - tests/test_layout.py compares the computed bound with a hand calculation, written in
        the test's comments, for an inverter chain, for two rows whose bounds differ (in both
        orders), for a column with one device only, and for the three inverters with one
-       folded (bound 0 folded, 1 unfolded). It does the same for the flop's bound (1) and
-       checks that its placement stops at 1 break with no gap.
+       folded (bound 0 folded, 1 unfolded). It does the same for the flop's bound (1), and
+       checks that its placement with the column order of its layout input has the 7 empty
+       gate slots that the order asks for, of which one is the break the bound needs.
+   * - DR-20
+     - The stage is the row cell entrysync_dffr_x1, so its reserved CLK and RESET_B Metal2 ran
+       to x = 0 and x = w. ``signoff``'s lef check refuses a signal wire that ends on a row
+       cell's side, and two such cells of different domains abutted by the block's placer
+       short their clocks and resets with no DRC error.
+     - Medium, as the fourth review rates it.
+     - The reserved wires end 0.105 µm inside each side, the bridge is drawn only at a
+       composition's inner joints, and no signal wire ends on a cell's side (the plan,
+       Sections 3 and 5).
+     - No wire of a routed cell ends on its side: every Metal1 and Metal2 shape keeps half of
+       its layer's space from both sides, a constraint of the routing model, and the lef
+       check of ``signoff run`` passes entrysync_inv_x1. The reserved wires and the bridge
+       wait for the stage under ``entrysync-own:generator:stage``.
+   * - DR-21
+     - Vertical Metal2 straps for CLK and RESET_B cross each bit's horizontal CLK and RESET_B
+       Metal2, shorting them eight times in entrysync_sync2r_bank8.
+     - Medium, as the fourth review rates it.
+     - The straps are vertical Metal4 with stacked vias down to each bit's reserved wires, and
+       the supply straps horizontal Metal3 along the rails (the plan, Section 10).
+     - Not built. Waits under ``entrysync-own:bank:entrysync_sync2r_bank8``.
+   * - DR-22
+     - In a row that a column leaves empty, a minimum diffusion break puts the neighbours'
+       Activ 0.105 µm from the gate slot, so a gate Cont there is 0.025 µm from Activ (Cnt.e
+       asks 0.14 µm) and its pad overlaps it. Beside a PMOS of the full band no track of the
+       empty row is legal, so a list of heights draws stray gates.
+     - Medium, as the fourth review rates it.
+     - The places of gate contacts are the rule condition, derived for each placement from
+       the drawn Activ and stripes, and only those are offered (the plan, Section 3).
+     - tests/test_room.py: beside a PMOS of the full band a column's empty row offers no
+       gate contact, beside one of 0.84 µm only 2.10 µm, and an Activ 5 nm nearer than Cnt.e
+       refuses a contact that the same Activ at Cnt.e allows.
+   * - DR-23
+     - A pad at g + 0.255 µm joined to its stripe by a run of Gat.a leaves notches of one net
+       0.04 µm wide, against Gat.b of 0.18 µm, and the tree check covered only Metal1, Metal2
+       and Via1.
+     - Medium, as the fourth review rates it.
+     - Such a run is drawn at the pad's full height, and every tree is checked for Gat.a,
+       Gat.b, Gat.d, Gat.e and Cnt.e (the plan, Section 3).
+     - tests/test_room.py draws a pad one slot from its stripe into a GDS, reads it back and
+       finds no GatPoly space or notch under Gat.b, while the same pad joined by a run of
+       Gat.a shows the notches. The tree check refuses GatPoly over Activ off its stripe and a
+       piece of 9 slots, and passes one of 8.
+   * - DR-24
+     - A vertical Metal2 join with its end caps along the wire ends 0.145 µm past its via
+       track, 0.175 µm from a horizontal Metal2 on the next track (M2.b asks 0.21 µm), and
+       GatPoly between the bands is crossed by every column's own stripe, so the capacity
+       count offered blocked tracks.
+     - Medium, as the fourth review rates it.
+     - An in-cell Via1 carries its Metal2 end caps across the wire, blocked tracks are counted
+       from the drawn boxes, GatPoly is offered only between two columns of one gate net, and
+       empty gate slots may be spent where a cut needs room (the plan, Sections 3 and 5).
+     - tests/test_template.py derives the via's 0.29 × 0.20 µm Metal2 and its 0.22 µm to the
+       next track from the rule table. tests/test_room.py counts the offer of a cut at a
+       Metal2 join by hand (3 tracks of Metal1 and 2 of Metal2), names the cut of a toy whose
+       6 nets exceed that offer by one, and lets the toy pass with one more gate slot.
+       tests/test_layout.py finds every cut of the flop within its offer, the tightest with 4
+       nets against 5.
    * - Wrong
      - The finding held that two 29-site stages, 58 × 1.8144 = 105.24 µm², exceed the
        area_sync2r limit of 105.2 µm².

@@ -110,6 +110,7 @@ and an input whose `cell` names another cell is an error.
 | `[route] offset` | free slots before the placement, 0 when not given |
 | `[route] margin` | how many slots each net's window reaches past its outermost terminals |
 | `[route] rounds` | rounds of negotiated routing that propose trees, 30 when not given |
+| `[route] choices` | choices of the most nets that fit, each routing the rest again, 8 when not given |
 | `[route] reserve` | pins that hold one Metal1 track from edge to edge, by its height in um |
 | `[pins]` | `left` or `right` for each signal pin that must have its access places on that side, which is the two thirds of the cell on that side |
 
@@ -130,8 +131,8 @@ Devices with m above 1 are refused.
 
 A device narrower than its band sits where its Activ holds the most contact windows. Of those
 places it takes the one nearest its rail when a source or drain is on a supply, so that the
-supply contact reaches the rail without crossing a track, and otherwise the one nearest the gate
-track.
+supply contact reaches the rail without crossing a track, and otherwise the one nearest the
+track between the bands.
 
 ### Placement
 
@@ -146,76 +147,108 @@ rows.
 
 The first step minimises the breaks and stops at the first solution that meets the bound. The
 bound only stops the search and is never a constraint, so a result above it is legal at the
-count, and its gap is reported. The second step fixes that break count and minimises, first,
-the density (the most nets that cross one cut between gate slots, which is the number of
-horizontal tracks the router needs there) and then the sum of the nets' spans over column
-positions. Pin sides and the column order of layout.toml are hard constraints in both steps.
-The solution file reports the bound, the breaks, the gap, the density and the status and
-conflict count of each step.
+count, and its gap is reported. The second step keeps at least that many breaks and weighs, in
+this order, how far the worst cut exceeds its offer, the empty gate slots it adds, the density
+(the most nets that cross one cut between gate slots) and the sum of the nets' spans over column
+positions. Where layout.toml sets `max_sites`, the second step may spend the width up to it on
+empty gate slots where a cut needs room; otherwise the width stays that of the first step. Pin
+sides and the column order of layout.toml are hard constraints in both steps.
+
+Each cut between two gate slots has an offer, counted before any routing from the boxes that the
+drawing step would draw around it. These are a contact on each diffusion at the cut that must be
+contacted (on the window nearest its rail for a supply, with its wire to the rail, and nearest
+the middle of the cell for a signal), the join of an output whose NMOS and PMOS diffusions meet
+at the cut (Metal1 on an empty gate slot beside it, else Metal2 at the cut from Cont to Cont),
+and the gate contact of each neighbouring column between the bands. A track of Metal1 or Metal2
+is offered where a wire across the cut keeps its layer's space from all of these boxes. GatPoly
+adds one where both neighbouring columns are of one gate net. The nets across a cut are those
+with a column on each side, less the nets whose contact lies on the cut, which run on their own
+contact's track. A placement whose densest cut still has more nets across it than its offer is
+an error that names the cut, its neighbours, its nets and its offer, before any routing. The
+solution file lists every cut with its nets and offer.
 
 ### Routing
 
 The placement sits in the cell at the offset of layout.toml, and the cell is the least width
-the devices need plus the spare sites. Metal1 runs on the template's six tracks at every slot,
-and Metal2 runs vertically on the slots, never within 0.42 um of a rail. Each source or drain
-that must be joined is contacted on a track whose contact window lies inside its Activ, and
-each gate on the gate track, over itself or, through a short GatPoly jog, over the diffusion
-slot beside it when no gate stands two slots away.
+the devices need plus the spare sites. The router works on a grid of three layers. Metal1 and
+Metal2 run on the template's six tracks at every slot, horizontally and vertically, and Metal2
+never within 0.42 um of a rail. GatPoly carries gate nets only. Its nodes lie on the same grid,
+and it runs vertically on gate slots only. Each source or drain that must be joined is contacted
+on a track whose contact window lies inside its Activ. Each gate is a terminal whose nodes are
+the tracks that its stripe covers, and it is contacted through a gate contact, a Cont on a
+GatPoly pad under a Metal1 pad (The entrysync slice template, Gate contacts and GatPoly). The
+places where a net may put GatPoly and gate contacts are derived for each placement from the
+drawn Activ and stripes, by the rules in that section.
+
+| element | layer and shape |
+|---|---|
+| `u1`, `h1`, `v1` | a Metal1 node, and a wire to the next slot or track |
+| `a1` | a Metal1 pad of 0.29 × 0.32 um that meets M1.d alone |
+| `u2`, `h2`, `v2` | a Metal2 node, and a wire to the next slot or track |
+| `via` | a Via1 with its Metal1 and Metal2 pads |
+| `rail` | a Metal1 wire from the outer track to the rail |
+| `up`, `hp`, `vp` | a GatPoly node, and a wire to the next slot or, on a gate slot, track |
+| `gc` | a gate contact on its node |
+| `gjr`, `gjl` | a gate contact one slot right or left of its own stripe, joined to it at the pad's full height |
 
 Each net may use only the slots of its window, which reaches `margin` slots past its outermost
 terminals. A supply net's window is the union of such reaches around each of its terminals,
 because each of them only needs to reach the rail. Before any solve, each net is checked on its
-own. Its terminals must join through the free grid points of its window, and a pin must find in
-its window a place for its access runs. Otherwise the build stops and names the net and the
-margin. A window is never widened automatically.
+own. Its terminals must join through the free places of its window, and a pin must find in its
+window a place for its access runs. Otherwise the build stops and names the net and the margin.
+A window is never widened automatically.
 
-The routing is a choice among trees. Negotiated routing proposes them. In each round every net
-is routed again by a shortest-path search from its tree to each of its terminals in turn,
-against the others' trees of that moment and a history cost on every place that was contested
-in earlier rounds. Each node and each wire is priced by how many other nets' elements it would
-come too near, so that the crowding counts before the history has grown. The rounds stop when
-no place is contested or when the count of rounds is spent. A pin is first routed as a plain
-net, and that tree stands if its own horizontal Metal1 gives the access places. Otherwise the
-search starts from an access run, which is one horizontal run or two runs of equal span on two
-tracks. Up to 16 single runs and 32 pairs, the nearest to the pin's terminals, are tried again
-in every round. Every tree is drawn on its own with klayout.db and checked for the rules
-that one net must keep by itself. These are the width, space and notch and the least area of
-Metal1 and Metal2, and the space of Via1. A tree that breaks one of them is searched again, up to
-three times, each time without the wires and vias that come within a Metal1 space of a flaw
-found so far. A tree that still breaks a rule is never offered to the CP-SAT model.
+The routing is a choice among trees, in three stages. First, negotiated routing proposes trees.
+In each round every net that holds a contested place, a flawed tree or no tree is routed again
+by a shortest-path search from its tree to each of its terminals in turn, against the others'
+trees of that moment and a history cost on every place that was contested in earlier rounds.
+Each node and each wire is priced by how many other nets' elements it would come too near. A
+pin tries its plain tree and the access runs nearest its terminals and least crowded, where a
+run is one horizontal run or two runs of equal span on two tracks. Its landings on the run keep
+the other nets' Metal2, and their area pads, away. At the end of each round every net still in
+conflict is routed again with every place near another net's tree forbidden. Where that finds
+no tree, the net is routed against the rails alone and the nets its tree displaces are routed
+again in the same manner, and all of it is undone if one of them finds no tree. The rounds stop
+when no place is contested and no tree is flawed, or when the count of rounds is spent.
 
-The CP-SAT routing model then chooses one tree for each net. Each element of the grid (a Metal1
-or Metal2 node, a wire between two nodes, a Via1, a rail connection, a contact and a gate pad)
-is on exactly when the chosen tree holds it. Two nets never use shapes that overlap or come
-within their layer's spacing. The shapes are the boxes that the drawing step draws, and the
-spacing is the rule table's. A pair that a larger shape's own node already keeps apart is left
-out. Each signal pin must offer two places for the block router's Via1 at every phase of the
-Metal2 track grid. The objective is the least cost of wire and vias, weighted as in the
-negotiation, and then the most source and drain contacts.
+Every tree is drawn on its own with klayout.db and checked for the rules that one net must keep
+by itself. These are the width, space and notch and the least area of Metal1, Metal2 and
+GatPoly, the space of Via1 and of Cont, GatPoly off the net's stripes against Activ (Gat.d), a
+gate Cont against Activ (Cnt.e), and the widest piece of GatPoly. A tree that breaks one of them
+is searched again, up to three times, each time without the wires, vias and pads that come
+within a Metal1 space of a flaw found so far. A tree that still breaks a rule is never offered
+to the CP-SAT model.
 
-The constraint groups are `spacing`, `pin_access`, and `trees:NET` for each net, which holds
-the choice of one tree. Contacts and gate pads need no group, because every tree of a net
-reaches each of its terminals.
+Second, the CP-SAT model chooses up to `choices` times (8) among each net's most recent 48
+trees, and its current one, the trees of the most nets that fit together. A net left out counts
+more at the next choice, so that the next choice leaves out others. The nets left out are routed
+again around the chosen trees, and where one finds no tree, it negotiates for 12 rounds with the
+nets that a tree of its own would displace, all other trees held firm. Third, once a choice
+leaves no net out, or the choices are spent, the model chooses one tree for every net at the
+least cost. An INFEASIBLE result there is the error of the build.
 
-The slice has little horizontal room. Every gate pad sits on the track at 1.68 um, and its
-Metal1 comes closer than M1.b to a vertical Metal1 on the slot beside it, so in a dense row each
-output joins its NMOS and PMOS through Metal2. Such a join would cross any horizontal Metal2,
-so the row's horizontal wiring is Metal1 alone. With every NMOS contact on 0.84 um and every
-PMOS contact on 2.94 um, the tracks at 1.26, 2.10 and 2.52 um pass every column, and the track
-at 1.68 um passes only between gate pads. A cell whose best column order has more nets across
-one cut than that does not route. entrysync_dffr_x1 has four across its densest cut in every
-column order, which a unit test finds by a search over all orders. That is why the flop does not
-lay out on this template.
+In the model each element of the grid is on exactly when the chosen tree holds it. Two nets never
+use shapes that overlap or come within their layer's spacing. The shapes are the boxes that the
+drawing step draws, and the spacing is the rule table's. A pair that a larger shape's own node
+already keeps apart is left out. Each signal pin must offer two places for the block router's
+Via1 at every phase of the Metal2 track grid. The objective is the least cost of wire and vias,
+weighted as in the negotiation, and then the most source and drain contacts.
+
+The constraint groups are `spacing`, `pin_access:PIN` for each pin, and `trees:NET` for each net,
+which holds the choice of one tree. The solution file gives the rounds of negotiation and the
+nets left out at each choice.
 
 ### Drawing
 
 The drawing step places one instance of entrysync_tap at every site, draws each device's Activ,
-GatPoly and contacts, and draws each net's metal from the same boxes that the tree check used. A
-pin is labelled on Metal1 (8/25 and 8/2) on its first access run. The step repairs nothing.
-After drawing it measures each island of Metal1 and Metal2 against M1.d and M2.d and stops with
-an error if one is too small. entrysync_tap is drawn by the same function in every GDS that
-holds it, with its pins and labels, so that a flow that merges several GDS files finds one
-definition. tests/test_layout.py compares the entrysync_tap of every built GDS with
+each column's GatPoly stripe and the source and drain contacts, and draws each net's Metal1,
+Via1, Metal2, GatPoly and gate contacts from the same boxes that the tree check used. The Activ
+and the stripes come from one function that the router's checks use as well. A pin is labelled
+on Metal1 (8/25 and 8/2) on its first access run. The step repairs nothing. After drawing it
+measures each island of Metal1 and Metal2 against M1.d and M2.d and stops with an error if one
+is too small. entrysync_tap is drawn by the same function in every GDS that holds it, with its
+pins and labels, so that a flow that merges several GDS files finds one definition.
+tests/test_layout.py compares the entrysync_tap of every built GDS with
 build/gds/entrysync_tap.gds.
 
 ## The LEF writer

@@ -18,11 +18,11 @@ and the origin of a cell is the lower-left corner of its prBoundary.
  3.30 ┌─────────────────────────────────────────┐ PMOS band top (pSD.i, 0.30 inside pSD)
  2.94 │ · · · · · · · · · · · · · · · · · · · · │ Metal1 track 6   PMOS contacts
  2.52 │ · · · · · · · · · · · · · · · · · · · · │ Metal1 track 5   PMOS contacts
- 2.10 │ · · · · · · · · · · · · · · · · · · · · │ Metal1 track 4   (no contact window)
+ 2.10 │ · · · · · · · · · · · · · · · · · · · · │ Metal1 track 4   (no source or drain contact window)
  2.06 └─────────────────────────────────────────┘ PMOS band bottom (NW.c, 0.31 inside NWell)
  1.76 ─────────────────────────────────────────── pSD band bottom
  1.75 ─────────────────────────────────────────── NWell bottom
- 1.68   · · · · · · · · · · · · · · · · · · · ·   Metal1 track 3   every gate contact
+ 1.68   · · · · · · · · · · · · · · · · · · · ·   Metal1 track 3   gate contacts between the bands
  1.44 ┌─────────────────────────────────────────┐ NMOS band top (NW.d, 0.31 below NWell)
  1.26 │ · · · · · · · · · · · · · · · · · · · · │ Metal1 track 2   NMOS contacts
  0.84 │ · · · · · · · · · · · · · · · · · · · · │ Metal1 track 1   NMOS contacts
@@ -42,9 +42,11 @@ and the origin of a cell is the lower-left corner of its prBoundary.
 | ties | p+ Activ −0.15 … 0.15 um and n+ Activ 3.63 … 3.93 um, one Cont each at the site's centre (x = 0.24 um) | drawn by entrysync_tap, one instance a site |
 | NMOS band | 0.48 … 1.44 um | pSD.j (0.30 um) above the pSD tie strip, NW.d (0.31 um) below NWell |
 | PMOS band | 2.06 … 3.30 um | NW.c (0.31 um) inside NWell, pSD.i (0.30 um) inside the pSD band |
-| Metal1 tracks | 0.84, 1.26, 1.68, 2.10, 2.52, 2.94 um | 0.42 um pitch, because tracks at 0.42 and 3.36 um would come within M1.b of the rails |
-| gate track | 1.68 um, the only track between the bands | a gate Cont there keeps Cnt.e (0.14 um) from both bands |
-| Metal2 | vertical, on slots, 0.42 um or more from both rails | a neighbour above or below never meets it |
+| Metal1 tracks | 0.84, 1.26, 1.68, 2.10, 2.52, 2.94 um, horizontal on the tracks and vertical on the slots | 0.42 um pitch, because tracks at 0.42 and 3.36 um would come within M1.b of the rails |
+| gate contacts | wherever the rules allow, on a track of the gate's own slot or of a slot its GatPoly reaches | see "Gate contacts and GatPoly" below |
+| GatPoly routing | gate nets only, one net's GatPoly at most 8 slots (2.04 um) wide | see "Gate contacts and GatPoly" below |
+| Metal2 | horizontal on the tracks and vertical on the slots, 0.42 um or more from both rails | a neighbour above or below never meets it |
+| in-cell Via1 | Metal2 of 0.29 × 0.20 um, its M2.c1 end caps across the wire | a horizontal Metal2 on the next track keeps 0.22 um from it |
 | DigiBnd | not drawn | the rules relaxed inside DigiBnd (Cnt.c to 0.05 um) are never used |
 
 The device bands are stated in the template as final numbers. tests/test_template.py derives
@@ -71,8 +73,57 @@ Source and drain contacts sit on tracks only, where the device's Activ encloses 
 Cnt.c (0.07 um) in y. These are the tracks at 0.84 and 1.26 um in the NMOS band and at 2.52 and
 2.94 um in the PMOS band. The track at 2.10 um has no contact window, because a Cont there needs
 Activ down to 2.10 − 0.08 − 0.07 = 1.95 um, and the PMOS band starts at 2.06 um, above even the
-Cont's lower edge at 2.02 um. A gate is contacted on the track at 1.68 um, either over itself or,
-through a GatPoly jog, over the diffusion slot beside it when the gate slot beyond holds no gate.
+Cont's lower edge at 2.02 um.
+
+## Routing layers
+
+Three layers carry the wiring of a cell. Metal1 is the cheapest, GatPoly comes next because of
+its sheet resistance, and Metal2 is the dearest because the block router sees it as an
+obstruction. Metal1 and Metal2 run horizontally on the six tracks and vertically on the slots.
+Metal2 keeps 0.42 um from both rails, so that a cell in the row above or below never meets it.
+A Via1 inside a cell carries Metal1 of 0.29 × 0.21 um (V1.c1 end caps in x, V1.c in y) and
+Metal2 of 0.29 × 0.20 um, with its M2.c1 end caps across the wire. A horizontal Metal2 on the
+next track then keeps 0.42 − 0.10 − 0.10 = 0.22 um from it, within M2.b (0.21 um). With the end
+caps along the wire it would keep only 0.175 um. The kit's maximal deck checks M2.c1 on the two
+sides of a Via1 that are not a corner, so the end caps may lie either way. A Metal1 node that
+only a contact and a Via1 reach has less area than M1.d asks. It is given a pad of
+0.29 × 0.32 um (0.0928 um²), which keeps M1.b from a wire on the next track, or a short wire.
+No signal wire ends on a cell's left or right side.
+
+## Gate contacts and GatPoly
+
+A gate may be contacted wherever the rules allow it, not on one height. The place of a gate
+contact is a node (slot, track) on the gate's own stripe, or on a slot that the net's GatPoly
+reaches. The router derives these places for each placement from the drawn Activ and stripes,
+and it offers only those. A gate contact is a Cont of 0.16 um on a GatPoly pad of 0.30 um
+(Cnt.d on each side) under a Metal1 pad. It is allowed where the following hold.
+
+| rule | what keeps it |
+|---|---|
+| Cnt.e (0.14 um) | the Cont from every Activ, the neighbours' included |
+| Gat.d (0.07 um) | the GatPoly pad from every Activ |
+| Gat.b (0.18 um) | the pad from the stripes of other gate nets, and from the net's own stripes unless it touches them |
+| Cnt.f (0.11 um) | the Cont from the stripes of other gate nets |
+| the cell's edges | the pad keeps half of Gat.b from each side |
+
+Between the bands, the track at 1.68 um always qualifies on a column's own slot. The pad there
+reaches from 1.53 to 1.83 um, 0.09 um above the NMOS band and 0.23 um below the PMOS band. In a
+row that the column leaves without a device, a track qualifies only where the neighbours' Activ
+is narrow or absent. A minimum diffusion break puts the neighbours' Activ 0.105 um from the gate
+slot, so beside a PMOS of the full band (2.06 to 3.30 um) no track of the empty row qualifies.
+Beside a PMOS of 0.84 um at its rail (2.37 to 3.21 um), the track at 2.10 um qualifies and
+2.52 and 2.94 um do not.
+
+GatPoly carries gate nets only, never a source or drain current. It runs vertically on gate
+slots, where it extends a stripe through a row that the column leaves empty, and horizontally
+between the bands and through empty rows. Every piece keeps Gat.a wide, Gat.b from other nets'
+GatPoly and Gat.d from Activ. One net's GatPoly spans at most 8 slots, which is 2.04 um. Between
+the bands GatPoly can only pass from one column to the next where both are of the same gate net,
+or where the gate slot between them is empty, because it would otherwise meet the other net's
+stripe. A pad on the slot next to its own stripe would leave notches of 0.255 − 0.15 − 0.065 =
+0.04 um between pad and stripe. Such a pad is drawn with a run at the pad's full height of
+0.30 um from the stripe, so that no notch is left. A pad two slots away leaves 0.295 um, which
+is clear of Gat.b.
 
 ## Pins
 
@@ -86,11 +137,20 @@ again on the written GDS, apart from the router's own model. A horizontal run of
 steps (1.18 um of Metal1) gives two places at every offset, and so do two runs of three steps
 on different tracks.
 
+Each place must also keep the block router's own Via1 clear. Its Metal1 piece must keep M1.b
+from other nets, and its Metal2 landing must keep M2.b from the cell's own Metal2. The landing is
+taken as 0.29 × 0.29 um, which covers the Metal2 of both Via1_XX and Via1_XY of the platform's
+technology LEF, whichever the block router takes. Note that a landing keeps Metal2 off the next
+tracks as well, because 0.42 − 0.145 − 0.10 = 0.175 um is less than M2.b.
+
 This rule is stricter than the PDK's own cells. By its LEF, pin A of sg13g2_inv_1 is 0.315 um
 wide, so that piece fits on it only where a track falls within a window of 0.025 um. This is a
-reading of the LEF, not a run of the block router. The rule costs area, and entrysync_inv_x1 is
-4 sites (1.92 um) wide where the PDK's sg13g2_inv_1 is 3 sites, in the run of `make` that "CPU
-budget" records.
+reading of the LEF, not a run of the block router. The rule costs area. entrysync_inv_x1 is
+4 sites (1.92 um) wide where the PDK's sg13g2_inv_1 is 3 sites. In 3 sites each pin would need
+two runs of three slot steps across the whole cell, four of the six tracks, and Y's runs on its
+NMOS and PMOS contact tracks would have to be joined through Metal2 under A's runs, where the
+landings of A's places must keep M2.b. Routed in 3 sites, the inverter ends INFEASIBLE with the
+group pin_access:Y at every window margin (tests/test_layout.py keeps it at 4 sites).
 
 ## The tap in every slice
 
