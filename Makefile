@@ -1,28 +1,28 @@
 PYTHON := .venv/bin/python
 VENV := .venv/installed
-CELLS := entrysync_tap entrysync_inv_x1
-# cells with a schematic view only: their layout does not route yet
-SCHEMATIC_CELLS := entrysync_dffr_x1
+CELLS := entrysync_tap entrysync_inv_x1 entrysync_dffr_x1
+# cells in the Liberty and Verilog views; the flop waits for its characterisation
+CHARACTERISED := entrysync_tap entrysync_inv_x1
 export PDK := ihp-sg13g2
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
 endif
 
-CDL := $(CELLS:%=build/cdl/%.cdl) $(SCHEMATIC_CELLS:%=build/cdl/%.cdl)
+CDL := $(CELLS:%=build/cdl/%.cdl)
 SOLUTION := $(CELLS:%=build/layout/%.json)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 # cells with devices are characterised on the netlist that signoff extracts
-EXTRACTED := build/extracted/entrysync_inv_x1.spice
+EXTRACTED := build/extracted/entrysync_inv_x1.spice build/extracted/entrysync_dffr_x1.spice
 LIBS := build/lib/entrysync_typ_1p20V_25C.lib build/lib/entrysync_slow_1p08V_125C.lib
-VERILOG := $(CELLS:%=build/verilog/%.v)
+VERILOG := $(CHARACTERISED:%=build/verilog/%.v)
 CHARACTERISER := $(wildcard entrysync/char/*.py) entrysync/ngspice.py
 SOLVER := $(filter-out entrysync/layout/draw.py entrysync/ngspice.py,$(wildcard entrysync/*.py entrysync/layout/*.py)) \
 	rules/sg13g2.toml template/slice.toml
 DRAWER := entrysync/layout/draw.py entrysync/layout/__main__.py entrysync/layout/grid.py \
 	entrysync/layers.py rules/sg13g2.toml template/slice.toml
 
-.PHONY: all views check test signoff gds draw clean bench-ci print-cells
+.PHONY: all views check test signoff gds draw clean bench-ci print-cells print-characterised
 all: $(VENV) $(CDL) $(SOLUTION) $(GDS) $(LEF) $(LIBS) $(VERILOG)
 
 # venv from the pins of pyproject.toml, made again when that file changes
@@ -50,10 +50,10 @@ build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
 
 # the typical run also writes the Verilog views, whose delays come from its tables
 build/lib/entrysync_typ_1p20V_25C.lib: $(EXTRACTED) $(LEF) $(CHARACTERISER) | $(VENV)
-	$(PYTHON) -m entrysync.char tt $(CELLS) --verilog build/verilog
+	$(PYTHON) -m entrysync.char tt $(CHARACTERISED) --verilog build/verilog
 
 build/lib/entrysync_slow_1p08V_125C.lib: $(EXTRACTED) $(LEF) $(CHARACTERISER) | $(VENV)
-	$(PYTHON) -m entrysync.char ss $(CELLS)
+	$(PYTHON) -m entrysync.char ss $(CHARACTERISED)
 
 $(VERILOG): build/lib/entrysync_typ_1p20V_25C.lib
 	@test -f $@ || { echo "$@ was not written by the typical characterisation"; exit 1; }
@@ -72,7 +72,6 @@ draw: | $(VENV)
 views: all
 	mkdir -p lef
 	for c in $(CELLS); do cp build/cdl/$$c.cdl cells/$$c/$$c.cdl; cp build/lef/$$c.lef lef/$$c.lef; done
-	for c in $(SCHEMATIC_CELLS); do cp build/cdl/$$c.cdl cells/$$c/$$c.cdl; done
 	mkdir -p lib verilog
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
@@ -87,6 +86,9 @@ check: test signoff
 
 print-cells:
 	@echo $(CELLS)
+
+print-characterised:
+	@echo $(CHARACTERISED)
 
 bench-ci: $(VENV)
 	bash tests/bench_ci.sh

@@ -18,13 +18,13 @@ cpu make make all
 # each cell's solve again, alone
 for cell in $(make -s print-cells); do
   cpu "solve $cell" .venv/bin/python -m entrysync.layout solve "$cell"
+  sed -n 's/^step /  step /p' "build/bench-ci.solve-$cell.out"
   .venv/bin/python tests/solve_report.py "build/layout/$cell.json"
 done
 
-# the flop's own layout input and the trial inputs of the stage: timed, their result shown,
-# and the run goes on; keep their files out of build/cdl, because signoff's rebuilt check
-# counts what lies there
-attempts="entrysync_dffr_x1:cells/entrysync_dffr_x1"
+# the trial inputs of the stage: timed, their result shown, and the run goes on; keep their
+# files out of build/cdl, because signoff's rebuilt check counts what lies there
+attempts=""
 for variant in tests/cases/dffr_layout/*/; do
   attempts="$attempts entrysync_dffr_x1:${variant}entrysync_dffr_x1"
 done
@@ -39,7 +39,7 @@ for attempt in $attempts; do
   cpu "$label" bash -c ".venv/bin/python -m entrysync.layout solve $cell --cdl build/attempt/$cell.cdl \
     --config $folder/layout.toml --solution build/attempt/$cell.json; test \$? -le 1"
   if grep -q '^wrote ' "$out"; then
-    echo "  laid out"
+    .venv/bin/python tests/solve_report.py "build/attempt/$cell.json"
   elif grep -q '^entrysync.layout: error: ' "$out"; then
     sed -n 's/^entrysync.layout: error: /  error: /p' "$out"
   else
@@ -50,7 +50,7 @@ done
 
 # each corner's characterisation again, alone
 for corner in tt ss; do
-  cpu "characterise $corner" .venv/bin/python -m entrysync.char "$corner" $(make -s print-cells) \
+  cpu "characterise $corner" .venv/bin/python -m entrysync.char "$corner" $(make -s print-characterised) \
     --out build/bench-char --runs build/bench-char/runs
   sed -n 's/^\(.* transients\)$/  \1/p' "build/bench-ci.characterise-$corner.out"
 done

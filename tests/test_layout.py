@@ -1,4 +1,7 @@
 import json
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as kdb
@@ -359,6 +362,21 @@ def test_a_layout_input_of_another_cell_is_refused():
     other = ROOT / "tests/cases/dffr_layout/reserve_high/entrysync_dffr_x1/layout.toml"
     with pytest.raises(ConfigError, match="layout input of entrysync_dffr_x1, not of entrysync_inv_x1"):
         solve_cell("entrysync_inv_x1", ROOT, cdl, other)
+
+
+def test_the_flop_is_drawn_again_to_the_same_bytes(tmp_path):
+    # solve and draw in another process, with another string hash seed, and compare with make's GDS
+    built = ROOT / "build" / "gds" / "entrysync_dffr_x1.gds"
+    if not built.exists():
+        pytest.fail(f"{built} is not built; run make first")
+    env = dict(os.environ, PYTHONHASHSEED="7")
+    cdl = ROOT / "cells/entrysync_dffr_x1/entrysync_dffr_x1.cdl"
+    for step in (["solve", "entrysync_dffr_x1", "--cdl", str(cdl), "--solution", str(tmp_path / "s.json")],
+                 ["draw", "entrysync_dffr_x1", "--solution", str(tmp_path / "s.json"), "--out", str(tmp_path / "f.gds")]):
+        done = subprocess.run([sys.executable, "-m", "entrysync.layout", *step], cwd=ROOT, env=env,
+                              capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+    assert (tmp_path / "f.gds").read_bytes() == built.read_bytes()
 
 
 def test_same_inputs_give_the_same_gds_bytes(tmp_path):

@@ -4,6 +4,7 @@ import argparse
 import json
 import math
 import sys
+import time
 from pathlib import Path
 
 from ..cdl import CdlError, check_cdl
@@ -39,8 +40,9 @@ def _setup(root: Path):
     return build_grid(rules, template), template, rules
 
 
-def solve_cell(cell: str, root: Path, cdl: Path, config_path: Path | None = None) -> dict:
-    """Place and route one cell; the solution, as the drawing step reads it."""
+def solve_cell(cell: str, root: Path, cdl: Path, config_path: Path | None = None, times: dict | None = None) -> dict:
+    """Place and route one cell; the solution, as the drawing step reads it. The CPU seconds of
+    each step go into times, where given."""
     grid, _, rules = _setup(root)
     config = load_config(config_path or root / "cells" / cell / "layout.toml")
     if config.cell != cell:
@@ -54,12 +56,16 @@ def solve_cell(cell: str, root: Path, cdl: Path, config_path: Path | None = None
     columns = pair_columns(devices)
     max_span = None if config.max_sites is None else max_span_for(config.max_sites, grid)
     pins = [p for p in flat.ports if p not in RAILS]
+    clock = time.process_time()
     placement = place(cell, columns, config.hints, config.place_conflicts, max_span, config.order,
                       grid=grid, pins=pins)
+    placing = time.process_time() - clock
     settings = RouteSettings(config.route_conflicts, config.spare_sites, config.margin,
                              {n: nm(y) for n, y in config.reserve.items()}, config.rounds, config.offset,
                              config.choices)
     routing = route(cell, placement, grid, rules, dict(flat.pininfo), config.hints, settings)
+    if times is not None:
+        times.update({"placement": placing, **routing.times})
     return {
         "cell": cell,
         "physical_only": False,
@@ -138,9 +144,12 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if args.step == "solve":
             cdl = Path(args.cdl or f"build/cdl/{args.cell}.cdl")
-            solution = solve_cell(args.cell, root, cdl, Path(args.config) if args.config else None)
+            times: dict = {}
+            solution = solve_cell(args.cell, root, cdl, Path(args.config) if args.config else None, times)
             solution_path.parent.mkdir(parents=True, exist_ok=True)
             solution_path.write_text(json.dumps(solution, indent=1, sort_keys=True) + "\n")
+            for step, seconds in times.items():
+                print(f"step {step}: {seconds:.1f} CPU-s")
             print(f"wrote {solution_path} ({solution['sites']} sites)")
         else:
             out = Path(args.out or f"build/gds/{args.cell}.gds")

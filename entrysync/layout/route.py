@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import math
+import time
 from collections import deque
 from dataclasses import dataclass, field
 
@@ -95,6 +96,7 @@ class Routing:
     access: dict          # pin net -> sorted list of (track index, x0, x1) of the runs the count used
     activ: dict           # device name -> Activ y-range
     solve: dict
+    times: dict = field(default_factory=dict)   # CPU seconds of each step, never written out
 
 
 @dataclass
@@ -127,12 +129,15 @@ def route(cell: str, placement: Placement, grid: Grid, rules, ports: dict[str, s
     for d in frame.diffusions:
         if _needs_contact(d, frame, signal_pins) and not _free_tracks(d, grid, settings.reserve):
             raise RouteError(f"{cell}: the {d.kind} diffusion of {d.net} at slot {d.slot} has no free contact window")
+    clock = time.process_time()
     model = _Model(cell, frame, grid, signal_pins, hints, offset, nslots, sites, settings, rules, placement)
     model.check_windows()
     model.negotiate()
+    times = {"negotiation": time.process_time() - clock}
     note = f"; window margin {settings.margin} slots"
 
     # choose the most nets whose trees fit together, route the rest around them, and again
+    clock = time.process_time()
     for attempt in range(settings.choices):
         model.build(partial=True)
         solver = solve(model.gm, f"{cell}: routing in {sites} sites, choice {attempt + 1}",
@@ -142,9 +147,14 @@ def route(cell: str, placement: Placement, grid: Grid, rules, ports: dict[str, s
         if not left_out:
             break
         model.reroute(solver, left_out)
+    times["choices"] = time.process_time() - clock
+    clock = time.process_time()
     model.build(partial=False)
     solver = solve(model.gm, f"{cell}: routing in {sites} sites", settings.max_conflicts, limit_note=note)
-    return model.extract(solver)
+    routing = model.extract(solver)
+    times["final choice"] = time.process_time() - clock
+    routing.times = times
+    return routing
 
 
 def _device_right(frame: Frame, grid: Grid, offset: int) -> int:
