@@ -261,10 +261,11 @@ Findings
        reserved Metal1 tracks and D and Q at its edges. A unit test checks the path of each
        shared net before any solve. If the flop does not route with the tracks reserved,
        sync2r and sync3r are laid out flat (the plan, Section 5).
-     - Not built. The flop routes on the widened slice without reserved tracks, but its two
-       trial inputs with CLK and RESET_B on reserved Metal1 tracks still fail (tests/cases/
-       dffr_layout, timed by ``make bench-ci``), so neither the stage nor its composition test
-       exists. Waits under ``entrysync-own:generator:stage``.
+     - Not built. entrysync_dffr_x1 is laid out without reserved tracks. Its two trial
+       inputs with CLK and RESET_B on reserved Metal1 tracks (tests/cases/dffr_layout), run
+       by ``make bench-ci`` ("CPU budget", The flop), still fail, so neither the stage nor its
+       composition test exists, and by the plan sync2r and sync3r are laid out flat. Waits
+       under ``entrysync-own:generator:stage``.
    * - DR-17
      - At least seven flop-sized solves in one CI run (dffr, its determinism copy, rstsync_x2
        and the three flops of togsync) at 3 CPU-minutes each give 21 CPU-minutes against a
@@ -315,8 +316,9 @@ Findings
        Sections 3 and 5).
      - No wire of a routed cell ends on its side: every Metal1 and Metal2 shape keeps half of
        its layer's space from both sides, a constraint of the routing model, and the lef
-       check of ``signoff run`` passes entrysync_inv_x1. The reserved wires and the bridge
-       wait for the stage under ``entrysync-own:generator:stage``.
+       check of ``signoff run`` ("no inner wire ends on a row cell's side") passes
+       entrysync_inv_x1 and entrysync_dffr_x1. The reserved wires and the bridge wait for the
+       stage under ``entrysync-own:generator:stage``.
    * - DR-21
      - Vertical Metal2 straps for CLK and RESET_B cross each bit's horizontal CLK and RESET_B
        Metal2, shorting them eight times in entrysync_sync2r_bank8.

@@ -28,8 +28,9 @@ make check    # unit tests, then signoff run signoff/entrysync.toml
 is missing or older than that file, and then builds the CDL, the layout solution, the GDS and
 the LEF of every cell under build/. It then extracts each cell with devices by `signoff
 extract` and characterises it at tt and ss into the Liberty and Verilog views (see
-"Characterisation"). entrysync_dffr_x1 does not lay out yet, so only its CDL is built, and
-`signoff` measures its metastability rows on the schematic. `make check` runs the unit tests
+"Characterisation"). entrysync_dffr_x1 is laid out and extracted, and `signoff` measures its
+metastability rows on the extracted netlist, but it is not characterised yet, so it is missing
+from the Liberty and Verilog views. `make check` runs the unit tests
 and then `signoff run` on what was just built. The metastability testbench of entrysync_dffr_x1
 and sg13g2_dfrbp_1, which `signoff run` calls at both corners, takes about 12 CPU-minutes of it
 (see "Metastability testbench").

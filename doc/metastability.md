@@ -4,8 +4,8 @@ The bisection testbench measures how fast a flip-flop resolves when data changes
 edge. It finds the data lead time at which the flop is balanced, samples the clock-to-Q delay
 ever closer to that point and fits the time constant τ of each latch. `signoff run` calls it as
 the [[bench]] meta_dffr at each corner, on the netlist of entrysync_dffr_x1 that `signoff`
-extracts, or on the schematic while the flop has no layout. The same code then measures the
-PDK's sg13g2_dfrbp_1 in the same run, so the two flops are compared by one method.
+extracts from its layout. The same code then measures the PDK's sg13g2_dfrbp_1 in the same
+run, so the two flops are compared by one method.
 
 ```
 .venv/bin/python -m entrysync.meta entrysync_dffr_x1 --kit sg13g2_dfrbp_1
@@ -125,8 +125,30 @@ Each of the following stops the testbench with a message, and `signoff` then has
 
 ## Results
 
-Both corners of the schematic of entrysync_dffr_x1 were run by the command above with the
-environment that `signoff` sets, on the tree of commit 507b1c2. The PDK flop was extracted by
+entrysync_dffr_x1 is measured on the netlist that `signoff` extracts from its layout of 29
+sites. The figures below are those that meta_dffr printed in `signoff run signoff/entrysync.toml
+--only spec,faults,rebuilt,lock` on the sources of commit 4d024e9, on 2026-12-20. The PDK flop
+was extracted by `signoff extract` in the same run.
+
+| figure | dffr_x1 tt | dfrbp_1 tt | dffr_x1 ss | dfrbp_1 ss |
+|---|---|---|---|---|
+| τ_m (ps) | 33.18 | 77.26 | 61.46 | 145.06 |
+| τ_s (ps) | 33.14 | 90.90 | 62.38 | 174.73 |
+| T_w (ps) | 126.4 | 36.1 | 144.2 | 52.9 |
+| t_cq,nom (ps) | 175.8 | 169.3 | 317.9 | 286.3 |
+| Δ₀ (ps) | 169.28 | 109.46 | 285.41 | 187.14 |
+| Δ₀ₛ (ps) | 171.90 | 110.48 | 288.66 | 188.91 |
+| reset_q_max_pct | 0.27 | | 0.40 | |
+| τ_loop (ps) | 26.73 | | 49.69 | |
+| tau_agree | 0.806 | | 0.808 | |
+| transients | 65 | 64 | 65 | 64 |
+
+entrysync_dffr_x1 resolves 2.7 times as fast as the PDK flop at tt and 2.8 times at ss, by the
+slower of its two latches against the PDK flop's slower one. Its nominal clock-to-Q is 6.5 ps
+longer at tt and 31.6 ps longer at ss.
+
+Before the flop had a layout, both corners of its schematic were run by the command above with
+the environment that `signoff` sets, on the tree of commit 507b1c2. The PDK flop was extracted by
 `signoff extract`. `signoff run` on the same tree printed the same figures for the rows
 tau_dffr_tt, tau_dffr_ss, reset_hold_dffr and tau_vs_kit on the schematic.
 
@@ -164,6 +186,8 @@ The reset run's highest Q agrees with the schematic testbench of tests/cases/dff
 whose own deck holds RESET_B low with D high and CLK at 1 GHz. Run by `python3 check.py tt` and
 `check.py ss` in that folder, it prints clear_max_pct = 0.20 at tt and 0.30 at ss.
 
-entrysync_dffr_x1 resolves 2.3 times as fast as the PDK flop at tt and 2.4 times at ss. Its T_w
-is four times the PDK flop's, and its balance point Δ₀ lies 46 ps further before the clock at tt.
+On the schematic, entrysync_dffr_x1 resolved 2.3 times as fast as the PDK flop at tt and 2.4
+times at ss, by the masters' τ. Its T_w is four times the PDK flop's on the schematic, and 3.5
+times at tt and 2.7 times at ss on the extracted netlist. Its balance point Δ₀ lies 46 ps further
+before the clock than the PDK flop's at tt on the schematic, and 60 ps on the extracted netlist.
 Neither has been studied yet.
