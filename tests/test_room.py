@@ -191,3 +191,72 @@ def test_the_metal1_area_pad_meets_m1d_alone(grid):
     assert (x1 - x0) * (y1 - y0) >= grid.m1_area
     # and keeps M1.b from a wire on the next track: 0.42 - 0.16 - 0.08 = 0.18 um
     assert grid.tracks[2] - grid.m1_half - y1 >= grid.m1_space
+
+
+# the worst, least and greatest picks, with unequal values in both orders
+
+def test_the_check_names_the_cut_that_exceeds_most(grid):
+    from entrysync.layout.capacity import Cut, check
+    free = {"Metal1": [0], "Metal2": [0]}
+    one = Cut(4, "N1", "N2", ("a", "b", "c"), free, 0)            # 3 nets against 2
+    two = Cut(8, "N3", "N4", ("a", "b", "c", "d"), free, 0)       # 4 nets against 2
+    for cuts in ([one, two], [two, one]):
+        with pytest.raises(CapacityError, match="cut at slot 8 between N3 and N4 has 4 nets"):
+            check("toy", cuts)
+    # of two that exceed alike, the leftmost is named
+    same = Cut(2, "N0", "N1", ("a", "b", "c", "d"), free, 0)
+    for cuts in ([same, two], [two, same]):
+        with pytest.raises(CapacityError, match="cut at slot 2 between N0 and N1"):
+            check("toy", cuts)
+    check("toy", [Cut(2, "N0", "N1", ("a", "b"), free, 0)])
+
+
+def test_a_contact_goes_to_the_rail_for_a_supply_and_inward_for_a_signal(grid):
+    from entrysync.layout.capacity import contact_track
+    n = Device("N", "n", "y", "a", "x", 960, 130)
+    p = Device("P", "p", "y", "a", "x", 1240, 130)
+    assert grid.tracks[contact_track("VSS", "n", [n], grid)] == 840
+    assert grid.tracks[contact_track("y", "n", [n], grid)] == 1260
+    assert grid.tracks[contact_track("VDD", "p", [p], grid)] == 2940
+    assert grid.tracks[contact_track("y", "p", [p], grid)] == 2520
+    # where two devices share the slot, only the windows inside both Activs count, in either order
+    narrow = Device("M", "n", "y", "b", "VSS", 500, 130)
+    for devices in ([n, narrow], [narrow, n]):
+        assert grid.tracks[contact_track("y", "n", devices, grid)] == 840
+
+
+def negotiator_of(grid, runs, shadows):
+    from entrysync.layout.candidates import NetGrid, Negotiator
+    net = NetGrid("p", set(), set(), [], runs=runs, shadows=shadows)
+    return Negotiator([net], grid, RULES, 1), net
+
+
+def test_the_least_crowded_access_runs_are_tried_first(grid):
+    from entrysync.layout import candidates
+    assert (candidates.NEAREST_RUNS, candidates.CROWD_RUNS) == (8, 8)
+    runs = [(frozenset({("u1", k, 1)}),) for k in range(30)]
+    negotiator, net = negotiator_of(grid, runs, {r: frozenset() for r in runs})
+    # the 8 nearest always, and the 8 least crowded: the farthest when the rest are crowded, the
+    # next 8 when only the nearest are
+    for crowded, expect in ((range(0, 22), list(range(8)) + list(range(22, 30))), (range(0, 8), list(range(16)))):
+        occ = {("u1", k, 1): 3 for k in crowded}
+        assert negotiator._least_crowded(net, occ) == [runs[i] for i in expect]
+
+
+def test_a_stub_takes_the_least_crowded_side(grid):
+    from entrysync.layout.candidates import NetGrid, Negotiator
+    nodes = {(k, t) for k in range(8) for t in range(6)}
+    net = NetGrid("n", nodes, set(), [])
+    negotiator = Negotiator([net], grid, RULES, 1)
+    # a node at (4, 2) that only a via reaches: its area pad, unless that is crowded, then the
+    # wire up or down, whichever is less crowded
+    up, down = {("v1", 4, 2): 5, ("u1", 4, 3): 5}, {("v1", 4, 1): 5, ("u1", 4, 1): 5}
+    for crowded, expect in (({("a1", 4, 2): 5, **down}, ("v1", 4, 2)), ({("a1", 4, 2): 5, **up}, ("v1", 4, 1))):
+        elements = {("u1", 4, 2), ("via", 4, 2)}
+        occ = dict(crowded)
+        occ.update({("h1", 3, 2): 9, ("h1", 4, 2): 9, ("u1", 3, 2): 9, ("u1", 5, 2): 9})
+        negotiator._stub(net, elements, occ, 1.0)
+        assert expect in elements, (crowded, sorted(elements))
+    elements = {("u1", 4, 2), ("via", 4, 2)}
+    negotiator._stub(net, elements, {}, 1.0)
+    assert ("a1", 4, 2) in elements
