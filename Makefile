@@ -17,12 +17,12 @@ EXTRACTED := build/extracted/entrysync_inv_x1.spice build/extracted/entrysync_df
 LIBS := build/lib/entrysync_typ_1p20V_25C.lib build/lib/entrysync_slow_1p08V_125C.lib
 VERILOG := $(CHARACTERISED:%=build/verilog/%.v)
 CHARACTERISER := $(wildcard entrysync/char/*.py) entrysync/ngspice.py
-SOLVER := $(filter-out entrysync/layout/draw.py entrysync/ngspice.py,$(wildcard entrysync/*.py entrysync/layout/*.py)) \
+SOLVER := $(filter-out entrysync/layout/draw.py entrysync/ngspice.py entrysync/klvs.py,$(wildcard entrysync/*.py entrysync/layout/*.py)) \
 	rules/sg13g2.toml template/slice.toml
 DRAWER := entrysync/layout/draw.py entrysync/layout/__main__.py entrysync/layout/grid.py \
 	entrysync/layers.py rules/sg13g2.toml template/slice.toml
 
-.PHONY: all views check test signoff gds draw clean bench-ci print-cells print-characterised
+.PHONY: all views check test klvs signoff gds draw clean bench-ci print-cells print-characterised
 all: $(VENV) $(CDL) $(SOLUTION) $(GDS) $(LEF) $(LIBS) $(VERILOG)
 
 # venv from the pins of pyproject.toml, made again when that file changes
@@ -82,7 +82,16 @@ test: all
 signoff: all
 	signoff run signoff/entrysync.toml
 
-check: test signoff
+# the PDK's KLayout LVS on every cell with a layout; a listed miss must keep failing
+# entrysync_tap: the deck keeps no circuit of a cell with no device (signoff/pending)
+KLVS_MISSES := entrysync_tap
+klvs: all
+	@for c in $(filter-out $(KLVS_MISSES),$(CELLS)); do $(PYTHON) -m entrysync.klvs $$c || exit 1; done
+	@for c in $(KLVS_MISSES); do \
+	  if $(PYTHON) -m entrysync.klvs $$c 2>/dev/null; then echo "$$c matches now: take it off KLVS_MISSES and signoff/pending"; exit 1; \
+	  else echo "$$c: a listed miss (signoff/pending)"; fi; done
+
+check: test klvs signoff
 
 print-cells:
 	@echo $(CELLS)

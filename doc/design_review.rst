@@ -198,11 +198,15 @@ Findings
      - klvs.py reads the .lvsdb through klayout.db.LayoutVsSchematic. The missing flag is
        written down plainly, and a test shows that the default leaves ties out of the
        comparison (the plan, Section 12).
-     - "The entrysync slice template", section "The PDK's KLayout LVS deck", gives the
-       behaviour of the deck as run on entrysync_inv_x1. It exits 0 on "Netlists don't
-       match" and 2 on the unknown flag, and it leaves ties out by default. The reader of the
-       .lvsdb waits under ``entrysync-own:klvs``. Half answered, because the behaviour is
-       written down and klvs.py waits.
+     - entrysync/klvs.py takes its verdict from the .lvsdb alone. tests/test_klvs.py
+       passes entrysync_inv_x1, whose slice holds eight tie contacts against a CDL with no
+       tie device, and fails it against a CDL in subcircuit form, one with no device, one
+       with two ports swapped and one with a wider device, and on a missing, empty,
+       truncated and garbled .lvsdb. ``make klvs`` in CI passes entrysync_inv_x1 and
+       entrysync_dffr_x1, and ``signoff run`` catches the fault lvs_subckt_form. "The
+       entrysync slice template", section "The PDK's KLayout LVS", gives the deck's
+       behaviour. entrysync_tap, which the deck cannot compare, stands under
+       ``entrysync-own:klvs:entrysync_tap``.
    * - R2-1
      - The slave's slope is sampled around the master's balance point Δ₀, but the slave has
        its own. If that lies 0.04 ps from Δ₀, the fit gives τ_s near a sixth of its true

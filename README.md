@@ -21,7 +21,7 @@ signed off. SIGNOFF OPEN means that every failure stands on the pending list, si
 
 ```
 make          # make .venv from pyproject.toml if needed, then build every cell under build/
-make check    # unit tests, then signoff run signoff/entrysync.toml
+make check    # unit tests, the PDK's KLayout LVS (make klvs), then signoff run signoff/entrysync.toml
 ```
 
 `make` creates the virtual environment .venv with the pinned packages of pyproject.toml when it
@@ -30,8 +30,9 @@ the LEF of every cell under build/. It then extracts each cell with devices by `
 extract` and characterises it at tt and ss into the Liberty and Verilog views (see
 "Characterisation"). entrysync_dffr_x1 is laid out and extracted, and `signoff` measures its
 metastability rows on the extracted netlist, but it is not characterised yet, so it is missing
-from the Liberty and Verilog views. `make check` runs the unit tests
-and then `signoff run` on what was just built. The metastability testbench of entrysync_dffr_x1
+from the Liberty and Verilog views. `make check` runs the unit tests, then the PDK's own KLayout
+LVS on every cell (`make klvs`, see "The entrysync slice template"), and then `signoff run` on
+what was just built. The metastability testbench of entrysync_dffr_x1
 and sg13g2_dfrbp_1, which `signoff run` calls at both corners, takes about 12 CPU-minutes of it
 (see "Metastability testbench").
 

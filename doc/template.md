@@ -172,28 +172,59 @@ entrysync_tap with those of every PDK cell of the same size, in all eight orient
 moving each to the origin. entrysync_tap differs from each of them. sg13g2_fill_1, for one,
 carries an Activ filler and a GatPoly piece.
 
-## The PDK's KLayout LVS deck
+## The PDK's KLayout LVS
 
-The project's own second LVS run with the PDK's run_lvs.py is not built yet and waits in
-signoff/pending under entrysync-own:klvs. When it is built, it must not read the script's exit
-code as the verdict ("Design review findings", DR-15). The table gives the behaviour of the deck,
-run on build/gds/entrysync_inv_x1.gds on 2026-12-19 with `--combine_devices` by the command
-below it.
-
-| reference netlist | what run_lvs.py printed | exit code |
-|---|---|---|
-| the CDL of the cdl writer (M lines) | `Congratulations! Netlists match.` | 0 |
-| the same CDL with `XMN0`, `XMP0` (subcircuit form) | `Netlists don't match`, `Errors 1` | 0 |
-| the CDL of the cdl writer, with `--disable_tap_extraction` | `run_lvs.py: error: unrecognized arguments: --disable_tap_extraction` | 2 |
+Every cell with a layout is also held to the PDK's own KLayout LVS deck, apart from `signoff`'s
+lvs check, which runs Magic and netgen. `make klvs`, part of `make check`, runs it on each cell
+in a run folder of its own under build/klvs.
 
 ```
-python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py \
-  --layout=entrysync_inv_x1.gds --netlist=entrysync_inv_x1.cdl \
-  --topcell=entrysync_inv_x1 --run_dir=lvs --combine_devices
+python -m entrysync.klvs CELL [--gds G] [--cdl C] [--runs build/klvs]
 ```
 
-The first row also shows that the default leaves the ties out of the comparison. The slice
-holds four entrysync_tap instances with eight tie contacts, and it matches a reference with no
-tie device. The `--help` of this PDK version lists no --disable_tap_extraction option, and the
-run adds the flag as soon as it does. The cdl writer refuses a CDL in subcircuit form before any
-LVS sees it (tests/test_cdl.py).
+The command runs $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py with
+`--combine_devices`, and with `--disable_tap_extraction` as soon as the script's `--help` lists
+it. This PDK version lists no such option and refuses it. The script's exit code tells only of
+a crash, because it exits 0 on a mismatch ("Design review findings", DR-15). The verdict comes
+from the .lvsdb that the script leaves, read with klayout.db.LayoutVsSchematic. A cell passes
+only when all of the following hold, checked in this order.
+
+| condition | reason printed otherwise |
+|---|---|
+| the .lvsdb exists, is not empty and reads | `no .lvsdb ...`, `unreadable .lvsdb ...` |
+| the schematic holds the top circuit | `the schematic holds no circuit CELL` |
+| the top circuit has every port of the CDL | `the schematic's CELL lacks the port(s) ...` |
+| a cell with logic has a device in it | `the schematic's CELL holds no device, so it reads as empty` |
+| every circuit pair of the cross-reference matches | `the netlists do not match: ...` |
+| each port lies on the layout net that a label of its name names | `the schematic's port P lies on the layout net N` |
+
+The last condition is there because the deck compares by topology alone. An inverter whose CDL
+has the nets of A and Y swapped in its devices matches in the deck. A cell that fails prints one
+line starting with `entrysync.klvs: error:`, and the command exits with 1.
+
+The table gives the behaviour of the deck, run with `--combine_devices` on
+build/gds/entrysync_inv_x1.gds and entrysync_tap.gds by the tests of tests/test_klvs.py and by
+`make klvs` on 2026-12-20, with the CDLs of tests/cases/klvs.
+
+| layout and reference netlist | what run_lvs.py printed, and exit code | the .lvsdb | verdict |
+|---|---|---|---|
+| entrysync_inv_x1, its CDL (M lines) | `Netlists match`, 0 | the inverter on both sides, matched | pass |
+| the same, the nets of A and Y swapped | `Netlists match`, 0 | matched by topology | fail, port Y on net A |
+| the same, the NMOS 0.75 um wide for 0.74 um | `Netlists don't match`, 0 | no match | fail |
+| the same in subcircuit form (X lines) | `Netlists don't match`, 0 | no circuit on the schematic side | fail, no circuit |
+| the same ports with no device | `Netlists don't match`, 0 | no circuit on the schematic side | fail, no circuit |
+| entrysync_tap, its CDL (ports, no device) | `Netlists don't match`, 0 | no circuit on either side | fail, a listed miss |
+| entrysync_inv_x1 with `--disable_tap_extraction` | `unrecognized arguments`, 2 | none | not run |
+
+The rule decks set no tolerance for sg13_lv_nmos and sg13_lv_pmos, so widths must agree
+exactly. A width 1 nm wider already fails. Their custom_devices.lvs gives a tolerance of 5 % to
+inductors and of 1 % to the area and perimeter of one other class only.
+
+The first row also shows that the default leaves the ties out of the comparison. The slice holds
+four entrysync_tap instances with eight tie contacts, and it matches a reference with no tie
+device. entrysync_tap cannot be compared at all, because the deck keeps no circuit of a cell
+with no device on either side, with `--top_lvl_pins` or `--no_simplify` as well. Its verdict
+stands as a listed miss on signoff/pending, and `make klvs` fails if it ever passes, so that
+the row is taken off. `signoff`'s lvs check passes entrysync_tap. The cdl writer refuses a CDL
+in subcircuit form before any LVS sees it (tests/test_cdl.py), and the fault lvs_subckt_form
+of the sign-off configuration writes one into a copy to show that this check fails on it.
