@@ -64,9 +64,9 @@ kept in tests/fixtures/. Each is committed. Note that .gitignore hides files end
 files are never committed, so a test that needs a layout draws it with klayout.db into a
 temporary folder.
 
-A planted fault is a patch in tests/faults/ that is applied to a copy of the project by a
-[[fault]] entry of the sign-off configuration. The first lines of the patch say that it is a
-deliberate test bug and what it breaks. Its build remakes only what the patch touches.
+A planted fault is a patch or a script in tests/faults/ that a [[fault]] entry of the sign-off
+configuration applies to a copy of the project. The first lines of the patch or script say that
+it is a deliberate test bug and what it breaks. Its build remakes only what the fault touches.
 
 ## Generated files
 
