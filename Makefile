@@ -22,7 +22,7 @@ SOLVER := $(filter-out entrysync/layout/draw.py entrysync/ngspice.py entrysync/k
 DRAWER := entrysync/layout/draw.py entrysync/layout/__main__.py entrysync/layout/grid.py \
 	entrysync/layers.py rules/sg13g2.toml template/slice.toml
 
-.PHONY: all views check test klvs signoff gds draw clean bench-ci print-cells print-characterised
+.PHONY: all views check test klvs signoff block gds draw clean bench-ci print-cells print-characterised
 all: $(VENV) $(CDL) $(SOLUTION) $(GDS) $(LEF) $(LIBS) $(VERILOG)
 
 # venv from the pins of pyproject.toml, made again when that file changes
@@ -76,11 +76,37 @@ views: all
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
 
-test: all
+test: all block
 	$(PYTHON) -m pytest -q
 
-signoff: all
+signoff: all block
 	signoff run signoff/entrysync.toml
+
+# the cdc_demo block: one flow run from a clean folder, with the seed of block/config.mk and
+# every core that the machine gives; a cell with no Liberty yet comes in as a black box, and
+# TMPDIR stays short, because yosys-abc hangs under a long one
+BLOCK_RESULTS := build/block/results/ihp-sg13g2/cdc_demo/base
+BLOCK_GDS := $(BLOCK_RESULTS)/6_final.gds
+block: build/block/instances.txt build/block/antenna.txt
+
+$(BLOCK_GDS): $(wildcard block/*) $(CDL) $(GDS) $(LEF) $(LIBS) entrysync/block.py | $(VENV)
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set: it must name OpenROAD-flow-scripts' flow folder"; exit 1; }
+	rm -rf build/block
+	$(PYTHON) -m entrysync.block blackbox $(CELLS) --out build/block/blackbox.v
+	cd build/block && TMPDIR=/tmp ENTRYSYNC_CELLS="$(CELLS)" $(MAKE) -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block > flow.out 2>&1 \
+	  || { tail -30 flow.out; echo "the flow failed; see build/block/flow.out"; exit 1; }
+	tail -24 build/block/flow.out
+
+build/block/instances.txt: $(BLOCK_GDS) signoff/entrysync.toml entrysync/block.py | $(VENV)
+	$(PYTHON) -m entrysync.block check $(BLOCK_RESULTS)/6_final_all.v > $@.tmp
+	mv $@.tmp $@
+	cat $@
+
+build/block/antenna.txt: $(BLOCK_GDS) entrysync/antenna.py | $(VENV)
+	$(PYTHON) -m entrysync.antenna $(BLOCK_GDS) --top cdc_demo --runs build/block/antenna > $@.tmp
+	mv $@.tmp $@
+	cat $@
 
 # the PDK's KLayout LVS on every cell with a layout; a listed miss must keep failing
 # entrysync_tap: the deck keeps no circuit of a cell with no device (signoff/pending)
@@ -91,7 +117,7 @@ klvs: all
 	  if $(PYTHON) -m entrysync.klvs $$c 2>/dev/null; then echo "$$c matches now: take it off KLVS_MISSES and signoff/pending"; exit 1; \
 	  else echo "$$c: a listed miss (signoff/pending)"; fi; done
 
-check: test klvs signoff
+check: block test klvs signoff
 
 print-cells:
 	@echo $(CELLS)

@@ -15,6 +15,15 @@ rm -rf build && mkdir -p build
 echo "commit $(git rev-parse --short HEAD)$(git diff --quiet || echo ' (with uncommitted changes)'), $(date -u +%Y-%m-%d)"
 cpu make make all
 
+# the block's flow, with each step's own CPU time from its log and the router's last count
+cpu "make block" make block
+for log in build/block/logs/ihp-sg13g2/cdc_demo/base/[0-9]*.log; do
+  awk -v step="$(basename "$log" .log)" '/CPU time: user/ {
+      for (i = 1; i < NF; i++) { if ($i == "user") cpu += $(i + 1); if ($i == "sys") cpu += $(i + 1) } }
+    END { if (cpu >= 1) printf "  step %-24s %6.1f CPU-s\n", step, cpu }' "$log"
+done
+grep 'DRT-0199' build/block/logs/ihp-sg13g2/cdc_demo/base/5_2_route.log | tail -1 | sed 's/^.*Number/  router: number/'
+
 # each cell's solve again, alone
 for cell in $(make -s print-cells); do
   cpu "solve $cell" .venv/bin/python -m entrysync.layout solve "$cell"

@@ -1,14 +1,19 @@
 import re
+from collections import Counter
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
+from entrysync.antenna import AntennaError, run_deck, violations
 from entrysync.cdl import check_cdl
 from entrysync.layout.grid import build_grid
 from entrysync.rules import load_rules
 from entrysync.template import load_template
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "antenna"
+FIXTURE = ROOT / "tests" / "fixtures" / "antenna" / "cdc_demo_antenna.lyrdb"
 
 
 def pin_figure(lef: str, pin: str, keyword: str) -> float:
@@ -39,3 +44,53 @@ def test_inv_x1_antenna_figures_match_the_schematic():
         pin_figure(lef, "A", "ANTENNADIFFAREA")
     with pytest.raises(AssertionError):
         pin_figure(lef, "Y", "ANTENNAGATEAREA")
+
+
+# the reader of the kit's antenna reports
+
+def test_a_report_with_no_violation_passes():
+    assert violations(FIXTURE, "cdc_demo") == Counter()
+
+
+def test_a_report_with_one_violation_fails():
+    assert violations(CASES / "one_violation.lyrdb", "cdc_demo") == Counter({"Ant.b_Metal2": 1})
+
+
+def test_a_missing_empty_or_garbled_report_fails():
+    cases = {"absent.lyrdb": "no antenna report",
+             "empty.lyrdb": "is empty",
+             "truncated.lyrdb": "cannot parse the antenna report",
+             "not_a_report.lyrdb": "is no KLayout report database",
+             "other_deck.lyrdb": "lists no antenna rule, so no antenna check ran",
+             "no_items.lyrdb": "has no <items> section",
+             "unknown_rule.lyrdb": "holds an item under 'M2.a', which is no rule of the report"}
+    for case, message in cases.items():
+        with pytest.raises(AntennaError, match=re.escape(message)):
+            violations(CASES / case, "cdc_demo")
+
+
+def test_a_report_of_another_top_cell_fails():
+    with pytest.raises(AntennaError, match="checked the top cell cdc_demo, not nokit_top"):
+        violations(FIXTURE, "nokit_top")
+
+
+def draw_gate(path: Path, plate_um: float) -> Path:
+    """A gate whose GatPoly runs on to a square plate on field oxide."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("probe")
+    for layer, box in (((1, 0), (0.0, 0.0, 1.0, 0.5)), ((5, 0), (0.435, -0.2, 0.565, 0.7)),
+                       ((5, 0), (0.0, 0.7, plate_um, 0.7 + plate_um))):
+        top.shapes(layout.layer(*layer)).insert(kdb.DBox(*box))
+    layout.write(str(path))
+    return path
+
+
+def test_the_kit_deck_finds_a_gate_on_a_large_plate(tmp_path):
+    # 25 um2 of GatPoly on field over a 0.065 um2 gate, against Ant.a's ratio of 200
+    report = run_deck(draw_gate(tmp_path / "plate.gds", 5.0), "probe", tmp_path / "large")
+    assert set(violations(report, "probe")) == {"Ant.a"}
+
+    # 1 um2 is within the ratio
+    report = run_deck(draw_gate(tmp_path / "small.gds", 1.0), "probe", tmp_path / "small")
+    assert violations(report, "probe") == Counter()

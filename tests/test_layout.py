@@ -428,3 +428,40 @@ def test_a_tap_that_differs_in_one_label_is_caught(tmp_path):
     alone = kdb.Layout()
     alone.read(str(ROOT / "build/gds/entrysync_tap.gds"))
     assert tap_shapes(layout) != tap_shapes(alone)
+
+
+# pSD.c at a slice's open side edges
+
+def psd_c_breaches(path: Path, cell: str) -> list[str]:
+    """Where the slice's own pSD encloses its PMOS Activ by less than pSD.c (0.18 um)."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.cell(cell)
+    nwell = kdb.Region(top.begin_shapes_rec(layout.layer(31, 0)))
+    psd = kdb.Region(top.begin_shapes_rec(layout.layer(14, 0))).merged()
+    pmos = (kdb.Region(top.begin_shapes_rec(layout.layer(1, 0))) & psd & nwell).merged()
+    return [str(pair.to_dtype(layout.dbu)) for pair in pmos.enclosed_check(psd, 180).each()]
+
+
+def test_the_flop_keeps_psd_c_at_its_sides():
+    assert psd_c_breaches(ROOT / "build/gds/entrysync_dffr_x1.gds", "entrysync_dffr_x1") == []
+
+
+def test_psd_c_is_held_to_its_limit(tmp_path):
+    # PMOS Activ from x = 0.18 and 0.175 um, pSD from x = 0
+    for left, breaches in ((180, 0), (175, 1)):
+        layout = kdb.Layout()
+        layout.dbu = 0.001
+        top = layout.create_cell("probe")
+        top.shapes(layout.layer(31, 0)).insert(kdb.Box(-240, 1750, 2000, 4170))
+        top.shapes(layout.layer(14, 0)).insert(kdb.Box(0, 1760, 2000, 3600))
+        top.shapes(layout.layer(1, 0)).insert(kdb.Box(left, 2180, 1500, 3300))
+        layout.write(str(tmp_path / f"{left}.gds"))
+        assert len(psd_c_breaches(tmp_path / f"{left}.gds", "probe")) == breaches, left
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the inverter's PMOS starts 0.105 um "
+                   "inside its left edge, so pSD encloses it by 0.175 um where nothing abuts "
+                   "(entrysync-own:generator:psd_edge)")
+def test_the_inverter_keeps_psd_c_at_its_sides():
+    assert psd_c_breaches(ROOT / "build/gds/entrysync_inv_x1.gds", "entrysync_inv_x1") == []

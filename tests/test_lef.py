@@ -248,6 +248,19 @@ def test_metal2_joins_the_net_through_via1(tmp_path):
     assert "    LAYER Metal2 ;\n      " + rect_line((0.10, 2.90, 0.30, 3.30)) in obs(lef)
 
 
+def test_via1_goes_with_its_net_or_into_the_obstructions(tmp_path):
+    # one via under Y's metal2 strap, one under a loose metal2 piece
+    spec = toy_inv()
+    spec["Via1"] = [(0.89, 2.20, 1.08, 2.39), (0.105, 3.005, 0.295, 3.195)]
+    spec["Metal1"] = spec["Metal1"] + [(0.05, 2.95, 0.35, 3.25)]
+    spec["Metal2"] = [(0.80, 2.15, 1.40, 2.44), (0.10, 2.90, 0.30, 3.30)]
+    spec["labels"] = [lb for lb in spec["labels"] if lb[0] != "Y"] + [("Y", "Metal2", 1.30, 2.30)]
+    lef = lef_of(tmp_path, spec)
+    assert "      LAYER Via1 ;\n        " + rect_line((0.89, 2.20, 1.08, 2.39)) in pins(lef)["Y"]
+    assert "    LAYER Via1 ;\n      " + rect_line((0.105, 3.005, 0.295, 3.195)) in obs(lef)
+    assert "LAYER Via1" not in pins(lef)["A"]
+
+
 def test_rails_only_cell_is_welltap(tmp_path):
     lef = lef_of(tmp_path, toy_tap(), cell=TAP)
     assert "  CLASS CORE WELLTAP ;\n" in lef

@@ -312,6 +312,7 @@ def pin_lines(port: Port, conn: Connectivity, net: kdb.Net) -> list[str]:
             out.append(f"      ANTENNAGATEAREA {um2(gate)} LAYER Metal1 ;")
     out.append("    PORT")
     out += layer_lines([("Metal1", conn.shapes(net, conn.metal1)),
+                        ("Via1", conn.shapes(net, conn.via1)),
                         ("Metal2", conn.shapes(net, conn.metal2))], "      ", f"pin {port.name}")
     out += ["    END", f"  END {port.name}"]
     return out
@@ -344,15 +345,16 @@ def write_lef(gds_path: str | Path, cdl_path: str | Path, cell: str) -> str:
     ]
 
     # pins
-    owned1, owned2 = kdb.Region(), kdb.Region()
+    owned1, owned_via, owned2 = kdb.Region(), kdb.Region(), kdb.Region()
     for port in ports:
         out += pin_lines(port, conn, nets[port.name])
         owned1 += conn.shapes(nets[port.name], conn.metal1)
+        owned_via += conn.shapes(nets[port.name], conn.via1)
         owned2 += conn.shapes(nets[port.name], conn.metal2)
 
-    # obstructions
-    obs = layer_lines([("Metal1", conn.metal1 - owned1), ("Metal2", conn.metal2 - owned2)],
-                      "    ", "OBS")
+    # obstructions, with the cuts, so the block router keeps its own Via1 clear of them
+    obs = layer_lines([("Metal1", conn.metal1 - owned1), ("Via1", conn.via1 - owned_via),
+                       ("Metal2", conn.metal2 - owned2)], "    ", "OBS")
     if obs:
         out += ["  OBS", *obs, "  END"]
     out += [f"END {cell}", "", "END LIBRARY"]

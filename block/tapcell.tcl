@@ -1,0 +1,2 @@
+cut_rows
+tapcell -distance 20 -tapcell_master entrysync_tap

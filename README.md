@@ -11,7 +11,8 @@ kept beside the project, and the slice is described in "The entrysync slice temp
 
 The IHP SG13G2 PDK must be installed under `$PDK_ROOT`, the folder that holds `ihp-sg13g2`. The
 project also needs Python 3.11 or newer with `venv`, and KLayout, Magic, Netgen and ngspice,
-which it uses through `signoff`.
+which it uses through `signoff`. The demonstration block needs OpenROAD-flow-scripts with its
+ihp-sg13g2 platform, whose flow folder `$FLOW_HOME` must name.
 
 **`signoff`** is the sign-off command of the machine, and it is the project's sign-off. The
 project builds and `signoff run` judges. Only a run whose last line is **SIGNOFF PASS** is
@@ -21,7 +22,8 @@ signed off. SIGNOFF OPEN means that every failure stands on the pending list, si
 
 ```
 make          # make .venv from pyproject.toml if needed, then build every cell under build/
-make check    # unit tests, the PDK's KLayout LVS (make klvs), then signoff run signoff/entrysync.toml
+make block    # place and route the cdc_demo block with OpenROAD-flow-scripts under build/block/
+make check    # the block, unit tests, the PDK's KLayout LVS (make klvs), then signoff run signoff/entrysync.toml
 ```
 
 `make` creates the virtual environment .venv with the pinned packages of pyproject.toml when it
@@ -30,9 +32,11 @@ the LEF of every cell under build/. It then extracts each cell with devices by `
 extract` and characterises it at tt and ss into the Liberty and Verilog views (see
 "Characterisation"). entrysync_dffr_x1 is laid out and extracted, and `signoff` measures its
 metastability rows on the extracted netlist, but it is not characterised yet, so it is missing
-from the Liberty and Verilog views. `make check` runs the unit tests, then the PDK's own KLayout
-LVS on every cell (`make klvs`, see "The entrysync slice template"), and then `signoff run` on
-what was just built. The metastability testbench of entrysync_dffr_x1
+from the Liberty and Verilog views. `make block` places and routes cdc_demo, a small
+clock-domain crossing that uses every row cell beside the PDK's logic, and reads its netlist and
+its antenna report (see "The cdc_demo block"). `make check` builds the block, runs the unit
+tests, then the PDK's own KLayout LVS on every cell (`make klvs`, see "The entrysync slice
+template"), and then `signoff run` on what was just built. The metastability testbench of entrysync_dffr_x1
 and sg13g2_dfrbp_1, which `signoff run` calls at both corners, takes about 12 CPU-minutes of it
 (see "Metastability testbench").
 
@@ -53,9 +57,10 @@ CI runs `bash .ci/run`. It installs with apt the system packages that a fresh ma
 | rules/sg13g2.toml | the rule table, every rule value the generator uses, by the PDK's rule name |
 | template/slice.toml | the slice template with height, rails, wells, implants, ties, bands, tracks and pins |
 | cells/CELL/ | CELL.sp (schematic source), CELL.cdl (generated, committed) and layout.toml (generator input) |
-| entrysync/ | netlist reader, CDL writer, rule table and template, with layout/ (placer, router, writer), views/ (LEF), char/ (characteriser, Liberty and Verilog writers) and meta/ (metastability testbench) |
+| block/ | the cdc_demo block for OpenROAD-flow-scripts: Verilog, SDC, config.mk and the flow's Tcl hooks |
+| entrysync/ | netlist reader, CDL writer, rule table and template, block.py (the block's instance check and black boxes), antenna.py (the antenna report reader), with layout/ (placer, router, writer), views/ (LEF), char/ (characteriser, Liberty and Verilog writers) and meta/ (metastability testbench) |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views |
 | signoff/ | entrysync.toml (configuration), entrysync.limits.toml (locked specification) and pending |
 | tests/ | pytest tests, with cases/ (inputs written here), faults/ (planted bugs) and fixtures/ (files from elsewhere) |
-| doc/ | template.md, generator.md, characterisation.md, metastability.md, budget.md and design_review.rst |
+| doc/ | template.md, generator.md, characterisation.md, metastability.md, block.md, budget.md and design_review.rst |
 | DEVELOPERS.md | how code, documents and tests are written here |

@@ -1,0 +1,150 @@
+# The cdc_demo block
+
+cdc_demo is a small clock-domain crossing that is placed and routed by OpenROAD-flow-scripts
+on the ihp-sg13g2 platform. Its purpose is to show that the entrysync row cells route in a real
+block beside the PDK's sg13g2_stdcell logic, and to give `signoff` the block that its `routed`
+check judges. The configuration is kept in block/, and the flow writes everything under
+build/block/, which is never committed.
+
+## The design
+
+Domain A counts in binary and in Gray code on clk_a. The Gray count crosses into domain B
+through a two-stage synchroniser for each bit, made of entrysync_dffr_x1. Domain B decodes the
+synchronised Gray count back to binary and counts the steps that it sees. Each domain has a
+reset synchroniser of two entrysync_dffr_x1, whose D input is tied high and whose RESET_B is the
+domain's reset input inverted by an entrysync_inv_x1. The synchronised reset clears the kit
+flip-flops of its domain. The counters and the decoder are synthesised from the PDK's cells.
+
+| port | direction | domain | function |
+|---|---|---|---|
+| clk_a | input | A | clock of domain A, 5 ns in the SDC |
+| rst_a | input | A | reset of domain A, asserted high, asynchronous |
+| enable_a | input | A | the counter of domain A counts while it is high |
+| count_a[3:0] | output | A | binary count of domain A |
+| clk_b | input | B | clock of domain B, 7 ns in the SDC |
+| rst_b | input | B | reset of domain B, asserted high, asynchronous |
+| pointer_b[3:0] | output | B | the count of domain A, synchronised and decoded |
+| count_b[3:0] | output | B | the number of steps of pointer_b, modulo 16 |
+
+The two clocks are declared asynchronous to each other, so the crossing itself is not timed.
+
+The entrysync cells are instantiated by name in block/cdc_demo.v. Synthesis never chooses them,
+because they are on the flow's DONT_USE_CELLS list.
+
+| instances | cell | role |
+|---|---|---|
+| reset_a_inv, reset_b_inv | entrysync_inv_x1 | invert each reset input to RESET_B |
+| reset_a_first, reset_a_second, reset_b_first, reset_b_second | entrysync_dffr_x1 | reset synchroniser of each domain |
+| cross_first0 … cross_first3, cross_second0 … cross_second3 | entrysync_dffr_x1 | the two synchroniser stages of each Gray bit |
+| TAP_TAPCELL_ROW_* | entrysync_tap | inserted by the tap step, at least one in every row |
+
+## The flow
+
+block/config.mk sets the design for the flow, and the Tcl files beside it are hooks that the
+flow sources before or after its steps.
+
+| item | value | note |
+|---|---|---|
+| die | 93.12 um × 94.50 um | the platform's power ring takes 16.5 um outside the core |
+| core | 57.60 um × 56.70 um, 15 rows of 120 CoreSite sites | the platform's TopMetal1 straps need a core at least 53.6 um wide (PDN-0185) |
+| power grid | the platform's own | Metal1 rails, TopMetal1 and TopMetal2 straps and ring |
+| pins | top and bottom edges | the left and right edges are left clear of the rails' via stacks |
+| taps | entrysync_tap, `tapcell -distance 20` | at least one in every row |
+| fill | sg13g2_fill_1 and sg13g2_fill_2 | the decap cells are left out, because they are reported to break M1.b |
+| placement density | 0.70 | |
+| seed | OR_SEED = 1 | the only seed of the flow |
+| cores | NUM_CORES from the machine | `nproc`, which gives 2 under `taskset -c 0,1` |
+
+The entrysync cells are read from build/: their LEF, GDS and the typical and slow Liberty that
+`make` writes. The flow merges the cells' GDS into the block's GDS. Every slice carries
+entrysync_tap as a subcell drawn exactly as build/gds/entrysync_tap.gds draws it, so the merge
+finds one definition of entrysync_tap. A unit test of the layout holds every slice to that.
+
+The entrysync instances are marked dont_touch, so that no repair step removes, resizes or
+swaps them. The mark must be cleared wherever a step must reconnect a pin of the cell.
+
+| step | hook | what it does |
+|---|---|---|
+| before the floorplan | mark.tcl | marks every entrysync instance |
+| before the power grid | unmark.tcl | clears the mark, because the global connections skip a marked instance and its VDD and VSS stay unconnected (ODB-0383) |
+| after the power grid | mark.tcl | marks every entrysync instance again, the taps included |
+| before clock tree synthesis | cts.tcl | clears the mark of every entrysync instance on a clock net, because CTS reconnects its clock pin (ODB-0370) |
+| after clock tree synthesis | mark.tcl | marks every entrysync instance again |
+| detailed placement, CTS and global route | padding.tcl | keeps one empty site on each side of entrysync_inv_x1, which a fill cell then takes |
+| after the final report | netlist.tcl | writes 6_final_all.v, the final netlist with the tap and fill cells |
+
+Note that the inverter's padding works around a weakness of the slice and not of the flow.
+The PMOS Activ of entrysync_inv_x1 starts 0.105 um inside its left edge, and its own pSD ends
+0.07 um outside it. Where no cell with a pSD band abuts it, the enclosure is 0.175 um, and the
+PDK's rule pSD.c asks for 0.18 um. The row is `entrysync-own:generator:psd_edge` of
+signoff/pending, and a unit test keeps the lone inverter as a listed miss.
+
+## Running it
+
+```
+make block
+```
+
+`make block` needs `make` first, and it is run again whenever block/, the cells' views or the
+block's Python change. It empties build/block/, writes the black boxes, runs the flow once from
+synthesis to the merged GDS, checks the instances of the final netlist and reads the antenna
+report. `make check` runs it before the unit tests and `signoff run`.
+
+| file under build/block/ | contents |
+|---|---|
+| blackbox.v | a Verilog black box of each row cell that the typical Liberty does not hold yet |
+| flow.out | the flow's own output |
+| results/ihp-sg13g2/cdc_demo/base/6_final.odb | the routed database, which [routed] of signoff/entrysync.toml names |
+| results/ihp-sg13g2/cdc_demo/base/6_final.gds | the merged GDS, which [routed] names |
+| results/ihp-sg13g2/cdc_demo/base/6_final_all.v | the final netlist with every cell |
+| instances.txt | the result of the instance check |
+| antenna/ | the run of the PDK's antenna rules on 6_final.gds |
+| antenna.txt | the result of the antenna reader |
+
+A cell that is in the library but not in the typical Liberty comes into the block as a black
+box, with the ports and directions of its CDL. Today that is entrysync_dffr_x1. The flow places
+and routes it from its LEF, and `signoff` compares its layout with its CDL. OpenSTA cannot time
+its paths, however, and the row `entrysync-own:block:flop_timing` stands on signoff/pending
+until its Liberty exists. Once the characteriser writes the flop into the typical Liberty, the
+black box is no longer written and the flow reads the flop's timing.
+
+## Checks of the block
+
+The instance check, `python -m entrysync.block check`, reads 6_final_all.v. It fails when a row
+cell of signoff/entrysync.toml has no instance in the block, when an entrysync instance of
+block/cdc_demo.v is missing from the netlist under its name, when a kit cell stands in its
+place, and when another entrysync cell stands in its place. A new row cell therefore fails the
+check until the block instantiates it, and the block grows with the library. A netlist that is
+missing, empty, truncated or cannot be read fails with an error that names the problem.
+
+The antenna check, `python -m entrysync.antenna`, runs the PDK's run_drc.py with
+--antenna_only on the block's GDS and reads the report that it leaves. The exit code of
+run_drc.py is not the verdict, because it exits 1 both on violations and on some failures. The
+reader passes only a KLayout report database of the expected top cell that exists, parses,
+lists the antenna rules (Ant.*) and holds no item. The same reader is meant for the bank macro.
+
+`signoff run signoff/entrysync.toml --only routed` judges the block. It checks that the block
+uses every row cell as it is now drawn, and it runs the PDK's DRC and an LVS of the block.
+Timing, antennas and density of the block are not part of that check.
+
+## Results
+
+The figures below are those of the run of `make bench-ci` that "CPU budget" names, and of
+`signoff run signoff/entrysync.toml --only routed` on its result.
+
+| item | result |
+|---|---|
+| instances | 454, of which 31 entrysync cells (12 entrysync_dffr_x1, 2 entrysync_inv_x1, 17 entrysync_tap), 82 PDK logic cells and 341 fill cells |
+| design area | 2114 um², 65 % of the core |
+| detailed router | 0 violations after its fourth iteration, 2068 um of wire |
+| signoff `routed` | uses entrysync_dffr_x1, entrysync_inv_x1 and entrysync_tap as now drawn, DRC no violation, LVS 1256 devices match |
+| antenna | no violation of the 31 antenna rules of the PDK's deck |
+| timing | no negative slack on the paths that OpenSTA times, which leave out every path through entrysync_dffr_x1 |
+
+The first run of the block, before the present configuration, failed the DRC of `routed` at
+two places. The router had put a Via1 of the clock net 0.005 um from a Via1 inside an
+entrysync_dffr_x1 (V1.b), because the cells' LEF then listed Metal1 and Metal2 but no Via1.
+The LEF writer now writes each Via1 with its pin or as an obstruction. An entrysync_inv_x1 stood
+at the start of a row with nothing to its left (pSD.c), which the padding above now prevents.
+That run also placed pins on the left and right edges, and the detailed router took 385 s to
+clear a Metal3 spacing violation beside the power ring.
