@@ -77,7 +77,10 @@ Findings
      - Metal3 supply straps on the bank, the block's own PDN with a macro grid,
        ``set_dont_touch`` on every entrysync instance, and a test that every entrysync cell is
        in the final netlist (the plan, Section 10).
-     - Waits for the bank and the block under ``entrysync-own:block:cdc_demo`` and
+     - Answered for cdc_demo without the bank: block/mark.tcl marks every entrysync instance,
+       the mark is cleared around the power grid and clock tree synthesis, and
+       tests/test_block.py reads the final netlist. The bank's straps and the block's own PDN
+       wait under ``entrysync-own:block:cdc_demo`` and
        ``entrysync-own:bank:entrysync_sync2r_bank8``.
    * - DR-05
      - ``signoff extract`` keeps the port order of sg13g2_dfrbp_1, Q Q_N CLK D RESET_B VDD VSS.
@@ -254,8 +257,9 @@ Findings
      - High, because an antenna breach in the block's wiring is checked by no run.
      - Fixed for the slices, whose LEF now carries the antenna figures. The bank's LEF and the
        PDK's antenna deck on the routed block are still open.
-     - tests/test_lef.py and tests/test_antenna.py for the slices. The bank and the block
-       wait under ``entrysync-own:review2:antenna_bank_and_block``.
+     - tests/test_lef.py and tests/test_antenna.py for the slices. ``make block`` runs the
+       PDK's antenna deck on cdc_demo and entrysync/antenna.py reads its report. The bank waits
+       under ``entrysync-own:review2:antenna_bank_and_block``.
    * - DR-16
      - sync2r built from two routed 20-site stages needs about 8.6 µm of free Metal1 for CLK
        through both. The gate track holds a contact at every column and nothing reserved
@@ -429,4 +433,5 @@ diffusion areas that the pin's net reaches through Cont in the GDS. tests/test_l
 both against a hand calculation on a drawn cell and catches the two swapped. tests/test_antenna.py
 checks the figures of entrysync_inv_x1 against its schematic, (0.74 + 1.12) um × 0.13 um =
 0.2418 um² of gate on A. The same figures in the bank's LEF are still open, and so is the PDK's
-antenna deck (run_drc.py --antenna_only) on the routed block as well as on the bank.
+antenna deck (run_drc.py --antenna_only) on the bank. On the routed block it runs in
+``make block``.

@@ -129,8 +129,8 @@ Timing, antennas and density of the block are not part of that check.
 
 ## Results
 
-The figures below are those of the run of `make bench-ci` that "CPU budget" names, and of
-`signoff run signoff/entrysync.toml --only routed` on its result.
+The figures below are those of the run of `make bench-ci` on commit ae98424 that "CPU budget"
+names, with the routed check of the `signoff run` in it. Its CPU time is given there.
 
 | item | result |
 |---|---|
@@ -146,5 +146,5 @@ two places. The router had put a Via1 of the clock net 0.005 um from a Via1 insi
 entrysync_dffr_x1 (V1.b), because the cells' LEF then listed Metal1 and Metal2 but no Via1.
 The LEF writer now writes each Via1 with its pin or as an obstruction. An entrysync_inv_x1 stood
 at the start of a row with nothing to its left (pSD.c), which the padding above now prevents.
-That run also placed pins on the left and right edges, and the detailed router took 385 s to
-clear a Metal3 spacing violation beside the power ring.
+That run also placed pins on the left and right edges, and the detailed router took 385 s of
+wall time to clear a Metal3 spacing violation beside the power ring.

@@ -274,8 +274,8 @@ build/lef/CELL.lef. Any error, KLayout's own included, is printed as one line st
 | USE | POWER for VDD and GROUND for VSS, both with SHAPE ABUTMENT, and SIGNAL for every other pin |
 | ANTENNAGATEAREA, ANTENNAMODEL OXIDE1 | the gate area that the pin's net reaches |
 | ANTENNADIFFAREA | the diffusion area that the pin's net reaches |
-| PORT | the merged Metal1 and Metal2 of the pin's net |
-| OBS | all other Metal1 and Metal2, the metal left when the port nets are taken away (each is a whole connected piece, so no other net is cut) |
+| PORT | the merged Metal1, Via1 and Metal2 of the pin's net |
+| OBS | all other Metal1, Via1 and Metal2, what is left when the port nets are taken away (each is a whole connected piece, so no other net is cut) |
 
 The GDS must have a database unit of 0.001 um, because the numbers are written from whole
 database units. The nets are found by connectivity in klayout.db, from Metal2 through Via1 and
@@ -300,6 +300,10 @@ has a prBoundary of 1.44 × 3.78 um, Metal1 rails VSS and VDD, and one NMOS and 
 share a GatPoly stripe. Its gate contact lies under a Metal1 pad labelled A, its drain contacts
 under a Metal1 strap labelled Y, and its source contacts are strapped to the rails. One
 unlabelled piece of Metal1 must land in OBS.
+
+The Via1 cuts are written because the block's router must keep its own Via1 at V1.b from them.
+Without them, a router Via1 on the clock net of cdc_demo stood 0.005 um from a Via1 inside
+entrysync_dffr_x1 (see "The cdc_demo block").
 
 tests/test_antenna.py checks the committed LEF of entrysync_inv_x1 against a hand calculation
 from its schematic. Every gate is Gat.a (0.13 um) long, so the gate area on A is
