@@ -31,8 +31,6 @@ export POST_PDN_TCL = $(BLOCK_DIR)/mark.tcl
 export PRE_CTS_TCL = $(BLOCK_DIR)/cts.tcl
 export POST_CTS_TCL = $(BLOCK_DIR)/mark.tcl
 
-export PRE_DETAIL_PLACE_TCL = $(BLOCK_DIR)/padding.tcl
-export PRE_GLOBAL_ROUTE_TCL = $(BLOCK_DIR)/padding.tcl
 export POST_FINAL_REPORT_TCL = $(BLOCK_DIR)/netlist.tcl
 
 # fill cells alone, because the decap cells break M1.b

@@ -1,5 +1,3 @@
-source [file join [file dirname [info script]] padding.tcl]
-
 # clear the mark of the clocked cells, because cts reconnects their clock pins (ODB-0370)
 foreach net [[ord::get_db_block] getNets] {
   if { [$net getSigType] != "CLOCK" } {

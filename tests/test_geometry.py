@@ -74,3 +74,11 @@ def test_a_metal1_island_just_under_m1d_is_refused(grid):
         _check_islands(ly, top, grid)
     ly, top = island((160, 563))      # 0.09008 um2
     _check_islands(ly, top, grid)
+
+
+def test_first_slot_follows_whichever_rule_binds():
+    # pSD.c less the pSD past the edge, 0.18 - 0.07 = 0.11 um, against half of Act.b, 0.105 um,
+    # then half a contact's Activ, 0.15 um
+    assert build_grid(table_with(), T).x0 == 260
+    assert build_grid(table_with(Act_b=0.24), T).x0 == 270                      # Act.b binds
+    assert build_grid(table_with(pSD_c=0.20), T).x0 == 280                      # pSD.c binds

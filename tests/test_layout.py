@@ -460,8 +460,5 @@ def test_psd_c_is_held_to_its_limit(tmp_path):
         assert len(psd_c_breaches(tmp_path / f"{left}.gds", "probe")) == breaches, left
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the inverter's PMOS starts 0.105 um "
-                   "inside its left edge, so pSD encloses it by 0.175 um where nothing abuts "
-                   "(entrysync-own:generator:psd_edge)")
 def test_the_inverter_keeps_psd_c_at_its_sides():
     assert psd_c_breaches(ROOT / "build/gds/entrysync_inv_x1.gds", "entrysync_inv_x1") == []

@@ -106,8 +106,10 @@ def build_grid(r: RuleTable, t: Template) -> Grid:
     pitch = ceil_to(pitch, 2 * g)
     h = pitch // 2
     act_half = cont // 2 + nm(r["Cnt.c"])
+    # Activ keeps half of Act.b from a side, and pSD.c less the pSD past the side, because a
+    # neighbour need not bring pSD of its own
     keep = {
-        "Activ": half_up(r["Act.b"]),
+        "Activ": max(half_up(r["Act.b"]), ceil_to(nm(r["pSD.c"]) - nm(t.psd_overhang), g)),
         "GatPoly": half_up(r["Gat.b"]),
         "Metal1": half_up(r["M1.b"]),
         "Metal2": half_up(r["M2.b"]),

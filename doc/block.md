@@ -70,14 +70,12 @@ swaps them. The mark must be cleared wherever a step must reconnect a pin of the
 | after the power grid | mark.tcl | marks every entrysync instance again, the taps included |
 | before clock tree synthesis | cts.tcl | clears the mark of every entrysync instance on a clock net, because CTS reconnects its clock pin (ODB-0370) |
 | after clock tree synthesis | mark.tcl | marks every entrysync instance again |
-| detailed placement, CTS and global route | padding.tcl | keeps one empty site on each side of entrysync_inv_x1, which a fill cell then takes |
 | after the final report | netlist.tcl | writes 6_final_all.v, the final netlist with the tap and fill cells |
 
-Note that the inverter's padding works around a weakness of the slice and not of the flow.
-The PMOS Activ of entrysync_inv_x1 starts 0.105 um inside its left edge, and its own pSD ends
-0.07 um outside it. Where no cell with a pSD band abuts it, the enclosure is 0.175 um, and the
-PDK's rule pSD.c asks for 0.18 um. The row is `entrysync-own:generator:psd_edge` of
-signoff/pending, and a unit test keeps the lone inverter as a listed miss.
+An earlier version of the slice kept its Activ only 0.105 um from its edges, so that the
+PMOS Activ of entrysync_inv_x1 had 0.175 um of its own pSD, against pSD.c's 0.18 um, where
+nothing with a pSD band abutted it. The slice now keeps Activ 0.11 um from its edges (The
+entrysync slice template, The grid in x), and the block places the inverter like any cell.
 
 ## Running it
 
@@ -145,6 +143,7 @@ The first run of the block, before the present configuration, failed the DRC of 
 two places. The router had put a Via1 of the clock net 0.005 um from a Via1 inside an
 entrysync_dffr_x1 (V1.b), because the cells' LEF then listed Metal1 and Metal2 but no Via1.
 The LEF writer now writes each Via1 with its pin or as an obstruction. An entrysync_inv_x1 stood
-at the start of a row with nothing to its left (pSD.c), which the padding above now prevents.
+at the start of a row with nothing to its left (pSD.c), which the slice's wider keep-out at its
+edges now prevents.
 That run also placed pins on the left and right edges, and the detailed router took 385 s of
 wall time to clear a Metal3 spacing violation beside the power ring.

@@ -64,10 +64,13 @@ Gates sit on one contacted-poly pitch of 0.51 um, the sum of a GatPoly of 0.13 u
 Cont-to-GatPoly spaces of 0.11 um (Cnt.f) and a Cont of 0.16 um (Cnt.a). The other candidates
 are smaller. Cont to Cont needs 0.34 um (Cnt.a + Cnt.b), two gate-contact pads need 0.48 um
 (Cnt.d, Gat.b) and two Metal1 pads over Conts need 0.44 um (M1.c1, M1.b). A slot is half the
-pitch, 0.255 um, and slot k lies at x = 0.255 + 0.255 k um. Within a device row, slots
+pitch, 0.255 um, and slot k lies at x = 0.26 + 0.255 k um. Within a device row, slots
 alternate between a diffusion contact and a gate, and every slot is also a Metal1 routing
-column. The first slot keeps half of Act.b (0.105 um) between the Activ edge and the cell's
-left edge, and the cell width rounds up to whole sites.
+column. Activ keeps 0.11 um from the cell's left and right edges, the larger of half of Act.b
+(0.105 um) and pSD.c less the pSD past the edge (0.18 − 0.07 = 0.11 um), because a neighbour
+need not bring pSD of its own. The PDK's cells keep their P+ Activ 0.19 um or more inside their
+edges. The first slot is that 0.11 um and half a contact's Activ (0.15 um) from the left edge,
+and the cell width rounds up to whole sites.
 
 Source and drain contacts sit on tracks only, where the device's Activ encloses the Cont by
 Cnt.c (0.07 um) in y. These are the tracks at 0.84 and 1.26 um in the NMOS band and at 2.52 and
