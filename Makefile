@@ -1,8 +1,8 @@
 PYTHON := .venv/bin/python
 VENV := .venv/installed
 CELLS := entrysync_tap entrysync_inv_x1 entrysync_dffr_x1
-# cells in the Liberty and Verilog views; the flop waits for its characterisation
-CHARACTERISED := entrysync_tap entrysync_inv_x1
+# cells in the Liberty and Verilog views
+CHARACTERISED := entrysync_tap entrysync_inv_x1 entrysync_dffr_x1
 export PDK := ihp-sg13g2
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)

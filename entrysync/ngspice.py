@@ -63,3 +63,58 @@ def figure(line: str, where: str) -> tuple[str, float] | None:
         return m.group(1).lower(), float(m.group(2))
     except ValueError:
         raise SpiceError(f"{where}: garbled figure {line.strip()!r}") from None
+
+
+class Session:
+    """One ngspice process in pipe mode that runs many points of one deck in a run folder."""
+
+    def __init__(self, folder: Path, deck: str, name: str = "deck"):
+        folder.mkdir(parents=True, exist_ok=True)
+        init = pdk_root() / PDK / "libs.tech" / "ngspice" / ".spiceinit"
+        (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
+        (folder / f"{name}.sp").write_text(deck)
+        self.where = folder / f"{name}.log"
+        self.log = self.where.open("w")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, env=dict(os.environ, PDK=PDK))
+        self.count = 0
+
+    def command(self, lines: list[str]) -> str:
+        """What ngspice prints for the lines, up to a marker echoed after them."""
+        self.count += 1
+        marker = f"@@done {self.count}"
+        try:
+            self.process.stdin.write("\n".join(lines + [f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SpiceError(f"ngspice has ended; see {self.where}") from None
+        out = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                self.log.flush()
+                return "".join(out)
+            out.append(line)
+        self.log.flush()
+        raise SpiceError(f"ngspice ended with {self.process.wait()} before it ran all its points; see {self.where}")
+
+    def close(self) -> int:
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+        self.log.write(self.process.stdout.read())
+        code = self.process.wait()
+        self.log.close()
+        return code
+
+    def __enter__(self) -> Session:
+        return self
+
+    def __exit__(self, kind, error, trace) -> None:
+        code = self.close()
+        if kind is None and code != 0:
+            raise SpiceError(f"ngspice exited with {code}; see {self.where}")

@@ -2,11 +2,14 @@ from __future__ import annotations
 
 import argparse
 import sys
+from collections import Counter
 from pathlib import Path
 
 from ..ngspice import SpiceError
-from .cells import COMBINATIONAL, CORNERS, PHYSICAL
+from .cells import COMBINATIONAL, CORNERS, PHYSICAL, SEQUENTIAL
+from .flop import CLEARS
 from .liberty import area_from_lef, library_name, write_liberty
+from .sequential import characterise_flop
 from .spice import CharError
 from .tables import characterise
 from .verilog import write_verilog
@@ -24,16 +27,25 @@ def main(argv: list[str] | None = None) -> int:
     try:
         tables, areas = {}, {}
         for cell in args.cells:
-            if cell not in COMBINATIONAL and cell not in PHYSICAL:
+            if cell not in COMBINATIONAL and cell not in SEQUENTIAL and cell not in PHYSICAL:
                 raise CharError(f"{cell}: the characteriser knows no such cell")
             areas[cell] = area_from_lef(Path("build/lef") / f"{cell}.lef")
+            if cell in PHYSICAL:
+                continue
+            netlist = Path("build/extracted") / f"{cell}.spice"
+            if not netlist.is_file():
+                raise CharError(f"{cell}: {netlist} is missing; signoff extract writes it")
+            folder = Path(args.runs) / corner.name / cell
             if cell in COMBINATIONAL:
-                netlist = Path("build/extracted") / f"{cell}.spice"
-                if not netlist.is_file():
-                    raise CharError(f"{cell}: {netlist} is missing; signoff extract writes it")
-                tables[cell] = characterise(cell, COMBINATIONAL[cell], corner, netlist.resolve(),
-                                            Path(args.runs) / corner.name / cell)
+                tables[cell] = characterise(cell, COMBINATIONAL[cell], corner, netlist.resolve(), folder)
                 print(f"{cell} at {corner.name}: {tables[cell].transients} transients")
+            else:
+                tables[cell] = characterise_flop(cell, SEQUENTIAL[cell], corner, netlist.resolve(), folder)
+                print(f"{cell} at {corner.name}: {tables[cell].transients} transients "
+                      f"in {tables[cell].processes} ngspice processes")
+                states = Counter(CLEARS[k] for row in tables[cell].clear_state for k in row)
+                slowest = ", ".join(f"{state} at {states[state]}" for state in CLEARS if states[state])
+                print(f"{cell} at {corner.name}: slowest clear {slowest}")
         out = Path(args.out) / f"{library_name(corner)}.lib"
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(write_liberty(corner, tables, areas))

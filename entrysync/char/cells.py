@@ -9,6 +9,14 @@ LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 # the table point whose delays the Verilog specify block takes, as indices into the grids
 SPECIFY_POINT = (1, 1)
 
+# constraint tables, related pin by constrained pin, as indices into SLEWS_NS; the Verilog
+# timing checks take the entry at the specify point's slew on both axes
+CONSTRAINT_SLEWS = (0, 1, 2)
+SPECIFY_CONSTRAINT = (1, 1)
+
+# minimum pulse widths, at this index into SLEWS_NS
+PULSE_SLEW = 0
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -40,3 +48,19 @@ COMBINATIONAL = {
 }
 
 PHYSICAL = ("entrysync_tap",)
+
+
+@dataclass(frozen=True)
+class Sequential:
+    """A rising-edge flop with an asynchronous active-low clear and one output."""
+    data: str
+    clock: str
+    clear: str
+    output: str
+    observed: str       # the first stage's output, by its schematic net name, where constraints are judged
+    holding: tuple      # the latch that holds Q, by schematic net names, the first high when Q is 1
+
+
+SEQUENTIAL = {
+    "entrysync_dffr_x1": Sequential("D", "CLK", "RESET_B", "Q", "Q", ("sa", "sb")),
+}

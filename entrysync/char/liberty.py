@@ -2,7 +2,9 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from .cells import COMBINATIONAL, LOADS_PF, PHYSICAL, SLEWS_NS, Corner
+from .cells import COMBINATIONAL, CONSTRAINT_SLEWS, LOADS_PF, PHYSICAL, PULSE_SLEW, SEQUENTIAL, SLEWS_NS, Corner
+from .constraint import KINDS, PULSES
+from .sequential import FlopTables
 from .spice import CharError
 from .tables import CellTables
 
@@ -17,18 +19,118 @@ def _index(values) -> str:
     return '"' + ", ".join(_number(v) for v in values) + '"'
 
 
-def _table(kind: str, template: str, rows: list[list[float]], pad: str) -> list[str]:
-    if len(rows) != len(SLEWS_NS) or any(len(r) != len(LOADS_PF) for r in rows):
-        raise CharError(f"the {kind} table is not {len(SLEWS_NS)} by {len(LOADS_PF)}")
-    out = [f"{pad}{kind} ({template}) {{",
-           f"{pad}  index_1 ({_index(SLEWS_NS)});",
-           f"{pad}  index_2 ({_index(LOADS_PF)});",
-           f"{pad}  values ( \\"]
+def _table(kind: str, template: str, rows: list[list[float]], pad: str,
+           first=SLEWS_NS, second=LOADS_PF) -> list[str]:
+    """A table of rows over the first index and columns over the second; a table of one row has
+    no second index."""
+    shape = (len(first), len(second)) if second else (1, len(first))
+    if len(rows) != shape[0] or any(len(r) != shape[1] for r in rows):
+        raise CharError(f"the {kind} table is not {shape[0]} by {shape[1]}")
+    if any(not isinstance(v, (int, float)) or v != v for r in rows for v in r):
+        raise CharError(f"the {kind} table has an entry that is no number")
+    out = [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 ({_index(first)});"]
+    if second:
+        out.append(f"{pad}  index_2 ({_index(second)});")
+    out.append(f"{pad}  values ( \\")
     for i, row in enumerate(rows):
         end = ", \\" if i < len(rows) - 1 else " \\"
         out.append(f'{pad}    "{", ".join(_number(v) for v in row)}"{end}')
     out += [f"{pad}  );", f"{pad}}}"]
     return out
+
+
+CONSTRAINT_INDEX = tuple(SLEWS_NS[i] for i in CONSTRAINT_SLEWS)
+PULSE_INDEX = (SLEWS_NS[PULSE_SLEW],)
+PIN = ["      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+
+
+def _leakage(leak: dict[str, float]) -> list[str]:
+    lines = [f"    cell_leakage_power : {_number(sum(leak.values()) / len(leak))};"]
+    for when in sorted(leak):
+        lines += ["    leakage_power () {", f"      value : {_number(leak[when])};", f'      when : "{when}";', "    }"]
+    return lines
+
+
+def _input(pin: str, rise: float, fall: float, clock: bool = False) -> list[str]:
+    return ([f"    pin ({pin}) {{", "      direction : input;"] + ["      clock : true;"] * clock + PIN
+            + [f"      capacitance : {_number(0.5 * (rise + fall))};",
+               f"      rise_capacitance : {_number(rise)};",
+               f"      fall_capacitance : {_number(fall)};",
+               f"      max_transition : {_number(SLEWS_NS[-1])};"])
+
+
+def _constraint(related: str, timing_type: str, tables: dict[str, list[list[float]]], pad: str = "      ") -> list[str]:
+    lines = [f"{pad}timing () {{", f'{pad}  related_pin : "{related}";', f"{pad}  timing_type : {timing_type};"]
+    for kind, rows in tables.items():
+        lines += _table(kind, "constraint_3x3", rows, pad + "  ", CONSTRAINT_INDEX, CONSTRAINT_INDEX)
+    return lines + [f"{pad}}}"]
+
+
+def _pulse(related: str, tables: dict[str, float], pad: str = "      ") -> list[str]:
+    lines = [f"{pad}timing () {{", f'{pad}  related_pin : "{related}";', f"{pad}  timing_type : min_pulse_width;"]
+    for kind, value in tables.items():
+        lines += _table(kind, "pulse_1", [[value]], pad + "  ", PULSE_INDEX, ())
+    return lines + [f"{pad}}}"]
+
+
+def _power(when: str | None, related: str | None, tables: dict[str, list], template: str,
+           pad: str = "      ") -> list[str]:
+    lines = [f"{pad}internal_power () {{"]
+    lines += [f'{pad}  when : "{when}";'] * bool(when) + [f'{pad}  related_pin : "{related}";'] * bool(related)
+    for kind, rows in tables.items():
+        if template == "energy_7":
+            lines += _table(kind, template, [rows], pad + "  ", SLEWS_NS, ())
+        else:
+            lines += _table(kind, template, rows, pad + "  ")
+    return lines + [f"{pad}}}"]
+
+
+def _flop(cell: str, t: FlopTables, pg: list[str]) -> list[str]:
+    c = SEQUENTIAL[cell]
+    kinds = {k.name: k for k in KINDS}
+    pulses = {p.name: p for p in PULSES}
+    missing = [k for k in kinds if k not in t.constraints] + [p for p in pulses if p not in t.pulses]
+    if missing:
+        raise CharError(f"{cell}: no {', '.join(missing)} at {t.corner}")
+    lines = _leakage(t.leakage) + pg
+    lines += ["    ff (IQ, IQN) {",
+              f'      clocked_on : "{c.clock}";',
+              f'      next_state : "{c.data}";',
+              f'      clear : "!{c.clear}";',
+              "    }"]
+    lines += _input(c.data, *t.capacitance["data"])
+    lines += ["      nextstate_type : data;"]
+    for timing_type in ("setup_rising", "hold_rising"):
+        lines += _constraint(c.clock, timing_type, {f"{k.name.split('_')[1]}_constraint": t.constraints[k.name]
+                                                    for k in KINDS if k.timing_type == timing_type})
+    for when, edges in t.data_energy.items():
+        lines += _power(when.replace("CLK", c.clock).replace("RESET_B", c.clear), None,
+                        {f"{edge}_power": values for edge, values in edges.items()}, "energy_7")
+    lines += ["    }"]
+    lines += _input(c.clock, *t.capacitance["clock"], clock=True)
+    lines += _pulse(c.clock, {pulses[name].table: t.pulses[name] for name in ("clock_high", "clock_low")})
+    lines += _power(f"{c.clear}&{c.data}&{c.output}", None,
+                    {f"{edge}_power": values for edge, values in t.clock_energy.items()}, "energy_7")
+    lines += ["    }"]
+    lines += _input(c.clear, *t.capacitance["clear"])
+    for name in ("recovery", "removal"):
+        lines += _constraint(c.clock, kinds[name].timing_type, {"rise_constraint": t.constraints[name]})
+    lines += _pulse(c.clear, {pulses["clear_low"].table: t.pulses["clear_low"]})
+    lines += ["    }"]
+    lines += [f"    pin ({c.output}) {{", "      direction : output;"] + PIN
+    lines += ['      function : "IQ";', f"      max_capacitance : {_number(LOADS_PF[-1])};",
+              "      timing () {", f'        related_pin : "{c.clock}";',
+              "        timing_sense : non_unate;", "        timing_type : rising_edge;"]
+    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        lines += _table(kind, "delay_7x7", getattr(t, kind), "        ")
+    lines += ["      }", "      timing () {", f'        related_pin : "{c.clear}";',
+              "        timing_sense : positive_unate;", "        timing_type : clear;"]
+    lines += _table("cell_fall", "delay_7x7", t.clear_fall, "        ")
+    lines += _table("fall_transition", "delay_7x7", t.clear_transition, "        ")
+    lines += ["      }"]
+    lines += _power(None, c.clock, {"rise_power": t.rise_energy, "fall_power": t.fall_energy}, "energy_7x7")
+    lines += _power(None, c.clear, {"fall_power": t.clear_energy}, "energy_7x7")
+    return lines + ["    }"]
 
 
 def area_from_lef(lef: Path) -> float:
@@ -43,7 +145,7 @@ def library_name(corner: Corner) -> str:
     return f"entrysync_{corner.suffix}"
 
 
-def write_liberty(corner: Corner, tables: dict[str, CellTables], areas: dict[str, float]) -> str:
+def write_liberty(corner: Corner, tables: dict[str, CellTables | FlopTables], areas: dict[str, float]) -> str:
     name = library_name(corner)
     lines = [f"/* {name}: generated by {GENERATOR} from the netlists that signoff extract writes;",
              "   do not edit, run the characteriser again */",
@@ -86,6 +188,20 @@ def write_liberty(corner: Corner, tables: dict[str, CellTables], areas: dict[str
              "    variable_2 : total_output_net_capacitance;",
              f"    index_1 ({_index(SLEWS_NS)});",
              f"    index_2 ({_index(LOADS_PF)});",
+             "  }",
+             "  power_lut_template (energy_7) {",
+             "    variable_1 : input_transition_time;",
+             f"    index_1 ({_index(SLEWS_NS)});",
+             "  }",
+             "  lu_table_template (constraint_3x3) {",
+             "    variable_1 : related_pin_transition;",
+             "    variable_2 : constrained_pin_transition;",
+             f"    index_1 ({_index(CONSTRAINT_INDEX)});",
+             f"    index_2 ({_index(CONSTRAINT_INDEX)});",
+             "  }",
+             "  lu_table_template (pulse_1) {",
+             "    variable_1 : constrained_pin_transition;",
+             f"    index_1 ({_index(PULSE_INDEX)});",
              "  }"]
     pg = ["    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
           "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]
@@ -94,6 +210,9 @@ def write_liberty(corner: Corner, tables: dict[str, CellTables], areas: dict[str
         if cell in PHYSICAL:
             lines += ["    cell_leakage_power : 0;", "    dont_touch : true;", "    dont_use : true;"]
             lines += pg + ["  }"]
+            continue
+        if cell in SEQUENTIAL and cell in tables:
+            lines += _flop(cell, tables[cell], pg) + ["  }"]
             continue
         if cell not in COMBINATIONAL or cell not in tables:
             raise CharError(f"{cell}: no characterised tables at {corner.name}")

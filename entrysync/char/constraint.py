@@ -1,0 +1,373 @@
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..ngspice import Session, figure, instance
+from .bisect import BRACKET_PS, RESOLUTION_PS, bisect
+from .cells import CONSTRAINT_SLEWS, LOADS_PF, PULSE_SLEW, SLEWS_NS, Corner, Sequential
+from .flop import OPTIONS, SETTLED, ports
+from .spice import RAMP_SHARE, CharError, models
+
+# clock-to-Q may exceed its value with early, stable inputs by this share
+PUSHOUT = 0.1
+# a run ends this many nominal clock-to-Q after its last edge, which stands for the next CLK edge
+HORIZON = 4
+EARLY_NS = 1.0
+QUICK_SLEW_NS = SLEWS_NS[0]
+PRESET_NS = (0.1, 0.4, 0.8, 1.6, 2.2)
+TEST_NS = 3.0
+MAX_STEP = "50p"
+# an entry seeded from one neighbour gets a wider bracket than the plane through three, because
+# one step along the slews moves a constraint by up to 60 ps at tt
+WIDE_PS = 128.0
+FIRST_PS = 512.0
+PULSE_HALF_PS = 256.0
+
+
+@dataclass(frozen=True)
+class Kind:
+    """A constraint table, with Q before the clock edge and after a passing run."""
+    name: str
+    timing_type: str
+    pin: str
+    edge: int
+    after: bool
+    q_before: int
+    q_after: int
+
+
+KINDS = (
+    Kind("setup_rise", "setup_rising", "data", 1, False, 0, 1),
+    Kind("setup_fall", "setup_rising", "data", 0, False, 1, 0),
+    Kind("hold_rise", "hold_rising", "data", 1, True, 1, 0),
+    Kind("hold_fall", "hold_rising", "data", 0, True, 0, 1),
+    Kind("recovery", "recovery_rising", "clear", 1, False, 0, 1),
+    Kind("removal", "removal_rising", "clear", 1, True, 0, 0),
+)
+
+
+@dataclass(frozen=True)
+class Pulse:
+    """A minimum pulse width, with the Liberty table that holds it."""
+    name: str
+    pin: str
+    level: int
+    table: str
+
+
+PULSES = (
+    Pulse("clock_high", "clock", 1, "rise_constraint"),
+    Pulse("clock_low", "clock", 0, "fall_constraint"),
+    Pulse("clear_low", "clear", 0, "fall_constraint"),
+)
+
+FIGURES = ["qlimit", "qlow", "qhigh", "qpeak", "qend"]
+
+
+def ramp_s(slew_ns: float) -> float:
+    return slew_ns / RAMP_SHARE * 1e-9
+
+
+def quick_edge(start_ns: float, old: int, new: int) -> list[tuple[str, int]]:
+    return [(f"{start_ns}n", old), (f"{start_ns}n+{ramp_s(QUICK_SLEW_NS)!r}", new)]
+
+
+def constraint_sources(kind: Kind) -> dict[str, list[tuple[str, int]]]:
+    """Each input's PWL points as (time expression, level), in the deck's parameters."""
+    clear, data, clock = [("0", 0)], [("0", 0)], [("0", 0)]
+    if kind.pin == "data":
+        before = 1 - kind.edge
+        clear += quick_edge(PRESET_NS[0], 0, 1)
+        if kind.q_before:
+            data += quick_edge(PRESET_NS[1], 0, 1)
+            clock += quick_edge(PRESET_NS[2], 0, 1) + quick_edge(PRESET_NS[3], 1, 0)
+            if before == 0:
+                data += quick_edge(PRESET_NS[4], 1, 0)
+        elif before == 1:
+            data += quick_edge(PRESET_NS[1], 0, 1)
+        data += [("tk-rc/2", before), ("tk+rc/2", kind.edge)]
+    else:
+        data += quick_edge(PRESET_NS[1], 0, 1)
+        clear += [("tk-rc/2", 0), ("tk+rc/2", 1)]
+    clock += [("tc-rr/2", 0), ("tc+rr/2", 1)]
+    return {"data": data, "clock": clock, "clear": clear}
+
+
+def pwl(points: list[tuple[str, int]], vdd: float) -> str:
+    return "pwl(" + " ".join(f"{{{t}}} {level * vdd:g}" for t, level in points) + ")"
+
+
+def observed_node(cell: Sequential) -> str:
+    return "q" if cell.observed == cell.output else f"x1.{cell.observed.lower()}"
+
+
+def constraint_deck(name: str, cell: Sequential, kind: Kind, corner: Corner, netlist: Path) -> str:
+    v = corner.vdd
+    nets = {"data": "d", "clock": "clk", "clear": "reset_b"}
+    lines = [f"{kind.name} of {name} at {corner.name}",
+             models(corner).rstrip(), f".include {netlist}", OPTIONS,
+             ".param tc=4n tk=3n rr=30p rc=30p",
+             instance(netlist.read_text(), name, ports(cell)),
+             f"vdd vdd 0 {v}",
+             f"cq q 0 {LOADS_PF[0]}p"]
+    lines += [f"v{nets[pin]} {nets[pin]} 0 {pwl(points, v)}" for pin, points in constraint_sources(kind).items()]
+    return "\n".join(lines + [".end", ""])
+
+
+@dataclass(frozen=True)
+class Timing:
+    """The 50 % points of a run's edges and the end of the later one, s."""
+    clock: float
+    constrained: float
+    end_of_edges: float
+
+
+def timing(kind: Kind, offset_s: float, related_ramp: float, constrained_ramp: float) -> Timing:
+    clock = TEST_NS * 1e-9 + abs(offset_s) + related_ramp + constrained_ramp
+    constrained = clock + offset_s if kind.after else clock - offset_s
+    return Timing(clock, constrained, max(clock + related_ramp / 2, constrained + constrained_ramp / 2))
+
+
+def run_lines(params: dict[str, float], end: float) -> list[str]:
+    return [*(f"alterparam {k}={v!r}" for k, v in params.items()), "reset", f"tran 1p {end!r} 0 {MAX_STEP}"]
+
+
+def nominal_lines(node: str, start: float, end: float, vdd: float) -> list[str]:
+    return ["echo point",
+            f"meas tran tq when v({node})={vdd / 2:g} cross=last from={start!r}",
+            f"meas tran qend find v({node}) at={end - 1e-12!r}",
+            "print tq qend", "destroy all"]
+
+
+def point_measures(node: str, edge: float, limit: float, end: float, suffix: str = "") -> list[str]:
+    names = [f"{name}{suffix}" for name in FIGURES]
+    return [f"meas tran {names[0]} find v({node}) at={limit!r}",
+            f"meas tran {names[1]} min v({node}) from={limit!r} to={end!r}",
+            f"meas tran {names[2]} max v({node}) from={limit!r} to={end!r}",
+            f"meas tran {names[3]} max v({node}) from={edge!r} to={end!r}",
+            f"meas tran {names[4]} find v({node}) at={end - 1e-12!r}",
+            "print " + " ".join(names)]
+
+
+def read_point(text: str, names: list[str], where: str) -> dict[str, float]:
+    """The figures of one point; a missing figure or an error line of ngspice is an error."""
+    values = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("ngspice") and "->" in line:
+            continue
+        lowered = line.lower()
+        if ("error" in lowered or "failed" in lowered or "aborted" in lowered or "too small" in lowered
+                or "singular" in lowered or "no convergence" in lowered):
+            raise CharError(f"{where}: ngspice reports {line!r}")
+        found = figure(line, where)
+        if found and found[0] in names:
+            values[found[0]] = found[1]
+    absent = [n for n in names if n not in values]
+    if absent:
+        raise CharError(f"{where}: no {', '.join(absent)}")
+    return values
+
+
+def passes(p: dict[str, float], q_before: int, q_after: int, vdd: float) -> bool:
+    """Whether Q has passed half swing at the push-out limit, stays there and settles."""
+    if q_after == q_before:
+        return p["qpeak"] <= SETTLED * vdd if q_after == 0 else p["qlow"] >= (1 - SETTLED) * vdd
+    if q_after:
+        return p["qlimit"] >= vdd / 2 and p["qlow"] >= vdd / 2 and p["qend"] >= (1 - SETTLED) * vdd
+    return p["qlimit"] <= vdd / 2 and p["qhigh"] <= vdd / 2 and p["qend"] <= SETTLED * vdd
+
+
+def limit_time(edge: float, nominal: float) -> float:
+    return edge + (1 + PUSHOUT) * nominal
+
+
+def seed(found: dict[tuple[int, int], float], i: int, j: int) -> tuple[float, float]:
+    """The seed and half bracket of entry (i, j), ps."""
+    if (i - 1, j) in found and (i, j - 1) in found and (i - 1, j - 1) in found:
+        return found[i - 1, j] + found[i, j - 1] - found[i - 1, j - 1], BRACKET_PS
+    if (i - 1, j) in found:
+        return found[i - 1, j], WIDE_PS
+    if (i, j - 1) in found:
+        return found[i, j - 1], WIDE_PS
+    return 0.0, FIRST_PS
+
+
+class ConstraintTable:
+    """One constraint table of one cell at one corner, run in one ngspice session."""
+
+    def __init__(self, name: str, cell: Sequential, kind: Kind, corner: Corner, netlist: Path, folder: Path):
+        self.name, self.cell, self.kind, self.corner = name, cell, kind, corner
+        self.folder, self.netlist = folder, netlist
+        self.node = observed_node(cell)
+        self.transients = 0
+        self.where = f"{name} at {corner.name}, {kind.name}"
+
+    def nominal(self, session: Session, related_ramp: float) -> float:
+        """Clock-to-Q with early, stable inputs; for removal, that of a capture."""
+        kind = self.kind
+        offset = EARLY_NS * 1e-9 * (-1 if kind.name == "removal" else 1)
+        t = timing(kind, offset, related_ramp, ramp_s(QUICK_SLEW_NS))
+        end = t.end_of_edges + EARLY_NS * 1e-9
+        where = f"{self.where}, nominal at CLK ramp {related_ramp * 1e12:.4g} ps"
+        self.transients += 1
+        text = session.command(run_lines({"tc": t.clock, "tk": t.constrained, "rr": related_ramp,
+                                          "rc": ramp_s(QUICK_SLEW_NS)}, end)
+                               + nominal_lines(self.node, t.clock, end, self.corner.vdd))
+        p = read_point(text, ["tq", "qend"], where)
+        want = 1 if kind.name == "removal" else kind.q_after
+        if abs(p["qend"] - want * self.corner.vdd) > SETTLED * self.corner.vdd:
+            raise CharError(f"{where}: Q ends at {p['qend']:.3f} V with early, stable inputs")
+        if not p["tq"] > t.clock:
+            raise CharError(f"{where}: clock-to-Q of {p['tq'] - t.clock!r} s is not positive")
+        return p["tq"] - t.clock
+
+    def point(self, session: Session, offset_ps: float, related_ramp: float, constrained_ramp: float,
+              nominal: float, where: str) -> bool:
+        t = timing(self.kind, offset_ps * 1e-12, related_ramp, constrained_ramp)
+        end = t.end_of_edges + HORIZON * nominal
+        self.transients += 1
+        limit = limit_time(t.clock, nominal)
+        text = session.command(run_lines({"tc": t.clock, "tk": t.constrained, "rr": related_ramp,
+                                          "rc": constrained_ramp}, end)
+                               + ["echo point"] + point_measures(self.node, t.clock - related_ramp / 2, limit, end)
+                               + ["destroy all"])
+        p = read_point(text, FIGURES, f"{where}, {offset_ps:g} ps")
+        return passes(p, self.kind.q_before, self.kind.q_after, self.corner.vdd)
+
+    def run(self) -> tuple[list[list[float]], list[float]]:
+        """The table, ps, and the nominal clock-to-Q of each row, s."""
+        deck = constraint_deck(self.name, self.cell, self.kind, self.corner, self.netlist)
+        found: dict[tuple[int, int], float] = {}
+        nominals = []
+        pin = self.cell.data if self.kind.pin == "data" else self.cell.clear
+        with Session(self.folder, deck) as session:
+            for i, related in enumerate(CONSTRAINT_SLEWS):
+                related_ramp = ramp_s(SLEWS_NS[related])
+                nominal = self.nominal(session, related_ramp)
+                nominals.append(nominal)
+                for j, constrained in enumerate(CONSTRAINT_SLEWS):
+                    where = f"{self.where}, {self.cell.clock} slew {SLEWS_NS[related]} ns, {pin} slew {SLEWS_NS[constrained]} ns"
+                    start, half = seed(found, i, j)
+                    constrained_ramp = ramp_s(SLEWS_NS[constrained])
+                    value, _ = bisect(lambda x: self.point(session, x, related_ramp, constrained_ramp, nominal, where),
+                                      start, where, half)
+                    found[i, j] = value
+        size = len(CONSTRAINT_SLEWS)
+        missing = [(i, j) for i in range(size) for j in range(size) if (i, j) not in found]
+        if missing:
+            raise CharError(f"{self.where}: no entry at {missing}")
+        return [[found[i, j] for j in range(size)] for i in range(size)], nominals
+
+
+def pulse_sources(pulse: Pulse) -> list[dict[str, list[tuple[str, int]]]]:
+    """The inputs of two instances, which store 1 and 0, or for the clear have CLK low and high."""
+    first = [("tp-r/2", 1 - pulse.level), ("tp+r/2", pulse.level)]
+    second = [("tp+w-r/2", pulse.level), ("tp+w+r/2", 1 - pulse.level)]
+    released = [("0", 0)] + quick_edge(PRESET_NS[0], 0, 1)
+    preset = [("0", 0)] + quick_edge(PRESET_NS[2], 0, 1) + quick_edge(PRESET_NS[3], 1, 0)
+    if pulse.name == "clock_high":
+        return [{"clear": released, "data": [("0", 0)] + quick_edge(PRESET_NS[1], 0, 1),
+                 "clock": [("0", 0)] + first + second},
+                {"clear": released,
+                 "data": [("0", 0)] + quick_edge(PRESET_NS[1], 0, 1) + quick_edge(PRESET_NS[4], 1, 0),
+                 "clock": preset + first + second}]
+    if pulse.name == "clock_low":
+        clock = [("0", 0)] + quick_edge(PRESET_NS[2], 0, 1) + first + second
+        return [{"clear": released, "data": [("0", 0)] + quick_edge(PRESET_NS[3], 0, 1), "clock": clock},
+                {"clear": released,
+                 "data": [("0", 0)] + quick_edge(PRESET_NS[1], 0, 1) + quick_edge(PRESET_NS[3], 1, 0),
+                 "clock": clock}]
+    data = [("0", 0)] + quick_edge(PRESET_NS[1], 0, 1)
+    clear = released + first + second
+    return [{"clear": clear, "data": data, "clock": preset},
+            {"clear": clear, "data": data, "clock": [("0", 0)] + quick_edge(PRESET_NS[2], 0, 1)}]
+
+
+# Q of each instance before and after a passing pulse
+PULSE_Q = {"clock_high": ((0, 1), (1, 0)), "clock_low": ((0, 1), (1, 0)), "clear_low": ((1, 0), (1, 0))}
+
+
+def pulse_deck(name: str, cell: Sequential, pulse: Pulse, corner: Corner, netlist: Path) -> str:
+    v = corner.vdd
+    text = netlist.read_text()
+    short = {"data": "d", "clock": "clk", "clear": "reset_b"}
+    lines = [f"{pulse.name} pulse of {name} at {corner.name}",
+             models(corner).rstrip(), f".include {netlist}", OPTIONS,
+             f".param tp={TEST_NS}n w=1n r={ramp_s(SLEWS_NS[PULSE_SLEW])!r}",
+             f"vdd vdd 0 {v}"]
+    for k, inputs in enumerate(pulse_sources(pulse), 1):
+        nets = {port: f"{net}{k}" if net != "vdd" and net != "0" else net for port, net in ports(cell).items()}
+        lines.append(instance(text, name, nets).replace("x1 ", f"x{k} ", 1))
+        lines.append(f"cq{k} q{k} 0 {LOADS_PF[0]}p")
+        lines += [f"v{short[pin]}{k} {short[pin]}{k} 0 {pwl(points, v)}" for pin, points in inputs.items()]
+    return "\n".join(lines + [".end", ""])
+
+
+def pulse_passes(p: dict[str, float], pulse: Pulse, vdd: float) -> bool:
+    """Whether both instances pass, from figures named with their instance's number."""
+    return all(passes({name: p[f"{name}{k}"] for name in FIGURES}, before, after, vdd)
+               for k, (before, after) in enumerate(PULSE_Q[pulse.name], 1))
+
+
+def pulse_end(width: float, ramp: float, nominals: list[float]) -> float:
+    """The end of a pulse run, s, at the slower instance's horizon."""
+    return TEST_NS * 1e-9 + width + ramp + HORIZON * max(nominals)
+
+
+class PulseWidth:
+    """One minimum pulse width of one cell at one corner, run in one ngspice session."""
+
+    def __init__(self, name: str, cell: Sequential, pulse: Pulse, corner: Corner, netlist: Path, folder: Path):
+        self.name, self.cell, self.pulse, self.corner = name, cell, pulse, corner
+        self.folder, self.netlist = folder, netlist
+        self.ramp = ramp_s(SLEWS_NS[PULSE_SLEW])
+        self.transients = 0
+        self.where = f"{name} at {corner.name}, {pulse.name} pulse, slew {SLEWS_NS[PULSE_SLEW]} ns"
+
+    def edge(self, width: float) -> float:
+        """The edge that Q's delay is taken from, s."""
+        start = TEST_NS * 1e-9
+        return start + width if self.pulse.name == "clock_low" else start
+
+    def nominal(self, session: Session) -> list[float]:
+        width = EARLY_NS * 2e-9
+        end = TEST_NS * 1e-9 + width + self.ramp + EARLY_NS * 1e-9
+        self.transients += 1
+        lines = run_lines({"w": width}, end) + ["echo point"]
+        for k in (1, 2):
+            lines += [f"meas tran tq{k} when v(q{k})={self.corner.vdd / 2:g} cross=last from={self.edge(width)!r}",
+                      f"meas tran qend{k} find v(q{k}) at={end - 1e-12!r}"]
+        text = session.command(lines + ["print tq1 qend1 tq2 qend2", "destroy all"])
+        where = f"{self.where}, nominal"
+        p = read_point(text, ["tq1", "qend1", "tq2", "qend2"], where)
+        out = []
+        for k, (_, after) in enumerate(PULSE_Q[self.pulse.name], 1):
+            if abs(p[f"qend{k}"] - after * self.corner.vdd) > SETTLED * self.corner.vdd:
+                raise CharError(f"{where}: Q of instance {k} ends at {p[f'qend{k}']:.3f} V after a long pulse")
+            out.append(p[f"tq{k}"] - self.edge(width))
+        return out
+
+    def point(self, session: Session, width_ps: float, nominals: list[float]) -> bool:
+        width = width_ps * 1e-12
+        end = pulse_end(width, self.ramp, nominals)
+        lines = run_lines({"w": width}, end) + ["echo point"]
+        for k, nominal in enumerate(nominals, 1):
+            lines += point_measures(f"q{k}", TEST_NS * 1e-9 - self.ramp / 2, limit_time(self.edge(width), nominal),
+                                    end, str(k))
+        self.transients += 1
+        text = session.command(lines + ["destroy all"])
+        where = f"{self.where}, {width_ps:g} ps"
+        p = read_point(text, [f"{name}{k}" for k in (1, 2) for name in FIGURES], where)
+        return pulse_passes(p, self.pulse, self.corner.vdd)
+
+    def run(self) -> float:
+        """The least width, ps, at which both instances pass."""
+        deck = pulse_deck(self.name, self.cell, self.pulse, self.corner, self.netlist)
+        with Session(self.folder, deck) as session:
+            nominals = self.nominal(session)
+            ramp_ps = self.ramp * 1e12
+            value, _ = bisect(lambda w: self.point(session, w, nominals), ramp_ps + PULSE_HALF_PS + RESOLUTION_PS,
+                              self.where, PULSE_HALF_PS)
+        return value
