@@ -159,8 +159,11 @@ Findings
        one transient give about 380 transients (the plan, Section 8).
      - tests/test_char.py bisects a stub with a known threshold from a ± 8 ps bracket to
        within 0.25 ps in 8 runs and fails a bracket that does not straddle it. One transient
-       gives the rise and the fall arc of entrysync_inv_x1, 51 a corner. The flop's
-       constraint tables wait for its layout under ``entrysync-own:view:liberty``.
+       gives the rise and the fall arc of entrysync_inv_x1, 51 a corner. entrysync_dffr_x1
+       takes 675 transients a corner in 17 processes ("Characterisation", Runs and budget).
+       Its six tables hold 54 entries, not 36, and a neighbour's value lies up to 58.5 ps
+       from the next entry, so only entries seeded from three neighbours get ± 8 ps. Not
+       answered, and waits under ``entrysync-own:budget:characterisation``.
    * - DR-12
      - One CP-SAT worker rarely proves an optimum for the ~32 columns and ~28 nets of sync2r,
        so every solve runs to 200,000 conflicts (20 to 100 s by estimate). The cost is paid
@@ -234,7 +237,12 @@ Findings
      - High, because the Liberty is optimistic and static timing passes a failing path.
      - A point passes only when clock-to-Q stays within 10 % of its nominal value, as the
        rule below states.
-     - ``entrysync-own:review2:constraint_pushout``
+     - entrysync/char/constraint.py passes a point only when Q has crossed half its swing by
+       1.1 times the nominal clock-to-Q and stays there, and a removal point only when Q stays
+       below 10 % of VDD. tests/test_char_flop.py puts Q's edge 0.4 ps either side of the
+       limit in ngspice, and compares the setup of entrysync_dffr_x1 with a deck of its own.
+       That deck finds clock-to-Q 1.096 times nominal with D 2 ps earlier than the entry and
+       1.130 times with D 2 ps later. Answered.
    * - R2-4
      - The testbench measures only the first stage of sync3r and uses its τ for every further
        stage. A stage 2 at 60 ps beside a stage 1 at 40 ps leaves the MTBF at 1 GHz about

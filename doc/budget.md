@@ -71,7 +71,7 @@ are those of the run above, but for the testbench, which was timed apart.
 | stage | CPU-minutes now | target | state |
 |---|---|---|---|
 | placer and router | 0.04 | 8 | two cells of twelve; the flop's solve alone takes 1.15 and waits for its place in `make` under entrysync-own:budget:generator |
-| characterisation | 0.78 | 35 | entrysync_inv_x1 only; the flop waits under entrysync-own:budget:characterisation |
+| characterisation | 0.78 | 35 | entrysync_inv_x1 only in this run; the flop's own run is in "Characterisation", Runs and budget, and its count waits under entrysync-own:budget:characterisation |
 | metastability and loop-gain testbenches | 12.1 | 15 | meta_dffr only, timed apart on commit b669785 |
 | OpenROAD block | — | 12 | not built |
 | `signoff run` without its testbenches | not separable in this run | 30 | 11.7 CPU-minutes with meta_dffr, against 12.1 for meta_dffr alone in the other run |

@@ -1,13 +1,13 @@
 # Characterisation
 
-The characteriser writes the Liberty and Verilog views of the library. It runs ngspice in batch
-mode on the netlist that `signoff extract` writes for each cell, build/extracted/CELL.spice, which
-is the netlist that `signoff`'s arcs check simulates again. `make` runs it after the LEF views,
+The characteriser writes the Liberty and Verilog views of the library. It runs ngspice on the
+netlist that `signoff extract` writes for each cell, build/extracted/CELL.spice, which is the
+netlist that `signoff`'s arcs check simulates again. `make` runs it after the LEF views,
 because the cell areas are read from them.
 
 ```
-.venv/bin/python -m entrysync.char tt entrysync_tap entrysync_inv_x1 --verilog build/verilog
-.venv/bin/python -m entrysync.char ss entrysync_tap entrysync_inv_x1
+.venv/bin/python -m entrysync.char tt entrysync_tap entrysync_inv_x1 entrysync_dffr_x1 --verilog build/verilog
+.venv/bin/python -m entrysync.char ss entrysync_tap entrysync_inv_x1 entrysync_dffr_x1
 ```
 
 | corner | models | VDD | temperature | Liberty |
@@ -18,22 +18,28 @@ because the cell areas are read from them.
 `make views` copies both to lib/ and the Verilog views to verilog/. The [[rebuilt]] check of
 `signoff` compares the committed copies with the ones just built.
 
+Each ngspice process runs in a run folder of its own under build/char/CORNER/CELL, on one
+thread (`set num_threads=1`), and as many run at once as the process may use cores. The
+command prints the count of transients of each cell.
+
 ## Cells
 
-entrysync_inv_x1 is characterised in full. entrysync_tap has an area, its power pins and no
-logic. entrysync_dffr_x1 is not in the Liberty yet, because it has no layout and so no extracted
-netlist. Its constraint tables will be bisected by `entrysync.char.bisect`, which halves a
-bracket of ± 8 ps around a neighbour's value to 0.25 ps in 8 runs, after checking that one end
-passes and the other fails.
+| cell | kind | in the Liberty |
+|---|---|---|
+| entrysync_inv_x1 | combinational | delay, slew and energy tables, pin capacitance, leakage |
+| entrysync_dffr_x1 | rising-edge flop with an asynchronous active-low clear | the same, and constraint tables, pulse widths and an `ff` group |
+| entrysync_tap | physical only | area and power pins |
 
 ## Tables
 
 Delay, slew and energy tables use the PDK's index grids of sg13g2_stdcell, seven input slews
-from 0.0186 ns to 2.5074 ns and seven loads from 0.001 pF to 0.3 pF. The input is a straight
-ramp whose time from 20 % to 80 % is the table's slew. One transient per table point raises the
-input and, once the output has settled, lowers it again, so it gives the rise and the fall arc.
-One ngspice process runs the seven loads of one slew, with `alterparam` and `reset`, and the
-seven processes of a cell run in parallel, one thread each.
+from 0.0186 ns to 2.5074 ns and seven loads from 0.001 pF to 0.3 pF. An input is a straight
+ramp whose time from 20 % to 80 % is the table's slew. Delays are taken between 50 % points
+and slews between 20 % and 80 %, as in the PDK's Liberty. One ngspice process runs the seven
+loads of one slew, with `alterparam` and `reset`.
+
+For entrysync_inv_x1, one transient per table point raises the input and, once the output has
+settled, lowers it again, so it gives the rise and the fall arc.
 
 | figure | definition |
 |---|---|
@@ -43,26 +49,142 @@ seven processes of a cell run in parallel, one thread each.
 | leakage | from every source in a DC operating point, the input's gate leakage included, for each input state |
 | pin capacitance | the input's charge over VDD, on its rising and on its falling edge, at 0.0966 ns and 0.0234 pF |
 
-Each edge's window is twice the full ramp plus 4 ns. The energy of the falling output can be
-negative, because charge flows back into VDD through the coupling of the input and the output
-to it. Only the sum of the two energies is compared by `signoff`.
+Each edge's window of the inverter is twice the full ramp plus 4 ns. The energy of a falling
+output can be negative, because charge flows back into VDD through the coupling of the input
+and the output to it. Only the sum of the two energies is compared by `signoff`.
 
-The Verilog view of a cell gives its function as a primitive gate and a `specify` path whose rise
-and fall delays are the typical corner's cell_rise and cell_fall at 0.0966 ns and 0.0234 pF. A
-unit test reads both files and checks each delay against that entry.
+## The flop
+
+entrysync_dffr_x1 is characterised by entrysync/char/sequential.py, which runs 17 ngspice
+processes for each corner. The Liberty holds the following for it.
+
+| pin | direction | Liberty |
+|---|---|---|
+| D | input | setup_rising and hold_rising of D rising and falling, internal energy with CLK low and with CLK high |
+| CLK | input, clock | min_pulse_width high and low, internal energy of an edge that leaves Q as it is |
+| RESET_B | input | recovery_rising, removal_rising, min_pulse_width low |
+| Q | output, function "IQ" | rising_edge arc from CLK, clear arc from RESET_B, internal energy of Q's edges |
+
+The `ff` group is clocked on CLK, takes D as its next state and is cleared by "!RESET_B". The
+CLK to Q arc is non-unate. The clear arc is positive-unate and has a fall table only.
+
+### Delays, slews, energies and capacitances
+
+One transient per table point gives every delay, slew and energy of the flop and its input
+capacitances. It moves one input at a time through 28 windows, each twice the full ramp plus
+8 ns long, so that Q settles even at 0.3 pF at ss. Every input has the table's slew. The
+transient starts with every input low and the clear asserted. The windows that the Liberty
+takes are these.
+
+| window | edge | state before it | gives |
+|---|---|---|---|
+| clear_release | RESET_B rises | CLK low, D low, Q low | rising capacitance of RESET_B |
+| data_rise_open | D rises | CLK low | D's rising energy and capacitance with CLK low |
+| clock_q_rise | CLK rises | D high, Q low | cell_rise, rise_transition and rise_power of Q |
+| clock_fall_idle | CLK falls | D high, Q high | CLK's falling energy and capacitance |
+| clock_rise_idle | CLK rises | D high, Q high | CLK's rising energy and capacitance |
+| data_fall_shut | D falls | CLK high | D's falling energy with CLK high |
+| data_rise_shut | D rises | CLK high | D's rising energy with CLK high |
+| clear_clock1_data0 and three more | RESET_B falls | Q high, in each of the four levels of CLK and D | the clear arc, from the slowest of the four |
+| data_fall_open | D falls | CLK low | D's falling energy and capacitance with CLK low |
+| clock_q_fall | CLK rises | D low, Q high | cell_fall, fall_transition and fall_power of Q |
+
+The other windows bring the flop from one of these states to the next. At the end of every
+window Q must lie within 10 % of VDD of the level that the flop's function gives.
+
+The clear's delay, slew and energy are those of the side state whose delay is the longest at
+that table point. `signoff` asks the same of a delay whose arc has no `when`. Energies follow
+the inverter's definition. CLK's and D's energies do not move Q, and are taken at 0.001 pF
+over the input's slew. The capacitances are taken at 0.0966 ns and 0.0234 pF, as for the
+inverter, with RESET_B's falling one from the clear with CLK and D low.
+
+### Constraints
+
+Setup and hold of D, rising and falling, and recovery and removal of RESET_B are tables of
+3 × 3 entries. Rows are CLK's slew and columns the constrained pin's, both 0.0186, 0.0966 and
+0.174 ns, the first three slews of the delay grid. Static timing extrapolates beyond 0.174 ns.
+Each table runs in one ngspice process that keeps its circuit and moves the edges with
+`alterparam` and `reset`. Q carries 0.001 pF.
+
+A constraint is the least time between the 50 % points of the constrained pin's edge and CLK's
+rising edge at which the flop still stores the right value, to 0.25 ps. A point passes only
+when Q has crossed 50 % of VDD by 1.1 times the clock-to-Q that the same slews give with early,
+stable inputs, stays past it, and lies within 10 % of VDD of its rail at the end of the run.
+This is the rule of the design review's R2-3 ("Design review findings", Cases of the second
+review). The run ends four nominal clock-to-Q delays after its last edge, which stands for the
+next CLK edge.
+
+| table | constrained edge | Q before | a passing run |
+|---|---|---|---|
+| setup_rising, rise_constraint | D rises before CLK | low | Q rises |
+| setup_rising, fall_constraint | D falls before CLK | high | Q falls |
+| hold_rising, rise_constraint | D rises after CLK | high | Q falls |
+| hold_rising, fall_constraint | D falls after CLK | low | Q rises |
+| recovery_rising, rise_constraint | RESET_B rises before CLK, with D high | low | Q rises |
+| removal_rising, rise_constraint | RESET_B rises after CLK, with D high | low | Q stays below 10 % of VDD from the CLK edge to the end |
+
+Each table measures its nominal clock-to-Q once for each slew of CLK, with the constrained
+edge 1 ns before CLK's for setup and recovery and 1 ns after it for hold. Removal has no
+clock-to-Q, because Q does not move in a passing run. Its nominal clock-to-Q, which sets only
+the length of the run, is that of a capture with RESET_B released 1 ns before CLK.
+
+Every entry is found by entrysync/char/bisect.py, which checks both ends of a bracket around a
+seed and then halves it to 0.25 ps. A bracket whose ends do not straddle the constraint stops
+the build with the cell, corner, table and slews.
+
+| entries | seed | bracket | runs |
+|---|---|---|---|
+| the first, at the fastest slew of both pins | 0 ps | ± 512 ps | 14 |
+| the rest of the first row and column | the neighbour's value | ± 128 ps | 12 |
+| the other four | the plane through the three neighbours found before it | ± 8 ps | 8 |
+
+The plan asks for a bracket of ± 8 ps around a neighbour's value ("entrysync: architecture",
+Section 8). That holds here only for the entries with three neighbours. In the tables of
+commit a57a45d, one step along a slew moves a constraint by up to 58.5 ps at tt and 57.5 ps at
+ss, both for the hold of D falling between CLK slews of 0.0186 and 0.0966 ns. A neighbour's
+value alone would therefore leave the constraint outside ± 8 ps. The plane through three
+neighbours missed its entry by at most 1.5 ps at tt and 3.75 ps at ss. The grid stops at
+0.174 ns, because the plane misses by more as the slews grow further apart.
+
+### Pulse widths
+
+The minimum widths of a high and a low pulse on CLK and of a low pulse on RESET_B are tables of
+one entry each, at a slew of 0.0186 ns. Each runs in one ngspice process with two instances of
+the flop side by side. For CLK, one stores 1 and the other 0, and for RESET_B one has CLK low
+and the other CLK high. Both must pass for the width to pass, by the rule of the constraints.
+The delay of Q is taken from the pulse's first edge, and for a low pulse on CLK from its last.
+The width is bisected to 0.25 ps in 13 runs, from a bracket that reaches from 0.25 ps to
+512.25 ps beyond the full ramp of its edges, 31 ps.
+
+### Leakage
+
+The leakage states are "!RESET_B" with every input low, "RESET_B&!Q" with CLK and D low, and
+"RESET_B&Q" with CLK low and D high. One transient sets each state in an instance of its own.
+An operating point then gives the power of every source, with every node set to its voltage
+at the end of the transient by `.nodeset`, because at ss an operating point alone steps gmin
+and may let a latch settle either way. The state of Q and of the latch that holds it is
+checked. cell_leakage_power is the mean of the three.
+
+### Verilog
+
+The Verilog view describes the flop in an `always` block and gives a `specify` block. Its path
+delays are the typical Liberty's cell_rise, cell_fall and clear at 0.0966 ns and 0.0234 pF.
+Its $setup, $hold, $recovery and $removal checks are the entries at 0.0966 ns on both axes, and
+its $width checks are the three pulse widths. tests/test_char_flop.py reads both files and
+checks each figure against the entry it claims, and fails a copy with rise and fall swapped.
 
 ## Errors
 
-A run that ngspice ends with an error, a `.meas` that finds no crossing, an output that does not
-reach its rail, a table with a missing or garbled entry and a bracket whose two ends do not
-straddle the threshold each stop the build with the cell, corner and point. Nothing is written
-as 0 or interpolated.
+A run that ngspice ends with an error, a `.meas` that finds no crossing, an output that does
+not reach its rail, a table with a missing or garbled entry and a bracket whose two ends do not
+straddle the threshold each stop the build with the cell, corner and point, and for a
+constraint with its table and slews. Nothing is written as 0 or interpolated.
 
 ## Results
 
-The figures below are from `make` on commit e7c6dbe, which added the characteriser, beside the
-PDK's sg13g2_inv_1 Liberty at the same point, an input slew of 0.0966 ns and a load of 0.0234 pF.
-Both inverters have the same device widths.
+The figures of the inverter below are from `make` on commit e7c6dbe, which added the
+characteriser, beside the PDK's sg13g2_inv_1 Liberty at the same point, an input slew of
+0.0966 ns and a load of 0.0234 pF. Both inverters have the same device widths.
 
 | figure | inv_x1 tt | sg13g2_inv_1 tt | inv_x1 ss | sg13g2_inv_1 ss |
 |---|---|---|---|---|
@@ -80,6 +202,74 @@ integrates the supply current with its own `.meas` lines and windows
 (tests/cases/char/inv_energy.sp). It gives 4.038 fJ for the rising and −0.722 fJ for the falling
 output at tt, and the Liberty holds 4.038 fJ and −0.719 fJ.
 
-Each corner takes 51 transients for entrysync_inv_x1, 49 table points and two operating points.
-In `make bench-ci` on commit 143cdbd they took 39.5 CPU-s at tt and 42.1 CPU-s at ss ("CPU
-budget").
+The figures of the flop below are from `make` on commit a57a45d (2026-12-20), beside the PDK's
+sg13g2_dfrbp_1 Liberty. Delays are at 0.0966 ns and 0.0234 pF. Constraints are at 0.0186 ns on both axes,
+the one point that both grids hold, and pulse widths at 0.0186 ns. The PDK's Liberty does not
+say how its constraints were defined.
+
+| figure | dffr_x1 tt | sg13g2_dfrbp_1 tt | dffr_x1 ss | sg13g2_dfrbp_1 ss |
+|---|---|---|---|---|
+| cell_rise, CLK to Q (ps) | 352.7 | 286.6 | 563.1 | 429.1 |
+| cell_fall, CLK to Q (ps) | 369.3 | 261.6 | 603.2 | 398.3 |
+| clear, RESET_B to Q (ps) | 360.0 | 336.5 | 573.8 | 508.0 |
+| setup, D rising (ps) | 219.8 | 112.5 | 362.5 | 188.3 |
+| setup, D falling (ps) | 211.5 | 114.9 | 349.3 | 183.4 |
+| hold, D rising (ps) | −110.0 | −56.2 | −175.3 | −92.9 |
+| hold, D falling (ps) | −84.0 | −31.8 | −134.0 | −46.5 |
+| recovery (ps) | 225.3 | 119.8 | 369.0 | 200.5 |
+| removal (ps) | −174.5 | −102.7 | −293.0 | −171.2 |
+| pulse width, CLK high (ps) | 143.5 | 111.8 | 250.3 | 175.9 |
+| pulse width, CLK low (ps) | 193.8 | 131.1 | 318.8 | 214.4 |
+| pulse width, RESET_B low (ps) | 130.5 | 111.8 | 219.8 | 169.5 |
+| capacitance of D (fF) | 3.75 | 1.55 | 3.59 | 1.46 |
+| capacitance of CLK (fF) | 11.48 | 2.80 | 11.08 | 2.61 |
+| capacitance of RESET_B (fF) | 5.62 | 5.13 | 5.47 | 4.78 |
+| cell_leakage_power (pW) | 639.6 | 567.0 | 2731.9 | 2633.7 |
+
+The slowest side state of the clear was CLK high and D low at all 49 points of both corners.
+Three figures were checked once against decks of their own in tests/cases/char, run by
+tests/test_char_flop.py on the same netlist at tt. dffr_setup.sp moves D 2 ps either side of
+the setup of D rising at 0.0966 ns on both axes (205.75 ps). Its clock-to-Q is 174.0 ps with D
+early, 1.096 times that with D 2 ps earlier than the entry and 1.130 times with D 2 ps later.
+dffr_clear.sp gives the clear at 0.0966 ns and 0.0234 pF as 359.2, 357.2, 336.0 and 336.7 ps
+in its four side states, against 360.0 ps in the Liberty. dffr_pulse.sp gives a high pulse on
+CLK 2 ps wider than the entry (143.5 ps) a clock-to-Q within 1.1 times that of a 1 ns pulse
+for both levels, while a pulse 2 ps narrower loses the stored 1 and is 1.115 times late with
+the 0.
+
+## Runs and budget
+
+The plan sets about 380 transients for each sequential cell and corner, in at most 20 ngspice
+processes ("entrysync: architecture", Section 8). The flop takes 675 at each corner, in 17
+processes.
+
+| part | processes | transients at each corner |
+|---|---|---|
+| delays, slews, energies and capacitances | 7 | 49 |
+| leakage | 1 | 1 transient and 1 operating point |
+| constraint tables | 6 | 6 × (3 nominal runs + 14 + 4 × 12 + 4 × 8) = 582 |
+| pulse widths | 3 | 3 × (1 nominal run + 13) = 42 |
+
+The count is over the plan's, because the plan counts 36 constraint entries where its six
+tables hold 54, and because the first row and column of each table need a wider bracket than
+± 8 ps. The excess waits under `entrysync-own:budget:characterisation` in signoff/pending.
+
+The CPU time of the flop alone was measured on commit a57a45d (2026-12-20), with each corner run
+on its own by the command below. Other jobs shared cores 0 and 1 during both runs, so the wall
+times are longer than the CPU time over two cores would give.
+
+```
+taskset -c 0,1 /usr/bin/time -f "%U %S %e" .venv/bin/python -m entrysync.char CORNER entrysync_dffr_x1 --out build/bench-char --runs build/bench-char/runs
+```
+
+| corner | transients | CPU | wall |
+|---|---|---|---|
+| tt | 675 | 200.5 CPU-s | 154.6 s |
+| ss | 675 | 213.8 CPU-s | 198.3 s |
+
+Both corners of the flop take 6.9 CPU-minutes, against 35 CPU-minutes for the whole
+characterisation stage in the plan, Section 15.
+
+entrysync_inv_x1 takes 51 transients at each corner, 49 table points and two operating
+points. In `make bench-ci` on commit 143cdbd they took 39.5 CPU-s at tt and 42.1 CPU-s at ss
+("CPU budget").
