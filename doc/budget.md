@@ -100,7 +100,7 @@ inside the unit tests, which pytest's durations gave on the same commit.
 | stage | CPU-minutes now | target | state |
 |---|---|---|---|
 | placer and router | 2.5 | 8 | three cells of twelve: the solves in `make` (52.4 CPU-s), the layouts of the unit tests, among them the flop's second layout for the determinism test (about 98 s by pytest's durations), and the fault's build of entrysync_inv_x1 |
-| characterisation | 0.8 | 35 | entrysync_inv_x1 only; the flop waits under entrysync-own:budget:characterisation |
+| characterisation | 0.8 | 35 | entrysync_inv_x1 only in this run; the flop's own run is in "Characterisation", Runs and budget, and its count waits under entrysync-own:budget:characterisation |
 | metastability and loop-gain testbenches | 12.1 | 15 | meta_dffr only, timed apart on the schematic on commit b669785 |
 | OpenROAD block | 2.8 | 12 | cdc_demo with entrysync_inv_x1, entrysync_dffr_x1 and entrysync_tap |
 | `signoff run` without its testbenches | not split | 30 | 12.3 CPU-minutes with meta_dffr and the routed check; less the 12.1 of the testbench timed apart it would be 0.2, but that figure is of another commit and the schematic, so the rest is not split |
