@@ -10,8 +10,9 @@ from .spice import HIGH, LOW, RAMP_SHARE, CharError, models
 
 NETS = {"data": "d", "clock": "clk", "clear": "reset_b"}
 START_NS = 0.2
-# a window lasts twice the full ramp and this, so that Q settles at 0.3 pF at ss
-SETTLE_NS = 8.0
+# a window lasts twice the full ramp and this, so that Q settles at 0.3 pF at ss, where its
+# 20 to 80 % rise alone takes 4.9 ns
+SETTLE_NS = 12.0
 # trtol=1 keeps the edges within a picosecond of a 1 ps step while the step grows to MAX_STEP
 # between them
 OPTIONS = ".option reltol=1e-4 trtol=1"

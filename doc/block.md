@@ -100,11 +100,10 @@ report. `make check` runs it before the unit tests and `signoff run`.
 | antenna.txt | the result of the antenna reader |
 
 A cell that is in the library but not in the typical Liberty comes into the block as a black
-box, with the ports and directions of its CDL. Today that is entrysync_dffr_x1. The flow places
-and routes it from its LEF, and `signoff` compares its layout with its CDL. OpenSTA cannot time
-its paths, however, and the row `entrysync-own:block:flop_timing` stands on signoff/pending
-until its Liberty exists. Once the characteriser writes the flop into the typical Liberty, the
-black box is no longer written and the flow reads the flop's timing.
+box, with the ports and directions of its CDL. The flow then places and routes it from its LEF,
+and `signoff` compares its layout with its CDL, but OpenSTA cannot time its paths. Every row
+cell is in the typical Liberty today, so blackbox.v is empty and the flow reads the timing of
+each cell.
 
 ## Checks of the block
 

@@ -72,7 +72,9 @@ CLK to Q arc is non-unate. The clear arc is positive-unate and has a fall table 
 
 One transient per table point gives every delay, slew and energy of the flop and its input
 capacitances. It moves one input at a time through 28 windows, each twice the full ramp plus
-8 ns long, so that Q settles even at 0.3 pF at ss. Every input has the table's slew. The
+12 ns long, so that Q settles within 10 % of its level even at 0.3 pF at ss, where its 20 to
+80 % rise alone takes 4.9 ns. Windows of 8 ns left Q at 0.972 V of 1.08 V there on the layout
+of commit c96b4c4. Every input has the table's slew. The
 transient starts with every input low and the clear asserted. The windows that the Liberty
 takes are these.
 
