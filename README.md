@@ -30,9 +30,8 @@ make check    # the block, unit tests, the PDK's KLayout LVS (make klvs), then s
 is missing or older than that file, and then builds the CDL, the layout solution, the GDS and
 the LEF of every cell under build/. It then extracts each cell with devices by `signoff
 extract` and characterises it at tt and ss into the Liberty and Verilog views (see
-"Characterisation"). entrysync_dffr_x1 is laid out and extracted, and `signoff` measures its
-metastability rows on the extracted netlist, but it is not characterised yet, so it is missing
-from the Liberty and Verilog views. `make block` places and routes cdc_demo, a small
+"Characterisation"). `signoff` measures the metastability rows of entrysync_dffr_x1 on its
+extracted netlist. `make block` places and routes cdc_demo, a small
 clock-domain crossing that uses every row cell beside the PDK's logic, and reads its netlist and
 its antenna report (see "The cdc_demo block"). `make check` builds the block, runs the unit
 tests, then the PDK's own KLayout LVS on every cell (`make klvs`, see "The entrysync slice

@@ -126,68 +126,55 @@ Each of the following stops the testbench with a message, and `signoff` then has
 ## Results
 
 entrysync_dffr_x1 is measured on the netlist that `signoff` extracts from its layout of 29
-sites. The figures below are those that meta_dffr printed in `signoff run signoff/entrysync.toml
---only spec,faults,rebuilt,lock` on the sources of commit 4d024e9, on 2026-12-20. The PDK flop
-was extracted by `signoff extract` in the same run.
+sites. The figures below are those that meta_dffr printed in `signoff run
+signoff/entrysync.toml` on the tree of commit 1f89305, on 2026-12-20. The PDK flop was extracted
+by `signoff extract` in the same run.
 
 | figure | dffr_x1 tt | dfrbp_1 tt | dffr_x1 ss | dfrbp_1 ss |
 |---|---|---|---|---|
-| τ_m (ps) | 33.18 | 77.26 | 61.46 | 145.06 |
-| τ_s (ps) | 33.14 | 90.90 | 62.38 | 174.73 |
-| T_w (ps) | 126.4 | 36.1 | 144.2 | 52.9 |
-| t_cq,nom (ps) | 175.8 | 169.3 | 317.9 | 286.3 |
-| Δ₀ (ps) | 169.28 | 109.46 | 285.41 | 187.14 |
-| Δ₀ₛ (ps) | 171.90 | 110.48 | 288.66 | 188.91 |
-| reset_q_max_pct | 0.27 | | 0.40 | |
-| τ_loop (ps) | 26.73 | | 49.69 | |
-| tau_agree | 0.806 | | 0.808 | |
+| τ_m (ps) | 34.91 | 77.26 | 64.56 | 145.06 |
+| τ_s (ps) | 35.93 | 90.90 | 67.69 | 174.73 |
+| T_w (ps) | 136.3 | 36.1 | 144.6 | 52.9 |
+| t_cq,nom (ps) | 182.3 | 169.3 | 338.4 | 286.3 |
+| Δ₀ (ps) | 171.85 | 109.46 | 289.20 | 187.14 |
+| Δ₀ₛ (ps) | 175.21 | 110.48 | 292.94 | 188.91 |
+| reset_q_max_pct | 0.22 | | 0.32 | |
+| balance of the master's loop (V) | 0.596 | | 0.536 | |
+| A₀ | 17.09 | | 15.61 | |
+| τ₀ (ps) | 444.7 | | 750.9 | |
+| τ_loop (ps) | 27.63 | | 51.39 | |
+| tau_agree | 0.791 | | 0.796 | |
 | transients | 65 | 64 | 65 | 64 |
 
-entrysync_dffr_x1 resolves 2.7 times as fast as the PDK flop at tt and 2.8 times at ss, by the
-slower of its two latches against the PDK flop's slower one. Its nominal clock-to-Q is 6.5 ps
-longer at tt and 31.6 ps longer at ss.
+entrysync_dffr_x1 resolves 2.5 times as fast as the PDK flop at tt and 2.6 times at ss, by the
+slower of its two latches against the PDK flop's slower one. tau_vs_kit is 0.395 at tt, 1.2 %
+inside its stretch limit of 0.4. The slave is now the slower latch at both corners. Its nominal
+clock-to-Q is 13.0 ps longer than the PDK flop's at tt and 52.1 ps longer at ss.
 
-Before the flop had a layout, both corners of its schematic were run by the command above with
-the environment that `signoff` sets, on the tree of commit 507b1c2. The PDK flop was extracted by
-`signoff extract`. `signoff run` on the same tree printed the same figures for the rows
-tau_dffr_tt, tau_dffr_ss, reset_hold_dffr and tau_vs_kit on the schematic.
+The layout measured before the slice's keep-out at its sides was widened (the sources of commit
+4d024e9) gave τ_m 33.18 ps and τ_s 33.14 ps at tt, 61.46 ps and 62.38 ps at ss. The wider
+keep-out moved the devices and their wiring, and the slave's τ rose by 8 % at both corners. The
+part of each parasitic in that rise has not been studied.
 
-| figure | dffr_x1 tt | dfrbp_1 tt | dffr_x1 ss | dfrbp_1 ss |
-|---|---|---|---|---|
-| τ_m (ps) | 33.34 | 77.26 | 60.52 | 145.06 |
-| τ_s (ps) | 33.13 | 90.90 | 61.24 | 174.73 |
-| T_w (ps) | 140.1 | 36.1 | 160.4 | 52.9 |
-| t_cq,nom (ps) | 173.3 | 169.3 | 312.0 | 286.3 |
-| Δ₀ (ps) | 155.11 | 109.46 | 261.57 | 187.14 |
-| Δ₀ₛ (ps) | 158.42 | 110.48 | 265.50 | 188.91 |
-| reset_q_max_pct | 0.20 | | 0.30 | |
-| transients | 65 | 64 | 65 | 64 |
+Before the flop had a layout, both corners of its schematic were run with the environment that
+`signoff` sets, on the tree of commit 507b1c2. The schematic gave τ_m 33.34 ps and τ_s 33.13 ps
+at tt, 60.52 ps and 61.24 ps at ss, T_w 140.1 ps and 160.4 ps, and reset_q_max_pct 0.20 % and
+0.30 %.
 
 The time constants of sg13g2_dfrbp_1's master agree with the 77 ps at tt and 145 ps at ss that
 were measured for it before this testbench existed. This is the second measurement of τ that the
 project compares with. Its slave is slower than its master. The slave's fit passes the 2 % test,
-but its slope per decade falls from 96 ps to 85 ps across the four samples at tt. The whole
-command took 366 CPU-s at tt and 512 CPU-s at ss, both flops together.
+but its slope per decade falls from 96 ps to 85 ps across the four samples at tt.
 
-The loop gain was added later. The figures below are those that meta_dffr printed in the
-`signoff run` of `make bench-ci` on commit 143cdbd. tau_agree lies 11 % above the
-specification's lower bound at both corners. The cause of the gap between the two methods has
-not been studied.
-
-| figure | tt | ss |
-|---|---|---|
-| balance (V) | 0.596 | 0.536 |
-| A₀ | 17.09 | 15.61 |
-| τ₀ (ps) | 417.5 | 692.4 |
-| τ_loop (ps) | 25.94 | 47.38 |
-| tau_agree | 0.778 | 0.783 |
+tau_agree lies 13 % above the specification's lower bound at both corners, because the
+small-signal loop reads the master faster than the bisection does. The cause of the gap between
+the two methods has not been studied.
 
 The reset run's highest Q agrees with the schematic testbench of tests/cases/dffr_schematic,
 whose own deck holds RESET_B low with D high and CLK at 1 GHz. Run by `python3 check.py tt` and
-`check.py ss` in that folder, it prints clear_max_pct = 0.20 at tt and 0.30 at ss.
+`check.py ss` in that folder, it prints clear_max_pct = 0.20 at tt and 0.30 at ss on the
+schematic.
 
-On the schematic, entrysync_dffr_x1 resolved 2.3 times as fast as the PDK flop at tt and 2.4
-times at ss, by the masters' τ. Its T_w is four times the PDK flop's on the schematic, and 3.5
-times at tt and 2.7 times at ss on the extracted netlist. Its balance point Δ₀ lies 46 ps further
-before the clock than the PDK flop's at tt on the schematic, and 60 ps on the extracted netlist.
+entrysync_dffr_x1's T_w is 3.8 times the PDK flop's at tt and 2.7 times at ss on the extracted
+netlist. Its balance point Δ₀ lies 62 ps further before the clock than the PDK flop's at tt.
 Neither has been studied yet.
