@@ -64,10 +64,9 @@ Findings
      - Every view is built under build/, and ``make views`` copies it over the committed file.
        CDL, LEF, Liberty and Verilog are all [[rebuilt]] pairs (the plan, Sections 2 and 7).
      - In the Makefile, ``make`` writes build/ only and ``make views`` copies.
-       signoff/entrysync.toml pairs ``lef/*.lef`` with ``build/lef/*.lef`` and
-       ``cells/*/*.cdl`` with ``build/cdl/*.cdl``, and ``signoff run`` reports rebuilt with
-       4 items. Answered for CDL and LEF. Liberty and Verilog wait under
-       ``entrysync-own:view:liberty`` and ``entrysync-own:view:verilog``.
+       signoff/entrysync.toml pairs ``lef/*.lef``, ``cells/*/*.cdl``, ``lib/*.lib`` and
+       ``verilog/*.v`` with their copies under build/, and ``signoff run`` on the tree of
+       commit 1f89305 reports rebuilt with 11 items passed. Answered.
    * - DR-04
      - The bank's supplies were Metal1 rails only. The platform's pdn.tcl has no macro grid,
        rows are cut around macros and the detailed router does not route supplies, so [routed]
@@ -101,9 +100,9 @@ Findings
        pair's pull-up at ss by a ratio that the schematic states. A testbench case keeps
        RESET_B asserted with D high and CLK at f_max (the plan, Section 6).
      - For entrysync_dffr_x1, the testbench's reset run holds RESET_B low with D high and CLK
-       at 1 GHz for ten cycles. Q stays below 0.20 % of VDD at tt and 0.30 % at ss on the
-       schematic (row reset_hold_dffr/schematic). rstsync waits under
-       ``entrysync-own:cell:entrysync_rstsync_x1``.
+       at 1 GHz for ten cycles. On the extracted netlist Q stays below 0.22 % of VDD at tt
+       and 0.32 % at ss (row reset_hold_dffr, Metastability testbench, Results). rstsync
+       waits under ``entrysync-own:cell:entrysync_rstsync_x1``.
    * - DR-07
      - With Δ₀ known to 1e-6 ps and the last sample at Δ₀ + 1e-6 ps, that sample lies up to
        0.69τ off the line, which is 6 % of the spread against a residual limit of 2 %. The 41
@@ -149,9 +148,9 @@ Findings
        crosses, and the two-flop crossing of the PDK is computed, not simulated (the plan,
        Section 15).
      - ``make bench-ci`` under ``taskset -c 0,1``, recorded in "CPU budget". Answered so far,
-       since the stages built are measured (commit 143cdbd, 15.7 CPU-minutes for what CI runs)
-       while the flop's layout and characterisation and the block wait. meta_dffr alone takes
-       12.1 of the 15 CPU-minutes that the plan gives all testbenches.
+       since the stages built are measured (commit e497c8a, 26.3 CPU-minutes for what CI
+       runs, with the flop's layout and characterisation and the block). meta_dffr alone
+       takes 9.5 of the 15 CPU-minutes that the plan gives all testbenches.
    * - DR-11
      - entrysync_dffr_x1 at tt needs 54 constraint bisections × 12 runs + 49 + 36 + 4, about
        737 transients against 400. Steps of 1 ps can also differ by a step between machines,
@@ -176,9 +175,10 @@ Findings
        faults that rebuild one cell, and determinism tested on two cells (the plan, Sections 5
        and 15).
      - Each cell's layout.toml states its conflict limits. The fault's build remakes one cell
-       (``make gds CELL=entrysync_inv_x1``). The determinism test runs on entrysync_inv_x1
-       only (tests/test_layout.py), and "CPU budget" gives the generator's CPU time. Answered for
-       the cells built. entrysync_dffr_x1 joins the determinism test when it lands.
+       (``make gds CELL=entrysync_inv_x1``). tests/test_layout.py draws entrysync_inv_x1
+       twice, and solves and draws entrysync_dffr_x1 again in another process with another
+       string hash seed, and compares the bytes with the GDS of ``make``. "CPU budget" gives
+       the generator's CPU time. Answered for the cells built.
    * - DR-13
      - A listed cell is judged by ``logic``, ``liberty`` and ``arcs`` at every corner, and
        ORFS reads macros through their Liberty, but the bank had neither Verilog nor Liberty.
@@ -248,8 +248,8 @@ Findings
        1.1 times the nominal clock-to-Q and stays there, and a removal point only when Q stays
        below 10 % of VDD. tests/test_char_flop.py puts Q's edge 0.4 ps either side of the
        limit in ngspice, and compares the setup of entrysync_dffr_x1 with a deck of its own.
-       That deck finds clock-to-Q 1.096 times nominal with D 2 ps earlier than the entry and
-       1.130 times with D 2 ps later. Answered.
+       On the netlist of commit 1f89305 that deck finds clock-to-Q 1.094 times nominal with
+       D 2 ps earlier than the entry and 1.120 times with D 2 ps later. Answered.
    * - R2-4
      - The testbench measures only the first stage of sync3r and uses its τ for every further
        stage. A stage 2 at 60 ps beside a stage 1 at 40 ps leaves the MTBF at 1 GHz about
@@ -292,9 +292,9 @@ Findings
        faults that change only geometry redraw without solving (the plan, Section 15).
      - Drawing is a make step of its own (``make draw CELL=...``). ``make bench-ci`` reports
        each cell's solve with its conflicts, CPU time and peak memory, in "CPU budget", and
-       times the flop's solves (68.7 CPU-s and 221 MB for its own layout input, which lays out
-       in 29 sites, in the run that "CPU budget" records). The flop's row waits under
-       ``entrysync-own:budget:generator`` until ``make`` builds it.
+       times the flop's solves (100.5 CPU-s and 232 MB for its own layout input, which lays
+       out in 29 sites, in the run that "CPU budget" records). ``make`` builds the flop, and
+       CI's solves take 4.0 CPU-minutes of the generator's 8. Answered for the cells built.
    * - DR-18
      - A window margin one slot too small usually ends UNKNOWN at the count, not INFEASIBLE.
        Naming the group by dropping it rebuilds the whole-grid model, which takes over 20

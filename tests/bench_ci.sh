@@ -24,11 +24,12 @@ for log in build/block/logs/ihp-sg13g2/cdc_demo/base/[0-9]*.log; do
 done
 grep 'DRT-0199' build/block/logs/ihp-sg13g2/cdc_demo/base/5_2_route.log | tail -1 | sed 's/^.*Number/  router: number/'
 
-# each cell's solve again, alone
+# each cell's solve again, alone, into a folder of its own so that make's targets stay current
+mkdir -p build/bench-solve
 for cell in $(make -s print-cells); do
-  cpu "solve $cell" .venv/bin/python -m entrysync.layout solve "$cell"
+  cpu "solve $cell" .venv/bin/python -m entrysync.layout solve "$cell" --solution "build/bench-solve/$cell.json"
   sed -n 's/^step /  step /p' "build/bench-ci.solve-$cell.out"
-  .venv/bin/python tests/solve_report.py "build/layout/$cell.json"
+  .venv/bin/python tests/solve_report.py "build/bench-solve/$cell.json"
 done
 
 # the trial inputs of the stage: timed, their result shown, and the run goes on; keep their
@@ -61,10 +62,12 @@ done
 for corner in tt ss; do
   cpu "characterise $corner" .venv/bin/python -m entrysync.char "$corner" $(make -s print-characterised) \
     --out build/bench-char --runs build/bench-char/runs
-  sed -n 's/^\(.* transients\)$/  \1/p' "build/bench-ci.characterise-$corner.out"
+  sed -n 's/^\(.* transients.*\)$/  \1/p' "build/bench-ci.characterise-$corner.out"
 done
 
 cpu pytest .venv/bin/python -m pytest -q
+cpu klvs make klvs
+grep -E 'matches|listed miss' build/bench-ci.klvs.out | sed 's/^/  /'
 cpu signoff signoff run signoff/entrysync.toml
 grep -E '^(PASS|FAIL|ERROR|N/A|OPEN)' build/bench-ci.signoff.out | awk '{print "  signoff", $1, $2, $(NF-1), $NF}'
 tail -1 build/bench-ci.signoff.out

@@ -126,17 +126,22 @@ Timing, antennas and density of the block are not part of that check.
 
 ## Results
 
-The figures below are those of the run of `make bench-ci` on commit ae98424 that "CPU budget"
+The figures below are those of the run of `make bench-ci` on commit e497c8a that "CPU budget"
 names, with the routed check of the `signoff run` in it. Its CPU time is given there.
 
 | item | result |
 |---|---|
-| instances | 454, of which 31 entrysync cells (12 entrysync_dffr_x1, 2 entrysync_inv_x1, 17 entrysync_tap), 82 PDK logic cells and 341 fill cells |
-| design area | 2114 um², 65 % of the core |
-| detailed router | 0 violations after its fourth iteration, 2068 um of wire |
-| signoff `routed` | uses entrysync_dffr_x1, entrysync_inv_x1 and entrysync_tap as now drawn, DRC no violation, LVS 1256 devices match |
+| instances | 431, of which 31 entrysync cells (12 entrysync_dffr_x1, 2 entrysync_inv_x1, 17 entrysync_tap), 82 PDK logic cells and 318 fill cells |
+| design area | 2192 um², 67 % of the core |
+| detailed router | 0 violations after its fourth iteration, 2118 um of wire |
+| signoff `routed` | uses entrysync_dffr_x1, entrysync_inv_x1 and entrysync_tap as now drawn, DRC no violation, LVS 1258 devices match |
 | antenna | no violation of the 31 antenna rules of the PDK's deck |
-| timing | no negative slack on the paths that OpenSTA times, which leave out every path through entrysync_dffr_x1 |
+| timing | worst slack 3.47 ns and no negative slack, on the typical Liberty of both the PDK and entrysync |
+
+OpenSTA times entrysync_dffr_x1 and entrysync_inv_x1 by the Liberty that `make` writes. The
+closest asynchronous check in the final report is the recovery of RESET_B at reset_a_first, with
+3.91 ns of slack, and the clock-to-Q of reset_a_second into the PDK flops' RESET_B leaves their
+removal check 0.68 ns of slack. Paths from one clock domain into the other are not timed.
 
 The first run of the block, before the present configuration, failed the DRC of `routed` at
 two places. The router had put a Via1 of the clock net 0.005 um from a Via1 inside an

@@ -204,40 +204,42 @@ integrates the supply current with its own `.meas` lines and windows
 (tests/cases/char/inv_energy.sp). It gives 4.038 fJ for the rising and −0.722 fJ for the falling
 output at tt, and the Liberty holds 4.038 fJ and −0.719 fJ.
 
-The figures of the flop below are from `make` on commit a57a45d (2026-12-20), beside the PDK's
-sg13g2_dfrbp_1 Liberty. Delays are at 0.0966 ns and 0.0234 pF. Constraints are at 0.0186 ns on both axes,
-the one point that both grids hold, and pulse widths at 0.0186 ns. The PDK's Liberty does not
-say how its constraints were defined.
+The figures of the flop below are from the Liberty that `make` built on the sources of commit
+1f89305 (2026-12-20), beside the PDK's sg13g2_dfrbp_1 Liberty. Delays are at 0.0966 ns and
+0.0234 pF. Constraints are at 0.0186 ns on both axes, the one point that both grids hold, and
+pulse widths at 0.0186 ns. The PDK's Liberty does not say how its constraints were defined.
 
 | figure | dffr_x1 tt | sg13g2_dfrbp_1 tt | dffr_x1 ss | sg13g2_dfrbp_1 ss |
 |---|---|---|---|---|
-| cell_rise, CLK to Q (ps) | 352.7 | 286.6 | 563.1 | 429.1 |
-| cell_fall, CLK to Q (ps) | 369.3 | 261.6 | 603.2 | 398.3 |
-| clear, RESET_B to Q (ps) | 360.0 | 336.5 | 573.8 | 508.0 |
-| setup, D rising (ps) | 219.8 | 112.5 | 362.5 | 188.3 |
-| setup, D falling (ps) | 211.5 | 114.9 | 349.3 | 183.4 |
-| hold, D rising (ps) | −110.0 | −56.2 | −175.3 | −92.9 |
-| hold, D falling (ps) | −84.0 | −31.8 | −134.0 | −46.5 |
-| recovery (ps) | 225.3 | 119.8 | 369.0 | 200.5 |
-| removal (ps) | −174.5 | −102.7 | −293.0 | −171.2 |
-| pulse width, CLK high (ps) | 143.5 | 111.8 | 250.3 | 175.9 |
-| pulse width, CLK low (ps) | 193.8 | 131.1 | 318.8 | 214.4 |
-| pulse width, RESET_B low (ps) | 130.5 | 111.8 | 219.8 | 169.5 |
-| capacitance of D (fF) | 3.75 | 1.55 | 3.59 | 1.46 |
-| capacitance of CLK (fF) | 11.48 | 2.80 | 11.08 | 2.61 |
-| capacitance of RESET_B (fF) | 5.62 | 5.13 | 5.47 | 4.78 |
+| cell_rise, CLK to Q (ps) | 358.7 | 286.6 | 575.2 | 429.1 |
+| cell_fall, CLK to Q (ps) | 383.1 | 261.6 | 629.0 | 398.3 |
+| clear, RESET_B to Q (ps) | 371.1 | 336.5 | 593.1 | 508.0 |
+| setup, D rising (ps) | 228.3 | 112.5 | 377.3 | 188.3 |
+| setup, D falling (ps) | 213.8 | 114.9 | 353.3 | 183.4 |
+| hold, D rising (ps) | −114.5 | −56.2 | −184.0 | −92.9 |
+| hold, D falling (ps) | −82.5 | −31.8 | −129.8 | −46.5 |
+| recovery (ps) | 233.8 | 119.8 | 386.8 | 200.5 |
+| removal (ps) | −176.5 | −102.7 | −295.5 | −171.2 |
+| pulse width, CLK high (ps) | 153.5 | 111.8 | 268.0 | 175.9 |
+| pulse width, CLK low (ps) | 196.5 | 131.1 | 323.3 | 214.4 |
+| pulse width, RESET_B low (ps) | 135.3 | 111.8 | 229.5 | 169.5 |
+| capacitance of D (fF) | 3.81 | 1.55 | 3.66 | 1.46 |
+| capacitance of CLK (fF) | 11.20 | 2.80 | 10.99 | 2.61 |
+| capacitance of RESET_B (fF) | 5.75 | 5.13 | 5.52 | 4.78 |
 | cell_leakage_power (pW) | 639.6 | 567.0 | 2731.9 | 2633.7 |
 
-The slowest side state of the clear was CLK high and D low at all 49 points of both corners.
-Three figures were checked once against decks of their own in tests/cases/char, run by
-tests/test_char_flop.py on the same netlist at tt. dffr_setup.sp moves D 2 ps either side of
-the setup of D rising at 0.0966 ns on both axes (205.75 ps). Its clock-to-Q is 174.0 ps with D
-early, 1.096 times that with D 2 ps earlier than the entry and 1.130 times with D 2 ps later.
-dffr_clear.sp gives the clear at 0.0966 ns and 0.0234 pF as 359.2, 357.2, 336.0 and 336.7 ps
-in its four side states, against 360.0 ps in the Liberty. dffr_pulse.sp gives a high pulse on
-CLK 2 ps wider than the entry (143.5 ps) a clock-to-Q within 1.1 times that of a 1 ns pulse
-for both levels, while a pulse 2 ps narrower loses the stored 1 and is 1.115 times late with
-the 0.
+The flop's clock-to-Q, setup and recovery are 1.25 to 2.03 times the PDK flop's at these
+points. Which devices set them has not been studied.
+
+Three figures were checked once against decks of their own in tests/cases/char, which
+tests/test_char_flop.py runs on the same netlist at tt. The figures below were printed by those
+decks on the netlist of the same build. dffr_setup.sp moves D 2 ps either side of the setup of
+D rising at 0.0966 ns on both axes (212.75 ps). Its clock-to-Q is 177.4 ps with D 1 ns early,
+1.094 times that with D 2 ps earlier than the entry and 1.120 times with D 2 ps later.
+dffr_clear.sp gives the clear at 0.0966 ns and 0.0234 pF as 370.2, 368.7, 350.9 and 350.7 ps in
+its four side states, against 371.1 ps in the Liberty. dffr_pulse.sp gives a high pulse on CLK
+2 ps wider than the entry (153.5 ps) a clock-to-Q within 1.1 times that of a 1 ns pulse for
+both levels, while a pulse 2 ps narrower loses the stored 1 and is 1.160 times late with the 0.
 
 ## Runs and budget
 
@@ -256,22 +258,14 @@ The count is over the plan's, because the plan counts 36 constraint entries wher
 tables hold 54, and because the first row and column of each table need a wider bracket than
 ± 8 ps. The excess waits under `entrysync-own:budget:characterisation` in signoff/pending.
 
-The CPU time of the flop alone was measured on commit a57a45d (2026-12-20), with each corner run
-on its own by the command below. Other jobs shared cores 0 and 1 during both runs, so the wall
-times are longer than the CPU time over two cores would give.
-
-```
-taskset -c 0,1 /usr/bin/time -f "%U %S %e" .venv/bin/python -m entrysync.char CORNER entrysync_dffr_x1 --out build/bench-char --runs build/bench-char/runs
-```
+entrysync_inv_x1 takes 51 transients at each corner, 49 table points and two operating
+points. `make bench-ci` on commit e497c8a ran each corner of all three cells on its own under
+`taskset -c 0,1` ("CPU budget").
 
 | corner | transients | CPU | wall |
 |---|---|---|---|
-| tt | 675 | 200.5 CPU-s | 154.6 s |
-| ss | 675 | 213.8 CPU-s | 198.3 s |
+| tt | 675 of entrysync_dffr_x1 and 51 of entrysync_inv_x1 | 223.9 CPU-s | 116.7 s |
+| ss | the same | 209.6 CPU-s | 108.9 s |
 
-Both corners of the flop take 6.9 CPU-minutes, against 35 CPU-minutes for the whole
-characterisation stage in the plan, Section 15.
-
-entrysync_inv_x1 takes 51 transients at each corner, 49 table points and two operating
-points. In `make bench-ci` on commit 143cdbd they took 39.5 CPU-s at tt and 42.1 CPU-s at ss
-("CPU budget").
+Both corners take 7.2 CPU-minutes, against 35 CPU-minutes for the whole characterisation stage
+in the plan, Section 15.
