@@ -374,8 +374,9 @@ Findings
        from the drawn boxes, GatPoly is offered only between two columns of one gate net, and
        empty gate slots may be spent where a cut needs room (the plan, Sections 3 and 5).
      - tests/test_template.py derives the via's 0.29 × 0.20 µm Metal2 and its 0.22 µm to the
-       next track from the rule table. tests/test_room.py counts the offer of a cut at a
-       Metal2 join by hand (3 tracks of Metal1 and 2 of Metal2), names the cut of a toy whose
+       next track from the rule table. tests/test_room.py compares the offer of a cut at a
+       Metal2 join with the count written in its comments (3 tracks of Metal1 and 2 of
+       Metal2), names the cut of a toy whose
        6 nets exceed that offer by one, and lets the toy pass with one more gate slot.
        tests/test_layout.py finds every cut of the flop within its offer, the tightest with 4
        nets against 5.

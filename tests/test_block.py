@@ -10,8 +10,17 @@ CELLS = ["entrysync_inv_x1", "entrysync_tap", "entrysync_dffr_x1"]
 FINAL = ROOT / "build/block/results/ihp-sg13g2/cdc_demo/base/6_final_all.v"
 
 
-def faults(case: str) -> list[str]:
-    return check(read_netlist(CASES / case), instantiated(CASES / "rtl.v"), CELLS)
+def edited(tmp_path: Path, old: str, new: str = "") -> Path:
+    """every_cell.v with one piece of text changed, written as a case of its own."""
+    text = (CASES / "every_cell.v").read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "case.v"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def faults(netlist: Path) -> list[str]:
+    return check(read_netlist(netlist), instantiated(CASES / "rtl.v"), CELLS)
 
 
 # the block itself
@@ -30,29 +39,34 @@ def test_the_row_cells_are_those_of_the_sign_off_configuration():
 # the check on written netlists
 
 def test_a_netlist_with_every_cell_passes():
-    assert faults("every_cell.v") == []
+    assert faults(CASES / "every_cell.v") == []
 
 
-def test_a_missing_inverter_fails():
-    assert faults("missing_inv.v") == ["no instance of the row cell entrysync_inv_x1",
+def test_a_missing_inverter_fails(tmp_path):
+    netlist = edited(tmp_path, " entrysync_inv_x1 reset_inv (.A(rst),\n    .Y(rst_n));\n")
+    assert faults(netlist) == ["no instance of the row cell entrysync_inv_x1",
                                        "reset_inv (entrysync_inv_x1) is missing: removed or renamed"]
 
 
-def test_a_kit_inverter_in_its_place_fails():
-    assert faults("kit_inverter.v") == ["no instance of the row cell entrysync_inv_x1",
+def test_a_kit_inverter_in_its_place_fails(tmp_path):
+    netlist = edited(tmp_path, " entrysync_inv_x1 reset_inv ", " sg13g2_inv_1 reset_inv ")
+    assert faults(netlist) == ["no instance of the row cell entrysync_inv_x1",
                                         "the kit cell sg13g2_inv_1 stands where reset_inv was instantiated as entrysync_inv_x1"]
 
 
-def test_a_renamed_inverter_fails():
-    assert faults("renamed_inv.v") == ["reset_inv (entrysync_inv_x1) is missing: removed or renamed"]
+def test_a_renamed_inverter_fails(tmp_path):
+    netlist = edited(tmp_path, " reset_inv (", " reset_inv_0 (")
+    assert faults(netlist) == ["reset_inv (entrysync_inv_x1) is missing: removed or renamed"]
 
 
-def test_a_resized_flop_fails():
-    assert faults("resized_flop.v") == ["second, instantiated as entrysync_dffr_x1, is now entrysync_dffr_x2: resized"]
+def test_a_resized_flop_fails(tmp_path):
+    netlist = edited(tmp_path, " entrysync_dffr_x1 second ", " entrysync_dffr_x2 second ")
+    assert faults(netlist) == ["second, instantiated as entrysync_dffr_x1, is now entrysync_dffr_x2: resized"]
 
 
-def test_a_block_without_a_tap_fails():
-    assert faults("missing_tap.v") == ["no instance of the row cell entrysync_tap"]
+def test_a_block_without_a_tap_fails(tmp_path):
+    netlist = edited(tmp_path, " entrysync_tap TAP_TAPCELL_ROW_0_0 ();\n")
+    assert faults(netlist) == ["no instance of the row cell entrysync_tap"]
 
 
 def test_escaped_names_and_comments_are_read():
@@ -62,13 +76,15 @@ def test_escaped_names_and_comments_are_read():
                                               "second": "entrysync_dffr_x1"}
 
 
-def test_a_missing_empty_truncated_or_garbled_netlist_fails():
+def test_a_missing_empty_truncated_or_garbled_netlist_fails(tmp_path):
     with pytest.raises(BlockError, match="no netlist .*absent.v"):
         read_netlist(CASES / "absent.v")
     with pytest.raises(BlockError, match="holds 0 modules, not one"):
         read_netlist(CASES / "empty.v")
     with pytest.raises(BlockError, match="holds 0 modules, not one"):
-        read_netlist(CASES / "truncated.v")
+        text = (CASES / "every_cell.v").read_text()
+        (tmp_path / "truncated.v").write_text(text[:text.index("_n));\n sg13g2_buf_2")])
+        read_netlist(tmp_path / "truncated.v")
     with pytest.raises(BlockError, match=r"cannot read the statement 'entrysync_inv_x1 reset_inv \(\.A\(rst\)"):
         read_netlist(CASES / "garbled.v")
 

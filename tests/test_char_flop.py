@@ -429,8 +429,14 @@ def test_a_verilog_with_two_figures_swapped_fails(first, second):
 
 # the built views
 
-built = pytest.mark.skipif(not TYPICAL.is_file() or not VERILOG.is_file(),
-                           reason="make writes build/lib and build/verilog; this test reads them")
+@pytest.fixture
+def built_views():
+    missing = [str(p) for p in (TYPICAL, VERILOG, NETLIST) if not p.is_file()]
+    if missing:
+        pytest.fail(f"{', '.join(missing)} not built; run make first")
+
+
+built = pytest.mark.usefixtures("built_views")
 
 
 @built
