@@ -16,7 +16,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := build/extracted/entrysync_inv_x1.spice build/extracted/entrysync_dffr_x1.spice
 LIBS := build/lib/entrysync_typ_1p20V_25C.lib build/lib/entrysync_slow_1p08V_125C.lib
 VERILOG := $(CHARACTERISED:%=build/verilog/%.v)
-CHARACTERISER := $(wildcard entrysync/char/*.py) entrysync/ngspice.py
+CHARACTERISER := $(wildcard entrysync/char/*.py) entrysync/ngspice.py entrysync/kit.py
 SOLVER := $(filter-out entrysync/layout/draw.py entrysync/ngspice.py entrysync/klvs.py,$(wildcard entrysync/*.py entrysync/layout/*.py)) \
 	rules/sg13g2.toml template/slice.toml
 DRAWER := entrysync/layout/draw.py entrysync/layout/__main__.py entrysync/layout/grid.py \

@@ -1,14 +1,15 @@
 from __future__ import annotations
 
 import argparse
-import os
 import subprocess
 import sys
 import xml.etree.ElementTree as ET
 from collections import Counter
 from pathlib import Path
 
-DECK = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py")
+from .kit import kit_path
+
+DECK = "libs.tech/klayout/tech/drc/run_drc.py"
 RULE_PREFIX = "Ant."
 
 
@@ -58,12 +59,7 @@ def _unquoted(name: str) -> str:
 
 def run_deck(gds: Path, top: str, folder: Path, python: str = "python3") -> Path:
     """Run the PDK's run_drc.py with its antenna rules alone; the report it should leave."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise AntennaError("PDK_ROOT is not set")
-    script = Path(root) / DECK
-    if not script.is_file():
-        raise AntennaError(f"the PDK's DRC script {script} is missing")
+    script = kit_path(DECK, AntennaError)
     if not gds.is_file():
         raise AntennaError(f"no GDS {gds}")
     folder.mkdir(parents=True, exist_ok=True)

@@ -10,26 +10,17 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from .kit import kit_path
 from .layout.config import ConfigError, load_config
 from .netlist import NetlistError, parse_spice
 
-DECK = Path("ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py")
+DECK = "libs.tech/klayout/tech/lvs/run_lvs.py"
 TAP_FLAG = "--disable_tap_extraction"
 MATCHING = (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning)
 
 
 class KlvsError(Exception):
     pass
-
-
-def deck() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KlvsError("PDK_ROOT is not set")
-    path = Path(root) / DECK
-    if not path.is_file():
-        raise KlvsError(f"the PDK's LVS script {path} is missing")
-    return path
 
 
 def deck_flags(python: str, script: Path) -> list[str]:
@@ -57,7 +48,7 @@ def ports_of(cdl: Path, cell: str) -> list[str]:
 
 def run_deck(cell: str, gds: Path, cdl: Path, folder: Path, python: str = "python3") -> Path:
     """Run the PDK's run_lvs.py in a folder of its own; the path of the .lvsdb it should leave."""
-    script = deck()
+    script = kit_path(DECK, KlvsError)
     for path in (gds, cdl):
         if not path.is_file():
             raise KlvsError(f"{path} is missing")

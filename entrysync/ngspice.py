@@ -5,7 +5,9 @@ import re
 import subprocess
 from pathlib import Path
 
-PDK = "ihp-sg13g2"
+from .kit import KIT, kit_path
+
+SPICEINIT = "libs.tech/ngspice/.spiceinit"
 
 # a figure, and what a .meas may print after it (at=, from= to=)
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)(\s+\w+=.*)?$")
@@ -13,13 +15,6 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)(\s+\w+=.*)?$")
 
 class SpiceError(Exception):
     pass
-
-
-def pdk_root() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SpiceError("PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2")
-    return Path(root)
 
 
 def subckt_ports(netlist: str, name: str) -> list[str]:
@@ -39,15 +34,20 @@ def instance(netlist: str, name: str, nets: dict[str, str]) -> str:
     return f"x1 {' '.join(nets[p] for p in ports)} {name}"
 
 
+def _prepare(folder: Path, deck: str, name: str) -> None:
+    """The run folder with the deck and the PDK's .spiceinit, held to one thread."""
+    folder.mkdir(parents=True, exist_ok=True)
+    init = kit_path(SPICEINIT, SpiceError)
+    (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
+    (folder / f"{name}.sp").write_text(deck)
+
+
 def run(folder: Path, deck: str, name: str = "deck") -> tuple[int, str]:
     """One ngspice batch run in a folder of its own, on one thread with the PDK's .spiceinit:
     its exit code and its log, which is kept beside the deck."""
-    folder.mkdir(parents=True, exist_ok=True)
-    init = pdk_root() / PDK / "libs.tech" / "ngspice" / ".spiceinit"
-    (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
-    (folder / f"{name}.sp").write_text(deck)
+    _prepare(folder, deck, name)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, PDK=PDK))
+                          env=dict(os.environ, PDK=KIT))
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     return done.returncode, log
@@ -69,15 +69,12 @@ class Session:
     """One ngspice process in pipe mode that runs many points of one deck in a run folder."""
 
     def __init__(self, folder: Path, deck: str, name: str = "deck"):
-        folder.mkdir(parents=True, exist_ok=True)
-        init = pdk_root() / PDK / "libs.tech" / "ngspice" / ".spiceinit"
-        (folder / ".spiceinit").write_text(init.read_text() + "\nset num_threads=1\n")
-        (folder / f"{name}.sp").write_text(deck)
+        _prepare(folder, deck, name)
         self.where = folder / f"{name}.log"
         self.log = self.where.open("w")
         self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, text=True, bufsize=1,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, env=dict(os.environ, PDK=PDK))
+                                        stderr=subprocess.STDOUT, env=dict(os.environ, PDK=KIT))
         self.count = 0
 
     def command(self, lines: list[str]) -> str:

@@ -1,11 +1,12 @@
 from __future__ import annotations
 
 import json
-import os
 import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from .kit import kit_path
 
 SENSES = ("min", "max", "exact")
 DECKS = ("main", "maximal")
@@ -148,10 +149,7 @@ def load_rules(path: str | Path) -> RuleTable:
 
 
 def kit_drc_dir() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuleTableError("PDK_ROOT is not set; the kit's rule values cannot be read")
-    return Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc"
+    return kit_path("libs.tech/klayout/tech/drc", RuleTableError)
 
 
 MAXIMAL_OUTPUT = re.compile(r'output\("([^"]+)",\s*"[^"]*=\s*([0-9.]+)\s*"\)')

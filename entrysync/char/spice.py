@@ -3,7 +3,8 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from ..ngspice import PDK, SpiceError, figure, instance, pdk_root, run
+from ..kit import kit_path
+from ..ngspice import SpiceError, figure, instance, run
 from .cells import LOADS_PF, Combinational, Corner
 
 START_NS = 0.2
@@ -18,7 +19,7 @@ class CharError(SpiceError):
 
 
 def models(corner: Corner) -> str:
-    lib = pdk_root() / PDK / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    lib = kit_path("libs.tech/ngspice/models/cornerMOSlv.lib", CharError)
     return f".lib {lib} {corner.library}\n.temp {corner.temp}\n"
 
 
