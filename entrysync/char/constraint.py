@@ -3,11 +3,11 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..ngspice import Session, figure, instance
+from ..ngspice import Session, instance
 from .bisect import BRACKET_PS, RESOLUTION_PS, bisect
 from .cells import CONSTRAINT_SLEWS, LOADS_PF, PULSE_SLEW, SLEWS_NS, Corner, Sequential
 from .flop import OPTIONS, SETTLED, ports
-from .spice import RAMP_SHARE, CharError, models
+from .spice import RAMP_SHARE, TROUBLE, CharError, models, read_figures
 
 # clock-to-Q may exceed its value with early, stable inputs by this share
 PUSHOUT = 0.1
@@ -152,22 +152,12 @@ def point_measures(node: str, edge: float, limit: float, end: float, suffix: str
 
 def read_point(text: str, names: list[str], where: str) -> dict[str, float]:
     """The figures of one point; a missing figure or an error line of ngspice is an error."""
-    values = {}
     for line in text.splitlines():
         line = line.strip()
-        if line.startswith("ngspice") and "->" in line:
-            continue
-        lowered = line.lower()
-        if ("error" in lowered or "failed" in lowered or "aborted" in lowered or "too small" in lowered
-                or "singular" in lowered or "no convergence" in lowered):
+        # prompt lines of pipe mode are not output
+        if TROUBLE.search(line) and not (line.startswith("ngspice") and "->" in line):
             raise CharError(f"{where}: ngspice reports {line!r}")
-        found = figure(line, where)
-        if found and found[0] in names:
-            values[found[0]] = found[1]
-    absent = [n for n in names if n not in values]
-    if absent:
-        raise CharError(f"{where}: no {', '.join(absent)}")
-    return values
+    return read_figures(text, names, where)
 
 
 def passes(p: dict[str, float], q_before: int, q_after: int, vdd: float) -> bool:

@@ -18,6 +18,10 @@ class CharError(SpiceError):
     pass
 
 
+# a line of ngspice's output that tells of a failed run
+TROUBLE = re.compile(r"\berror\b|failed|aborted|too small|singular|no convergence", re.IGNORECASE)
+
+
 def models(corner: Corner) -> str:
     lib = kit_path("libs.tech/ngspice/models/cornerMOSlv.lib", CharError)
     return f".lib {lib} {corner.library}\n.temp {corner.temp}\n"
@@ -109,7 +113,7 @@ def read_points(log: str, names: list[str], loads: int, where: str) -> list[dict
         if POINT.match(line):
             points.append({})
             continue
-        if re.search(r"\berror\b|failed|aborted|too small|singular|no convergence", line, re.IGNORECASE):
+        if TROUBLE.search(line):
             raise CharError(f"{where}, load {len(points)}: ngspice reports {line!r}")
         found = figure(line, f"{where}, load {len(points) - 1}")
         if found and points and found[0] in names:
