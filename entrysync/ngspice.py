@@ -25,13 +25,13 @@ def subckt_ports(netlist: str, name: str) -> list[str]:
     raise SpiceError(f"the netlist holds no .subckt {name}")
 
 
-def instance(netlist: str, name: str, nets: dict[str, str]) -> str:
-    """The line x1 that calls the subcircuit with each port on the net that nets gives it."""
+def instance(netlist: str, name: str, nets: dict[str, str], label: str = "x1") -> str:
+    """The instance line that calls the subcircuit with each port on the net that nets gives it."""
     ports = subckt_ports(netlist, name)
     missing = [p for p in ports if p not in nets]
     if missing:
         raise SpiceError(f"{name}: no net for port(s) {' '.join(missing)}")
-    return f"x1 {' '.join(nets[p] for p in ports)} {name}"
+    return f"{label} {' '.join(nets[p] for p in ports)} {name}"
 
 
 def _prepare(folder: Path, deck: str, name: str) -> None:

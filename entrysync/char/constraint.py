@@ -6,8 +6,8 @@ from pathlib import Path
 from ..ngspice import Session, instance
 from .bisect import BRACKET_PS, RESOLUTION_PS, bisect
 from .cells import CONSTRAINT_SLEWS, LOADS_PF, PULSE_SLEW, SLEWS_NS, Corner, Sequential
-from .flop import OPTIONS, SETTLED, ports
-from .spice import RAMP_SHARE, TROUBLE, CharError, models, read_figures
+from .flop import NETS, OPTIONS, ports
+from .spice import RAMP_SHARE, SETTLED, TROUBLE, CharError, models, read_figures
 
 # clock-to-Q may exceed its value with early, stable inputs by this share
 PUSHOUT = 0.1
@@ -104,14 +104,13 @@ def observed_node(cell: Sequential) -> str:
 
 def constraint_deck(name: str, cell: Sequential, kind: Kind, corner: Corner, netlist: Path) -> str:
     v = corner.vdd
-    nets = {"data": "d", "clock": "clk", "clear": "reset_b"}
     lines = [f"{kind.name} of {name} at {corner.name}",
              models(corner).rstrip(), f".include {netlist}", OPTIONS,
              ".param tc=4n tk=3n rr=30p rc=30p",
              instance(netlist.read_text(), name, ports(cell)),
              f"vdd vdd 0 {v}",
              f"cq q 0 {LOADS_PF[0]}p"]
-    lines += [f"v{nets[pin]} {nets[pin]} 0 {pwl(points, v)}" for pin, points in constraint_sources(kind).items()]
+    lines += [f"v{NETS[pin]} {NETS[pin]} 0 {pwl(points, v)}" for pin, points in constraint_sources(kind).items()]
     return "\n".join(lines + [".end", ""])
 
 
@@ -282,16 +281,15 @@ PULSE_Q = {"clock_high": ((0, 1), (1, 0)), "clock_low": ((0, 1), (1, 0)), "clear
 def pulse_deck(name: str, cell: Sequential, pulse: Pulse, corner: Corner, netlist: Path) -> str:
     v = corner.vdd
     text = netlist.read_text()
-    short = {"data": "d", "clock": "clk", "clear": "reset_b"}
     lines = [f"{pulse.name} pulse of {name} at {corner.name}",
              models(corner).rstrip(), f".include {netlist}", OPTIONS,
              f".param tp={TEST_NS}n w=1n r={ramp_s(SLEWS_NS[PULSE_SLEW])!r}",
              f"vdd vdd 0 {v}"]
     for k, inputs in enumerate(pulse_sources(pulse), 1):
         nets = {port: f"{net}{k}" if net != "vdd" and net != "0" else net for port, net in ports(cell).items()}
-        lines.append(instance(text, name, nets).replace("x1 ", f"x{k} ", 1))
+        lines.append(instance(text, name, nets, f"x{k}"))
         lines.append(f"cq{k} q{k} 0 {LOADS_PF[0]}p")
-        lines += [f"v{short[pin]}{k} {short[pin]}{k} 0 {pwl(points, v)}" for pin, points in inputs.items()]
+        lines += [f"v{NETS[pin]}{k} {NETS[pin]}{k} 0 {pwl(points, v)}" for pin, points in inputs.items()]
     return "\n".join(lines + [".end", ""])
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from ..ngspice import instance
 from .cells import LOADS_PF, SLEWS_NS, Corner, Sequential
-from .spice import HIGH, LOW, RAMP_SHARE, CharError, models
+from .spice import HIGH, LOW, RAMP_SHARE, SETTLED, CharError, models
 
 NETS = {"data": "d", "clock": "clk", "clear": "reset_b"}
 START_NS = 0.2
@@ -17,8 +17,6 @@ SETTLE_NS = 12.0
 # between them
 OPTIONS = ".option reltol=1e-4 trtol=1"
 MAX_STEP = "200p"
-# an output counts as settled within this share of VDD from its rail
-SETTLED = 0.1
 
 
 @dataclass(frozen=True)
@@ -152,7 +150,7 @@ def leakage_deck(name: str, cell: Sequential, corner: Corner, netlist: Path, nod
     lines = [f"leakage of {name} at {corner.name}", models(corner).rstrip(), f".include {netlist}"]
     for k, (_, edges, _) in enumerate(LEAKAGE_STATES, 1):
         nets = {port: f"{net}{k}" if net != "0" else net for port, net in ports(cell).items()}
-        lines.append(instance(text, name, nets).replace("x1 ", f"x{k} ", 1))
+        lines.append(instance(text, name, nets, f"x{k}"))
         lines.append(f"vdd{k} vdd{k} 0 {v}")
         for pin in NETS:
             points, level = ["0 0"], 0

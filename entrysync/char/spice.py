@@ -12,6 +12,8 @@ SETTLE_NS = 4.0
 # a straight ramp whose 20 to 80 % time is the table's slew
 RAMP_SHARE = 0.6
 LOW, HIGH = 0.2, 0.8
+# an output counts as settled within this share of VDD from its rail
+SETTLED = 0.1
 
 
 class CharError(SpiceError):

@@ -6,12 +6,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .cells import LOADS_PF, SLEWS_NS, SPECIFY_POINT, Combinational, Corner
-from .spice import CharError, edges, leakage_deck, read_figures, read_points, simulate, table_deck
+from .spice import SETTLED, CharError, edges, leakage_deck, read_figures, read_points, simulate, table_deck
 
 POINT_NAMES = ["in1", "in2", "out1", "out2", "hi1", "lo1", "lo2", "hi2", "y1", "y2",
                "supply1", "supply2", "input1", "input2"]
-# an output counts as settled within this share of VDD from its rail
-SETTLED = 0.1
 
 
 @dataclass
