@@ -217,36 +217,16 @@ def write_liberty(corner: Corner, tables: dict[str, CellTables | FlopTables], ar
         if cell not in COMBINATIONAL or cell not in tables:
             raise CharError(f"{cell}: no characterised tables at {corner.name}")
         c, t = COMBINATIONAL[cell], tables[cell]
-        leak = t.leakage
-        lines.append(f"    cell_leakage_power : {_number(sum(leak.values()) / len(leak))};")
-        for when in sorted(leak):
-            lines += ["    leakage_power () {", f"      value : {_number(leak[when])};", f'      when : "{when}";', "    }"]
-        lines += pg
-        cap = 0.5 * (t.rise_capacitance + t.fall_capacitance)
-        lines += [f"    pin ({c.input}) {{",
-                  "      direction : input;",
-                  "      related_power_pin : VDD;",
-                  "      related_ground_pin : VSS;",
-                  f"      capacitance : {_number(cap)};",
-                  f"      rise_capacitance : {_number(t.rise_capacitance)};",
-                  f"      fall_capacitance : {_number(t.fall_capacitance)};",
-                  f"      max_transition : {_number(SLEWS_NS[-1])};",
-                  "    }",
-                  f"    pin ({c.output}) {{",
-                  "      direction : output;",
-                  "      related_power_pin : VDD;",
-                  "      related_ground_pin : VSS;",
-                  f'      function : "{c.function}";',
-                  f"      max_capacitance : {_number(LOADS_PF[-1])};",
-                  "      timing () {",
-                  f'        related_pin : "{c.input}";',
-                  f"        timing_sense : {c.sense};",
-                  "        timing_type : combinational;"]
+        lines += _leakage(t.leakage) + pg
+        lines += _input(c.input, t.rise_capacitance, t.fall_capacitance) + ["    }"]
+        lines += [f"    pin ({c.output}) {{", "      direction : output;"] + PIN
+        lines += [f'      function : "{c.function}";', f"      max_capacitance : {_number(LOADS_PF[-1])};",
+                  "      timing () {", f'        related_pin : "{c.input}";',
+                  f"        timing_sense : {c.sense};", "        timing_type : combinational;"]
         for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             lines += _table(kind, "delay_7x7", getattr(t, kind), "        ")
-        lines += ["      }", "      internal_power () {", f'        related_pin : "{c.input}";']
-        lines += _table("rise_power", "energy_7x7", t.rise_energy, "        ")
-        lines += _table("fall_power", "energy_7x7", t.fall_energy, "        ")
-        lines += ["      }", "    }", "  }"]
+        lines += ["      }"]
+        lines += _power(None, c.input, {"rise_power": t.rise_energy, "fall_power": t.fall_energy}, "energy_7x7")
+        lines += ["    }", "  }"]
     lines += ["}", ""]
     return "\n".join(lines)

@@ -106,6 +106,7 @@ def characterise_flop(name: str, cell: Sequential, corner: Corner, netlist: Path
         scale = 1e12 if key.endswith("energy") else 1e9
         setattr(t, attribute, [[p[key] * scale for p in row] for row in rows])
     t.clear_state = [[int(p["clear.state"]) for p in row] for row in rows]
+
     def lightest(window: str) -> list[float]:
         return [row[0][f"{window}.energy"] * 1e12 for row in rows]
 
