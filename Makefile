@@ -1,8 +1,6 @@
 PYTHON := .venv/bin/python
 VENV := .venv/installed
 CELLS := entrysync_tap entrysync_inv_x1 entrysync_dffr_x1
-# cells in the Liberty and Verilog views
-CHARACTERISED := entrysync_tap entrysync_inv_x1 entrysync_dffr_x1
 export PDK := ihp-sg13g2
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
@@ -15,14 +13,14 @@ LEF := $(CELLS:%=build/lef/%.lef)
 # cells with devices are characterised on the netlist that signoff extracts
 EXTRACTED := build/extracted/entrysync_inv_x1.spice build/extracted/entrysync_dffr_x1.spice
 LIBS := build/lib/entrysync_typ_1p20V_25C.lib build/lib/entrysync_slow_1p08V_125C.lib
-VERILOG := $(CHARACTERISED:%=build/verilog/%.v)
+VERILOG := $(CELLS:%=build/verilog/%.v)
 CHARACTERISER := $(wildcard entrysync/char/*.py) entrysync/ngspice.py entrysync/kit.py
 SOLVER := $(filter-out entrysync/layout/draw.py entrysync/ngspice.py entrysync/klvs.py,$(wildcard entrysync/*.py entrysync/layout/*.py)) \
 	rules/sg13g2.toml template/slice.toml
 DRAWER := entrysync/layout/draw.py entrysync/layout/__main__.py entrysync/layout/grid.py \
 	entrysync/layers.py rules/sg13g2.toml template/slice.toml
 
-.PHONY: all views check test klvs signoff block gds draw clean bench-ci print-cells print-characterised
+.PHONY: all views check test klvs signoff block gds draw clean bench-ci print-cells
 all: $(VENV) $(CDL) $(SOLUTION) $(GDS) $(LEF) $(LIBS) $(VERILOG)
 
 # venv from the pins of pyproject.toml, made again when that file changes
@@ -50,10 +48,10 @@ build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
 
 # the typical run also writes the Verilog views, whose delays come from its tables
 build/lib/entrysync_typ_1p20V_25C.lib: $(EXTRACTED) $(LEF) $(CHARACTERISER) | $(VENV)
-	$(PYTHON) -m entrysync.char tt $(CHARACTERISED) --verilog build/verilog
+	$(PYTHON) -m entrysync.char tt $(CELLS) --verilog build/verilog
 
 build/lib/entrysync_slow_1p08V_125C.lib: $(EXTRACTED) $(LEF) $(CHARACTERISER) | $(VENV)
-	$(PYTHON) -m entrysync.char ss $(CHARACTERISED)
+	$(PYTHON) -m entrysync.char ss $(CELLS)
 
 $(VERILOG): build/lib/entrysync_typ_1p20V_25C.lib
 	@test -f $@ || { echo "$@ was not written by the typical characterisation"; exit 1; }
@@ -121,9 +119,6 @@ check: block test klvs signoff
 
 print-cells:
 	@echo $(CELLS)
-
-print-characterised:
-	@echo $(CHARACTERISED)
 
 bench-ci: $(VENV)
 	bash tests/bench_ci.sh

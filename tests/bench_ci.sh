@@ -34,15 +34,10 @@ done
 
 # the trial inputs of the stage: timed, their result shown, and the run goes on; keep their
 # files out of build/cdl, because signoff's rebuilt check counts what lies there
-attempts=""
+cell=entrysync_dffr_x1
 for variant in tests/cases/dffr_layout/*/; do
-  attempts="$attempts entrysync_dffr_x1:${variant}entrysync_dffr_x1"
-done
-for attempt in $attempts; do
-  cell=${attempt%%:*} folder=${attempt#*:}
-  trial=$(basename "$(dirname "$folder")")
-  label="solve $cell"
-  [ "$trial" = cells ] || label="$label $trial"
+  folder=${variant}$cell
+  label="solve $cell $(basename "$variant")"
   out="build/bench-ci.${label// /-}.out"
   .venv/bin/python -m entrysync.cdl "$cell" --out "build/attempt/$cell.cdl"
   # exit 1 is either the generator's own error or a crash; the error line tells them apart
@@ -60,7 +55,7 @@ done
 
 # each corner's characterisation again, alone
 for corner in tt ss; do
-  cpu "characterise $corner" .venv/bin/python -m entrysync.char "$corner" $(make -s print-characterised) \
+  cpu "characterise $corner" .venv/bin/python -m entrysync.char "$corner" $(make -s print-cells) \
     --out build/bench-char --runs build/bench-char/runs
   sed -n 's/^\(.* transients.*\)$/  \1/p' "build/bench-ci.characterise-$corner.out"
 done

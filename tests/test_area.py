@@ -1,8 +1,9 @@
-import os
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
+
+from entrysync.kit import kit_path
 
 ROOT = Path(__file__).resolve().parent.parent
 BOUNDARY = (189, 4)
@@ -37,7 +38,7 @@ def check_area(area_um2: float, limit_um2: float):
 # stands in for signoff's area_dffr, which it judges at the GDS bounding box (wells included)
 def test_the_flop_is_no_larger_than_the_kit_flop():
     built = ROOT / "build/gds/entrysync_dffr_x1.gds"
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+    kit = kit_path("libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds", AreaError)
     ours, theirs = boundary_area(built, "entrysync_dffr_x1"), boundary_area(kit, "sg13g2_dfrbp_1")
     assert ours == theirs == pytest.approx(29 * 0.48 * 3.78)
     check_area(ours, AREA_DFFR_UM2)

@@ -130,29 +130,32 @@ def flop_columns(grid):
     return cols, load_config(folder / "layout.toml")
 
 
-def test_the_flop_meets_its_bound(grid):
+@pytest.fixture(scope="module")
+def flop_placement(grid):
+    cols, config = flop_columns(grid)
+    return place("entrysync_dffr_x1", cols, config.hints, config.place_conflicts, order=config.order,
+                 grid=grid, pins=FLOP_PINS)
+
+
+def test_the_flop_meets_its_bound(grid, flop_placement):
     # nmos: write0_n, sa, RST and Q are odd, so two strips and one break
     # pmos: VDD and seven outputs are odd, four strips, but seven nmos-only columns part the row
     cols, config = flop_columns(grid)
     assert break_bound(cols) == 1
-    pl = place("entrysync_dffr_x1", cols, config.hints, config.place_conflicts, order=config.order,
-               grid=grid, pins=FLOP_PINS)
+    pl = flop_placement
     # the column order asks for an empty gate slot between its eight groups, seven in all, and
     # the one break the bound needs (after N0, where write0_n ends the WRITE0 gate) is one of them
     assert config.order.count("|") == 7
     assert (pl.solve["bound"], pl.solve["breaks"], pl.solve["empty_slots"]) == (1, 7, 7)
 
 
-def test_the_flop_has_room_at_every_cut(grid):
+def test_the_flop_has_room_at_every_cut(flop_placement):
     # The tightest cut lies at slot 24 between N7 and N9, where mb's NMOS diffusion, shared by
     # MN7 and MN9, and MP7's drain meet. With gate contacts of ma (N7) and WRITE1 (N9) on 1.68 um
     # either side, mb joins its Conts on 1.26 and 2.52 um through Metal2 there, which leaves
     # Metal1 on 0.84, 2.10 and 2.94 um and Metal2 on 0.84 and 2.94 um: an offer of 5. Across it
     # run CLK (N0 to N14), RST (N5 to N16), WRITE1 (N4 to N9) and ma (N8 to N13): 4 nets.
-    cols, config = flop_columns(grid)
-    pl = place("entrysync_dffr_x1", cols, config.hints, config.place_conflicts, order=config.order,
-               grid=grid, pins=FLOP_PINS)
-    cuts = pl.solve["cuts"]
+    cuts = flop_placement.solve["cuts"]
     assert all(len(c["nets"]) <= c["offer"] for c in cuts)
     tightest = max(cuts, key=lambda c: (len(c["nets"]) - c["offer"], -c["slot"]))
     assert (tightest["slot"], tightest["left"], tightest["right"]) == (24, "N7", "N9")

@@ -1,15 +1,16 @@
-import os
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
+
+from entrysync.kit import kit_path
 
 ROOT = Path(__file__).resolve().parent.parent
 LAYERS = [(1, 0), (5, 0), (8, 0)]   # activ, gatpoly, metal1
 
 
 def kit_gds() -> Path:
-    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+    return kit_path("libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds", FileNotFoundError)
 
 
 def signature(layout: kdb.Layout, cell: kdb.Cell, trans: kdb.Trans) -> tuple:

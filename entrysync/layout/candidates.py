@@ -252,7 +252,7 @@ class Negotiator:
         return sorted(e for e, owners in occ.items()
                       if any(self._crowd(e, n, occ) for n in owners))
 
-    def _price(self, e, base, name, field, pressure) -> float:
+    def _price(self, e, base, field, pressure) -> float:
         """Cost of taking an element: its base and history, scaled by present crowding."""
         return (base + self.history.get(e, 0)) * (1 + pressure * field.get(e, 0))
 
@@ -271,8 +271,8 @@ class Negotiator:
                 cand, cost = self._tree(net, run, shadow, occ, pressure, banned)
                 if cand is None:
                     break
-                cost += sum(self._price(e, 1, net.name, occ, pressure) for piece in run for e in piece if e[0] == "u1")
-                cost += sum(self._price(e, 0, net.name, occ, pressure) for e in shadow)
+                cost += sum(self._price(e, 1, occ, pressure) for piece in run for e in piece if e[0] == "u1")
+                cost += sum(self._price(e, 0, occ, pressure) for e in shadow)
                 if net.runs and not run:
                     # a tree whose own Metal1 holds an access run keeps that run's landings clear
                     own = {({"u2": "s2", "a1": "s1"}[e[0]], e[1], e[2]) for e in cand.elements if e[0] in ("u2", "a1")}
@@ -282,7 +282,7 @@ class Negotiator:
                         break
                     held = net.runs[min(held)[1]]
                     cand = Candidate(cand.elements, cand.contacts, net.shadows[held])
-                    cost += sum(self._price(e, 0, net.name, occ, pressure) for e in cand.shadow)
+                    cost += sum(self._price(e, 0, occ, pressure) for e in cand.shadow)
                 if any(firm.get(e, 0) for e in cand.elements | cand.shadow if e[0] in CROWD_KINDS):
                     break
                 markers = self._markers(net, cand)
@@ -333,7 +333,7 @@ class Negotiator:
         cost = 0.0
         if not tree and net.rail_track is None:
             options = todo.pop(0)
-            node, attach = min(options, key=lambda o: (self._price(_node_element(o[0]), 1, net.name, occ, pressure), o[0]))
+            node, attach = min(options, key=lambda o: (self._price(_node_element(o[0]), 1, occ, pressure), o[0]))
             if attach[0] != "gate":
                 tree.add(node)
                 elements.add(_node_element(node))
@@ -375,15 +375,15 @@ class Negotiator:
             # the pad is taller than a via pad: keep it off the net's own vias on the next tracks
             if pad not in banned and ("s1", k, t) not in shadow and not any(
                     (kind, k + dk, t + dt) in elements for kind in ("via", "a1") for dk in (-1, 0, 1) for dt in (-1, 1)):
-                options.append((self._price(pad, COST["a1"], net.name, occ, pressure), pad, pad))
+                options.append((self._price(pad, COST["a1"], occ, pressure), pad, pad))
             for dk, dt in ((1, 0), (-1, 0), (0, 1), (0, -1)):
                 if (k + dk, t + dt) in net.nodes1:
                     node = ("u1", k + dk, t + dt)
                     wire = ("h1", min(k, k + dk), t) if dt == 0 else ("v1", k, min(t, t + dt))
                     if wire in banned:
                         continue
-                    cost = self._price(node, NODE_PRICE, net.name, occ, pressure) \
-                        + self._price(wire, COST[wire[0]], net.name, occ, pressure)
+                    cost = self._price(node, NODE_PRICE, occ, pressure) \
+                        + self._price(wire, COST[wire[0]], occ, pressure)
                     options.append((cost, node, wire))
             firm = self._firm
             if firm:
@@ -428,10 +428,8 @@ class Negotiator:
 
     def _moves(self, net, state, blocked, occ, pressure):
         """Each move: the next state, the (tree node, element) pairs it takes, and its price."""
-        name = net.name
-
         def price(e, base):
-            return self._price(e, base, name, occ, pressure)
+            return self._price(e, base, occ, pressure)
 
         if state == ("rail",):
             for k, t in sorted(net.nodes1):

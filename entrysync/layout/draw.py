@@ -99,8 +99,8 @@ def draw_slice(cell_name: str, grid: Grid, t, placement: Placement, routing: Rou
 
 def _devices(c: Canvas, grid: Grid, placement: Placement, routing: Routing):
     fixed = fixed_geometry(placement, routing.activ, grid, routing.offset, routing.width)
-    for _, box in fixed.activ:
-        if _ != "tie":
+    for owner, box in fixed.activ:
+        if owner != "tie":
             c.box("Activ", box)
     for stripe in fixed.stripes:
         c.box("GatPoly", stripe.rect)

@@ -127,7 +127,7 @@ def route(cell: str, placement: Placement, grid: Grid, rules, ports: dict[str, s
     if len(set(settings.reserve.values())) != len(settings.reserve):
         raise RouteError(f"{cell}: two nets reserve one track")
     for d in frame.diffusions:
-        if _needs_contact(d, frame, signal_pins) and not _free_tracks(d, grid, settings.reserve):
+        if _needs_contact(d, frame, signal_pins) and not _free_tracks(d, settings.reserve):
             raise RouteError(f"{cell}: the {d.kind} diffusion of {d.net} at slot {d.slot} has no free contact window")
     clock = time.process_time()
     model = _Model(cell, frame, grid, signal_pins, hints, offset, nslots, sites, settings, rules, placement)
@@ -171,7 +171,7 @@ def _track_sets(tracks, pieces):
     return [(a, b) for i, a in enumerate(tracks) for b in tracks[i + 1:]]
 
 
-def _free_tracks(d: Diffusion, grid: Grid, reserve: dict) -> list[int]:
+def _free_tracks(d: Diffusion, reserve: dict) -> list[int]:
     return [y for y in d.tracks if y not in reserve.values()]
 
 
@@ -277,7 +277,7 @@ class _Model:
         for di, d in enumerate(self.frame.diffusions):
             if d.net not in self.routed or not _needs_contact(d, self.frame, self.pins):
                 continue
-            ts = [track_index[y] for y in _free_tracks(d, g, self.settings.reserve)]
+            ts = [track_index[y] for y in _free_tracks(d, self.settings.reserve)]
             self.options[d.net].append([(("1", o + d.slot, t), ("contact", (di, t))) for t in ts])
         self.stripe_of = {s.gate: s for s in self.fixed.stripes}
         for gate in self.frame.gates:
@@ -492,13 +492,11 @@ class _Model:
             self.left[n] += 1
         return out
 
-    def reroute(self, solver, left_out) -> bool:
-        """Route the nets left out again around the chosen trees; True when that found a new
-        tree for any of them."""
+    def reroute(self, solver, left_out):
+        """Route the nets left out again around the chosen trees."""
         neg = self.negotiator
         neg.current = {n: self.found[n][i] for n in self.routed if n not in left_out
                        for i, x in enumerate(self.choice[n]) if solver.Value(x)}
-        before = {n: len(v) for n, v in neg.found.items()}
         for n in left_out:
             if neg.hard_route(self.nets[n]):
                 continue
@@ -514,7 +512,6 @@ class _Model:
                     neg.current[n] = current
             neg.local(sorted(names))
         self.found = self._pool()
-        return any(len(neg.found[n]) > before[n] for n in self.routed)
 
     # variables
     def _variables(self):
@@ -773,14 +770,12 @@ class _Model:
 
     # objective: least wire and fewest vias, by the negotiation's costs; then most contacts
     def _objective(self):
-        wire = sum(COST[kind] * var for kind in COST for var in self.tables[kind].values())
-        contacts = sum(self.contact.values())
-        cost = (len(self.contact) + 1) * wire - contacts
         if self.partial:
             # a net left out before weighs more, so that the next choice leaves out others
             self.m.Maximize(sum((1 + self.left[n]) * x for n in self.routed for x in self.choice[n]))
             return
-        self.m.Minimize(cost)
+        wire = sum(COST[kind] * var for kind in COST for var in self.tables[kind].values())
+        self.m.Minimize((len(self.contact) + 1) * wire - sum(self.contact.values()))
 
     def extract(self, solver) -> Routing:
         v = solver.Value

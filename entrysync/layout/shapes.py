@@ -53,8 +53,7 @@ def element_box(grid: Grid, kind: str, k: int, t: int, net: str = "") -> list[tu
     if kind == "vp":
         return [("GatPoly", (x - wp, y[t], x + wp, y[t + 1]))]
     if kind in GATE_CONTACTS:
-        pad_k = {"gc": k, "gjr": k + 1, "gjl": k - 1}[kind]
-        px, c, pad = grid.x(pad_k), grid.cont // 2, grid.poly_pad
+        px, c, pad = grid.x(pad_slot(kind, k)), grid.cont // 2, grid.poly_pad
         out = [("GatPoly", _square(px, y[t], pad, pad))]
         if kind != "gc":
             out.append(("GatPoly", (min(x, px), y[t] - pad, max(x, px), y[t] + pad)))
@@ -114,8 +113,7 @@ class NetCheck:
         routed_poly = layers["GatPoly"].merged()
         gate_conts = layers["Cont"].merged()
         for k, t in cpads:
-            c = g.cont // 2
-            layers["Cont"].insert(kdb.Box(g.x(k) - c, g.tracks[t] - c, g.x(k) + c, g.tracks[t] + c))
+            layers["Cont"].insert(kdb.Box(*_square(g.x(k), g.tracks[t], g.cont // 2, g.cont // 2)))
         stripes = kdb.Region()
         if self.fixed is not None:
             for s in self.fixed.stripes_of(net):
