@@ -1,5 +1,4 @@
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -7,22 +6,16 @@ import pytest
 from entrysync.char.bisect import bisect
 from entrysync.char.cells import COMBINATIONAL, CORNERS, LOADS_PF, SLEWS_NS, SPECIFY_POINT
 from entrysync.char.liberty import write_liberty
-from entrysync.char.spice import CharError, models, read_figures, read_points
+from entrysync.char.spice import CharError, read_figures, read_points
 from entrysync.char.tables import CellTables, point_figures
 from entrysync.char.verilog import write_verilog
-from entrysync.ngspice import SpiceError, run
+from entrysync.ngspice import SpiceError
+
+from char_views import hand_run, table
 
 ROOT = Path(__file__).resolve().parents[1]
 TYPICAL = ROOT / "build" / "lib" / "entrysync_typ_1p20V_25C.lib"
 INV = COMBINATIONAL["entrysync_inv_x1"]
-
-
-def table(text: str, cell: str, kind: str) -> list[list[float]]:
-    """One table of one cell from a Liberty text, as the file holds it."""
-    body = text.split(f"cell ({cell})")[1].split("\n  cell (")[0]
-    block = body.split(f"{kind} (")[1].split("}")[0]
-    rows = re.findall(r'"([^"]*)"', block.split("values")[1])
-    return [[float(x) for x in row.split(",")] for row in rows]
 
 
 def specify_delays(verilog: str) -> tuple[float, float]:
@@ -153,10 +146,7 @@ def test_the_written_verilog_takes_the_point_it_names():
 
 
 def test_energy_and_leakage_agree_with_a_hand_integration(tmp_path):
-    shutil.copy(ROOT / "build" / "extracted" / "entrysync_inv_x1.spice", tmp_path / "netlist.spice")
-    (tmp_path / "corner.spice").write_text(models(CORNERS["tt"]))
-    code, log = run(tmp_path, (ROOT / "tests" / "cases" / "char" / "inv_energy.sp").read_text(), "inv_energy")
-    assert code == 0, log[-2000:]
+    log = hand_run(tmp_path, "inv_energy.sp", ROOT / "build" / "extracted" / "entrysync_inv_x1.spice")
     hand = read_figures(log, ["e_fall", "e_rise", "i_high", "i_low"], "hand deck")
     liberty = TYPICAL.read_text()
     rise = table(liberty, "entrysync_inv_x1", "rise_power")[0][0] * 1e-12

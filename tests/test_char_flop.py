@@ -1,5 +1,4 @@
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -15,10 +14,12 @@ from entrysync.char.constraint import (KINDS, PULSES, ConstraintTable, constrain
 from entrysync.char.flop import CLEARS, SEQUENCE, leakage_deck, leakage_figures, point_figures, schedule, window_ns
 from entrysync.char.liberty import write_liberty
 from entrysync.char.sequential import FlopTables
-from entrysync.char.spice import CharError, models
+from entrysync.char.spice import CharError
 from entrysync.char.verilog import write_verilog
-from entrysync.ngspice import Session, SpiceError, run
+from entrysync.ngspice import Session, SpiceError
 from entrysync.ngspice import figure as read_figure
+
+from char_views import block, cell_body, hand_run, values
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "char"
@@ -29,29 +30,6 @@ FLOP = "entrysync_dffr_x1"
 DFFR = SEQUENTIAL[FLOP]
 KIND = {k.name: k for k in KINDS}
 VDD = 1.2
-
-
-# Liberty, read as the file holds it
-
-def cell_body(text: str, cell: str) -> str:
-    return text.split(f"cell ({cell})")[1].split("\n  cell (")[0]
-
-
-def block(text: str, head: str) -> str:
-    """The braces that follow the first line starting with head."""
-    start = text.index(head)
-    opening = text.index("{", start)
-    depth = 0
-    for k in range(opening, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[k], 0)
-        if depth == 0:
-            return text[opening + 1:k]
-    raise ValueError(f"unclosed {head}")
-
-
-def values(group: str) -> list[list[float]]:
-    rows = re.findall(r'"([^"]*)"', group.split("values")[1])
-    return [[float(x) for x in row.split(",")] for row in rows]
 
 
 def timing_group(text: str, pin: str, related: str, timing_type: str) -> str:
@@ -451,15 +429,6 @@ def test_each_specify_figure_of_the_flop_is_the_entry_it_claims():
 
 # second simulations by decks of their own
 
-def hand_run(tmp_path: Path, deck: str, point: str = "") -> str:
-    shutil.copy(NETLIST, tmp_path / "netlist.spice")
-    (tmp_path / "corner.spice").write_text(models(CORNERS["tt"]))
-    (tmp_path / "point.spice").write_text(point)
-    code, log = run(tmp_path, (CASES / deck).read_text(), deck.removesuffix(".sp"))
-    assert code == 0, log[-2000:]
-    return log
-
-
 def printed(log: str) -> dict[str, float]:
     return dict(f for f in (read_figure(line, "hand deck") for line in log.splitlines()) if f)
 
@@ -468,7 +437,7 @@ def printed(log: str) -> dict[str, float]:
 def test_the_setup_of_d_rising_agrees_with_a_deck_of_its_own(tmp_path):
     k, m = SPECIFY_CONSTRAINT
     setup = entry(TYPICAL.read_text(), "D", "CLK", "setup_rising", "rise_constraint")[k][m]
-    out = printed(hand_run(tmp_path, "dffr_setup.sp", f".param setup={setup}n\n"))
+    out = printed(hand_run(tmp_path, "dffr_setup.sp", NETLIST, f".param setup={setup}n\n"))
     nominal, early = out["cq0"] - 5e-9, out["cq2"] - 5e-9
     assert out["end0"] > 1.08 and out["end2"] > 1.08
     assert early <= 1.1 * nominal
@@ -480,7 +449,7 @@ def test_the_setup_of_d_rising_agrees_with_a_deck_of_its_own(tmp_path):
 def test_the_clear_delay_is_the_slowest_side_state_of_a_deck_of_its_own(tmp_path):
     i, j = SPECIFY_POINT
     table = values(block(timing_group(TYPICAL.read_text(), "Q", "RESET_B", "clear"), "cell_fall ("))[i][j] * 1e-9
-    out = printed(hand_run(tmp_path, "dffr_clear.sp"))
+    out = printed(hand_run(tmp_path, "dffr_clear.sp", NETLIST))
     states = [out[f"clear{k}"] for k in range(1, 5)]
     assert table == pytest.approx(max(states), rel=0.01)
 
@@ -488,7 +457,7 @@ def test_the_clear_delay_is_the_slowest_side_state_of_a_deck_of_its_own(tmp_path
 @built
 def test_the_clock_high_pulse_agrees_with_a_deck_of_its_own(tmp_path):
     width = entry(TYPICAL.read_text(), "CLK", "CLK", "min_pulse_width", "rise_constraint")[0][0]
-    out = printed(hand_run(tmp_path, "dffr_pulse.sp", f".param width={width}n\n"))
+    out = printed(hand_run(tmp_path, "dffr_pulse.sp", NETLIST, f".param width={width}n\n"))
 
     def stores(pair: str, level: int) -> bool:
         ends = out[f"end{pair}{level}"]
