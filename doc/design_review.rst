@@ -76,7 +76,7 @@ Findings
      - Metal3 supply straps on the bank, the block's own PDN with a macro grid,
        ``set_dont_touch`` on every entrysync instance, and a test that every entrysync cell is
        in the final netlist (the plan, Section 10).
-     - Answered for cdc_demo without the bank: block/mark.tcl marks every entrysync instance,
+     - Answered for cdc_demo without the bank. block/mark.tcl marks every entrysync instance,
        the mark is cleared around the power grid and clock tree synthesis, and
        tests/test_block.py reads the final netlist. The bank's straps and the block's own PDN
        wait under ``entrysync-own:block:cdc_demo`` and
@@ -303,7 +303,7 @@ Findings
      - Each net's window is checked on its own before the solve and fails with the net and
        its margin. INFEASIBLE groups are read from assumption literals in one solve, and
        UNKNOWN with windows names the margin and the count (the plan, Section 5).
-     - tests/test_layout.py: a margin of 1 slot stops before the solve and names the pin A of
+     - In tests/test_layout.py a margin of 1 slot stops before the solve and names the pin A of
        entrysync_inv_x1 and the margin. A margin of 2 passes that check but the solve ends
        INFEASIBLE and names the nets whose trees clash, and a margin of 3 routes, so one slot
        more is not always enough. A count of 1 ends UNKNOWN with the margin named, and the groups of an
@@ -330,7 +330,7 @@ Findings
      - The reserved wires end 0.105 µm inside each side, the bridge is drawn only at a
        composition's inner joints, and no signal wire ends on a cell's side (the plan,
        Sections 3 and 5).
-     - No wire of a routed cell ends on its side: every Metal1 and Metal2 shape keeps half of
+     - No wire of a routed cell ends on its side. Every Metal1 and Metal2 shape keeps half of
        its layer's space from both sides, a constraint of the routing model, and the lef
        check of ``signoff run`` ("no inner wire ends on a row cell's side") passes
        entrysync_inv_x1 and entrysync_dffr_x1. The reserved wires and the bridge wait for the
@@ -350,7 +350,7 @@ Findings
      - Medium, as the fourth review rates it.
      - The places of gate contacts are the rule condition, derived for each placement from
        the drawn Activ and stripes, and only those are offered (the plan, Section 3).
-     - tests/test_room.py: beside a PMOS of the full band a column's empty row offers no
+     - In tests/test_room.py, beside a PMOS of the full band a column's empty row offers no
        gate contact, beside one of 0.84 µm only 2.10 µm, and an Activ 5 nm nearer than Cnt.e
        refuses a contact that the same Activ at Cnt.e allows.
    * - DR-23

@@ -55,7 +55,7 @@ flow sources before or after its steps.
 | seed | OR_SEED = 1 | the only seed of the flow |
 | cores | NUM_CORES from the machine | `nproc`, which gives 2 under `taskset -c 0,1` |
 
-The entrysync cells are read from build/: their LEF, GDS and the typical and slow Liberty that
+The entrysync cells are read from build/, their LEF, GDS and the typical and slow Liberty that
 `make` writes. The flow merges the cells' GDS into the block's GDS. Every slice carries
 entrysync_tap as a subcell drawn exactly as build/gds/entrysync_tap.gds draws it, so the merge
 finds one definition of entrysync_tap. A unit test of the layout holds every slice to that.

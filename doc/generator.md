@@ -151,7 +151,7 @@ count, and its gap is reported. The second step keeps at least that many breaks 
 this order, how far the worst cut exceeds its offer, the empty gate slots it adds, the density
 (the most nets that cross one cut between gate slots) and the sum of the nets' spans over column
 positions. Where layout.toml sets `max_sites`, the second step may spend the width up to it on
-empty gate slots where a cut needs room; otherwise the width stays that of the first step. Pin
+empty gate slots where a cut needs room. Otherwise the width stays that of the first step. Pin
 sides and the column order of layout.toml are hard constraints in both steps.
 
 Each cut between two gate slots has an offer, counted before any routing from the boxes that the
