@@ -3,8 +3,11 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from entrysync.layout.capacity import CapacityError, Side, free_tracks, side_boxes
-from entrysync.layout.devices import Column, Device
+from entrysync.cdl import check_cdl
+from entrysync.layout import candidates
+from entrysync.layout.candidates import NetGrid, Negotiator
+from entrysync.layout.capacity import CapacityError, Cut, Side, check, contact_track, free_tracks, side_boxes
+from entrysync.layout.devices import Column, Device, devices_from_cdl, pair_columns
 from entrysync.layout.draw import Canvas, new_layout, write_gds
 from entrysync.layout.fixed import Fixed, Stripe, fixed_geometry
 from entrysync.layout.grid import build_grid
@@ -144,8 +147,6 @@ def test_the_offer_of_a_cut_at_a_metal2_join(grid):
 
 
 def crowded(grid, extra: int):
-    from entrysync.cdl import check_cdl
-    from entrysync.layout.devices import devices_from_cdl, pair_columns
     flat = check_cdl((CASES / "crowded_cut.cdl").read_text(), physical_only=False, source="crowded_cut")
     columns = pair_columns(devices_from_cdl(flat.name, [vars(m) for m in flat.mos()], grid))
     order = [f"L{i}" for i in range(1, 7)] + ["X", "K"] + [f"R{i}" for i in range(1, 7)]
@@ -196,7 +197,6 @@ def test_the_metal1_area_pad_meets_m1d_alone(grid):
 # the worst, least and greatest picks, with unequal values in both orders
 
 def test_the_check_names_the_cut_that_exceeds_most(grid):
-    from entrysync.layout.capacity import Cut, check
     free = {"Metal1": [0], "Metal2": [0]}
     one = Cut(4, "N1", "N2", ("a", "b", "c"), free, 0)            # 3 nets against 2
     two = Cut(8, "N3", "N4", ("a", "b", "c", "d"), free, 0)       # 4 nets against 2
@@ -212,7 +212,6 @@ def test_the_check_names_the_cut_that_exceeds_most(grid):
 
 
 def test_a_contact_goes_to_the_rail_for_a_supply_and_inward_for_a_signal(grid):
-    from entrysync.layout.capacity import contact_track
     n = Device("N", "n", "y", "a", "x", 960, 130)
     p = Device("P", "p", "y", "a", "x", 1240, 130)
     assert grid.tracks[contact_track("VSS", "n", [n], grid)] == 840
@@ -226,37 +225,34 @@ def test_a_contact_goes_to_the_rail_for_a_supply_and_inward_for_a_signal(grid):
 
 
 def negotiator_of(grid, runs, shadows):
-    from entrysync.layout.candidates import NetGrid, Negotiator
     net = NetGrid("p", set(), set(), [], runs=runs, shadows=shadows)
     return Negotiator([net], grid, RULES, 1), net
 
 
 def test_the_least_crowded_access_runs_are_tried_first(grid):
-    from entrysync.layout import candidates
     assert (candidates.NEAREST_RUNS, candidates.CROWD_RUNS) == (8, 8)
     runs = [(frozenset({("u1", k, 1)}),) for k in range(30)]
     negotiator, net = negotiator_of(grid, runs, {r: frozenset() for r in runs})
     # the 8 nearest always, and the 8 least crowded: the farthest when the rest are crowded, the
     # next 8 when only the nearest are
-    for crowded, expect in ((range(0, 22), list(range(8)) + list(range(22, 30))), (range(0, 8), list(range(16)))):
-        occ = {("u1", k, 1): 3 for k in crowded}
+    for busy, expect in ((range(0, 22), list(range(8)) + list(range(22, 30))), (range(0, 8), list(range(16)))):
+        occ = {("u1", k, 1): 3 for k in busy}
         assert negotiator._least_crowded(net, occ) == [runs[i] for i in expect]
 
 
 def test_a_stub_takes_the_least_crowded_side(grid):
-    from entrysync.layout.candidates import NetGrid, Negotiator
     nodes = {(k, t) for k in range(8) for t in range(6)}
     net = NetGrid("n", nodes, set(), [])
     negotiator = Negotiator([net], grid, RULES, 1)
     # a node at (4, 2) that only a via reaches: its area pad, unless that is crowded, then the
     # wire up or down, whichever is less crowded
     up, down = {("v1", 4, 2): 5, ("u1", 4, 3): 5}, {("v1", 4, 1): 5, ("u1", 4, 1): 5}
-    for crowded, expect in (({("a1", 4, 2): 5, **down}, ("v1", 4, 2)), ({("a1", 4, 2): 5, **up}, ("v1", 4, 1))):
+    for busy, expect in (({("a1", 4, 2): 5, **down}, ("v1", 4, 2)), ({("a1", 4, 2): 5, **up}, ("v1", 4, 1))):
         elements = {("u1", 4, 2), ("via", 4, 2)}
-        occ = dict(crowded)
+        occ = dict(busy)
         occ.update({("h1", 3, 2): 9, ("h1", 4, 2): 9, ("u1", 3, 2): 9, ("u1", 5, 2): 9})
         negotiator._stub(net, elements, occ, 1.0)
-        assert expect in elements, (crowded, sorted(elements))
+        assert expect in elements, (busy, sorted(elements))
     elements = {("u1", 4, 2), ("via", 4, 2)}
     negotiator._stub(net, elements, {}, 1.0)
     assert ("a1", 4, 2) in elements
