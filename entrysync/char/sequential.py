@@ -10,6 +10,7 @@ from .cells import LOADS_PF, SLEWS_NS, SPECIFY_POINT, Corner, Sequential
 from .constraint import KINDS, PULSES, ConstraintTable, PulseWidth, read_point
 from .flop import LEAKAGE_NS, MAX_STEP, delay_deck, leakage_deck, leakage_figures, leakage_lines, point_figures
 from .spice import CharError, read_points, simulate
+from .tables import Tables
 
 CLOCK_IDLE = {"rise": "clock_rise_idle", "fall": "clock_fall_idle"}
 DATA_WINDOWS = {"!CLK&RESET_B": {"rise": "data_rise_open", "fall": "data_fall_open"},
@@ -19,28 +20,18 @@ CHARGES = {"data": ("data_rise_open", "data_fall_open"), "clock": ("clock_rise_i
 
 
 @dataclass
-class FlopTables:
-    """One flop at one corner, in Liberty's units: ns, pF, pJ and pW."""
-    cell: str
-    corner: str
-    cell_rise: list = field(default_factory=list)
-    cell_fall: list = field(default_factory=list)
-    rise_transition: list = field(default_factory=list)
-    fall_transition: list = field(default_factory=list)
+class FlopTables(Tables):
+    """A flop, with CLK to Q as its output arcs, and its clear, constraints and pulse widths."""
     clear_fall: list = field(default_factory=list)
     clear_transition: list = field(default_factory=list)
     clear_state: list = field(default_factory=list)      # index into CLEARS of each point's slowest
-    rise_energy: list = field(default_factory=list)
-    fall_energy: list = field(default_factory=list)
     clear_energy: list = field(default_factory=list)
     clock_energy: dict = field(default_factory=dict)     # "rise" or "fall" -> one per slew
     data_energy: dict = field(default_factory=dict)      # when -> "rise" or "fall" -> one per slew
     capacitance: dict = field(default_factory=dict)      # pin role -> (rise, fall)
-    leakage: dict = field(default_factory=dict)          # when -> pW
     constraints: dict = field(default_factory=dict)      # kind name -> rows
     nominal: dict = field(default_factory=dict)          # kind name -> clock-to-Q of each row, ns
     pulses: dict = field(default_factory=dict)           # pulse name -> ns
-    transients: int = 0
     processes: int = 0
 
 

@@ -13,8 +13,9 @@ POINT_NAMES = ["in1", "in2", "out1", "out2", "hi1", "lo1", "lo2", "hi2", "y1", "
 
 
 @dataclass
-class CellTables:
-    """One cell at one corner, in Liberty's units: ns, pF, pJ and pW. Rows are slews, columns loads."""
+class Tables:
+    """The output arcs of one cell at one corner, in Liberty's units: ns, pF, pJ and pW. Rows
+    are slews, columns loads."""
     cell: str
     corner: str
     cell_rise: list = field(default_factory=list)
@@ -23,10 +24,15 @@ class CellTables:
     fall_transition: list = field(default_factory=list)
     rise_energy: list = field(default_factory=list)
     fall_energy: list = field(default_factory=list)
-    rise_capacitance: float = 0.0
-    fall_capacitance: float = 0.0
     leakage: dict = field(default_factory=dict)   # Liberty when-expression -> pW
     transients: int = 0
+
+
+@dataclass
+class CellTables(Tables):
+    """A combinational cell, with its one input's capacitance."""
+    rise_capacitance: float = 0.0
+    fall_capacitance: float = 0.0
 
 
 def point_figures(p: dict[str, float], c: Combinational, vdd: float, load_pf: float, slew_ns: float,
