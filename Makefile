@@ -1,6 +1,6 @@
 PYTHON := .venv/bin/python
 VENV := .venv/installed
-CELLS := entrysync_tap entrysync_inv_x1 entrysync_dffr_x1
+CELLS := entrysync_tap entrysync_inv_x1 entrysync_dffr_x1 entrysync_sync2r_x1
 export PDK := ihp-sg13g2
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
@@ -11,13 +11,15 @@ SOLUTION := $(CELLS:%=build/layout/%.json)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 # cells with devices are characterised on the netlist that signoff extracts
-EXTRACTED := build/extracted/entrysync_inv_x1.spice build/extracted/entrysync_dffr_x1.spice
+EXTRACTED := build/extracted/entrysync_inv_x1.spice build/extracted/entrysync_dffr_x1.spice \
+	build/extracted/entrysync_sync2r_x1.spice
 LIBS := build/lib/entrysync_typ_1p20V_25C.lib build/lib/entrysync_slow_1p08V_125C.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CHARACTERISER := $(wildcard entrysync/char/*.py) entrysync/ngspice.py entrysync/kit.py
-SOLVER := $(filter-out entrysync/layout/draw.py entrysync/ngspice.py entrysync/klvs.py,$(wildcard entrysync/*.py entrysync/layout/*.py)) \
+SOLVER := $(filter-out entrysync/layout/draw.py entrysync/layout/compose.py entrysync/ngspice.py entrysync/klvs.py \
+	entrysync/block.py entrysync/antenna.py,$(wildcard entrysync/*.py entrysync/layout/*.py)) \
 	rules/sg13g2.toml template/slice.toml
-DRAWER := entrysync/layout/draw.py entrysync/layout/__main__.py entrysync/layout/grid.py \
+DRAWER := entrysync/layout/draw.py entrysync/layout/compose.py entrysync/layout/__main__.py entrysync/layout/grid.py \
 	entrysync/layers.py rules/sg13g2.toml template/slice.toml
 
 .PHONY: all views check test klvs signoff block gds draw clean bench-ci print-cells
@@ -42,6 +44,11 @@ build/gds/%.gds: build/layout/%.json $(DRAWER) | $(VENV)
 
 build/lef/%.lef: build/gds/%.gds build/cdl/%.cdl entrysync/views/lef.py | $(VENV)
 	$(PYTHON) -m entrysync.views.lef $* --gds $< --cdl build/cdl/$*.cdl --out $@
+
+# a cell of several stages reads its stages' schematic, solution and GDS
+build/cdl/entrysync_sync2r_x1.cdl: cells/entrysync_dffr_x1/entrysync_dffr_x1.sp
+build/layout/entrysync_sync2r_x1.json: build/layout/entrysync_dffr_x1.json entrysync/layout/compose.py
+build/gds/entrysync_sync2r_x1.gds: build/gds/entrysync_dffr_x1.gds
 
 build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
 	signoff extract signoff/entrysync.toml $* --to build/extracted

@@ -35,15 +35,11 @@ module cdc_demo (
     assign count_a = binary_a;
 
     // crossing into domain b
-    wire [3:0] gray_mid, gray_b;
-    entrysync_dffr_x1 cross_first0  (.D(gray_a[0]), .CLK(clk_b), .RESET_B(reset_b_n), .Q(gray_mid[0]));
-    entrysync_dffr_x1 cross_second0 (.D(gray_mid[0]), .CLK(clk_b), .RESET_B(reset_b_n), .Q(gray_b[0]));
-    entrysync_dffr_x1 cross_first1  (.D(gray_a[1]), .CLK(clk_b), .RESET_B(reset_b_n), .Q(gray_mid[1]));
-    entrysync_dffr_x1 cross_second1 (.D(gray_mid[1]), .CLK(clk_b), .RESET_B(reset_b_n), .Q(gray_b[1]));
-    entrysync_dffr_x1 cross_first2  (.D(gray_a[2]), .CLK(clk_b), .RESET_B(reset_b_n), .Q(gray_mid[2]));
-    entrysync_dffr_x1 cross_second2 (.D(gray_mid[2]), .CLK(clk_b), .RESET_B(reset_b_n), .Q(gray_b[2]));
-    entrysync_dffr_x1 cross_first3  (.D(gray_a[3]), .CLK(clk_b), .RESET_B(reset_b_n), .Q(gray_mid[3]));
-    entrysync_dffr_x1 cross_second3 (.D(gray_mid[3]), .CLK(clk_b), .RESET_B(reset_b_n), .Q(gray_b[3]));
+    wire [3:0] gray_b;
+    entrysync_sync2r_x1 cross0 (.D(gray_a[0]), .CLK(clk_b), .RESET_B(reset_b_n), .Q(gray_b[0]));
+    entrysync_sync2r_x1 cross1 (.D(gray_a[1]), .CLK(clk_b), .RESET_B(reset_b_n), .Q(gray_b[1]));
+    entrysync_sync2r_x1 cross2 (.D(gray_a[2]), .CLK(clk_b), .RESET_B(reset_b_n), .Q(gray_b[2]));
+    entrysync_sync2r_x1 cross3 (.D(gray_a[3]), .CLK(clk_b), .RESET_B(reset_b_n), .Q(gray_b[3]));
 
     // pointer and step counter of domain b
     reg [3:0] pointer, count;

@@ -22,6 +22,8 @@ export CORE_AREA = 17.76 18.90 75.36 75.60
 # pins on the top and bottom edges, away from the rails' via stacks under the side rings
 export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 export TAPCELL_TCL = $(BLOCK_DIR)/tapcell.tcl
+# two synchronisers fixed in adjacent rows before global placement
+export POST_TAPCELL_TCL = $(BLOCK_DIR)/place.tcl
 export PLACE_DENSITY = 0.70
 
 # dont_touch marks, cleared where a step must reconnect the cells

@@ -10,8 +10,10 @@ a 30-transistor flop (placement 576 CPU-s without a proof, routing unfinished af
 CPU-minutes at 2.9 GB). It gave four findings, DR-16 to DR-19, and one finding that was wrong.
 The fourth worked cases through the plan's change of the slice's routing room (the plan,
 Sections 3 and 5), after the flop could not be routed on the first template, and gave five
-findings, DR-20 to DR-24. The plan carries the fixes of the first, third and fourth review. The
-rules that answer the second review are given below the table.
+findings, DR-20 to DR-24. The fifth, on the cells of several stages, gave DR-25 to DR-29, and
+the sixth, on their composition over Metal3, gave DR-30 to DR-32. The plan carries the fixes
+of every review but the second. The rules that answer the second review are given below the
+table.
 
 Each finding needs a test or a run in this project that shows its fix holds. The table names
 that test or run. Where the part concerned is not built yet, the table names the key in
@@ -277,11 +279,11 @@ Findings
        reserved Metal1 tracks and D and Q at its edges. A unit test checks the path of each
        shared net before any solve. If the flop does not route with the tracks reserved,
        sync2r and sync3r are laid out flat (the plan, Section 5).
-     - Not built. entrysync_dffr_x1 is laid out without reserved tracks. Its two trial
-       inputs with CLK and RESET_B on reserved Metal1 tracks (tests/cases/dffr_layout), run
-       by ``make bench-ci`` ("CPU budget", The flop), still fail, so neither the stage nor its
-       composition test exists, and by the plan sync2r and sync3r are laid out flat. Waits
-       under ``entrysync-own:generator:stage``.
+     - Overtaken. The two trial inputs with CLK and RESET_B on reserved Metal1 tracks
+       (tests/cases/dffr_layout), run by ``make bench-ci``, still fail, and a flat sync2r was
+       measured INFEASIBLE (DR-25). The plan now composes the stages unchanged and runs the
+       shared nets over them on Metal3 (DR-29 to DR-32). entrysync_sync2r_x1 is built that way
+       and passes ``signoff run``'s drc, abutment, lvs, lef and original checks.
    * - DR-17
      - At least seven flop-sized solves in one CI run (dffr, its determinism copy, rstsync_x2
        and the three flops of togsync) at 3 CPU-minutes each give 21 CPU-minutes against a
@@ -333,8 +335,9 @@ Findings
      - No wire of a routed cell ends on its side. Every Metal1 and Metal2 shape keeps half of
        its layer's space from both sides, a constraint of the routing model, and the lef
        check of ``signoff run`` ("no inner wire ends on a row cell's side") passes
-       entrysync_inv_x1 and entrysync_dffr_x1. The reserved wires and the bridge wait for the
-       stage under ``entrysync-own:generator:stage``.
+       entrysync_inv_x1, entrysync_dffr_x1 and entrysync_sync2r_x1. The reserved wires and the
+       bridge were given up with the composition over Metal3, whose wires end half of M3.b
+       inside the cell's sides (DR-30).
    * - DR-21
      - Vertical Metal2 straps for CLK and RESET_B cross each bit's horizontal CLK and RESET_B
        Metal2, shorting them eight times in entrysync_sync2r_bank8.
@@ -380,6 +383,99 @@ Findings
        6 nets exceed that offer by one, and lets the toy pass with one more gate slot.
        tests/test_layout.py finds every cut of the flop within its offer, the tightest with 4
        nets against 5.
+   * - DR-25
+     - In the flop's column order RESET_B has gates at positions 0 and 7 only and CLK none
+       after 20, so a flat sync2r carries both across every later cut of its first stage. The
+       flop's densest cut becomes 5 nets against an offer of 5, and the cut between MN14 and
+       MN15 goes from 4 to 6.
+     - High, as the fifth review rates it.
+     - A seed stage carrying CLK and RESET_B to its right edge, counted before any solve (the
+       plan, Section 5, since replaced).
+     - Measured, and the fix failed. The flop with CLK and RESET_B carried to its right edge
+       ended INFEASIBLE in 32 sites after 292 CPU-s, and a flat sync2r with three more gate
+       gaps INFEASIBLE in 60 sites after 764 CPU-s. The plan replaced the flat layout with the
+       composition over Metal3 (DR-29 to DR-32).
+   * - DR-26
+     - OpenSTA's set_max_delay has no -datapath_only, an asynchronous clock group without
+       -allow_paths outranks a bound, and a destination period of 7 ns from a 5 ns source lets
+       two Gray steps overlap.
+     - High, as the fifth review rates it.
+     - Asynchronous groups with -allow_paths, hold false between the clocks, and
+       ``set_max_delay -ignore_clock_latency`` of the smaller period from the Gray register to
+       the first stages' D pins, found by a block test in report_checks (the plan, Section 10).
+     - Not built. Waits for the bank under ``entrysync-own:block:cdc_demo``.
+   * - DR-27
+     - meta_dffr's 65 transients a path cost about 4.7 CPU-minutes for both corners. sync2r and
+       rstsync with three paths need about 28 at twice the flop's cost, and the bank's arcs
+       check had no row.
+     - Medium, as the fifth review rates it.
+     - Rows per cell, path and corner at twice the flop's cost until a two-stage transient is
+       measured, and a row for the bank's arcs (the plan, Section 15).
+     - The characterisation of entrysync_sync2r_x1 is measured in "CPU budget". The benches
+       wait under ``entrysync-own:bench:meta`` and the bank's arcs under
+       ``entrysync-own:bank:entrysync_sync2r_bank8``.
+   * - DR-28
+     - A flop-size cell with one path costs about 13.4 CPU-minutes, the three order-5 cells
+       about 68 against 13 left, and at 1.55 busy cores 100 CPU-minutes take about 64 minutes
+       of wall time.
+     - High, as the fifth review rates it.
+     - CI's wall time binds. The central cells bring side-by-side runs and a 1 ps constraint
+       step, each measured, and what stays over is written in signoff/pending (the plan,
+       Section 15).
+     - Not yet measured. The savings come with meta_sync2r, under
+       ``entrysync-own:bench:meta``.
+   * - DR-29
+     - M2.d asks 0.144 µm², but the landing kept clear was 0.29 × 0.20 µm and only M2.b from
+       the cell's other Metal2, so a 0.20 × 0.72 µm pad overlaps a wire 0.21 µm away, eight
+       times in the bank. The rule table had no Via2, Metal3, Via3 or Metal4 rule.
+     - Medium, as the fifth review rates it.
+     - Each stack access point keeps a Metal2 box of M2.d area clear of the cell's Metal2 by
+       M2.b, the router and the capacity count include it, and the rule table gains the upper
+       rules (the plan, Sections 3 and 10).
+     - The rule table holds V2.a, V2.b, V2.c, V2.c1 and M3.a to M3.d, compared with the PDK's
+       values by tests/test_rules.py. The box is 0.20 × 0.72 µm from M2.a and M2.d
+       (entrysync.layout.grid). In tests/test_compose.py another net's Metal2 just inside M2.b
+       of the box is refused and just outside kept, and the capacity count of a stack just past
+       its cut's offer stops the build. ``signoff run``'s drc passes the composed
+       entrysync_sync2r_x1. Via3 and Metal4 wait for the bank under
+       ``entrysync-own:bank:entrysync_sync2r_bank8``.
+   * - DR-30
+     - CLK, RESET_B and the link cross the joint of two stages and need three rows 0.41 µm
+       apart, but every pin of the present flop touches the track at 1.68 µm, so boxes grown
+       from there leave room for two rows, and stages solved apart may put CLK's Via2 where no
+       horizontal wire joins them.
+     - High, as the sixth review rates it.
+     - Three fixed Metal3 rows in the template (RESET_B 1.26, the link 1.68, CLK 2.10 µm), the
+       same in every stage cell, with each stack's Via2 on its net's row as a hard constraint
+       of the stage router, the flop solved again with them (the plan, Sections 3 and 5).
+     - template/slice.toml holds the rows. entrysync_dffr_x1 is solved with a stack access
+       point on each pin, given in its layout.toml and held by the router, in 29 sites.
+       tests/test_compose.py checks before drawing that each stack lands on a Metal1 node of
+       its pin's net with its Via2 on the net's row, that wires on one row just M3.b apart pass
+       and 5 nm closer fail, and that two built entrysync_sync2r_x1 abutted keep their Metal3
+       apart. tests/test_stage.py finds each pin's stack in the built flop's solution.
+   * - DR-31
+     - Q is a Metal1 bar 0.16 µm wide and D two 0.16 µm pieces, so a 0.19 µm Via1 on either
+       overhangs by 0.015 µm against V1.c and V1.c1, twice in every sync2r, and nothing kept a
+       via_m1 pad's extra width clear by M1.b.
+     - Medium, as the sixth review rates it.
+     - The stack access point also keeps a Metal1 landing of via_m1 (0.29 × 0.21 µm) clear of
+       other nets by M1.b, and the composition draws it with the Via1 (the plan, Sections 3
+       and 5).
+     - The stack's landing is a shape of the pin's net in the router's model. In
+       tests/test_compose.py another net's Metal1 just inside M1.b of the landing is refused
+       and just outside kept. ``signoff run``'s drc passes the composed cell, and its lvs and
+       the PDK's KLayout LVS (``make klvs``) match it.
+   * - DR-32
+     - The platform lays Metal3 tracks every 0.48 µm from the die origin, so a row holds 7 or
+       8 of them, and three wires block 3 or 4. The plan's fallback on violations was the flat
+       layout, measured INFEASIBLE.
+     - Medium, as the sixth review rates it.
+     - The cost is stated as 3 or 4 of 7 or 8 tracks and measured in cdc_demo with composed
+       cells in adjacent rows, and violations it causes stay pending with their count (the
+       plan, Sections 3 and 5).
+     - cdc_demo places four entrysync_sync2r_x1, two in adjacent rows ("The cdc_demo block"),
+       and the routed check of ``signoff run`` judges it.
    * - Wrong
      - The finding held that two 29-site stages, 58 × 1.8144 = 105.24 µm², exceed the
        area_sync2r limit of 105.2 µm².

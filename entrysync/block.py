@@ -13,6 +13,11 @@ DECLARATIONS = {"input", "output", "inout", "wire", "reg", "tri", "supply0", "su
 IDENTIFIER = r"(?:[A-Za-z_][A-Za-z0-9_$]*|\\\S+)"
 INSTANCE = re.compile(rf"^({IDENTIFIER})\s+({IDENTIFIER})\s*\((.*)\)$", re.S)
 INSTANTIATED = re.compile(r"^\s*(entrysync_\w+)\s+(\w+)\s*\(", re.M)
+SYNCHRONISER = "entrysync_sync2r_x1"
+SYNCHRONISERS = 4
+DEF_ROW = re.compile(r"^\s*ROW\s+\S+\s+\S+\s+(-?\d+)\s+(-?\d+)\s", re.M)
+DEF_COMPONENT = re.compile(r"^-\s+(\S+)\s+(\S+)(.*)$", re.S)
+DEF_PLACEMENT = re.compile(r"\+\s*(?:PLACED|FIXED|COVER)\s*\(\s*(-?\d+)\s+(-?\d+)\s*\)")
 
 
 class BlockError(Exception):
@@ -96,6 +101,53 @@ def check(instances: dict[str, str], expected: dict[str, str], cells: list[str])
     return faults
 
 
+def placed_rows(placement: str | Path, master: str) -> dict[str, int]:
+    """The row, counted from the bottom, of each instance of one master in a placed DEF."""
+    path = Path(placement)
+    if not path.is_file():
+        raise BlockError(f"no DEF file {path}")
+    text = path.read_text()
+    rows = sorted({int(y) for _, y in DEF_ROW.findall(text)})
+    if not rows:
+        raise BlockError(f"{path} holds no ROW")
+    section = re.search(r"^\s*COMPONENTS\s+\d+\s*;(.*?)^\s*END\s+COMPONENTS\b", text, re.M | re.S)
+    if section is None:
+        raise BlockError(f"{path} holds no COMPONENTS section that ends")
+
+    # one statement each, as the netlist
+    found: dict[str, int] = {}
+    for statement in section.group(1).split(";"):
+        statement = statement.strip()
+        if not statement:
+            continue
+        match = DEF_COMPONENT.match(statement)
+        if match is None:
+            raise BlockError(f"{path}: cannot read the component {statement.splitlines()[0]!r}")
+        name, cell, options = match.groups()
+        if cell != master:
+            continue
+        position = DEF_PLACEMENT.search(options)
+        if position is None:
+            raise BlockError(f"{path}: {name} ({master}) is not placed")
+        y = int(position.group(2))
+        if y not in rows:
+            raise BlockError(f"{path}: {name} ({master}) at y = {y} stands on no row")
+        found[name] = rows.index(y)
+    return found
+
+
+def check_synchronisers(rows: dict[str, int]) -> list[str]:
+    """What is wrong with the placed synchronisers: too few, or none in adjacent rows."""
+    faults = []
+    if len(rows) < SYNCHRONISERS:
+        faults.append(f"the block places {len(rows)} {SYNCHRONISER}, fewer than {SYNCHRONISERS}")
+    occupied = sorted(set(rows.values()))
+    if not any(row + 1 in occupied for row in occupied):
+        listed = ", ".join(str(row) for row in occupied) or "none"
+        faults.append(f"no two {SYNCHRONISER} sit in adjacent rows (rows {listed})")
+    return faults
+
+
 def write_blackboxes(cells: list[str], liberty: str | Path, cdl: str | Path) -> str:
     """Verilog black boxes of the cells that the Liberty does not hold, with their CDL's ports."""
     path = Path(liberty)
@@ -126,6 +178,7 @@ def main(argv: list[str] | None = None) -> int:
     checked.add_argument("netlist")
     checked.add_argument("--rtl", default="block/cdc_demo.v")
     checked.add_argument("--config", default="signoff/entrysync.toml")
+    checked.add_argument("--def", dest="placement", help="the placed DEF, by default 6_final.def beside the netlist")
     boxes = commands.add_parser("blackbox", help="black boxes of the cells with no Liberty yet")
     boxes.add_argument("cells", nargs="+")
     boxes.add_argument("--liberty", default="build/lib/entrysync_typ_1p20V_25C.lib")
@@ -141,6 +194,9 @@ def main(argv: list[str] | None = None) -> int:
             return 0
         instances = read_netlist(args.netlist)
         faults = check(instances, instantiated(args.rtl), row_cells(args.config))
+        placement = args.placement or Path(args.netlist).with_name("6_final.def")
+        rows = placed_rows(placement, SYNCHRONISER)
+        faults += check_synchronisers(rows)
     except BlockError as e:
         print(f"entrysync.block: error: {e}", file=sys.stderr)
         return 1
@@ -151,6 +207,8 @@ def main(argv: list[str] | None = None) -> int:
     entrysync = sum(1 for master in instances.values() if master.startswith("entrysync_"))
     print(f"{args.netlist}: {len(instances)} instances, {entrysync} of entrysync cells,"
           " every row cell placed and every entrysync instance as written")
+    listed = ", ".join(str(row) for row in sorted(rows.values()))
+    print(f"{placement}: {len(rows)} {SYNCHRONISER} in rows {listed}, at least two in adjacent rows")
     return 0
 
 

@@ -1,8 +1,10 @@
 from __future__ import annotations
 
 import re
+from collections.abc import Callable
 from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
+from pathlib import Path
 
 GLOBAL_NETS = ("VDD", "VSS")
 DIRECTIONS = ("I", "O", "B")
@@ -30,6 +32,7 @@ class Element:
     ref: str
     params: dict[str, str]
     line: int
+    source: str = "<text>"
 
 
 @dataclass
@@ -39,6 +42,7 @@ class Subckt:
     pininfo: dict[str, str]
     elements: list[Element]
     source: str = "<text>"
+    line: int = 0
 
 
 @dataclass
@@ -50,7 +54,7 @@ class FlatCell:
     source: str = "<text>"
 
     def mos(self) -> list[Mos]:
-        return [Mos.of(e, self.source) for e in self.elements if e.letter == "M"]
+        return [Mos.of(e, e.source) for e in self.elements if e.letter == "M"]
 
 
 @dataclass(frozen=True)
@@ -164,7 +168,7 @@ def _pininfo(fields: list[str], sub: Subckt, where: str) -> None:
         sub.pininfo[port] = direction
 
 
-def _element(fields: list[str], number: int, where: str) -> Element:
+def _element(fields: list[str], number: int, where: str, source: str) -> Element:
     head = fields[0]
     letter, name = head[0].upper(), head[1:]
     if not letter.isalpha():
@@ -194,10 +198,10 @@ def _element(fields: list[str], number: int, where: str) -> Element:
         raise NetlistError(f"{where}: {head} has too few fields ({len(positional)}; needs {least})")
     if letter == "M" and len(positional) > least:
         raise NetlistError(f"{where}: {head} has too many fields ({len(positional)}; needs {least})")
-    return Element(letter, name, positional[:-1], positional[-1], params, number)
+    return Element(letter, name, positional[:-1], positional[-1], params, number, source)
 
 
-def _subckt_head(fields: list[str], where: str, source: str) -> Subckt:
+def _subckt_head(fields: list[str], number: int, where: str, source: str) -> Subckt:
     if len(fields) < 2:
         raise NetlistError(f"{where}: .SUBCKT without a name")
     ports = fields[2:]
@@ -205,11 +209,18 @@ def _subckt_head(fields: list[str], where: str, source: str) -> Subckt:
         raise NetlistError(f"{where}: parameters on a .SUBCKT line are not supported")
     if len(set(ports)) != len(ports):
         raise NetlistError(f"{where}: .SUBCKT {fields[1]} names a port twice")
-    return Subckt(fields[1], ports, {}, [], source)
+    return Subckt(fields[1], ports, {}, [], source, number)
 
 
 def parse_spice(text: str, source: str = "<text>") -> dict[str, Subckt]:
     subckts: dict[str, Subckt] = {}
+    _parse(text, source, subckts, None)
+    return subckts
+
+
+def _parse(text: str, source: str, subckts: dict[str, Subckt],
+           include: Callable[[str, str], None] | None) -> None:
+    """Add the subcircuits of text to subckts; include reads an .include line's path, or is None."""
     current: Subckt | None = None
     opened = 0
     ended = False
@@ -226,9 +237,13 @@ def parse_spice(text: str, source: str = "<text>") -> dict[str, Subckt]:
         elif word == ".subckt":
             if current is not None:
                 raise NetlistError(f"{where}: .SUBCKT inside .SUBCKT {current.name} (line {opened})")
-            current, opened = _subckt_head(fields, where, source), number
-            if current.name in subckts:
+            current, opened = _subckt_head(fields, number, where, source), number
+            first = subckts.get(current.name)
+            if first is not None and first.source == source:
                 raise NetlistError(f"{where}: subcircuit {current.name} is defined twice")
+            if first is not None:
+                raise NetlistError(f"{where}: subcircuit {current.name} is defined twice "
+                                   f"(first at {first.source}:{first.line})")
         elif word == ".ends":
             if current is None:
                 raise NetlistError(f"{where}: .ENDS with no open .SUBCKT")
@@ -240,15 +255,73 @@ def parse_spice(text: str, source: str = "<text>") -> dict[str, Subckt]:
             if current is not None:
                 raise NetlistError(f"{where}: .end inside .SUBCKT {current.name}")
             ended = True
+        elif word == ".include" and include is not None:
+            if current is not None:
+                raise NetlistError(f"{where}: .include inside .SUBCKT {current.name}")
+            if len(fields) < 2:
+                raise NetlistError(f"{where}: .include without a path")
+            if len(fields) > 2:
+                raise NetlistError(f"{where}: .include takes one path; found {len(fields) - 1} fields")
+            include(fields[1], where)
         elif word.startswith("."):
             raise NetlistError(f"{where}: {fields[0]} is not supported")
         elif current is None:
             raise NetlistError(f"{where}: element line outside a .SUBCKT")
         else:
-            current.elements.append(_element(fields, number, where))
+            current.elements.append(_element(fields, number, where, source))
     if current is not None:
         raise NetlistError(f"{source}:{opened}: .SUBCKT {current.name} has no .ENDS")
-    return subckts
+
+
+def read_spice(text: str, path: Path, root: Path) -> tuple[dict[str, Subckt], list[str]]:
+    """Subcircuits of text, the file at path, and of its .include files, with the sources read."""
+    reader = _Includes(root)
+    reader.read(text, Path(path).resolve())
+    return reader.subckts, reader.sources
+
+
+class _Includes:
+    """Read .include files where they stand, each path relative to the file that names it."""
+
+    def __init__(self, root: Path):
+        self.root = Path(root).resolve()
+        self.subckts: dict[str, Subckt] = {}
+        self.sources: list[str] = []
+        self.included: dict[Path, str] = {}
+        self.stack: list[Path] = []
+
+    def name(self, path: Path) -> str | None:
+        try:
+            return path.relative_to(self.root).as_posix()
+        except ValueError:
+            return None
+
+    def read(self, text: str, path: Path) -> None:
+        source = self.name(path)
+        if source is None:
+            raise NetlistError(f"{path} is outside {self.root}")
+        self.stack.append(path)
+        self.sources.append(source)
+        _parse(text, source, self.subckts, lambda field, where: self.include(path, field, where))
+        self.stack.pop()
+
+    def include(self, parent: Path, field: str, where: str) -> None:
+        path = (parent.parent / field).resolve()
+        if path in self.stack:
+            chain = self.stack[self.stack.index(path):] + [path]
+            raise NetlistError(f"{where}: include loop {' -> '.join(self.name(p) for p in chain)}")
+        if path in self.included:
+            raise NetlistError(f"{where}: {field} is included a second time (first at "
+                               f"{self.included[path]}); its subcircuits would be defined twice")
+        if self.name(path) is None:
+            raise NetlistError(f"{where}: included file {field} is outside {self.root}")
+        self.included[path] = where
+        try:
+            text = path.read_text()
+        except OSError as e:
+            raise NetlistError(f"{where}: cannot read the included file {field} "
+                               f"({self.name(path)}): {e.strerror}") from None
+        self.read(text, path)
 
 
 class _Flattener:
@@ -294,7 +367,7 @@ class _Flattener:
             name = f"{prefix}_{(e.letter + e.name).lower()}" if prefix else e.name
             inner = self.subckts.get(e.ref) if e.letter == "X" else None
             if inner is None:
-                self.add(Element(e.letter, name, nodes, e.ref, dict(e.params), e.line), sub)
+                self.add(Element(e.letter, name, nodes, e.ref, dict(e.params), e.line, e.source), sub)
                 continue
             where = f"{sub.source}:{e.line}: X{e.name}"
             if inner.name in stack:

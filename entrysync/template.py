@@ -36,6 +36,7 @@ class Template:
     access_points: int
     via_m1: tuple[float, float]
     landing_m2: tuple[float, float]
+    metal3_rows: dict            # stage pin -> y of its Metal3 row, um
 
 
 def _pair(section: dict, key: str, where: str) -> tuple[float, float]:
@@ -57,6 +58,14 @@ def _num(section: dict, key: str, where: str) -> float:
     if isinstance(v, bool) or not isinstance(v, (int, float)):
         raise TemplateError(f"{where}.{key} must be a number; found {v!r}")
     return float(v)
+
+
+def _rows(section: dict, key: str, where: str) -> dict[str, float]:
+    v = section.get(key)
+    if not (isinstance(v, dict) and v and all(
+            isinstance(y, (int, float)) and not isinstance(y, bool) for y in v.values())):
+        raise TemplateError(f"{where}.{key} must map pin names to heights in um; found {v!r}")
+    return {pin: float(y) for pin, y in v.items()}
 
 
 def _count(section: dict, key: str, where: str) -> int:
@@ -98,6 +107,7 @@ def load_template(path: str | Path) -> Template:
             access_points=int(d["pins"]["access_points"]),
             via_m1=_size(d["pins"], "via_m1", "pins"),
             landing_m2=_size(d["pins"], "landing_m2", "pins"),
+            metal3_rows=_rows(d["metal3"], "rows", "metal3"),
         )
     except KeyError as e:
         raise TemplateError(f"the template lacks {e}") from None
@@ -109,6 +119,9 @@ def load_template(path: str | Path) -> Template:
         raise TemplateError("gates.between_bands must be one of the tracks")
     if not t.nmos_band[1] < t.between_bands < t.pmos_band[0]:
         raise TemplateError("gates.between_bands must lie between the NMOS and the PMOS band")
+    for pin, y in t.metal3_rows.items():
+        if y not in t.tracks:
+            raise TemplateError(f"metal3.rows: the row of {pin}, {y} um, is not a Metal1 track")
     return t
 
 

@@ -7,8 +7,9 @@ from entrysync.kit import kit_path
 
 ROOT = Path(__file__).resolve().parent.parent
 BOUNDARY = (189, 4)
-# the locked row area_dffr: no larger than the PDK's sg13g2_dfrbp_1
+# the locked rows area_dffr and area_sync2r: no larger than one and two of the PDK's sg13g2_dfrbp_1
 AREA_DFFR_UM2 = 52.62
+AREA_SYNC2R_UM2 = 105.24
 
 
 class AreaError(Exception):
@@ -42,6 +43,17 @@ def test_the_flop_is_no_larger_than_the_kit_flop():
     ours, theirs = boundary_area(built, "entrysync_dffr_x1"), boundary_area(kit, "sg13g2_dfrbp_1")
     assert ours == theirs == pytest.approx(29 * 0.48 * 3.78)
     check_area(ours, AREA_DFFR_UM2)
+
+
+# stands in for signoff's area_sync2r, judged at the bounding box as area_dffr is
+def test_the_synchroniser_is_no_larger_than_two_kit_flops():
+    built = ROOT / "build/gds/entrysync_sync2r_x1.gds"
+    kit = kit_path("libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds", AreaError)
+    ours, theirs = boundary_area(built, "entrysync_sync2r_x1"), boundary_area(kit, "sg13g2_dfrbp_1")
+    assert ours == pytest.approx(2 * theirs) == pytest.approx(58 * 0.48 * 3.78)
+    check_area(ours, AREA_SYNC2R_UM2)
+    with pytest.raises(AreaError, match="larger than 105.24"):
+        check_area(round(59 * 0.48 * 3.78, 6), AREA_SYNC2R_UM2)
 
 
 def draw_boundary(tmp_path: Path, width_nm: int, boxes: int = 1) -> Path:

@@ -6,10 +6,11 @@ from pathlib import Path
 import pytest
 
 from entrysync.cdl import CdlError, build_cdl, check_cdl
-from entrysync.netlist import NetlistError, flatten, parse_si, parse_spice
+from entrysync.netlist import NetlistError, flatten, parse_si, parse_spice, read_spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "cdl"
+INCLUDE_ERRORS = CASES / "include_errors"
 
 
 def cell_paths(folder: Path) -> tuple[Path, Path]:
@@ -18,6 +19,10 @@ def cell_paths(folder: Path) -> tuple[Path, Path]:
 
 def case_text(name: str) -> str:
     return (CASES / name).read_text()
+
+
+def read_case(path: Path, root: Path = ROOT):
+    return read_spice(path.read_text(), path, root)
 
 
 # real cells
@@ -64,6 +69,94 @@ def test_command_line_error_is_one_line():
     assert "nokit_inv" in run.stderr
 
 
+def test_sync2r_reads_the_flop_and_flattens_to_58_devices():
+    text = build_cdl(*cell_paths(ROOT / "cells" / "entrysync_sync2r_x1"))
+    lines = text.splitlines()
+    assert lines[1] == ("* from cells/entrysync_sync2r_x1/entrysync_sync2r_x1.sp, "
+                        "cells/entrysync_dffr_x1/entrysync_dffr_x1.sp and "
+                        "cells/entrysync_sync2r_x1/layout.toml.")
+    assert lines[3:5] == [".SUBCKT entrysync_sync2r_x1 D CLK RESET_B Q VDD VSS",
+                          "*.PININFO D:I CLK:I RESET_B:I Q:O VDD:B VSS:B"]
+    assert not any(line.startswith("X") for line in lines)
+    devices = {d.name: d for d in check_cdl(text, physical_only=False).mos()}
+    assert len(devices) == 58
+    assert sum(name.startswith("x1_") for name in devices) == 29
+    assert sum(name.startswith("x2_") for name in devices) == 29
+    assert {"q1", "x1_ma", "x2_ma"} <= {net for d in devices.values() for net in d.nets}
+
+    # q1 runs from the first stage's output to the second stage's data input
+    assert devices["x1_mn17"].d == "q1" and devices["x1_mp10"].d == "q1"
+    assert devices["x2_mn1"].g == "q1" and devices["x2_mp1"].g == "q1"
+    assert devices["x2_mn17"].d == "Q"
+
+
+def test_sync2r_bytes_do_not_depend_on_the_folder(monkeypatch):
+    expected = build_cdl(*cell_paths(ROOT / "cells" / "entrysync_sync2r_x1"))
+    monkeypatch.chdir(ROOT / "cells" / "entrysync_dffr_x1")
+    relative = Path("..") / "entrysync_sync2r_x1"
+    assert build_cdl(*cell_paths(relative)) == expected
+
+
+# include
+
+def test_include_reads_nested_files_relative_to_the_including_file():
+    subckts, sources = read_case(CASES / "include" / "include.sp")
+    assert sorted(subckts) == ["include", "inv", "nand"]
+    assert sources == ["tests/cases/cdl/include/include.sp", "tests/cases/cdl/include/parts/nand.sp",
+                       "tests/cases/cdl/include/parts/inv.sp"]
+    assert subckts["inv"].source == "tests/cases/cdl/include/parts/inv.sp"
+
+
+def test_include_builds_one_flat_subcircuit_naming_every_source():
+    lines = build_cdl(*cell_paths(CASES / "include")).splitlines()
+    assert lines[1] == ("* from tests/cases/cdl/include/include.sp, tests/cases/cdl/include/parts/nand.sp, "
+                        "tests/cases/cdl/include/parts/inv.sp and tests/cases/cdl/include/layout.toml.")
+    assert lines[3:] == [
+        ".SUBCKT include A B Y VDD VSS",
+        "*.PININFO A:I B:I Y:O VDD:B VSS:B",
+        "Mx1_mn0 n A x1_s VSS sg13_lv_nmos m=1 w=0.74u l=0.13u",
+        "Mx1_mn1 x1_s B VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u",
+        "Mx1_mp0 n A VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u",
+        "Mx1_mp1 n B VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u",
+        "Mx2_mn0 Y n VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u",
+        "Mx2_mp0 Y n VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u",
+        ".ENDS",
+    ]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing.sp", r"include_errors/missing\.sp:2: cannot read the included file nosuch\.sp "
+                   r"\(tests/cases/cdl/include_errors/nosuch\.sp\): No such file"),
+    ("loop.sp", r"include_errors/loop_back\.sp:2: include loop tests/cases/cdl/include_errors/loop\.sp -> "
+                r"tests/cases/cdl/include_errors/loop_back\.sp -> tests/cases/cdl/include_errors/loop\.sp$"),
+    ("defined_here_first.sp", r"include/parts/inv\.sp:2: subcircuit inv is defined twice "
+                              r"\(first at tests/cases/cdl/include_errors/defined_here_first\.sp:2\)"),
+    ("defined_included_first.sp", r"include_errors/defined_included_first\.sp:3: subcircuit inv is defined "
+                                  r"twice \(first at tests/cases/cdl/include/parts/inv\.sp:2\)"),
+    ("included_twice.sp", r"included_twice\.sp:3: \.\./include/parts/inv\.sp is included a second time "
+                          r"\(first at tests/cases/cdl/include_errors/included_twice\.sp:2\)"),
+    ("no_path.sp", r"no_path\.sp:2: \.include without a path"),
+    ("extra_fields.sp", r"extra_fields\.sp:2: \.include takes one path; found 2 fields"),
+    ("inside.sp", r"inside\.sp:4: \.include inside \.SUBCKT inside"),
+])
+def test_include_refuses(case, message):
+    with pytest.raises(NetlistError, match=message):
+        read_case(INCLUDE_ERRORS / case)
+
+
+def test_include_outside_the_root_fails():
+    message = r"outside\.sp:2: included file \.\./include/parts/inv\.sp is outside "
+    with pytest.raises(NetlistError, match=message):
+        read_case(INCLUDE_ERRORS / "outside.sp", root=INCLUDE_ERRORS)
+
+
+def test_included_device_is_reported_at_its_own_file_and_line():
+    subckts, _ = read_case(INCLUDE_ERRORS / "bad_number.sp")
+    message = r"include_errors/bad_inv\.sp:4: Mx1_mn0: w: '0\.7o4u' is not a number"
+    with pytest.raises(NetlistError, match=message):
+        flatten(subckts, "bad_number").mos()
+
+
 # guard
 
 @pytest.mark.parametrize("case, physical_only, message", [
@@ -75,6 +168,7 @@ def test_command_line_error_is_one_line():
     ("unknown_model.cdl", False, r"model nokit_lv_nmos is not one of"),
     ("nopininfo.cdl", False, r"no \*\.PININFO direction for port\(s\) Y"),
     ("bad_number.cdl", False, r":4: MN0: w: '0.7o4u' is not a number"),
+    ("include.cdl", False, r":2: \.include is not supported"),
 ])
 def test_guard_refuses(case, physical_only, message):
     with pytest.raises(CdlError, match=message):

@@ -1,18 +1,21 @@
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from entrysync.char import constraint as constraint_module
+from entrysync.char import flop as flop_module
 from entrysync.char.bisect import bisect
 from entrysync.char.cells import (CONSTRAINT_SLEWS, CORNERS, LOADS_PF, PULSE_SLEW, SEQUENTIAL, SLEWS_NS,
                                   SPECIFY_CONSTRAINT, SPECIFY_POINT, Sequential)
 from entrysync.char.__main__ import main
-from entrysync.char.constraint import (KINDS, PULSES, ConstraintTable, constraint_deck, constraint_sources,
-                                       limit_time, passes, pulse_end, pulse_passes, ramp_s, read_point, seed,
-                                       timing)
-from entrysync.char.flop import CLEARS, SEQUENCE, leakage_deck, leakage_figures, point_figures, schedule, window_ns
-from entrysync.char.liberty import write_liberty
+from entrysync.char.constraint import (KINDS, PULSES, ConstraintTable, PulseWidth, constraint_deck, constraint_sources,
+                                       limit_time, observed_node, passes, pulse_end, pulse_passes, ramp_s, read_point,
+                                       seed, timing)
+from entrysync.char.flop import (CLEARS, SEQUENCE, check_cell, leakage_deck, leakage_figures, leakage_ns,
+                                 leakage_states, point_figures, schedule, sequence, window_ns)
+from entrysync.char.liberty import states, write_liberty
 from entrysync.char.sequential import FlopTables
 from entrysync.char.spice import CharError
 from entrysync.char.verilog import write_verilog
@@ -28,20 +31,22 @@ VERILOG = ROOT / "build" / "verilog" / "entrysync_dffr_x1.v"
 NETLIST = ROOT / "build" / "extracted" / "entrysync_dffr_x1.spice"
 FLOP = "entrysync_dffr_x1"
 DFFR = SEQUENTIAL[FLOP]
+SYNC = "entrysync_sync2r_x1"
+SYNC2R = SEQUENTIAL[SYNC]
 KIND = {k.name: k for k in KINDS}
 VDD = 1.2
 
 
-def timing_group(text: str, pin: str, related: str, timing_type: str) -> str:
-    body = block(cell_body(text, FLOP), f"pin ({pin})")
+def timing_group(text: str, pin: str, related: str, timing_type: str, cell: str = FLOP) -> str:
+    body = block(cell_body(text, cell), f"pin ({pin})")
     for part in body.split("timing () {")[1:]:
         if f'related_pin : "{related}";' in part and f"timing_type : {timing_type};" in part:
             return block("timing () {" + part, "timing ()")
     raise ValueError(f"no {timing_type} timing of {pin} to {related}")
 
 
-def entry(text: str, pin: str, related: str, timing_type: str, table: str) -> list[list[float]]:
-    return values(block(timing_group(text, pin, related, timing_type), f"{table} ("))
+def entry(text: str, pin: str, related: str, timing_type: str, table: str, cell: str = FLOP) -> list[list[float]]:
+    return values(block(timing_group(text, pin, related, timing_type, cell), f"{table} ("))
 
 
 # Verilog, read as the file holds it
@@ -72,30 +77,30 @@ def specify_values(verilog: str) -> dict[str, float]:
     return out
 
 
-def claimed(liberty: str) -> dict[str, float]:
+def claimed(liberty: str, cell: str = FLOP) -> dict[str, float]:
     """Each specify figure's entry in the Liberty: delays at SPECIFY_POINT, checks at
     SPECIFY_CONSTRAINT, pulse widths from their one-entry tables."""
     i, j = SPECIFY_POINT
     k, m = SPECIFY_CONSTRAINT
-    rising = timing_group(liberty, "Q", "CLK", "rising_edge")
+    rising = timing_group(liberty, "Q", "CLK", "rising_edge", cell)
     return {
         "clock_rise": values(block(rising, "cell_rise ("))[i][j],
         "clock_fall": values(block(rising, "cell_fall ("))[i][j],
-        "clear": values(block(timing_group(liberty, "Q", "RESET_B", "clear"), "cell_fall ("))[i][j],
-        "setup_rise": entry(liberty, "D", "CLK", "setup_rising", "rise_constraint")[k][m],
-        "setup_fall": entry(liberty, "D", "CLK", "setup_rising", "fall_constraint")[k][m],
-        "hold_rise": entry(liberty, "D", "CLK", "hold_rising", "rise_constraint")[k][m],
-        "hold_fall": entry(liberty, "D", "CLK", "hold_rising", "fall_constraint")[k][m],
-        "recovery": entry(liberty, "RESET_B", "CLK", "recovery_rising", "rise_constraint")[k][m],
-        "removal": entry(liberty, "RESET_B", "CLK", "removal_rising", "rise_constraint")[k][m],
-        "clock_high": entry(liberty, "CLK", "CLK", "min_pulse_width", "rise_constraint")[0][0],
-        "clock_low": entry(liberty, "CLK", "CLK", "min_pulse_width", "fall_constraint")[0][0],
-        "clear_low": entry(liberty, "RESET_B", "RESET_B", "min_pulse_width", "fall_constraint")[0][0],
+        "clear": values(block(timing_group(liberty, "Q", "RESET_B", "clear", cell), "cell_fall ("))[i][j],
+        "setup_rise": entry(liberty, "D", "CLK", "setup_rising", "rise_constraint", cell)[k][m],
+        "setup_fall": entry(liberty, "D", "CLK", "setup_rising", "fall_constraint", cell)[k][m],
+        "hold_rise": entry(liberty, "D", "CLK", "hold_rising", "rise_constraint", cell)[k][m],
+        "hold_fall": entry(liberty, "D", "CLK", "hold_rising", "fall_constraint", cell)[k][m],
+        "recovery": entry(liberty, "RESET_B", "CLK", "recovery_rising", "rise_constraint", cell)[k][m],
+        "removal": entry(liberty, "RESET_B", "CLK", "removal_rising", "rise_constraint", cell)[k][m],
+        "clock_high": entry(liberty, "CLK", "CLK", "min_pulse_width", "rise_constraint", cell)[0][0],
+        "clock_low": entry(liberty, "CLK", "CLK", "min_pulse_width", "fall_constraint", cell)[0][0],
+        "clear_low": entry(liberty, "RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", cell)[0][0],
     }
 
 
-def mismatches(liberty: str, verilog: str) -> list[str]:
-    stated, wanted = specify_values(verilog), claimed(liberty)
+def mismatches(liberty: str, verilog: str, cell: str = FLOP) -> list[str]:
+    stated, wanted = specify_values(verilog), claimed(liberty, cell)
     return [name for name in SPECIFY if stated[name] != pytest.approx(wanted[name], rel=1e-5, abs=1e-9)]
 
 
@@ -146,10 +151,11 @@ def test_a_point_that_does_not_settle_or_falls_back_fails():
     assert not passes(dict(good, qlow=0.59), 0, 1, VDD)
 
 
-def test_a_q_that_must_stand_may_not_rise_past_a_tenth_of_vdd():
-    still = {"qlimit": 0.0, "qlow": 0.0, "qhigh": 0.0, "qpeak": 0.119, "qend": 0.0}
+def test_a_q_that_must_stand_low_may_glitch_short_of_half_swing_and_must_settle():
+    still = {"qlimit": 0.0, "qlow": 0.0, "qhigh": 0.119, "qpeak": 0.599, "qend": 0.0}
     assert passes(still, 0, 0, VDD)
-    assert not passes(dict(still, qpeak=0.121), 0, 0, VDD)
+    assert not passes(dict(still, qpeak=0.601), 0, 0, VDD)
+    assert not passes(dict(still, qhigh=0.121), 0, 0, VDD)
 
 
 def fake_flop(folder: Path, delay_ps: float) -> Path:
@@ -253,7 +259,7 @@ def sequence_point(clears: dict[str, float], vdd: float = VDD) -> dict[str, floa
     p = {}
     slew = SLEWS_NS[0]
     ramp = slew / 0.6
-    for k, (w, start, _, q_before) in enumerate(schedule(slew)):
+    for k, (w, start, _, q_before) in enumerate(schedule(slew, 1)):
         p[f"q{k}"], p[f"e{k}"], p[f"c{k}"] = w.q * vdd, -1e-14, -4e-15 if w.level else 4e-15
         if w.q != q_before:
             delay = clears.get(w.name, 100e-12)
@@ -270,7 +276,7 @@ def test_the_clear_takes_its_slowest_side_state(slowest):
     delays = {name: 150e-12 + 10e-12 * k for k, name in enumerate(CLEARS)}
     top = max(delays, key=delays.get)
     delays[slowest], delays[top] = delays[top], delays[slowest]
-    out = point_figures(sequence_point(delays), VDD, LOADS_PF[0], SLEWS_NS[0], LEAK, "case")
+    out = point_figures(sequence_point(delays), VDD, LOADS_PF[0], SLEWS_NS[0], LEAK, 1, "case")
     assert out["clear.delay"] == pytest.approx(max(delays.values()))
     assert CLEARS[int(out["clear.state"])] == slowest
 
@@ -287,11 +293,71 @@ def test_the_windows_follow_the_flop_function():
         assert w.q == q, w
 
 
+def stage_levels(windows: tuple, stages: int) -> list[list[int]]:
+    """Each stage's level after each window, by the function of flops in series."""
+    levels, held, out = {"data": 0, "clock": 0, "clear": 0}, [0] * stages, []
+    for w in windows:
+        levels[w.pin] = w.level
+        if not levels["clear"]:
+            held = [0] * stages
+        elif w.pin == "clock" and w.level:
+            held = [levels["data"]] + held[:-1]
+        out.append(held)
+    return out
+
+
+@pytest.mark.parametrize("stages", [1, 2, 3])
+def test_the_windows_follow_the_function_of_flops_in_series(stages):
+    windows = sequence(stages)
+    assert [w.q for w in windows] == [held[-1] for held in stage_levels(windows, stages)]
+    assert [w.name for w in windows if w.name] == [w.name for w in SEQUENCE if w.name]
+    assert (windows == SEQUENCE) is (stages == 1)
+
+
+def test_the_two_stage_sequence_moves_q_only_on_the_second_edge():
+    windows = sequence(2)
+    held = stage_levels(windows, 2)
+    rises = [k for k, w in enumerate(windows) if w.pin == "clock" and w.level]
+    moving = [k for k in rises if windows[k].q != windows[k - 1].q]
+    assert {"clock_q_rise", "clock_q_fall"} <= {windows[k].name for k in moving}
+    for k in moving:
+        before = max(r for r in rises if r < k)
+        assert windows[before].q == windows[before - 1].q
+        assert held[before][0] == windows[k].q
+        assert all(w.pin == "clock" for w in windows[before:k])
+    assert len(windows) == len(SEQUENCE) + 2 * len(moving)
+
+
+def test_a_sequence_that_does_not_follow_its_stages_is_an_error(monkeypatch):
+    assert len(schedule(SLEWS_NS[0], 1)) == len(SEQUENCE)
+    monkeypatch.setattr(flop_module, "sequence", lambda stages: SEQUENCE)
+    with pytest.raises(CharError, match=r"window 2 \(clock_q_rise\) leaves Q at 1, where 2 stages give 0"):
+        schedule(SLEWS_NS[0], 2)
+
+
+def test_the_leakage_state_with_q_high_clocks_every_stage():
+    assert leakage_states(1)[2][1] == ((0.1, "clear", 1), (0.4, "data", 1), (0.8, "clock", 1), (1.6, "clock", 0))
+    for stages in (1, 2, 3):
+        when, edges, q = leakage_states(stages)[2]
+        rises = [start for start, pin, level in edges if pin == "clock" and level]
+        data = [start for start, pin, level in edges if pin == "data"]
+        assert when == "RESET_B&Q" and q == 1
+        assert len(rises) == stages and min(rises) > max(data)
+        assert leakage_ns(stages) > max(start for start, _, _ in edges) + 8.0
+
+
+def test_a_two_stage_cell_is_judged_at_its_first_stage_in_every_deck(tmp_path):
+    assert observed_node(DFFR) == "q" and observed_node(SYNC2R) == "x1.q1"
+    pulse = PULSES[0]
+    assert PulseWidth(SYNC, SYNC2R, pulse, CORNERS["tt"], tmp_path, tmp_path).nodes == {1: "x1.q1", 2: "x2.q1"}
+    assert PulseWidth(FLOP, DFFR, pulse, CORNERS["tt"], tmp_path, tmp_path).nodes == {1: "q1", 2: "q2"}
+
+
 def test_a_window_whose_q_does_not_settle_is_an_error():
     p = sequence_point({})
     p["q3"] = 0.5
     with pytest.raises(CharError, match="Q ends window 3"):
-        point_figures(p, VDD, LOADS_PF[0], SLEWS_NS[0], LEAK, "case")
+        point_figures(p, VDD, LOADS_PF[0], SLEWS_NS[0], LEAK, 1, "case")
 
 
 def test_a_leakage_state_that_the_operating_point_lost_is_an_error():
@@ -315,6 +381,42 @@ def test_a_flop_without_its_extracted_netlist_is_an_error(monkeypatch, tmp_path,
     (tmp_path / "build" / "lef" / f"{FLOP}.lef").write_text("MACRO entrysync_dffr_x1\n  SIZE 13.92 BY 3.78 ;\n")
     assert main(["tt", FLOP, "--out", str(tmp_path / "lib")]) == 1
     assert f"build/extracted/{FLOP}.spice is missing" in capsys.readouterr().err
+
+
+SYNC_LINES = [f".subckt {SYNC} D CLK RESET_B Q VDD VSS",
+              "* q1 x2_sa x2_sb",
+              "Xx1_mn17 q1 x1_sb VSS VSS sg13_lv_nmos w=0.3u l=0.13u",
+              "Xx2_mn10 x2_sa x2_sb VSS VSS sg13_lv_nmos",
+              "+ w=0.96u l=0.13u",
+              "Cw0 q1 VSS 1.2e-16",
+              ".ends"]
+
+
+def test_a_cell_of_no_stage_or_without_its_judged_net_is_refused(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("\n".join(SYNC_LINES) + "\n")
+    check_cell(SYNC, SYNC2R, netlist)
+    check_cell(SYNC, replace(SYNC2R, stages=1, observed="Q"), netlist)
+    with pytest.raises(CharError, match=f"{SYNC}: 0 stages; a sequential cell has at least one"):
+        check_cell(SYNC, replace(SYNC2R, stages=0), netlist)
+    with pytest.raises(CharError, match="0 stages"):
+        sequence(0)
+    with pytest.raises(CharError, match=f"{SYNC}: a cell of one stage is judged at its output Q, not at q1"):
+        check_cell(SYNC, replace(SYNC2R, stages=1), netlist)
+    with pytest.raises(CharError, match=f"{SYNC}: a cell of 2 stages is judged at its first stage's output"):
+        check_cell(SYNC, replace(SYNC2R, observed="Q"), netlist)
+
+    # a net named only in a comment or a parameter does not count
+    netlist.write_text("\n".join(SYNC_LINES).replace("Cw0 q1", "Cw0 q1x").replace("mn17 q1", "mn17 l=q1") + "\n")
+    judged = f"{SYNC}: the net q1, where the constraints are judged, is not in {netlist}"
+    with pytest.raises(CharError, match=re.escape(judged)):
+        check_cell(SYNC, SYNC2R, netlist)
+    netlist.write_text("\n".join(SYNC_LINES).replace("x2_sa x2_sb VSS", "x2_sa x2_sbb VSS") + "\n")
+    with pytest.raises(CharError, match="the net x2_sb, of the latch that holds Q, is not in"):
+        check_cell(SYNC, SYNC2R, netlist)
+    netlist.write_text("\n".join(SYNC_LINES).replace(SYNC, FLOP) + "\n")
+    with pytest.raises(CharError, match=re.escape(f"{netlist} holds no .subckt {SYNC}")):
+        check_cell(SYNC, SYNC2R, netlist)
 
 
 def test_node_voltages_that_do_not_read_are_an_error(tmp_path):
@@ -364,6 +466,39 @@ def test_the_liberty_holds_the_flop_with_rise_and_fall_apart():
     assert entry(liberty, "CLK", "CLK", "min_pulse_width", "fall_constraint") == [[pytest.approx(0.19)]]
     index = block(timing_group(liberty, "D", "CLK", "setup_rising"), "rise_constraint (").split("index_1")[1]
     assert index.startswith(' ("0.0186, 0.0966, 0.174")')
+
+
+def sync_tables() -> FlopTables:
+    t = flop_tables()
+    t.cell = SYNC
+    return t
+
+
+def test_the_liberty_of_a_two_stage_cell_has_both_ff_groups_and_q_is_the_second():
+    text = write_liberty(CORNERS["tt"], {SYNC: sync_tables(), FLOP: flop_tables()}, {SYNC: 55.44, FLOP: 52.6176})
+    body = cell_body(text, SYNC)
+    first, second = block(body, "ff (IQ1, IQ1N)"), block(body, "ff (IQ2, IQ2N)")
+    for group in (first, second):
+        assert 'clocked_on : "CLK";' in group and 'clear : "!RESET_B";' in group
+    assert 'next_state : "D";' in first and 'next_state : "IQ1";' in second
+    assert body.count("ff (") == 2
+    assert 'function : "IQ2";' in block(body, "pin (Q)")
+    assert "timing_type : setup_rising;" in block(body, "pin (D)")
+    assert "timing_type : recovery_rising;" in block(body, "pin (RESET_B)")
+    flop = cell_body(text, FLOP)
+    assert flop.count("ff (") == 1 and 'function : "IQ";' in block(flop, "pin (Q)")
+    with pytest.raises(CharError, match=f"{FLOP}: 0 stages"):
+        states(FLOP, replace(DFFR, stages=0))
+
+
+def test_the_verilog_of_a_two_stage_cell_is_two_registers_in_series():
+    text = write_verilog(SYNC, sync_tables())
+    assert "reg IQ1, IQ2;" in text and "buf (Q, IQ2);" in text
+    assert re.search(r"always @\(posedge CLK or negedge RESET_B\)\s+if \(!RESET_B\) begin\s+IQ1 <= 1'b0;\s+"
+                     r"IQ2 <= 1'b0;\s+end else begin\s+IQ1 <= D;\s+IQ2 <= IQ1;\s+end", text)
+    flop = write_verilog(FLOP, flop_tables())
+    assert "reg IQ;" in flop and "IQ <= D;" in flop and "IQ1" not in flop
+    assert specify_values(text) == specify_values(flop)
 
 
 def test_a_constraint_table_with_a_missing_or_short_entry_is_an_error():
@@ -427,22 +562,42 @@ def test_each_specify_figure_of_the_flop_is_the_entry_it_claims():
     assert mismatches(liberty, swapped(verilog, "setup_rise", "setup_fall")) == ["setup_rise", "setup_fall"]
 
 
+@built
+def test_each_specify_figure_of_the_synchroniser_is_the_entry_it_claims():
+    liberty = TYPICAL.read_text()
+    verilog = (ROOT / "build" / "verilog" / f"{SYNC}.v").read_text()
+    assert mismatches(liberty, verilog, SYNC) == []
+    assert mismatches(liberty, VERILOG.read_text(), SYNC) != []
+
+
 # second simulations by decks of their own
 
 def printed(log: str) -> dict[str, float]:
     return dict(f for f in (read_figure(line, "hand deck") for line in log.splitlines()) if f)
 
 
-@built
-def test_the_setup_of_d_rising_agrees_with_a_deck_of_its_own(tmp_path):
+def setup_agrees(tmp_path, cell: str, deck: str, netlist: Path):
+    """The Liberty's setup of D rising, 5 ps early, stores within the push-out limit, and 5 ps
+    late does not; the decks integrate by the trapezoidal rule, the characteriser by gear."""
     k, m = SPECIFY_CONSTRAINT
-    setup = entry(TYPICAL.read_text(), "D", "CLK", "setup_rising", "rise_constraint")[k][m]
-    out = printed(hand_run(tmp_path, "dffr_setup.sp", NETLIST, f".param setup={setup}n\n"))
+    setup = entry(TYPICAL.read_text(), "D", "CLK", "setup_rising", "rise_constraint", cell)[k][m]
+    out = printed(hand_run(tmp_path, deck, netlist, f".param setup={setup}n\n"))
     nominal, early = out["cq0"] - 5e-9, out["cq2"] - 5e-9
     assert out["end0"] > 1.08 and out["end2"] > 1.08
     assert early <= 1.1 * nominal
     late = out.get("cq1", float("inf")) - 5e-9 if out["end1"] > 0.6 else float("inf")
     assert late > 1.1 * nominal
+
+
+@built
+def test_the_setup_of_d_rising_agrees_with_a_deck_of_its_own(tmp_path):
+    setup_agrees(tmp_path, FLOP, "dffr_setup.sp", NETLIST)
+
+
+# signoff's arcs check finds no input sequence for a constraint of the synchroniser, judged at q1
+@built
+def test_the_synchronisers_setup_of_d_rising_agrees_with_a_deck_of_its_own(tmp_path):
+    setup_agrees(tmp_path, SYNC, "sync2r_setup.sp", ROOT / "build" / "extracted" / f"{SYNC}.spice")
 
 
 @built

@@ -15,10 +15,13 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "lef"
 INV = "lef_toy_inv"
 TAP = "lef_toy_tap"
+PAIR = "lef_toy_pair"
+STAGE = "lef_toy_stage"
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-          "Metal1.pin": (8, 2), "Via1": (19, 0), "Metal2": (10, 0), "prBoundary": (189, 4)}
-TEXT_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25)}
+          "Metal1.pin": (8, 2), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+          "Metal3": (30, 0), "Metal3.pin": (30, 2), "prBoundary": (189, 4)}
+TEXT_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
 
 # toy inverter, um as (left, bottom, right, top)
 NMOS = (0.31, 0.59, 1.12, 1.33)
@@ -48,6 +51,16 @@ def toy_inv() -> dict:
         "labels": [("VSS", "Metal1", 0.72, 0.0), ("VDD", "Metal1", 0.72, 3.78),
                    ("A", "Metal1", 0.45, 1.70), ("Y", "Metal1", 0.98, 1.70)],
     }
+
+
+def toy_inv_via1() -> dict:
+    """The toy inverter with Y labelled on Metal2 over a Via1, and loose Metal2 over a Via1."""
+    spec = toy_inv()
+    spec["Via1"] = [(0.89, 2.20, 1.08, 2.39), (0.105, 3.005, 0.295, 3.195)]
+    spec["Metal1"] = spec["Metal1"] + [(0.05, 2.95, 0.35, 3.25)]
+    spec["Metal2"] = [(0.80, 2.15, 1.40, 2.44), (0.10, 2.90, 0.30, 3.30)]
+    spec["labels"] = [lb for lb in spec["labels"] if lb[0] != "Y"] + [("Y", "Metal2", 1.30, 2.30)]
+    return spec
 
 
 def toy_tap() -> dict:
@@ -249,13 +262,7 @@ def test_metal2_joins_the_net_through_via1(tmp_path):
 
 
 def test_via1_goes_with_its_net_or_into_the_obstructions(tmp_path):
-    # one via under Y's metal2 strap, one under a loose metal2 piece
-    spec = toy_inv()
-    spec["Via1"] = [(0.89, 2.20, 1.08, 2.39), (0.105, 3.005, 0.295, 3.195)]
-    spec["Metal1"] = spec["Metal1"] + [(0.05, 2.95, 0.35, 3.25)]
-    spec["Metal2"] = [(0.80, 2.15, 1.40, 2.44), (0.10, 2.90, 0.30, 3.30)]
-    spec["labels"] = [lb for lb in spec["labels"] if lb[0] != "Y"] + [("Y", "Metal2", 1.30, 2.30)]
-    lef = lef_of(tmp_path, spec)
+    lef = lef_of(tmp_path, toy_inv_via1())
     assert "      LAYER Via1 ;\n        " + rect_line((0.89, 2.20, 1.08, 2.39)) in pins(lef)["Y"]
     assert "    LAYER Via1 ;\n      " + rect_line((0.105, 3.005, 0.295, 3.195)) in obs(lef)
     assert "LAYER Via1" not in pins(lef)["A"]
@@ -267,6 +274,181 @@ def test_rails_only_cell_is_welltap(tmp_path):
     assert "  SIZE 0.48 BY 3.78 ;\n" in lef
     assert list(pins(lef)) == ["VDD", "VSS"]
     assert "ANTENNA" not in lef and "OBS" not in lef
+
+
+# cells of several stages
+
+STAGE_WIDTH = 1.92
+CLK_ACTIV = (1.20, 0.40, 1.80, 0.90)
+CLK_GATE = (1.44, 0.30, 1.57, 2.25)
+CLK_PAD = (1.40, 1.90, 1.70, 2.25)        # GatPoly and Metal1 under the CLK contact
+CLK_CONT = (1.47, 2.00, 1.63, 2.16)
+CLK_SIDE_CONTS = [(1.24, 0.57, 1.40, 0.73), (1.61, 0.57, 1.77, 0.73)]
+CLK_SIDE_STRAPS = [(1.20, 0.0, 1.42, 0.80), (1.59, 0.0, 1.81, 0.80)]
+CLK_GATE_AREA = (CLK_GATE[2] - CLK_GATE[0]) * (CLK_ACTIV[3] - CLK_ACTIV[1])  # 0.065 um2
+
+# stacks of the pair at (x, y) of each Metal3 track
+Q1_AT, D2_AT = (0.98, 1.68), (STAGE_WIDTH + 0.45, 1.68)
+CLK_AT = [(1.55, 2.10), (STAGE_WIDTH + 1.55, 2.10)]
+CLK_WIRE = (0.105, 2.00, 2 * STAGE_WIDTH - 0.105, 2.20)
+LINK_WIRE = (0.88, 1.58, 2.47, 1.78)      # stage 1's Q to stage 2's D, net q1
+
+
+def box_at(r, dx: float) -> tuple:
+    return (r[0] + dx, r[1], r[2] + dx, r[3])
+
+
+def toy_stage() -> dict:
+    """The toy inverter widened by a gate on CLK whose source and drain lie on VSS."""
+    return {
+        "prBoundary": [(0.0, 0.0, STAGE_WIDTH, 3.78)],
+        "Activ": [NMOS, PMOS, CLK_ACTIV],
+        "GatPoly": [GATE, GATE_PAD, CLK_GATE, CLK_PAD],
+        "Cont": [A_CONT, *DRAIN_CONTS, *SOURCE_CONTS, CLK_CONT, *CLK_SIDE_CONTS],
+        "Metal1": [(0.0, -0.22, STAGE_WIDTH, 0.22), (0.0, 3.56, STAGE_WIDTH, 4.00),
+                   VSS_STRAP, VDD_STRAP, A_PAD, Y_STRAP, CLK_PAD, *CLK_SIDE_STRAPS],
+        "labels": [("VSS", "Metal1", 0.96, 0.0), ("VDD", "Metal1", 0.96, 3.78),
+                   ("D", "Metal1", 0.45, 1.70), ("Q", "Metal1", 0.98, 1.70),
+                   ("CLK", "Metal1", 1.55, 2.10)],
+    }
+
+
+def stack(x: float, y: float) -> dict:
+    """A Metal1 landing, Via1, a vertical Metal2 box and Via2 centred on (X, Y)."""
+    cut = (x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    return {"Metal1": [(x - 0.145, y - 0.105, x + 0.145, y + 0.105)], "Via1": [cut],
+            "Metal2": [(x - 0.10, y - 0.36, x + 0.10, y + 0.36)], "Via2": [cut]}
+
+
+def toy_pair() -> dict:
+    """The top cell of two toy stages, with CLK and the link between them on Metal3."""
+    width = 2 * STAGE_WIDTH
+    spec: dict = {"prBoundary": [(0.0, 0.0, width, 3.78)], "Metal1": [], "Via1": [],
+                  "Metal2": [], "Via2": []}
+    for at in (Q1_AT, D2_AT, *CLK_AT):
+        for name, shapes in stack(*at).items():
+            spec[name] += shapes
+    spec["Metal3"] = [CLK_WIRE, LINK_WIRE]
+    spec["Metal3.pin"] = [CLK_WIRE]
+    spec["Metal1.pin"] = [A_PAD, box_at(Y_STRAP, STAGE_WIDTH),
+                          (0.0, -0.22, width, 0.22), (0.0, 3.56, width, 4.00)]
+    spec["labels"] = [("D", "Metal1", 0.45, 1.70), ("Q", "Metal1", STAGE_WIDTH + 0.98, 1.70),
+                      ("CLK", "Metal3", STAGE_WIDTH, 2.10),
+                      ("VDD", "Metal1", STAGE_WIDTH, 3.78), ("VSS", "Metal1", STAGE_WIDTH, 0.0)]
+    return spec
+
+
+def draw(layout: kdb.Layout, cell: kdb.Cell, spec: dict):
+    for name, shapes in spec.items():
+        if name == "labels":
+            continue
+        for r in shapes:
+            cell.shapes(layout.layer(*LAYERS[name])).insert(box(r))
+    for text, metal, x, y in spec.get("labels", []):
+        label = kdb.Text(text, kdb.Trans(nm(x), nm(y)))
+        cell.shapes(layout.layer(*TEXT_LAYERS[metal])).insert(label)
+
+
+def pair_lef(tmp_path: Path, spec: dict) -> str:
+    """The LEF of SPEC as the top cell over two toy stages abutted."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(PAIR)
+    stage = layout.create_cell(STAGE)
+    draw(layout, stage, toy_stage())
+    draw(layout, top, spec)
+    for x in (0.0, STAGE_WIDTH):
+        top.insert(kdb.CellInstArray(stage.cell_index(), kdb.Trans(nm(x), 0)))
+    gds = tmp_path / f"{PAIR}.gds"
+    layout.write(str(gds))
+    return write_lef(gds, CASES / f"{PAIR}.cdl", PAIR)
+
+
+def layer_block(block: str, layer: str, indent: str) -> list[str]:
+    """The RECT lines under one LAYER of a PORT or OBS block."""
+    m = re.search(rf"^{indent}LAYER {layer} ;\n((?:{indent}  RECT .*\n)+)", block, re.M)
+    return [line.strip() for line in m.group(1).splitlines()] if m else []
+
+
+def test_pair_clock_gets_its_metal3_wire_as_a_port(tmp_path):
+    clk = pins(pair_lef(tmp_path, toy_pair()))["CLK"]
+    assert layer_block(clk, "Metal3", "      ") == [rect_line(CLK_WIRE)]
+    assert layer_block(clk, "Metal1", "      ") == [rect_line(CLK_PAD),
+                                                   rect_line(box_at(CLK_PAD, STAGE_WIDTH))]
+    for layer in ("Via1", "Via2"):
+        assert layer_block(clk, layer, "      ") == [rect_line(stack(*at)["Via1"][0])
+                                                    for at in CLK_AT], layer
+    assert layer_block(clk, "Metal2", "      ") == [rect_line(stack(*at)["Metal2"][0])
+                                                  for at in CLK_AT]
+    # port written bottom up
+    layers = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
+    order = [clk.index(f"LAYER {name} ;") for name in layers]
+    assert order == sorted(order)
+
+
+def test_pair_inner_net_is_an_obstruction_up_to_metal3(tmp_path):
+    lef = pair_lef(tmp_path, toy_pair())
+    assert layer_block(obs(lef), "Metal3", "    ") == [rect_line(LINK_WIRE)]
+    assert layer_block(obs(lef), "Via2", "    ") == [rect_line(stack(*Q1_AT)["Via2"][0]),
+                                                   rect_line(stack(*D2_AT)["Via2"][0])]
+    assert rect_line(stack(*Q1_AT)["Metal2"][0]) in layer_block(obs(lef), "Metal2", "    ")
+    for name, block in pins(lef).items():
+        assert rect_line(LINK_WIRE) not in block, name
+
+
+def test_pair_antenna_areas_cover_every_stage_the_net_reaches(tmp_path):
+    blocks = pins(pair_lef(tmp_path, toy_pair()))
+    assert figure(blocks["CLK"], "ANTENNAGATEAREA") == pytest.approx(2 * CLK_GATE_AREA, abs=1e-4)
+    assert figure(blocks["D"], "ANTENNAGATEAREA") == pytest.approx(GATE_AREA, abs=1e-4)
+    assert figure(blocks["Q"], "ANTENNADIFFAREA") == pytest.approx(DRAIN_AREA, abs=1e-4)
+    assert "ANTENNADIFFAREA" not in blocks["CLK"] and "ANTENNADIFFAREA" not in blocks["D"]
+
+
+def test_pair_pins_come_from_top_cell_labels_only(tmp_path):
+    # stage 1's Q and stage 2's D label the link in the subcell, and name nothing
+    lef = pair_lef(tmp_path, toy_pair())
+    assert list(pins(lef)) == ["D", "CLK", "Q", "VDD", "VSS"]
+    assert rect_line(A_PAD) in pins(lef)["D"]
+    assert rect_line(box_at(Y_STRAP, STAGE_WIDTH)) in pins(lef)["Q"]
+    assert rect_line((0.0, -0.22, 2 * STAGE_WIDTH, 0.22)) in pins(lef)["VSS"]
+
+
+def test_pair_label_in_a_stage_names_nothing(tmp_path):
+    spec = drop_label(toy_pair(), "CLK")
+    with pytest.raises(LefError, match=r"port CLK .*no label in the top cell"):
+        pair_lef(tmp_path, spec)
+
+
+def test_metal3_label_on_no_metal3_fails(tmp_path):
+    # on stage 1's D pad, which is Metal1 only
+    spec = drop_label(toy_pair(), "CLK")
+    spec["labels"].append(("CLK", "Metal3", 0.45, 1.70))
+    with pytest.raises(LefError, match=r"label CLK at \(0.45, 1.7\) um is not on Metal3"):
+        pair_lef(tmp_path, spec)
+
+
+def test_port_label_on_another_port_metal3_fails(tmp_path):
+    spec = drop_label(toy_pair(), "Q")
+    spec["labels"].append(("Q", "Metal3", 3.00, 2.10))
+    with pytest.raises(LefError, match=r"labels CLK and Q lie on one net"):
+        pair_lef(tmp_path, spec)
+
+
+# output of the single-stage toys
+
+@pytest.mark.parametrize("expected, cell, spec", [
+    ("lef_toy_inv.lef", INV, toy_inv),
+    ("lef_toy_inv_via1.lef", INV, toy_inv_via1),
+    ("lef_toy_tap.lef", TAP, toy_tap),
+])
+def test_single_stage_toys_keep_their_bytes(tmp_path, monkeypatch, expected, cell, spec):
+    # run in the folder of the inputs, so the header names them by relative paths
+    monkeypatch.chdir(tmp_path)
+    write_gds(spec(), tmp_path / f"{cell}.gds", cell)
+    (tmp_path / f"{cell}.cdl").write_text((CASES / f"{cell}.cdl").read_text())
+    lef = write_lef(f"{cell}.gds", f"{cell}.cdl", cell)
+    assert lef.encode() == (CASES / expected).read_bytes()
+
 
 
 # errors

@@ -15,17 +15,17 @@ module entrysync_dffr_x1 (Q, D, CLK, RESET_B);
 
   // delays at input slew 0.0966 ns and load 0.0234 pF; checks at CLK slew 0.0966 ns and constrained slew 0.0966 ns, pulse widths at slew 0.0186 ns
   specify
-    (posedge CLK => (Q +: D)) = (0.35869, 0.3831);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.37113);
-    $setup(posedge D, posedge CLK, 0.21275);
-    $setup(negedge D, posedge CLK, 0.20225);
-    $hold(posedge CLK, posedge D, -0.18);
-    $hold(posedge CLK, negedge D, -0.17);
-    $recovery(posedge RESET_B, posedge CLK, 0.21625);
-    $removal(posedge RESET_B, posedge CLK, -0.19975);
-    $width(posedge CLK, 0.1535);
-    $width(negedge CLK, 0.1965);
-    $width(negedge RESET_B, 0.13525);
+    (posedge CLK => (Q +: D)) = (0.36196, 0.3837);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.37271);
+    $setup(posedge D, posedge CLK, 0.1895);
+    $setup(negedge D, posedge CLK, 0.18625);
+    $hold(posedge CLK, posedge D, -0.1715);
+    $hold(posedge CLK, negedge D, -0.16275);
+    $recovery(posedge RESET_B, posedge CLK, 0.19175);
+    $removal(posedge RESET_B, posedge CLK, -0.18225);
+    $width(posedge CLK, 0.15325);
+    $width(negedge CLK, 0.18125);
+    $width(negedge RESET_B, 0.12625);
   endspecify
 endmodule
 `endcelldefine

@@ -52,15 +52,17 @@ PHYSICAL = ("entrysync_tap",)
 
 @dataclass(frozen=True)
 class Sequential:
-    """A rising-edge flop with an asynchronous active-low clear and one output."""
+    """Rising-edge flops in series with an asynchronous active-low clear and one output."""
     data: str
     clock: str
     clear: str
     output: str
     observed: str       # the first stage's output, by its schematic net name, where constraints are judged
     holding: tuple      # the latch that holds Q, by schematic net names, the first high when Q is 1
+    stages: int = 1     # flops from the data pin to the output
 
 
 SEQUENTIAL = {
     "entrysync_dffr_x1": Sequential("D", "CLK", "RESET_B", "Q", "Q", ("sa", "sb")),
+    "entrysync_sync2r_x1": Sequential("D", "CLK", "RESET_B", "Q", "q1", ("x2_sa", "x2_sb"), stages=2),
 }

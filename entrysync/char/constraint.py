@@ -98,8 +98,9 @@ def pwl(points: list[tuple[str, int]], vdd: float) -> str:
     return "pwl(" + " ".join(f"{{{t}}} {level * vdd:g}" for t, level in points) + ")"
 
 
-def observed_node(cell: Sequential) -> str:
-    return "q" if cell.observed == cell.output else f"x1.{cell.observed.lower()}"
+def observed_node(cell: Sequential, label: str = "x1", output: str = "q") -> str:
+    """The node of the net where an instance is judged, by its label and the net on its output."""
+    return output if cell.observed == cell.output else f"{label}.{cell.observed.lower()}"
 
 
 def constraint_deck(name: str, cell: Sequential, kind: Kind, corner: Corner, netlist: Path) -> str:
@@ -160,9 +161,12 @@ def read_point(text: str, names: list[str], where: str) -> dict[str, float]:
 
 
 def passes(p: dict[str, float], q_before: int, q_after: int, vdd: float) -> bool:
-    """Whether Q has passed half swing at the push-out limit, stays there and settles."""
+    """Whether Q has passed half swing at the push-out limit, stays there and settles; a Q that
+    must stand low may glitch, from its neighbours' coupling, but never to half swing."""
     if q_after == q_before:
-        return p["qpeak"] <= SETTLED * vdd if q_after == 0 else p["qlow"] >= (1 - SETTLED) * vdd
+        if q_after == 0:
+            return p["qpeak"] < vdd / 2 and p["qhigh"] <= SETTLED * vdd
+        return p["qlow"] >= (1 - SETTLED) * vdd
     if q_after:
         return p["qlimit"] >= vdd / 2 and p["qlow"] >= vdd / 2 and p["qend"] >= (1 - SETTLED) * vdd
     return p["qlimit"] <= vdd / 2 and p["qhigh"] <= vdd / 2 and p["qend"] <= SETTLED * vdd
@@ -310,6 +314,7 @@ class PulseWidth:
     def __init__(self, name: str, cell: Sequential, pulse: Pulse, corner: Corner, netlist: Path, folder: Path):
         self.name, self.cell, self.pulse, self.corner = name, cell, pulse, corner
         self.folder, self.netlist = folder, netlist
+        self.nodes = {k: observed_node(cell, f"x{k}", f"q{k}") for k in (1, 2)}
         self.ramp = ramp_s(SLEWS_NS[PULSE_SLEW])
         self.transients = 0
         self.where = f"{name} at {corner.name}, {pulse.name} pulse, slew {SLEWS_NS[PULSE_SLEW]} ns"
@@ -324,9 +329,9 @@ class PulseWidth:
         end = TEST_NS * 1e-9 + width + self.ramp + EARLY_NS * 1e-9
         self.transients += 1
         lines = run_lines({"w": width}, end) + ["echo point"]
-        for k in (1, 2):
-            lines += [f"meas tran tq{k} when v(q{k})={self.corner.vdd / 2:g} cross=last from={self.edge(width)!r}",
-                      f"meas tran qend{k} find v(q{k}) at={end - 1e-12!r}"]
+        for k, node in self.nodes.items():
+            lines += [f"meas tran tq{k} when v({node})={self.corner.vdd / 2:g} cross=last from={self.edge(width)!r}",
+                      f"meas tran qend{k} find v({node}) at={end - 1e-12!r}"]
         text = session.command(lines + ["print tq1 qend1 tq2 qend2", "destroy all"])
         where = f"{self.where}, nominal"
         p = read_point(text, ["tq1", "qend1", "tq2", "qend2"], where)
@@ -342,8 +347,8 @@ class PulseWidth:
         end = pulse_end(width, self.ramp, nominals)
         lines = run_lines({"w": width}, end) + ["echo point"]
         for k, nominal in enumerate(nominals, 1):
-            lines += point_measures(f"q{k}", TEST_NS * 1e-9 - self.ramp / 2, limit_time(self.edge(width), nominal),
-                                    end, str(k))
+            lines += point_measures(self.nodes[k], TEST_NS * 1e-9 - self.ramp / 2,
+                                    limit_time(self.edge(width), nominal), end, str(k))
         self.transients += 1
         text = session.command(lines + ["destroy all"])
         where = f"{self.where}, {width_ps:g} ps"

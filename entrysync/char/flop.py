@@ -14,8 +14,9 @@ START_NS = 0.2
 # 20 to 80 % rise alone takes 4.9 ns
 SETTLE_NS = 12.0
 # trtol=1 keeps the edges within a picosecond of a 1 ps step while the step grows to MAX_STEP
-# between them
-OPTIONS = ".option reltol=1e-4 trtol=1"
+# between them; integrate by gear, because the trapezoidal rule stopped with a time step too
+# small at the flop's slave node sa at ss with 1.263 ns inputs
+OPTIONS = ".option reltol=1e-4 trtol=1 method=gear"
 MAX_STEP = "200p"
 
 
@@ -62,29 +63,100 @@ SEQUENCE = (
 CLEARS = tuple(w.name for w in SEQUENCE if w.name.startswith("clear_clock"))
 
 
+def sequence(stages: int) -> tuple[Window, ...]:
+    """SEQUENCE for flops in series, with stages - 1 CLK pulses before each CLK edge that moves Q."""
+    if stages < 1:
+        raise CharError(f"a sequence of {stages} stages; a sequential cell has at least one")
+    out, q = [], 0
+    for w in SEQUENCE:
+        # load the stages before the last, so that the window's own edge moves Q
+        if w.pin == "clock" and w.level and w.q != q:
+            out += [Window("clock", 1, q), Window("clock", 0, q)] * (stages - 1)
+        out.append(w)
+        q = w.q
+    return tuple(out)
+
+
 def window_ns(slew_ns: float) -> float:
     return 2 * slew_ns / RAMP_SHARE + SETTLE_NS
 
 
-def schedule(slew_ns: float) -> list[tuple[Window, float, dict[str, int], int]]:
+def schedule(slew_ns: float, stages: int) -> list[tuple[Window, float, dict[str, int], int]]:
     """Each window with its start, ns, and the input levels and Q before it."""
     levels = {"data": 0, "clock": 0, "clear": 0}
+    held = [0] * stages
     q, out = 0, []
-    for k, w in enumerate(SEQUENCE):
+    for k, w in enumerate(sequence(stages)):
         out.append((w, START_NS + k * window_ns(slew_ns), dict(levels), q))
         if levels[w.pin] == w.level:
             raise CharError(f"window {k} moves {w.pin} to the level it already has")
-        levels[w.pin], q = w.level, w.q
+        levels[w.pin] = w.level
+
+        # each stage's level, to check Q
+        if not levels["clear"]:
+            held = [0] * stages
+        elif w.pin == "clock" and w.level:
+            held = [levels["data"]] + held[:-1]
+        if w.q != held[-1]:
+            raise CharError(f"window {k} ({w.name or w.pin}) leaves Q at {w.q}, where {stages} stages give {held[-1]}")
+        q = w.q
     return out
 
 
-def sources(vdd: float, slew_ns: float) -> list[str]:
+def sources(vdd: float, slew_ns: float, stages: int) -> list[str]:
     ramp = slew_ns / RAMP_SHARE
     points = {pin: [(0.0, 0)] for pin in NETS}
-    for w, start, levels, _ in schedule(slew_ns):
+    for w, start, levels, _ in schedule(slew_ns, stages):
         points[w.pin] += [(start, levels[w.pin]), (start + ramp, w.level)]
     return [f"v{NETS[pin]} {NETS[pin]} 0 pwl(" + " ".join(f"{t:.6g}n {level * vdd:g}" for t, level in p) + ")"
             for pin, p in points.items()]
+
+
+# nodes of an element line by its first letter; a subcircuit call has all but its last field
+NODE_COUNT = {"m": 4, "c": 2, "r": 2, "l": 2, "d": 2}
+
+
+def netlist_nets(netlist: Path, name: str) -> set[str]:
+    """The nets of subcircuit name, in lower case."""
+    joined: list[str] = []
+    for line in netlist.read_text().splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    nets, inside = None, False
+    for line in joined:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1] == name:
+            inside, nets = True, {field.lower() for field in fields[2:] if "=" not in field}
+        elif inside and keyword == ".ends":
+            inside = False
+        elif inside:
+            nodes = [field.lower() for field in fields[1:] if "=" not in field]
+            nets.update(nodes[:-1] if keyword[0] == "x" else nodes[:NODE_COUNT.get(keyword[0], 0)])
+    if nets is None:
+        raise CharError(f"{name}: {netlist} holds no .subckt {name}")
+    return nets
+
+
+def check_cell(name: str, cell: Sequential, netlist: Path) -> None:
+    """Refuse a cell of no stage, or one whose netlist lacks the nets that it is judged or held at."""
+    if cell.stages < 1:
+        raise CharError(f"{name}: {cell.stages} stages; a sequential cell has at least one")
+    if cell.stages == 1 and cell.observed != cell.output:
+        raise CharError(f"{name}: a cell of one stage is judged at its output {cell.output}, not at {cell.observed}")
+    if cell.stages > 1 and cell.observed == cell.output:
+        raise CharError(f"{name}: a cell of {cell.stages} stages is judged at its first stage's output, "
+                        f"not at its output {cell.output}")
+    nets = netlist_nets(netlist, name)
+    roles = [(cell.observed, "where the constraints are judged")] + [(net, "of the latch that holds Q")
+                                                                     for net in cell.holding]
+    for net, role in roles:
+        if net.lower() not in nets:
+            raise CharError(f"{name}: the net {net}, {role}, is not in {netlist}")
 
 
 def ports(cell: Sequential) -> dict[str, str]:
@@ -95,7 +167,7 @@ def delay_deck(name: str, cell: Sequential, corner: Corner, netlist: Path, slew_
     """One ngspice run over every load at one input slew, and the names of its figures."""
     v = corner.vdd
     ramp, width = slew_ns / RAMP_SHARE, window_ns(slew_ns)
-    plan = schedule(slew_ns)
+    plan = schedule(slew_ns, cell.stages)
     stop = START_NS + len(plan) * width
     measures, names = [], []
     for k, (w, start, _, q_before) in enumerate(plan):
@@ -116,7 +188,7 @@ def delay_deck(name: str, cell: Sequential, corner: Corner, netlist: Path, slew_
              models(corner).rstrip(), f".include {netlist}", OPTIONS,
              ".param cload=1e-15",
              instance(netlist.read_text(), name, ports(cell)),
-             f"vdd vdd 0 {v}", *sources(v, slew_ns),
+             f"vdd vdd 0 {v}", *sources(v, slew_ns, cell.stages),
              "cl q 0 {cload}",
              ".control",
              f"foreach load {' '.join(f'{x}p' for x in LOADS_PF)}",
@@ -132,13 +204,25 @@ def delay_deck(name: str, cell: Sequential, corner: Corner, netlist: Path, slew_
     return "\n".join(lines), names
 
 
-# Liberty's when, and the quick edges (ns, input, level) that set the state from power-up
-LEAKAGE_STATES = (
-    ("!RESET_B", (), 0),
-    ("RESET_B&!Q", ((0.1, "clear", 1),), 0),
-    ("RESET_B&Q", ((0.1, "clear", 1), (0.4, "data", 1), (0.8, "clock", 1), (1.6, "clock", 0)), 1),
-)
 LEAKAGE_NS = 10.0
+# the CLK pulses that store a level in each stage, this far apart
+STORE_NS = 1.6
+
+
+def leakage_states(stages: int) -> tuple:
+    """Liberty's when, the quick edges (ns, input, level) that set the state from power-up, and Q."""
+    pulses = tuple(edge for k in range(stages)
+                   for edge in ((0.8 + STORE_NS * k, "clock", 1), (STORE_NS * (k + 1), "clock", 0)))
+    return (("!RESET_B", (), 0),
+            ("RESET_B&!Q", ((0.1, "clear", 1),), 0),
+            ("RESET_B&Q", ((0.1, "clear", 1), (0.4, "data", 1)) + pulses, 1))
+
+
+def leakage_ns(stages: int) -> float:
+    return LEAKAGE_NS + STORE_NS * (stages - 1)
+
+
+LEAKAGE_STATES = leakage_states(1)
 NODE = re.compile(r"^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$")
 
 
@@ -148,7 +232,7 @@ def leakage_deck(name: str, cell: Sequential, corner: Corner, netlist: Path, nod
     text = netlist.read_text()
     ramp = SLEWS_NS[0] / RAMP_SHARE
     lines = [f"leakage of {name} at {corner.name}", models(corner).rstrip(), f".include {netlist}"]
-    for k, (_, edges, _) in enumerate(LEAKAGE_STATES, 1):
+    for k, (_, edges, _) in enumerate(leakage_states(cell.stages), 1):
         nets = {port: f"{net}{k}" if net != "0" else net for port, net in ports(cell).items()}
         lines.append(instance(text, name, nets, f"x{k}"))
         lines.append(f"vdd{k} vdd{k} 0 {v}")
@@ -174,7 +258,7 @@ def leakage_lines(cell: Sequential) -> tuple[list[str], list[str]]:
     """Commands that print each state's currents and the levels of Q and its latch."""
     high, low = cell.holding
     lines, names = [], []
-    for k, (_, edges, _) in enumerate(LEAKAGE_STATES, 1):
+    for k, (_, edges, _) in enumerate(leakage_states(cell.stages), 1):
         final = {pin: 0 for pin in NETS}
         final.update({pin: level for _, pin, level in edges})
         drawn = [f"i(v{NETS[pin]}{k})" for pin, level in final.items() if level]
@@ -204,11 +288,11 @@ def leakage_state(clear: int, q: int) -> str:
 
 
 def point_figures(p: dict[str, float], vdd: float, load_pf: float, slew_ns: float,
-                  supply_pw: dict[str, float], where: str) -> dict[str, float]:
+                  supply_pw: dict[str, float], stages: int, where: str) -> dict[str, float]:
     """Delay, slew (s), energy (J) and input charge over swing (F) of each named window."""
     ramp, width = slew_ns / RAMP_SHARE, window_ns(slew_ns)
     out, named = {}, {}
-    for k, (w, start, levels, q_before) in enumerate(schedule(slew_ns)):
+    for k, (w, start, levels, q_before) in enumerate(schedule(slew_ns, stages)):
         if abs(p[f"q{k}"] - w.q * vdd) > SETTLED * vdd:
             raise CharError(f"{where}: Q ends window {k} ({w.name or w.pin}) at {p[f'q{k}']:.3f} V, "
                             f"not at {w.q * vdd:g} V")

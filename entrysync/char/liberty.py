@@ -2,7 +2,8 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from .cells import COMBINATIONAL, CONSTRAINT_SLEWS, LOADS_PF, PHYSICAL, PULSE_SLEW, SEQUENTIAL, SLEWS_NS, Corner
+from .cells import (COMBINATIONAL, CONSTRAINT_SLEWS, LOADS_PF, PHYSICAL, PULSE_SLEW, SEQUENTIAL, SLEWS_NS, Corner,
+                    Sequential)
 from .constraint import KINDS, PULSES
 from .sequential import FlopTables
 from .spice import CharError
@@ -85,6 +86,13 @@ def _power(when: str | None, related: str | None, tables: dict[str, list], templ
     return lines + [f"{pad}}}"]
 
 
+def states(cell: str, c: Sequential) -> list[str]:
+    """The state of each stage, first stage first, as the ff groups and the Verilog name it."""
+    if c.stages < 1:
+        raise CharError(f"{cell}: {c.stages} stages; a sequential cell has at least one")
+    return ["IQ"] if c.stages == 1 else [f"IQ{k}" for k in range(1, c.stages + 1)]
+
+
 def _flop(cell: str, t: FlopTables, pg: list[str]) -> list[str]:
     c = SEQUENTIAL[cell]
     kinds = {k.name: k for k in KINDS}
@@ -93,11 +101,15 @@ def _flop(cell: str, t: FlopTables, pg: list[str]) -> list[str]:
     if missing:
         raise CharError(f"{cell}: no {', '.join(missing)} at {t.corner}")
     lines = _leakage(t.leakage) + pg
-    lines += ["    ff (IQ, IQN) {",
-              f'      clocked_on : "{c.clock}";',
-              f'      next_state : "{c.data}";',
-              f'      clear : "!{c.clear}";',
-              "    }"]
+
+    # one ff group a stage, each taking the one before it
+    names = states(cell, c)
+    for state, before in zip(names, [c.data] + names[:-1]):
+        lines += [f"    ff ({state}, {state}N) {{",
+                  f'      clocked_on : "{c.clock}";',
+                  f'      next_state : "{before}";',
+                  f'      clear : "!{c.clear}";',
+                  "    }"]
     lines += _input(c.data, *t.capacitance["data"])
     lines += ["      nextstate_type : data;"]
     for timing_type in ("setup_rising", "hold_rising"):
@@ -118,7 +130,7 @@ def _flop(cell: str, t: FlopTables, pg: list[str]) -> list[str]:
     lines += _pulse(c.clear, {pulses["clear_low"].table: t.pulses["clear_low"]})
     lines += ["    }"]
     lines += [f"    pin ({c.output}) {{", "      direction : output;"] + PIN
-    lines += ['      function : "IQ";', f"      max_capacitance : {_number(LOADS_PF[-1])};",
+    lines += [f'      function : "{names[-1]}";', f"      max_capacitance : {_number(LOADS_PF[-1])};",
               "      timing () {", f'        related_pin : "{c.clock}";',
               "        timing_sense : non_unate;", "        timing_type : rising_edge;"]
     for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):

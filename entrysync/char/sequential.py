@@ -8,7 +8,8 @@ from pathlib import Path
 from ..ngspice import Session
 from .cells import LOADS_PF, SLEWS_NS, SPECIFY_POINT, Corner, Sequential
 from .constraint import KINDS, PULSES, ConstraintTable, PulseWidth, read_point
-from .flop import LEAKAGE_NS, MAX_STEP, delay_deck, leakage_deck, leakage_figures, leakage_lines, point_figures
+from .flop import (MAX_STEP, check_cell, delay_deck, leakage_deck, leakage_figures, leakage_lines, leakage_ns,
+                   point_figures)
 from .spice import CharError, read_points, simulate
 from .tables import Tables
 
@@ -42,7 +43,8 @@ def leakage(name: str, cell: Sequential, corner: Corner, netlist: Path, folder: 
 
     # set the states, then seed an operating point with their node voltages
     with Session(folder, leakage_deck(name, cell, corner, netlist)) as session:
-        read_point(session.command([f"tran 1p {LEAKAGE_NS:g}n 0 {MAX_STEP}", "wrnodev nodes.txt"]), [], where)
+        settle = f"tran 1p {leakage_ns(cell.stages):g}n 0 {MAX_STEP}"
+        read_point(session.command([settle, "wrnodev nodes.txt"]), [], where)
         nodes = folder / "nodes.txt"
         if not nodes.is_file():
             raise CharError(f"{where}: ngspice wrote no {nodes}")
@@ -55,6 +57,7 @@ def leakage(name: str, cell: Sequential, corner: Corner, netlist: Path, folder: 
 def characterise_flop(name: str, cell: Sequential, corner: Corner, netlist: Path, folder: Path,
                       workers: int | None = None) -> FlopTables:
     where = f"{name} at {corner.name}"
+    check_cell(name, cell, netlist)
 
     # leakage first, since the energies take VDD's off
     every, supply = leakage(name, cell, corner, netlist, folder / "leakage")
@@ -65,7 +68,7 @@ def characterise_flop(name: str, cell: Sequential, corner: Corner, netlist: Path
         deck, names = delay_deck(name, cell, corner, netlist, slew)
         text = simulate(folder / "delay" / f"slew{i}", deck, arc)
         points = read_points(text, names, len(LOADS_PF), arc)
-        return [point_figures(p, corner.vdd, LOADS_PF[j], slew, supply, f"{arc}, load {LOADS_PF[j]} pF")
+        return [point_figures(p, corner.vdd, LOADS_PF[j], slew, supply, cell.stages, f"{arc}, load {LOADS_PF[j]} pF")
                 for j, p in enumerate(points)]
 
     # one ngspice process a table, a pulse and a slew, the longest first

@@ -2,7 +2,7 @@ from __future__ import annotations
 
 from .cells import (COMBINATIONAL, CONSTRAINT_SLEWS, LOADS_PF, PHYSICAL, PULSE_SLEW, SEQUENTIAL, SLEWS_NS,
                     SPECIFY_CONSTRAINT, SPECIFY_POINT)
-from .liberty import GENERATOR
+from .liberty import GENERATOR, states
 from .sequential import FlopTables
 from .spice import CharError
 from .tables import CellTables
@@ -15,18 +15,23 @@ def _flop(cell: str, typical: FlopTables) -> list[str]:
     limit = {name: rows[k][m] for name, rows in typical.constraints.items()}
     pulse = typical.pulses
     rise, fall, clear = typical.cell_rise[i][j], typical.cell_fall[i][j], typical.clear_fall[i][j]
+    names = states(cell, c)
+    if len(names) == 1:
+        body = [f"    if (!{c.clear})", "      IQ <= 1'b0;", "    else", f"      IQ <= {c.data};"]
+    else:
+        body = ([f"    if (!{c.clear}) begin"] + [f"      {state} <= 1'b0;" for state in names]
+                + ["    end else begin"]
+                + [f"      {state} <= {before};" for state, before in zip(names, [c.data] + names[:-1])]
+                + ["    end"])
     return [
         f"module {cell} ({c.output}, {c.data}, {c.clock}, {c.clear});",
         f"  output {c.output};",
         f"  input {c.data}, {c.clock}, {c.clear};",
-        "  reg IQ;",
+        f"  reg {', '.join(names)};",
         "",
         f"  always @(posedge {c.clock} or negedge {c.clear})",
-        f"    if (!{c.clear})",
-        "      IQ <= 1'b0;",
-        "    else",
-        f"      IQ <= {c.data};",
-        f"  buf ({c.output}, IQ);",
+        *body,
+        f"  buf ({c.output}, {names[-1]});",
         "",
         f"  // delays at input slew {SLEWS_NS[i]} ns and load {LOADS_PF[j]} pF; checks at {c.clock} slew "
         f"{SLEWS_NS[CONSTRAINT_SLEWS[k]]} ns and constrained slew {SLEWS_NS[CONSTRAINT_SLEWS[m]]} ns, "

@@ -12,15 +12,17 @@ from ..netlist import NetlistError
 from ..rules import RuleTableError, load_rules
 from ..template import TemplateError, load_template
 from .capacity import CapacityError
+from .compose import ComposeError, compose, draw_composed, load_solutions, stage_instances
 from .config import ConfigError, load_config
 from .devices import RAILS, Column, Device, DeviceError, devices_from_cdl, pair_columns
 from .draw import DrawError, draw_slice, draw_tap_cell, write_gds
 from .grid import build_grid, nm
 from .place import PlaceError, Placed, Placement, place
 from .route import NetRoute, RouteError, RouteSettings, Routing, route
+from .shapes import STACKS
 from .solve import SolveError
 
-ERRORS = (CdlError, NetlistError, RuleTableError, TemplateError, ConfigError, DeviceError, PlaceError,
+ERRORS = (CdlError, NetlistError, ComposeError, RuleTableError, TemplateError, ConfigError, DeviceError, PlaceError,
           CapacityError, DrawError, RouteError, SolveError, OSError, KeyError, ValueError, TypeError)
 
 
@@ -34,19 +36,41 @@ def max_span_for(sites: int, grid) -> int:
         span += 1
 
 
+def stack_of(grid, pin: str, slot: int, y_um: float) -> tuple[str, int, int]:
+    """The stack element of a stage pin whose Via1 lies at this slot and track."""
+    y = nm(y_um)
+    if y not in grid.tracks:
+        raise ConfigError(f"[stacks] {pin}: {y_um} um is no Metal1 track")
+    up = grid.rows[pin] - grid.tracks.index(y)
+    kind = next((kind for kind, rise in STACKS.items() if rise == up), None)
+    if kind is None:
+        raise ConfigError(f"[stacks] {pin}: a Via1 at {y_um} um is more than one track from its Metal3 row")
+    return kind, slot, grid.tracks.index(y)
+
+
 def _setup(root: Path):
     rules = load_rules(root / "rules" / "sg13g2.toml")
     template = load_template(root / "template" / "slice.toml")
     return build_grid(rules, template), template, rules
 
 
-def solve_cell(cell: str, root: Path, cdl: Path, config_path: Path | None = None, times: dict | None = None) -> dict:
-    """Place and route one cell; the solution, as the drawing step reads it. The CPU seconds of
-    each step go into times, where given."""
+def solve_cell(cell: str, root: Path, cdl: Path, config_path: Path | None = None, times: dict | None = None,
+               stages: Path | None = None) -> dict:
+    """Place and route one cell, or compose a cell of several stages from the solutions in
+    `stages`; the solution, as the drawing step reads it. The CPU seconds of each step go into
+    times, where given."""
     grid, _, rules = _setup(root)
     config = load_config(config_path or root / "cells" / cell / "layout.toml")
     if config.cell != cell:
         raise ConfigError(f"{config_path} is the layout input of {config.cell}, not of {cell}")
+    if config.compose:
+        clock = time.process_time()
+        ports, instances = stage_instances(cell, root / "cells" / cell / f"{cell}.sp", root, config.compose)
+        solutions = load_solutions([i[1] for i in instances], stages or root / "build" / "layout")
+        solution = compose(cell, grid, ports, instances, solutions)
+        if times is not None:
+            times["composition"] = time.process_time() - clock
+        return solution
     if config.physical_only:
         if config.sites != 1:
             raise ConfigError(f"{cell}: a physical-only cell is one site wide here")
@@ -56,13 +80,24 @@ def solve_cell(cell: str, root: Path, cdl: Path, config_path: Path | None = None
     columns = pair_columns(devices)
     max_span = None if config.max_sites is None else max_span_for(config.max_sites, grid)
     pins = [p for p in flat.ports if p not in RAILS]
+    rows = {}
+    if config.stage:
+        missing = [p for p in pins if p not in grid.rows]
+        if missing:
+            raise ConfigError(f"{cell}: the template gives no Metal3 row for stage pin(s) {' '.join(missing)}")
+        rows = {p: grid.rows[p] for p in pins}
+    unknown = sorted(set(config.stacks) - set(rows))
+    if unknown:
+        raise ConfigError(f"{cell}: [stacks] names {' '.join(unknown)}, which is no stage pin")
+    stacks = {p: stack_of(grid, p, k, y) for p, (k, y) in config.stacks.items()}
     clock = time.process_time()
     placement = place(cell, columns, config.hints, config.place_conflicts, max_span, config.order,
-                      grid=grid, pins=pins)
+                      grid=grid, pins=pins, rows=rows,
+                      stack_slots={p: (kind, k - config.offset, t) for p, (kind, k, t) in stacks.items()})
     placing = time.process_time() - clock
     settings = RouteSettings(config.route_conflicts, config.spare_sites, config.margin,
                              {n: nm(y) for n, y in config.reserve.items()}, config.rounds, config.offset,
-                             config.choices)
+                             config.choices, rows, stacks)
     routing = route(cell, placement, grid, rules, dict(flat.pininfo), config.hints, settings)
     if times is not None:
         times.update({"placement": placing, **routing.times})
@@ -116,10 +151,17 @@ def solution_in(d: dict) -> tuple[Placement, Routing]:
     return Placement(placed, pl["span"], pl["solve"]), routing
 
 
-def draw_cell(solution: dict, root: Path):
+def draw_cell(solution: dict, root: Path, solutions: Path | None = None, layouts: Path | None = None):
+    """The layout of a solution; a composed cell reads its stages' solutions from `solutions`
+    and their GDS from `layouts` (build/layout and build/gds when not given)."""
     grid, template, _ = _setup(root)
     if solution["physical_only"]:
         return draw_tap_cell(grid, template)
+    if solution.get("composed"):
+        names = sorted({s["cell"] for s in solution["stages"]})
+        gds = {n: (layouts or root / "build" / "gds") / f"{n}.gds" for n in names}
+        return draw_composed(solution, grid, template, solution["ports"], gds,
+                             load_solutions(names, solutions or root / "build" / "layout"))
     placement, routing = solution_in(solution)
     return draw_slice(solution["cell"], grid, template, placement, routing, solution["ports"])
 
@@ -145,7 +187,8 @@ def main(argv: list[str] | None = None) -> int:
         if args.step == "solve":
             cdl = Path(args.cdl or f"build/cdl/{args.cell}.cdl")
             times: dict = {}
-            solution = solve_cell(args.cell, root, cdl, Path(args.config) if args.config else None, times)
+            solution = solve_cell(args.cell, root, cdl, Path(args.config) if args.config else None, times,
+                                  solution_path.parent)
             solution_path.parent.mkdir(parents=True, exist_ok=True)
             solution_path.write_text(json.dumps(solution, indent=1, sort_keys=True) + "\n")
             for step, seconds in times.items():
@@ -156,7 +199,7 @@ def main(argv: list[str] | None = None) -> int:
             solution = json.loads(solution_path.read_text())
             if solution.get("cell") != args.cell:
                 raise ValueError(f"{solution_path} holds {solution.get('cell')!r}, not {args.cell}")
-            write_gds(draw_cell(solution, root), out)
+            write_gds(draw_cell(solution, root, solution_path.parent, out.parent), out)
             print(f"wrote {out}")
     except ERRORS as e:
         print(f"entrysync.layout: error: {e}", file=sys.stderr)

@@ -1,15 +1,16 @@
 from __future__ import annotations
 
+import dataclasses
 import heapq
 from dataclasses import dataclass, field
 
 from .devices import RAILS
 from .grid import Grid, rect_distance
-from .shapes import GATE_CONTACTS, KINDS, NetCheck, element_box, pad_slot
+from .shapes import GATE_CONTACTS, KINDS, STACKS, NetCheck, element_box, pad_slot
 
 # cost of each element, as in the router's objective: Metal1 cheapest, GatPoly next, Metal2 dearest
 COST = {"h1": 1, "v1": 1, "rail": 1, "a1": 1, "hp": 2, "vp": 2, "gc": 2, "gjr": 2, "gjl": 2,
-        "h2": 4, "v2": 4, "via": 3}
+        "h2": 4, "v2": 4, "via": 3, **{kind: 1 for kind in STACKS}}
 
 # negotiation: first weight of present crowding, its growth a round, history added a round
 PRESSURE = (0.5, 1.3, 2.0)
@@ -55,6 +56,7 @@ class NetGrid:
     runs: list = field(default_factory=list)     # access runs a pin may take: tuples of pieces
     shadows: dict = field(default_factory=dict)  # run -> Metal2 places it keeps clear
     poly: dict = field(default_factory=dict)     # kind -> places where the net may put GatPoly
+    stacks: list = field(default_factory=list)   # stack access points a stage pin may take
     stripes: dict = field(default_factory=dict)  # gate index -> its stripe's nodes ("P", k, t)
     stripe_nodes: frozenset = frozenset()
 
@@ -63,22 +65,24 @@ def conflict_offsets(grid: Grid) -> dict:
     """For each pair of element kinds, the offsets (dk, dt) at which two nets' elements come
     within their layer's spacing."""
     space = {"Metal1": grid.m1_space, "Metal2": grid.m2_space, "GatPoly": grid.poly_space}
-    k0, t0 = 6, 2
+    # on tracks continued past the cell's at their pitch, so that a stack's tall Metal2 box
+    # meets every element it can reach
+    pitch = grid.tracks[1] - grid.tracks[0]
+    extended = dataclasses.replace(grid, tracks=tuple(grid.tracks[0] + (i - 8) * pitch for i in range(17)))
+    k0, t0 = 6, 8
     out: dict = {}
     for a in KINDS:
         if a == "rail":
             continue
-        boxes_a = [b for b in element_box(grid, a, k0, t0) if b[0] in space]
+        boxes_a = [b for b in element_box(extended, a, k0, t0) if b[0] in space]
         for b in KINDS:
             if b == "rail":
                 continue
             found = []
             for dk in range(-4, 5):
-                for dt in range(-2, 3):
+                for dt in range(-4, 5):
                     t1 = t0 + dt
-                    if not 0 <= t1 < len(grid.tracks) - (1 if b in ("v1", "v2", "vp") else 0):
-                        continue
-                    boxes_b = [x for x in element_box(grid, b, k0 + dk, t1) if x[0] in space]
+                    boxes_b = [x for x in element_box(extended, b, k0 + dk, t1) if x[0] in space]
                     if any(la == lb and rect_distance(ra, rb) < space[la]
                            for la, ra in boxes_a for lb, rb in boxes_b):
                         found.append((dk, dt))
@@ -89,6 +93,11 @@ def conflict_offsets(grid: Grid) -> dict:
     for kind in ("u2", "via"):
         out[kind, "s2"] = out["s2", kind] = [(0, 0)]
     out["a1", "s1"] = out["s1", "a1"] = [(0, 0)]
+    # a stack's Metal2 box covers the places of the tracks it spans, and one more each way
+    for kind, row in STACKS.items():
+        spans = [(0, dt) for dt in range(min(0, row) - 1, max(0, row) + 2)]
+        out[kind, "s2"] = spans
+        out["s2", kind] = [(0, -dt) for _, dt in spans]
     return out
 
 
@@ -308,14 +317,28 @@ class Negotiator:
     def _markers(self, net: NetGrid, cand: Candidate) -> list:
         cpads = {node[1:] for options in net.terminals for node, attach in options
                  if attach[0] == "contact" and attach[1] in cand.contacts}
-        return self.check.markers(net.name, cand.elements, cpads)
+        return self.check.markers(net.name, cand.elements, cpads) + self._stack_markers(cand)
+
+    def _stack_markers(self, cand: Candidate) -> list:
+        """A stack's Metal2 box that the net's own Metal2 comes within M2.b of, or into."""
+        g = self.grid
+        own = [r for e in cand.elements if e[0] in ("via", "u2", "h2", "v2")
+               for layer, r in element_box(g, *e) if layer == "Metal2"]
+        out = []
+        for e in cand.elements:
+            if e[0] in STACKS:
+                box = _metal2_of(g, e)
+                if any(rect_distance(box, r) < g.m2_space for r in own):
+                    out.append((f"own Metal2 within M2.b of the {e[0]} at {e[1:]}", box))
+        return out
 
     def _near_markers(self, cand: Candidate, markers) -> set:
-        """The tree's wires, vias and gate contacts that come within a Metal1 space of a flaw."""
+        """The tree's wires, vias, gate contacts and stacks that come within a Metal1 space of
+        a flaw."""
         near = set()
         for _, box in markers:
             for e in cand.elements:
-                if e[0] in WIRES and any(
+                if (e[0] in WIRES or e[0] in STACKS) and any(
                         rect_distance(box, r) < self.grid.m1_space for _, r in element_box(self.grid, e[0], e[1], e[2])):
                     near.add(e)
         return near
@@ -325,10 +348,15 @@ class Negotiator:
         contacts: set = set()
         blocked = {(e[1], e[2]) for e in shadow if e[0] == "s2"}
         todo = list(net.terminals)
-        for piece in run[1:]:
+        # a given stack starts the tree, and every piece of the run is then joined to it
+        starts = not any(e[0] in STACKS for e in net.fixed)
+        for piece in run[1:] if starts else run:
             todo.append([(("1", e[1], e[2]), ("piece", piece)) for e in sorted(piece) if e[0] == "u1"])
-        if run:
+        if run and starts:
             elements |= run[0]
+        stacks = self._stack_targets(net, occ, pressure, banned)
+        if net.stacks and not stacks:
+            return None, None
         tree = {("1", e[1], e[2]) for e in elements if e[0] == "u1"}
         cost = 0.0
         if not tree and net.rail_track is None:
@@ -338,14 +366,17 @@ class Negotiator:
                 tree.add(node)
                 elements.add(_node_element(node))
             _attach(net, attach, contacts, elements, tree)
+        if stacks:
+            todo.append([(node, attach) for node, (attach, _) in sorted(stacks.items())])
         for options in todo:
             targets = {node: attach for node, attach in options}
+            extra = {node: stacks[node][1] for node in targets if node in stacks}
             reached = sorted(node for node in targets if node in tree)
-            if reached:
+            if reached and not extra:
                 _attach(net, targets[reached[0]], contacts, elements, tree)
                 continue
             sources = {("rail",)} if net.rail_track is not None else tree
-            path = self._search(net, sources, targets, blocked, occ, pressure, banned)
+            path = self._search(net, sources, targets, blocked, occ, pressure, banned, extra)
             if path is None:
                 return None, None
             steps, end, c = path
@@ -362,6 +393,21 @@ class Negotiator:
         self._stub(net, elements, occ, pressure, banned, shadow)
         _close_gaps(elements)
         return Candidate(frozenset(elements), frozenset(contacts), frozenset(shadow)), cost
+
+    def _stack_targets(self, net: NetGrid, occ, pressure, banned) -> dict:
+        """The Metal1 nodes where a stage pin may take its stack access point, each with its
+        least crowded stack and that stack's price. The pin's own landings may meet its stack,
+        which is the pin's metal where a cell of several stages draws it."""
+        out: dict = {}
+        for e in net.stacks:
+            kind, k, t = e
+            if e in banned or self._firm.get(e, 0):
+                continue
+            price = self._price(e, COST[kind], occ, pressure)
+            node = ("1", k, t)
+            if node not in out or price < out[node][1]:
+                out[node] = (("stack", e), price)
+        return out
 
     def _stub(self, net: NetGrid, elements: set, occ, pressure, banned=frozenset(), shadow=frozenset()):
         """Give a Metal1 node that only a via or a contact reaches the area of M1.d: a pad of
@@ -393,8 +439,9 @@ class Negotiator:
                 elements.add(node)
                 elements.add(wire)
 
-    def _search(self, net: NetGrid, sources, targets, blocked, occ, pressure, banned):
-        """Cheapest path from the tree (or the rail) to one of the targets."""
+    def _search(self, net: NetGrid, sources, targets, blocked, occ, pressure, banned, extra=None):
+        """Cheapest path from the tree (or the rail) to one of the targets, where reaching a
+        target in `extra` costs its price as well."""
         dist: dict = {}
         prev: dict = {}
         heap = []
@@ -406,7 +453,17 @@ class Negotiator:
             d, state = heapq.heappop(heap)
             if d > dist.get(state, float("inf")):
                 continue
-            node = state[:3] if state[0] == "P" else state
+            if state[0] == "end":
+                state = state[1]
+                node = state[:3] if state[0] == "P" else state
+            else:
+                node = state[:3] if state[0] == "P" else state
+                if extra and node in extra:
+                    end = ("end", state)
+                    if d + extra[node] < dist.get(end, float("inf")):
+                        dist[end] = d + extra[node]
+                        heapq.heappush(heap, (d + extra[node], end))
+                    node = None
             if node in targets:
                 steps = []
                 cur = state
@@ -512,13 +569,19 @@ def _run_places(net: NetGrid, run) -> list:
     return [e for piece in run for e in piece if e[0] in ("u1", "h1")] + list(net.shadows.get(run, ()))
 
 
+def _metal2_of(grid: Grid, element) -> tuple:
+    return next(r for layer, r in element_box(grid, *element) if layer == "Metal2")
+
+
 def _node_element(node):
     return {"1": "u1", "2": "u2", "P": "up"}[node[0]], node[1], node[2]
 
 
 def _attach(net, attach, contacts, elements, tree):
     kind, key = attach
-    if kind == "piece":
+    if kind == "stack":
+        elements.add(key)
+    elif kind == "piece":
         elements |= key
         tree |= {("1", e[1], e[2]) for e in key if e[0] == "u1"}
     elif kind == "gate":

@@ -1,10 +1,10 @@
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from .devices import RAILS, Device, activ_range, windows_in
 from .grid import Grid, Rect, rect_distance
-from .shapes import element_box
+from .shapes import STACKS, element_box
 
 LAYERS = ("Metal1", "Metal2")
 
@@ -30,6 +30,8 @@ class Cut:
     nets: tuple[str, ...]     # nets across it, less those whose contact lies on it
     free: dict                # layer -> free track indices
     poly: int                 # 1 where both columns are of one gate net
+    own: tuple = ()           # nets whose contact lies on it, and the gate nets of its two columns
+    boxes: tuple = field(default=(), repr=False, compare=False)   # what is drawn around it before routing
 
     @property
     def offer(self) -> int:
@@ -128,8 +130,9 @@ def terminal_counts(placement) -> dict[str, int]:
     return count
 
 
-def cuts(placement, grid: Grid, pins) -> list[Cut]:
-    """Every cut between two gate slots of a placement, with its nets and its offer."""
+def cuts(placement, grid: Grid, pins, outer: bool = False) -> list[Cut]:
+    """Every cut between two gate slots of a placement, with its nets and its offer; with
+    outer, the diffusion slots before the first and after the last gate slot as well."""
     at = {p.pos: p for p in placement.columns}
     count = terminal_counts(placement)
 
@@ -146,7 +149,7 @@ def cuts(placement, grid: Grid, pins) -> list[Cut]:
             spans[net] = (min(lo, p.pos), max(hi, p.pos))
     empty = {2 * pos + 1 for pos in range(placement.span) if pos not in at}
     out = []
-    for pos in range(placement.span - 1):
+    for pos in range(-1 if outer else 0, placement.span if outer else placement.span - 1):
         d = 2 * pos + 2
         left, right = at.get(pos), at.get(pos + 1)
         side = _side(left, right)
@@ -155,8 +158,52 @@ def cuts(placement, grid: Grid, pins) -> list[Cut]:
         own = {net for net in (side.n_net, side.p_net) if net is not None and contacted(net)}
         nets = tuple(sorted(n for n, (lo, hi) in spans.items() if lo <= pos < hi and n not in own))
         poly = int(left is not None and right is not None and left.column.gate == right.column.gate)
-        out.append(Cut(d, _name(left), _name(right), nets, free_tracks(grid, d, boxes), poly))
+        beside = {p.column.gate for p in (left, right) if p is not None}
+        out.append(Cut(d, _name(left), _name(right), nets, free_tracks(grid, d, boxes), poly,
+                       tuple(sorted(own | beside)), tuple(boxes)))
     return out
+
+
+def stack_room(cell: str, found: list[Cut], grid: Grid, rows: dict[str, int], slots: dict | None = None) -> dict:
+    """For each stage pin, the slot where its stack access point costs a cut the least, among
+    those that the pin crosses, contacts or has a gate beside: its Metal1 landing on a free
+    track of its row or next to it, which the pin itself then takes, and its Metal2 box taking
+    what it blocks from the offer. A pin with no slot where the nets still fit stops the build.
+    Where `slots` gives a pin's stack (kind, slot, track), only that stack counts, and one on
+    a gate slot is left to the router."""
+    report = {}
+    slots = slots or {}
+    for pin, row in sorted(rows.items()):
+        best = None
+        given = slots.get(pin)
+        if given and given[1] not in {cut.slot for cut in found}:
+            report[pin] = {"slot": given[1], "kind": given[0], "track": given[2], "note": "a gate slot, left to the router"}
+            continue
+        for cut in found:
+            if given and cut.slot != given[1]:
+                continue
+            if not given and pin not in cut.nets and pin not in cut.own:
+                continue
+            for kind, up in sorted(STACKS.items()):
+                t = row - up
+                # a given stack may take a track that the count gives a gate contact
+                if (given and (kind, t) != (given[0], given[2])) or (not given and t not in cut.free["Metal1"]):
+                    continue
+                stack = [b for b in element_box(grid, kind, cut.slot, t) if b[0] in ("Metal1", "Metal2")]
+                free = free_tracks(grid, cut.slot, list(cut.boxes) + stack)
+                offer = sum(len(v) for v in free.values()) + cut.poly
+                need = len(set(cut.nets) - {pin})
+                key = (need - offer, cut.slot, kind)
+                if best is None or key < best[0]:
+                    best = (key, {"slot": cut.slot, "kind": kind, "track": t, "nets": need, "offer": offer})
+        if best is None:
+            raise CapacityError(f"{cell}: pin {pin} reaches no slot with a free track for its stack access point")
+        if best[0][0] > 0:
+            b = best[1]
+            raise CapacityError(f"{cell}: pin {pin} has no slot with room for its stack access point; the best, "
+                                f"slot {b['slot']}, leaves {b['nets']} nets against an offer of {b['offer']} tracks")
+        report[pin] = best[1]
+    return report
 
 
 def _side(left, right) -> Side:

@@ -27,6 +27,9 @@ class CellConfig:
     reserve: dict = field(default_factory=dict)  # pin -> track y in um, held edge to edge
     hints: dict = field(default_factory=dict)    # pin -> "left" or "right"
     order: tuple = ()                     # device names, one a column, left to right
+    stage: bool = False                   # every signal pin keeps a stack access point
+    stacks: dict = field(default_factory=dict)   # stage pin -> (slot, track y in um) of its stack's Via1
+    compose: tuple = ()                   # a cell of several stages: its stage instances, left to right
 
 
 def _int(table: dict, key: str, where: str, required: bool = True) -> int | None:
@@ -45,7 +48,7 @@ def load_config(path: str | Path) -> CellConfig:
         d = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as e:
         raise ConfigError(f"cannot read {path}: {e}") from None
-    allowed = {"cell", "physical_only", "sites", "place", "route", "pins"}
+    allowed = {"cell", "physical_only", "sites", "stage", "stacks", "place", "route", "pins", "compose"}
     unknown = set(d) - allowed
     if unknown:
         raise ConfigError(f"{path}: unknown key(s) {sorted(unknown)}")
@@ -59,6 +62,26 @@ def load_config(path: str | Path) -> CellConfig:
         if set(d) - {"cell", "physical_only", "sites"}:
             raise ConfigError(f"{path}: a physical-only cell takes only cell, physical_only and sites")
         return CellConfig(cell, True, sites=_int(d, "sites", str(path)))
+    if "compose" in d:
+        if set(d) - {"cell", "physical_only", "compose"}:
+            raise ConfigError(f"{path}: a cell of several stages takes only cell, physical_only and [compose]")
+        compose = d["compose"]
+        order = compose.get("order") if isinstance(compose, dict) else None
+        if not isinstance(compose, dict) or set(compose) - {"order"} or not isinstance(order, list) or len(order) < 2 \
+                or not all(isinstance(x, str) and x for x in order) or len(set(order)) != len(order):
+            raise ConfigError(f"{path}: [compose] order must name two or more stage instances once each; found {compose!r}")
+        return CellConfig(cell, False, compose=tuple(order))
+    stage = d.get("stage", False)
+    if not isinstance(stage, bool):
+        raise ConfigError(f"{path}: stage must be true or false; found {stage!r}")
+    stacks = d.get("stacks", {})
+    if not isinstance(stacks, dict) or not all(
+            isinstance(v, list) and len(v) == 2 and isinstance(v[0], int) and not isinstance(v[0], bool)
+            and v[0] >= 0 and isinstance(v[1], (int, float)) and not isinstance(v[1], bool)
+            for v in stacks.values()):
+        raise ConfigError(f"{path}: [stacks] must map stage pins to [slot, track height in um]; found {stacks!r}")
+    if stacks and not stage:
+        raise ConfigError(f"{path}: [stacks] is for a stage cell, and stage is not true")
     place, route, pins = d.get("place", {}), d.get("route", {}), d.get("pins", {})
     for name, table, keys in (("place", place, {"max_conflicts", "max_sites", "order"}),
                               ("route", route, {"max_conflicts", "spare_sites", "margin", "reserve", "offset", "rounds", "choices"})):
@@ -88,4 +111,6 @@ def load_config(path: str | Path) -> CellConfig:
         reserve=dict(reserve),
         hints=dict(pins),
         order=tuple(order),
+        stage=stage,
+        stacks={pin: (v[0], float(v[1])) for pin, v in stacks.items()},
     )

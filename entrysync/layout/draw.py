@@ -10,7 +10,7 @@ from .fixed import fixed_geometry
 from .grid import Grid, Rect, nm
 from .place import Placement
 from .route import Routing
-from .shapes import net_boxes
+from .shapes import STACKS, net_boxes
 
 TAP = "entrysync_tap"
 
@@ -32,8 +32,8 @@ class Canvas:
             raise DrawError(f"empty {layer} box {r}")
         self.cell.shapes(self.index[layer]).insert(kdb.Box(x0, y0, x1, y1))
 
-    def text(self, name: str, x: int, y: int):
-        self.cell.shapes(self.index["Metal1.text"]).insert(kdb.Text(name, kdb.Trans(x, y)))
+    def text(self, name: str, x: int, y: int, layer: str = "Metal1.text"):
+        self.cell.shapes(self.index[layer]).insert(kdb.Text(name, kdb.Trans(x, y)))
 
 
 def new_layout() -> kdb.Layout:
@@ -117,7 +117,8 @@ def _nets(c: Canvas, grid: Grid, routing: Routing) -> dict[str, list[Rect]]:
     out = {}
     for net, r in sorted(routing.nets.items()):
         own = {(e[1], e[2]) for e in r.elements if e[0] == "u1" and (e[1], e[2]) in cpads}
-        boxes = net_boxes(grid, net, r.elements, own)
+        # stack access points stay empty in the stage itself
+        boxes = net_boxes(grid, net, [e for e in r.elements if e[0] not in STACKS], own)
         for layer, box in boxes:
             c.box(layer, box)
         out[net] = [box for layer, box in boxes if layer == "Metal1"]

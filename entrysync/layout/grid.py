@@ -67,6 +67,13 @@ class Grid:
     access_points: int
     block_via_m1: tuple[int, int]  # half sizes of the block router's Via1 Metal1
     block_landing: tuple[int, int] # half sizes of the block router's Metal2 over its Via1
+    rows: dict                # stage pin -> index of the track under its Metal3 row
+    stack_m2: tuple[int, int] # half sizes of a stack's Metal2 box (M2.a wide, of M2.d area)
+    via2: int                 # Via2 size (V2.a)
+    metal3_end: int           # a Metal3 wire's reach past the centre of its last Via2 (M3.c1)
+    metal3_half: int          # half the Metal3 wire width (M3.a / 2)
+    metal3_space: int         # M3.b
+    via2_space: int           # V2.b
 
     def x(self, k: int) -> int:
         return self.x0 + k * self.h
@@ -115,6 +122,7 @@ def build_grid(r: RuleTable, t: Template) -> Grid:
         "Metal2": half_up(r["M2.b"]),
         "Cont": half_up(r["Cnt.b"]),
         "Via1": half_up(r["V1.b"]),
+        "Metal3": half_up(r["M3.b"]),
     }
     x0 = ceil_to(max(keep["Activ"] + act_half, keep["Metal1"] + via_pad1[0],
                      keep["GatPoly"] + poly_pad), g)
@@ -127,6 +135,15 @@ def build_grid(r: RuleTable, t: Template) -> Grid:
     windows_n = {y: (y - win, y + win) for y in tracks if nb[0] <= y - win and y + win <= nb[1]}
     windows_p = {y: (y - win, y + win) for y in tracks if pb[0] <= y - win and y + win <= pb[1]}
     keep_rails = nm(t.m2_keep_from_rails)
+
+    # a stack's Metal2 box runs along its slot and holds a Via1 and a Via2 up to one track apart
+    via2 = nm(r["V2.a"])
+    pitches = {b - a for a, b in zip(tracks, tracks[1:])}
+    if len(pitches) != 1:
+        raise ValueError("the Metal1 tracks must lie at one pitch")
+    reach = pitches.pop() + max(via, via2) + 2 * max(nm(r["M2.c1"]), nm(r["V2.c1"]))
+    stack_m2 = (m2_w // 2, max(ceil_to(math.ceil(r["M2.d"] * NM * NM / m2_w / 2), g), ceil_to(math.ceil(reach / 2), g)))
+    rows = {pin: tracks.index(nm(y)) for pin, y in t.metal3_rows.items()}
     return Grid(
         grid=g, pitch=pitch, h=h, x0=x0, site=nm(t.site_width), height=nm(t.height),
         tracks=tracks, between=tracks.index(nm(t.between_bands)),
@@ -145,6 +162,8 @@ def build_grid(r: RuleTable, t: Template) -> Grid:
         block_pitch=nm(t.block_m2_pitch), access_points=t.access_points,
         block_via_m1=(nm(t.via_m1[0]) // 2, nm(t.via_m1[1]) // 2),
         block_landing=(nm(t.landing_m2[0]) // 2, nm(t.landing_m2[1]) // 2),
+        rows=rows, stack_m2=stack_m2, via2=via2, metal3_end=via2 // 2 + nm(r["M3.c1"]),
+        metal3_half=nm(r["M3.a"]) // 2, metal3_space=nm(r["M3.b"]), via2_space=nm(r["V2.b"]),
     )
 
 

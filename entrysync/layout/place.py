@@ -76,7 +76,8 @@ def _neq(flip, value: int):
 
 
 def place(cell: str, columns: list[Column], hints: dict[str, str], max_conflicts: int,
-          max_span: int | None = None, order: list[str] = (), grid=None, pins=()) -> Placement:
+          max_span: int | None = None, order: list[str] = (), grid=None, pins=(), rows=None,
+          stack_slots=None) -> Placement:
     """Order and flip the columns. Given the grid and the pins, the second step weighs each
     cut's nets against its offer, may spend the width up to max_span on empty gate slots, and
     a placement whose densest cut still exceeds its offer is an error."""
@@ -123,6 +124,9 @@ def place(cell: str, columns: list[Column], hints: dict[str, str], max_conflicts
         cuts = capacity.cuts(result, grid, pins)
         report["cuts"] = capacity.report(cuts)
         capacity.check(cell, cuts)
+        if rows:
+            report["stacks"] = capacity.stack_room(cell, capacity.cuts(result, grid, pins, outer=True), grid, rows,
+                                                    stack_slots or {})
     return Placement(result.columns, result.span, report)
 
 

@@ -10,7 +10,7 @@ from .devices import RAILS, Device, activ_range, windows_in
 from .fixed import Fixed, fixed_geometry, subtract
 from .grid import Grid, Rect, rect_distance
 from .place import Placement
-from .shapes import GATE_CONTACTS, KINDS, element_box, pad_slot
+from .shapes import GATE_CONTACTS, KINDS, STACKS, element_box, pad_slot
 from .solve import GroupedModel, solve
 
 
@@ -51,6 +51,8 @@ class RouteSettings:
     rounds: int = 30                         # rounds of negotiated routing that propose trees
     offset: int = 0                          # slots between the cell's first slot and the placement
     choices: int = 8                         # choices of the most nets that fit, each routing the rest again
+    rows: dict = field(default_factory=dict)  # stage pin -> track index of its Metal3 row
+    stacks: dict = field(default_factory=dict)  # stage pin -> its stack (kind, slot, track), where given
 
 
 def frame_of(placement: Placement, grid: Grid, reserved=()) -> Frame:
@@ -198,6 +200,7 @@ PARENTS = {
     "gc:Metal1": [("u1:Metal1", 0, 0)],
     "gjr:Metal1": [("u1:Metal1", 1, 0)],
     "gjl:Metal1": [("u1:Metal1", -1, 0)],
+    **{f"{kind}:Metal1": [("u1:Metal1", 0, 0)] for kind in STACKS},
 }
 
 SPACE = {"Metal1": "m1_space", "Metal2": "m2_space", "GatPoly": "poly_space"}
@@ -222,6 +225,7 @@ class _Model:
         self.shapes: list[Shape] = []
         self.cover: dict = {}
         self.phase_spans: dict = {}
+        self.chosen: dict = {}     # net -> the trees that the choices took
         self._terminals()
         self._windows()
         self.nets = {n: self._net_grid(n) for n in self.routed}
@@ -239,7 +243,8 @@ class _Model:
         self.left = {n: 0 for n in self.routed}
 
     def _pool(self) -> dict:
-        """The trees CP-SAT chooses among: each net's most recent ones, and its current one."""
+        """The trees CP-SAT chooses among: each net's most recent ones, its current one, and
+        every tree that a choice took, so that the next model still holds each choice."""
         neg = self.negotiator
         pool = {}
         for n in self.routed:
@@ -248,6 +253,9 @@ class _Model:
             current = neg.current.get(n)
             if current in neg.found[n] and current not in kept:
                 kept.insert(0, current)
+            for tree in reversed(self.chosen.get(n, [])):
+                if tree not in kept:
+                    kept.insert(0, tree)
             pool[n] = kept
         return pool
 
@@ -266,6 +274,7 @@ class _Model:
         self._spacing()
         self._choice()
         self._pin_access()
+        self._stack_access()
         self._objective()
 
     # terminals and windows
@@ -316,6 +325,15 @@ class _Model:
         m2_tracks = {t for t in range(self.T) if lo <= g.tracks[t] - g.via_pad2[1] and g.tracks[t] + g.via_pad2[1] <= hi}
         nodes1 = {(k, t) for k in slots for t in tracks}
         nodes2 = {(k, t) for k in slots for t in m2_tracks}
+        # a given stack is the pin's from the start: other nets keep M1.b from its landing, and
+        # every net keeps M2.b from its box
+        for pin, stack in self.settings.stacks.items():
+            boxes = dict((layer, r) for layer, r in element_box(g, *stack) if layer in SPACE)
+            if pin != n:
+                nodes1 = {(k, t) for k, t in nodes1
+                          if rect_distance(element_box(g, "u1", k, t)[0][1], boxes["Metal1"]) >= g.m1_space}
+            nodes2 = {(k, t) for k, t in nodes2
+                      if rect_distance(element_box(g, "via", k, t)[2][1], boxes["Metal2"]) >= g.m2_space}
         return nodes1, nodes2
 
     def _poly_places(self, n) -> tuple[dict, set]:
@@ -340,7 +358,36 @@ class _Model:
             if not net.runs:
                 raise RouteError(f"{self.cell}: pin {n} has no place for an access run inside its window "
                                  f"(margin {self.settings.margin} slots)")
+        if n in self.settings.rows:
+            net.stacks = self._stacks(n, nodes1)
+            if not net.stacks:
+                raise RouteError(f"{self.cell}: pin {n} has no place for its stack access point inside its window "
+                                 f"(margin {self.settings.margin} slots)")
+            if n in self.settings.stacks:
+                kind, k, t = self.settings.stacks[n]
+                net.fixed = net.fixed | {(kind, k, t), ("u1", k, t)}
         return net
+
+    def _stacks(self, n, nodes1) -> list:
+        """Stack access points of a stage pin: a Metal1 node on its Metal3 row or a track next to
+        it, whose Metal2 box keeps from the rails and whose Metal3 ends keep from the sides."""
+        g = self.grid
+        row = self.settings.rows[n]
+        lo, hi = g.m2_window
+        given = self.settings.stacks.get(n)
+        out = []
+        for kind, up in sorted(STACKS.items()):
+            t = row - up
+            if t not in self.tracks_of[n] or (given and given[0] != kind):
+                continue
+            for k in [given[1]] if given else self.window[n]:
+                box = next(r for layer, r in element_box(g, kind, k, t) if layer == "Metal2")
+                x = g.x(k)
+                inside = (g.keep["Metal3"] <= x - g.metal3_end and x + g.metal3_end <= self.width - g.keep["Metal3"]
+                          and g.keep["Metal2"] <= box[0] and box[2] <= self.width - g.keep["Metal2"])
+                if (k, t) in nodes1 and inside and lo <= box[1] and box[3] <= hi:
+                    out.append((kind, k, t))
+        return out
 
     def check_windows(self):
         """Each net on its own: its terminals connect through its window, or the build stops."""
@@ -497,6 +544,9 @@ class _Model:
         neg = self.negotiator
         neg.current = {n: self.found[n][i] for n in self.routed if n not in left_out
                        for i, x in enumerate(self.choice[n]) if solver.Value(x)}
+        for n, tree in neg.current.items():
+            if tree not in self.chosen.setdefault(n, []):
+                self.chosen[n].append(tree)
         for n in left_out:
             if neg.hard_route(self.nets[n]):
                 continue
@@ -559,7 +609,7 @@ class _Model:
                 "h2": ("u2", [(0, 0), (1, 0)]), "v2": ("u2", [(0, 0), (0, 1)]),
                 "hp": ("up", [(0, 0), (1, 0)]), "vp": ("up", [(0, 0), (0, 1)]),
                 "gc": ("u1", [(0, 0)]), "gjr": ("u1", [(1, 0)]), "gjl": ("u1", [(-1, 0)]),
-                "a1": ("u1", [(0, 0)])}
+                "a1": ("u1", [(0, 0)]), **{kind: ("u1", [(0, 0)]) for kind in STACKS}}
         for kind, (node, offsets) in ends.items():
             for (n, k, t), e in t_[kind].items():
                 stripe = self.nets[n].stripe_nodes
@@ -715,6 +765,15 @@ class _Model:
             for key in sorted(distinct):
                 m.Add(sum(distinct[key]) >= g.access_points * routed).OnlyEnforceIf(group)
 
+    # stage pins: the stack access point of each, which every tree of the pin holds and has
+    # been checked with; other nets keep their spacing from it like from any shape
+    def _stack_access(self):
+        for n in sorted(self.settings.rows):
+            if n not in self.choice:
+                continue
+            stacks = [var for kind in STACKS for key, var in self.tables[kind].items() if key[0] == n]
+            self.m.Add(sum(stacks) == sum(self.choice[n])).OnlyEnforceIf(self.gm.group(f"stack_access:{n}"))
+
     def _near(self, rect):
         """Shapes whose slot lies within three slots of a rectangle."""
         g = self.grid
@@ -759,7 +818,7 @@ class _Model:
         for s in near:
             if any(id(p) in kept for p in self._parents(s)):
                 continue
-            if s.layer == "Metal2":
+            if s.layer == "Metal2" and not (n in s.lits and s.kind.split(":")[0] in STACKS):
                 m.AddImplication(lit, s.occ.Not())
             elif n in s.lits:
                 m.AddBoolOr([lit.Not(), s.occ.Not(), s.lits[n]])

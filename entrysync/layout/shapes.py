@@ -12,7 +12,11 @@ from .grid import Grid, Rect
 METAL = ("u1", "h1", "v1", "u2", "h2", "v2", "via", "rail", "a1")
 POLY = ("up", "hp", "vp")
 GATE_CONTACTS = ("gc", "gjr", "gjl")
-KINDS = METAL + POLY + GATE_CONTACTS
+# a stage pin's stack access point at a Metal1 node: the Metal1 landing and Via1 there, a Metal2
+# box along the slot and the Via2 on the pin's Metal3 row, which is the node's track or the
+# next one up or down; the stage leaves it empty and a cell of several stages draws it
+STACKS = {"stack": 0, "stack_up": 1, "stack_down": -1}
+KINDS = METAL + POLY + GATE_CONTACTS + tuple(STACKS)
 
 
 def _square(x: int, y: int, half_x: int, half_y: int) -> Rect:
@@ -52,6 +56,14 @@ def element_box(grid: Grid, kind: str, k: int, t: int, net: str = "") -> list[tu
         return [("GatPoly", (x, y[t] - wp, grid.x(k + 1), y[t] + wp))]
     if kind == "vp":
         return [("GatPoly", (x - wp, y[t], x + wp, y[t + 1]))]
+    if kind in STACKS:
+        row = y[t] + STACKS[kind] * (y[1] - y[0])
+        v, v2 = grid.via // 2, grid.via2 // 2
+        middle = (y[t] + row) // 2
+        return [("Metal1", _square(x, y[t], *grid.via_pad1)),
+                ("Via1", _square(x, y[t], v, v)),
+                ("Metal2", _square(x, middle, *grid.stack_m2)),
+                ("Via2", _square(x, row, v2, v2))]
     if kind in GATE_CONTACTS:
         px, c, pad = grid.x(pad_slot(kind, k)), grid.cont // 2, grid.poly_pad
         out = [("GatPoly", _square(px, y[t], pad, pad))]
@@ -107,7 +119,7 @@ class NetCheck:
     def markers(self, net: str, elements, cpads) -> list[tuple[str, Rect]]:
         """Each flaw with the box around the place where it is found."""
         g = self.grid
-        layers = {name: kdb.Region() for name in ("Metal1", "Metal2", "Via1", "GatPoly", "Cont")}
+        layers = {name: kdb.Region() for name in ("Metal1", "Metal2", "Via1", "Via2", "GatPoly", "Cont")}
         for layer, (x0, y0, x1, y1) in net_boxes(g, net, elements, cpads):
             layers[layer].insert(kdb.Box(x0, y0, x1, y1))
         routed_poly = layers["GatPoly"].merged()

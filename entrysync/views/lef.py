@@ -15,6 +15,8 @@ ACTIV, GATPOLY, CONT = LAYERS["Activ"], LAYERS["GatPoly"], LAYERS["Cont"]
 METAL1, METAL1_PIN, METAL1_TEXT = LAYERS["Metal1"], LAYERS["Metal1.pin"], LAYERS["Metal1.text"]
 VIA1 = LAYERS["Via1"]
 METAL2, METAL2_PIN, METAL2_TEXT = LAYERS["Metal2"], LAYERS["Metal2.pin"], LAYERS["Metal2.text"]
+VIA2 = LAYERS["Via2"]
+METAL3, METAL3_PIN, METAL3_TEXT = LAYERS["Metal3"], LAYERS["Metal3.pin"], LAYERS["Metal3.text"]
 PR_BOUNDARY = LAYERS["prBoundary"]
 
 # keep 1 database unit at 1 nm, because lef numbers are written from whole units
@@ -50,7 +52,7 @@ class Port:
 class Label:
     name: str
     at: kdb.Point
-    layer: str  # layer name, Metal1 or Metal2
+    layer: str  # layer name, Metal1, Metal2 or Metal3
 
 
 def _read_text(path: str | Path, what: str) -> str:
@@ -167,9 +169,10 @@ def pr_boundary(layout: kdb.Layout, top: kdb.Cell) -> kdb.Box:
 
 
 def top_labels(layout: kdb.Layout, top: kdb.Cell) -> list[Label]:
-    """The Metal1 and Metal2 text labels drawn in the top cell itself, not in its subcells."""
+    """The metal text labels drawn in the top cell itself, not in its subcells."""
     labels: list[Label] = []
-    for text_layer, metal in ((METAL1_TEXT, "Metal1"), (METAL2_TEXT, "Metal2")):
+    for text_layer, metal in ((METAL1_TEXT, "Metal1"), (METAL2_TEXT, "Metal2"),
+                              (METAL3_TEXT, "Metal3")):
         index = layout.find_layer(*text_layer)
         if index is None:
             continue
@@ -192,14 +195,19 @@ class Connectivity:
         self.metal1 = flat(layout, top, METAL1, METAL1_PIN)
         self.via1 = flat(layout, top, VIA1)
         self.metal2 = flat(layout, top, METAL2, METAL2_PIN)
+        self.via2 = flat(layout, top, VIA2)
+        self.metal3 = flat(layout, top, METAL3, METAL3_PIN)
 
         # connect the stack
         l2n = kdb.LayoutToNetlist(top.name, layout.dbu)
-        layers = {"Metal2": self.metal2, "Via1": self.via1, "Metal1": self.metal1,
-                  "Cont": self.cont, "GatPoly": self.gatpoly, "gate": self.gate, "diff": self.diff}
+        layers = {"Metal3": self.metal3, "Via2": self.via2, "Metal2": self.metal2,
+                  "Via1": self.via1, "Metal1": self.metal1, "Cont": self.cont,
+                  "GatPoly": self.gatpoly, "gate": self.gate, "diff": self.diff}
         for name, region in layers.items():
             l2n.register(region, name)
             l2n.connect(region)
+        l2n.connect(self.metal3, self.via2)
+        l2n.connect(self.via2, self.metal2)
         l2n.connect(self.metal2, self.via1)
         l2n.connect(self.via1, self.metal1)
         l2n.connect(self.metal1, self.cont)
@@ -210,7 +218,12 @@ class Connectivity:
         self.l2n = l2n
 
     def metal(self, layer: str) -> kdb.Region:
-        return self.metal1 if layer == "Metal1" else self.metal2
+        return {"Metal1": self.metal1, "Metal2": self.metal2, "Metal3": self.metal3}[layer]
+
+    def abstract_layers(self) -> list[tuple[str, kdb.Region]]:
+        """The metal and cut layers of the abstract by LEF name, bottom up."""
+        return [("Metal1", self.metal1), ("Via1", self.via1), ("Metal2", self.metal2),
+                ("Via2", self.via2), ("Metal3", self.metal3)]
 
     def net_at(self, label: Label) -> kdb.Net:
         """The net under a label; a label on no metal of its layer is an error."""
@@ -311,9 +324,8 @@ def pin_lines(port: Port, conn: Connectivity, net: kdb.Net) -> list[str]:
             out.append("    ANTENNAMODEL OXIDE1 ;")
             out.append(f"      ANTENNAGATEAREA {um2(gate)} LAYER Metal1 ;")
     out.append("    PORT")
-    out += layer_lines([("Metal1", conn.shapes(net, conn.metal1)),
-                        ("Via1", conn.shapes(net, conn.via1)),
-                        ("Metal2", conn.shapes(net, conn.metal2))], "      ", f"pin {port.name}")
+    port_layers = [(name, conn.shapes(net, region)) for name, region in conn.abstract_layers()]
+    out += layer_lines(port_layers, "      ", f"pin {port.name}")
     out += ["    END", f"  END {port.name}"]
     return out
 
@@ -345,16 +357,15 @@ def write_lef(gds_path: str | Path, cdl_path: str | Path, cell: str) -> str:
     ]
 
     # pins
-    owned1, owned_via, owned2 = kdb.Region(), kdb.Region(), kdb.Region()
+    owned = {name: kdb.Region() for name, _ in conn.abstract_layers()}
     for port in ports:
         out += pin_lines(port, conn, nets[port.name])
-        owned1 += conn.shapes(nets[port.name], conn.metal1)
-        owned_via += conn.shapes(nets[port.name], conn.via1)
-        owned2 += conn.shapes(nets[port.name], conn.metal2)
+        for name, region in conn.abstract_layers():
+            owned[name] += conn.shapes(nets[port.name], region)
 
-    # obstructions, with the cuts, so the block router keeps its own Via1 clear of them
-    obs = layer_lines([("Metal1", conn.metal1 - owned1), ("Via1", conn.via1 - owned_via),
-                       ("Metal2", conn.metal2 - owned2)], "    ", "OBS")
+    # obstructions, with the cuts, so the block router keeps its own vias clear of them
+    obs = layer_lines([(name, region - owned[name]) for name, region in conn.abstract_layers()],
+                      "    ", "OBS")
     if obs:
         out += ["  OBS", *obs, "  END"]
     out += [f"END {cell}", "", "END LIBRARY"]

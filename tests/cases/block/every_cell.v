@@ -9,6 +9,7 @@ module toy (clk,
 
  wire rst_n;
  wire mid;
+ wire synced;
  wire \clknet_0_clk ;
 
  entrysync_tap TAP_TAPCELL_ROW_0_0 ();
@@ -21,6 +22,10 @@ module toy (clk,
  entrysync_dffr_x1 second (.CLK(\clknet_0_clk ),
     .D(mid),
     .Q(q),
+    .RESET_B(rst_n));
+ entrysync_sync2r_x1 cross (.CLK(\clknet_0_clk ),
+    .D(d),
+    .Q(synced),
     .RESET_B(rst_n));
  sg13g2_buf_2 clkbuf_0_clk (.A(clk),
     .X(\clknet_0_clk ));

@@ -5,14 +5,14 @@ entrysync_dffr_x1 setup of D rising at CLK and D slews of 96.6 ps, from three in
 .include point.spice
 
 * slew 96.6 ps from 20 to 80 %, so the full ramp is 161 ps; the clock's 50 % point at 5 ns;
-* D rises 1 ns early in x0, 2 ps later than the entry in x1 and 2 ps earlier in x2
+* D rises 1 ns early in x0, 5 ps later than the entry in x1 and 5 ps earlier in x2
 .param ramp=161p tclk=5n
 vdd vdd 0 1.2
 vrb rb 0 pwl(0 0 0.1n 0 0.131n 1.2)
 vclk clk 0 pwl(0 0 {tclk-ramp/2} 0 {tclk+ramp/2} 1.2)
 vd0 d0 0 pwl(0 0 {tclk-1n-ramp/2} 0 {tclk-1n+ramp/2} 1.2)
-vd1 d1 0 pwl(0 0 {tclk-setup+2p-ramp/2} 0 {tclk-setup+2p+ramp/2} 1.2)
-vd2 d2 0 pwl(0 0 {tclk-setup-2p-ramp/2} 0 {tclk-setup-2p+ramp/2} 1.2)
+vd1 d1 0 pwl(0 0 {tclk-setup+5p-ramp/2} 0 {tclk-setup+5p+ramp/2} 1.2)
+vd2 d2 0 pwl(0 0 {tclk-setup-5p-ramp/2} 0 {tclk-setup-5p+ramp/2} 1.2)
 x0 d0 clk rb q0 vdd 0 entrysync_dffr_x1
 x1 d1 clk rb q1 vdd 0 entrysync_dffr_x1
 x2 d2 clk rb q2 vdd 0 entrysync_dffr_x1

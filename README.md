@@ -28,7 +28,9 @@ make check    # the block, unit tests, the PDK's KLayout LVS (make klvs), then s
 
 `make` creates the virtual environment .venv with the pinned packages of pyproject.toml when it
 is missing or older than that file, and then builds the CDL, the layout solution, the GDS and
-the LEF of every cell under build/. It then extracts each cell with devices by `signoff
+the LEF of every cell under build/. entrysync_sync2r_x1 is not solved but composed of two
+entrysync_dffr_x1 stages, with CLK, RESET_B and the link between the stages on Metal3 over
+them (see "The generator", Cells of several stages). It then extracts each cell with devices by `signoff
 extract` and characterises it at tt and ss into the Liberty and Verilog views (see
 "Characterisation"). `signoff` measures the metastability rows of entrysync_dffr_x1 on its
 extracted netlist. `make block` places and routes cdc_demo, a small
@@ -57,7 +59,7 @@ CI runs `bash .ci/run`. It installs with apt the system packages that a fresh ma
 | template/slice.toml | the slice template with height, rails, wells, implants, ties, bands, tracks and pins |
 | cells/CELL/ | CELL.sp (schematic source), CELL.cdl (generated, committed) and layout.toml (generator input) |
 | block/ | the cdc_demo block for OpenROAD-flow-scripts: Verilog, SDC, config.mk and the flow's Tcl hooks |
-| entrysync/ | netlist reader, CDL writer, rule table and template, block.py (the block's instance check and black boxes), antenna.py (the antenna report reader), with layout/ (placer, router, writer), views/ (LEF), char/ (characteriser, Liberty and Verilog writers) and meta/ (metastability testbench) |
+| entrysync/ | netlist reader, CDL writer, rule table and template, block.py (the block's instance check and black boxes), antenna.py (the antenna report reader), with layout/ (placer, router, composition of cells of several stages, writer), views/ (LEF), char/ (characteriser, Liberty and Verilog writers) and meta/ (metastability testbench) |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views |
 | signoff/ | entrysync.toml (configuration), entrysync.limits.toml (locked specification) and pending |
 | tests/ | pytest tests, with cases/ (inputs written here), faults/ (planted bugs) and fixtures/ (files from elsewhere) |

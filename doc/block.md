@@ -8,12 +8,13 @@ build/block/, which is never committed.
 
 ## The design
 
-Domain A counts in binary and in Gray code on clk_a. The Gray count crosses into domain B
-through a two-stage synchroniser for each bit, made of entrysync_dffr_x1. Domain B decodes the
-synchronised Gray count back to binary and counts the steps that it sees. Each domain has a
-reset synchroniser of two entrysync_dffr_x1, whose D input is tied high and whose RESET_B is the
-domain's reset input inverted by an entrysync_inv_x1. The synchronised reset clears the kit
-flip-flops of its domain. The counters and the decoder are synthesised from the PDK's cells.
+Domain A counts in binary and in Gray code on clk_a. Each bit of the Gray count crosses into
+domain B through an entrysync_sync2r_x1, whose two resolving stages are cleared by the
+synchronised reset of domain B. Domain B decodes the synchronised Gray count back to binary and
+counts the steps that it sees. Each domain has a reset synchroniser of two entrysync_dffr_x1,
+whose D input is tied high and whose RESET_B is the domain's reset input inverted by an
+entrysync_inv_x1. The synchronised reset clears the kit flip-flops of its domain. The counters
+and the decoder are synthesised from the PDK's cells.
 
 | port | direction | domain | function |
 |---|---|---|---|
@@ -35,7 +36,7 @@ because they are on the flow's DONT_USE_CELLS list.
 |---|---|---|
 | reset_a_inv, reset_b_inv | entrysync_inv_x1 | invert each reset input to RESET_B |
 | reset_a_first, reset_a_second, reset_b_first, reset_b_second | entrysync_dffr_x1 | reset synchroniser of each domain |
-| cross_first0 … cross_first3, cross_second0 … cross_second3 | entrysync_dffr_x1 | the two synchroniser stages of each Gray bit |
+| cross0 … cross3 | entrysync_sync2r_x1 | the synchroniser of each Gray bit, cross0 and cross1 in adjacent rows |
 | TAP_TAPCELL_ROW_* | entrysync_tap | inserted by the tap step, at least one in every row |
 
 ## The flow
@@ -50,6 +51,7 @@ flow sources before or after its steps.
 | power grid | the platform's own | Metal1 rails, TopMetal1 and TopMetal2 straps and ring |
 | pins | top and bottom edges | the left and right edges are left clear of the rails' via stacks |
 | taps | entrysync_tap, `tapcell -distance 20` | at least one in every row |
+| fixed instances | cross0 in ROW_7 from site 23, cross1 in ROW_8 from site 42 | FIRM, clear of the taps |
 | fill | sg13g2_fill_1 and sg13g2_fill_2 | the decap cells are left out, because they are reported to break M1.b |
 | placement density | 0.70 | |
 | seed | OR_SEED = 1 | the only seed of the flow |
@@ -60,12 +62,24 @@ The entrysync cells are read from build/, their LEF, GDS and the typical and slo
 entrysync_tap as a subcell drawn exactly as build/gds/entrysync_tap.gds draws it, so the merge
 finds one definition of entrysync_tap. A unit test of the layout holds every slice to that.
 
+Two of the synchronisers are fixed in adjacent rows before global placement, so that the router
+meets the Metal3 wires of entrysync_sync2r_x1 in two neighbouring rows at once. Over the cell,
+these wires take 3 or 4 of the Metal3 tracks of its row from the block router (the plan,
+Section 3). place.tcl places cross0 and cross1 where the flow table gives, in the orientation of
+each row, with the status FIRM, which neither the global nor the detailed placer changes. Their
+sites are chosen clear of the taps, which tapcell puts at site 41 of the even rows and at
+site 83 of the odd rows. The hook fails with an error that names the instance when the instance
+or its row is missing, when its sites run past the end of the row, and when another instance
+holds its place. cross2 and cross3 are placed by the flow like any other cell.
+
 The entrysync instances are marked dont_touch, so that no repair step removes, resizes or
-swaps them. The mark must be cleared wherever a step must reconnect a pin of the cell.
+swaps them. The mark must be cleared wherever a step must reconnect a pin of the cell. Note that
+place.tcl moves marked instances, which the mark allows, because placing reconnects no pin.
 
 | step | hook | what it does |
 |---|---|---|
 | before the floorplan | mark.tcl | marks every entrysync instance |
+| after the taps | place.tcl | places cross0 and cross1 in adjacent rows, FIRM |
 | before the power grid | unmark.tcl | clears the mark, because the global connections skip a marked instance and its VDD and VSS stay unconnected (ODB-0383) |
 | after the power grid | mark.tcl | marks every entrysync instance again, the taps included |
 | before clock tree synthesis | cts.tcl | clears the mark of every entrysync instance on a clock net, because CTS reconnects its clock pin (ODB-0370) |
@@ -85,8 +99,9 @@ make block
 
 `make block` needs `make` first, and it is run again whenever block/, the cells' views or the
 block's Python change. It empties build/block/, writes the black boxes, runs the flow once from
-synthesis to the merged GDS, checks the instances of the final netlist and reads the antenna
-report. `make check` runs it before the unit tests and `signoff run`.
+synthesis to the merged GDS, checks the instances of the final netlist and the rows of the
+synchronisers, and reads the antenna report. `make check` runs it before the unit tests and
+`signoff run`.
 
 | file under build/block/ | contents |
 |---|---|
@@ -95,6 +110,7 @@ report. `make check` runs it before the unit tests and `signoff run`.
 | results/ihp-sg13g2/cdc_demo/base/6_final.odb | the routed database, which [routed] of signoff/entrysync.toml names |
 | results/ihp-sg13g2/cdc_demo/base/6_final.gds | the merged GDS, which [routed] names |
 | results/ihp-sg13g2/cdc_demo/base/6_final_all.v | the final netlist with every cell |
+| results/ihp-sg13g2/cdc_demo/base/6_final.def | the final placement, whose rows the instance check reads |
 | instances.txt | the result of the instance check |
 | antenna/ | the run of the PDK's antenna rules on 6_final.gds |
 | antenna.txt | the result of the antenna reader |
@@ -114,6 +130,13 @@ place, and when another entrysync cell stands in its place. A new row cell there
 check until the block instantiates it, and the block grows with the library. A netlist that is
 missing, empty, truncated or cannot be read fails with an error that names the problem.
 
+The same command reads the rows of entrysync_sync2r_x1 from the final DEF, which is 6_final.def
+beside the netlist unless --def names another. It fails when the block places fewer than four
+entrysync_sync2r_x1, and when no two of them sit in adjacent rows, counted from the bottom row
+of the DEF. Two synchronisers in one row do not count as adjacent. A DEF that is missing, holds
+no row, ends inside its components or holds a component that cannot be read fails with an
+error that names the problem, and so does a synchroniser that is unplaced or off every row.
+
 The antenna check, `python -m entrysync.antenna`, runs the PDK's run_drc.py with
 --antenna_only on the block's GDS and reads the report that it leaves. The exit code of
 run_drc.py is not the verdict, because it exits 1 both on violations and on some failures. The
@@ -126,8 +149,30 @@ Timing, antennas and density of the block are not part of that check.
 
 ## Results
 
+The figures below are those of `taskset -c 6,7 make block -o entrysync/block.py`, run on 21
+December 2026 on the working tree after commit e3a8735, with the four entrysync_sync2r_x1 in the
+crossing. The option -o kept make from solving and characterising every cell again, which a
+change of entrysync/block.py alone otherwise sets off. The cells' views were those that `make`
+had written on the same day, and the typical Liberty held entrysync_sync2r_x1, so blackbox.v
+was empty. `signoff run` was not part of the run.
+
+| item | result |
+|---|---|
+| instances | 429, of which 27 entrysync cells (4 entrysync_sync2r_x1, 4 entrysync_dffr_x1, 2 entrysync_inv_x1, 17 entrysync_tap), 78 PDK logic cells and 324 fill cells |
+| design area | 2145 um², 66 % of the core |
+| synchronisers | cross0 in ROW_7 and cross1 in ROW_8 as fixed, cross2 in ROW_10 and cross3 in ROW_13 as the flow placed them |
+| detailed router | 26 violations after its first iteration and 0 after its seventh, 2017 um of wire, of which 649 um on Metal3 |
+| antenna | no violation |
+| timing | worst slack 3.46 ns and no negative slack |
+| time | 8 min 12 s of wall time and 13.7 CPU-minutes, of which the flow's steps took 12.7 CPU-minutes |
+| pin access | 4.9 CPU-minutes in the global router and 4.9 CPU-minutes in the detailed router |
+
+The pin access of the two routers takes most of the time of the run, and the flow takes more
+than the plan estimates for the OpenROAD block (the plan, Section 15).
+
 The figures below are those of the run of `make bench-ci` on commit e497c8a that "CPU budget"
-names, with the routed check of the `signoff run` in it. Its CPU time is given there.
+names, with the routed check of the `signoff run` in it. Its CPU time is given there. The
+crossing was then made of eight entrysync_dffr_x1.
 
 | item | result |
 |---|---|

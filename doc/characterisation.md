@@ -6,8 +6,8 @@ netlist that `signoff`'s arcs check simulates again. `make` runs it after the LE
 because the cell areas are read from them.
 
 ```
-.venv/bin/python -m entrysync.char tt entrysync_tap entrysync_inv_x1 entrysync_dffr_x1 --verilog build/verilog
-.venv/bin/python -m entrysync.char ss entrysync_tap entrysync_inv_x1 entrysync_dffr_x1
+.venv/bin/python -m entrysync.char tt entrysync_tap entrysync_inv_x1 entrysync_dffr_x1 entrysync_sync2r_x1 --verilog build/verilog
+.venv/bin/python -m entrysync.char ss entrysync_tap entrysync_inv_x1 entrysync_dffr_x1 entrysync_sync2r_x1
 ```
 
 | corner | models | VDD | temperature | Liberty |
@@ -28,7 +28,22 @@ command prints the count of transients of each cell.
 |---|---|---|
 | entrysync_inv_x1 | combinational | delay, slew and energy tables, pin capacitance, leakage |
 | entrysync_dffr_x1 | rising-edge flop with an asynchronous active-low clear | the same, and constraint tables, pulse widths and an `ff` group |
+| entrysync_sync2r_x1 | two flops of entrysync_dffr_x1 in series | the same as the flop, with an `ff` group for each stage |
 | entrysync_tap | physical only | area and power pins |
+
+A sequential cell is described in entrysync/char/cells.py by its pins and by the fields below.
+
+| field | entrysync_dffr_x1 | entrysync_sync2r_x1 | meaning |
+|---|---|---|---|
+| stages | 1 | 2 | flops in series from D to Q |
+| observed | Q | q1 | the net where constraints and pulse widths are judged |
+| holding | sa, sb | x2_sa, x2_sb | the latch that holds Q, checked in each leakage state |
+
+The observed net of a cell of more than one stage is the first stage's output, by its
+schematic net name, which `signoff extract` keeps. Before it runs ngspice, the characteriser
+checks that the extracted netlist has the observed net and both nets of the holding latch. It
+refuses a cell of no stage, a cell of one stage that is observed anywhere but at Q, and a cell
+of more stages that is observed at Q. Each error names the cell and the net.
 
 ## Tables
 
@@ -108,12 +123,22 @@ Setup and hold of D, rising and falling, and recovery and removal of RESET_B are
 Each table runs in one ngspice process that keeps its circuit and moves the edges with
 `alterparam` and `reset`. Q carries 0.001 pF.
 
+Every deck of the sequential cells runs with `.option reltol=1e-4 trtol=1 method=gear`. The
+trapezoidal rule stopped with a time step too small at node sa of entrysync_dffr_x1 at ss,
+with inputs of 1.263 ns and a load of 0.039 pF, on the layout with its stack access points,
+and gear integration passes the same point.
+
 A constraint is the least time between the 50 % points of the constrained pin's edge and CLK's
 rising edge at which the flop still stores the right value, to 0.25 ps. A point passes only
 when Q has crossed 50 % of VDD by 1.1 times the clock-to-Q that the same slews give with early,
 stable inputs, stays past it, and lies within 10 % of VDD of its rail at the end of the run.
 This is the rule of the design review's R2-3 ("Design review findings", Cases of the second
-review). The run ends four nominal clock-to-Q delays after its last edge, which stands for the
+review). A Q that must stay low may glitch short of 50 % at the CLK edge and must be within
+10 % of VDD from the push-out limit on. The first stage of entrysync_sync2r_x1 drives the
+second stage's D, beside CLK's Metal3, and its q1 rose 0.13 V at the CLK edge at tt whenever
+RESET_B was released with it or later (removal, CLK slew 0.0186 ns, RESET_B slew 0.0966 ns, on
+the layout of this change). Under the earlier rule of a peak below 10 %, such a glitch failed
+every point from −50 ps on, and the removal table had no threshold. The run ends four nominal clock-to-Q delays after its last edge, which stands for the
 next CLK edge.
 
 | table | constrained edge | Q before | a passing run |
@@ -123,7 +148,7 @@ next CLK edge.
 | hold_rising, rise_constraint | D rises after CLK | high | Q falls |
 | hold_rising, fall_constraint | D falls after CLK | low | Q rises |
 | recovery_rising, rise_constraint | RESET_B rises before CLK, with D high | low | Q rises |
-| removal_rising, rise_constraint | RESET_B rises after CLK, with D high | low | Q stays below 10 % of VDD from the CLK edge to the end |
+| removal_rising, rise_constraint | RESET_B rises after CLK, with D high | low | Q stays below 50 % of VDD from the CLK edge to the end, and below 10 % from the push-out limit |
 
 Each table measures its nominal clock-to-Q once for each slew of CLK, with the constrained
 edge 1 ns before CLK's for setup and recovery and 1 ns after it for hold. Removal has no
@@ -174,6 +199,56 @@ delays are the typical Liberty's cell_rise, cell_fall and clear at 0.0966 ns and
 Its $setup, $hold, $recovery and $removal checks are the entries at 0.0966 ns on both axes, and
 its $width checks are the three pulse widths. tests/test_char_flop.py reads both files and
 checks each figure against the entry it claims, and fails a copy with rise and fall swapped.
+
+## The synchroniser
+
+entrysync_sync2r_x1 is two unchanged flops of entrysync_dffr_x1 in series. X1 takes D to q1
+and X2 takes q1 to Q, and both share CLK and RESET_B. RESET_B low clears both stages
+asynchronously, and Q takes D on the second rising edge of CLK. The cell is characterised by
+the same code as the flop, in 17 ngspice processes for each corner, and the Liberty holds the
+same tables for it. This section gives only what differs.
+
+### Sequence
+
+CLK to Q is the arc of the last stage, so the first stage must hold the new value before the
+edge that is measured. Each window in which CLK rises and Q moves is therefore preceded by one
+more CLK pulse for each stage after the first, with D already at its new level. Such a pulse
+moves q1 and leaves Q as it is. The sequence of entrysync_sync2r_x1 has 40 windows, against 28
+for the flop, and the named windows keep their names, their edges and the levels of Q around
+them. In the four windows of the clear, q1 and Q are both high. Before it writes a deck, the
+characteriser checks every window's level of Q against the function of flops in series.
+
+The leakage state "RESET_B&Q" is set with one CLK pulse for each stage, and its transient is
+1.6 ns longer for each stage after the first. The level of q1 is not checked.
+
+### Constraints and pulse widths
+
+Setup, hold, recovery and removal are judged at q1 by the rule of the flop, and the nominal
+delay that sets the push-out limit is the one from CLK to q1. The minimum pulse widths are
+judged at q1 as well, in both instances of their decks, so that only the first stage has to be
+brought to a known state before the pulse. Note that the second stage receives the same pulse
+as the first and has the same devices, but it drives Q where the first stage drives the second
+stage's D. In the Liberty, the constraint tables stay on pins D and RESET_B, related to CLK, as
+for the flop.
+
+### Liberty and Verilog
+
+The Liberty describes the cell with one `ff` group for each stage. Both groups are clocked on
+CLK and cleared by "!RESET_B", and Q's function is "IQ2".
+
+| group | next_state |
+|---|---|
+| ff (IQ1, IQ1N) | D |
+| ff (IQ2, IQ2N) | IQ1 |
+
+OpenSTA 3.1.0 (`read_liberty` and `report_lib_cell`) and Yosys 0.69 (`read_liberty -lib` and
+`read_liberty`) read this form without a warning. From the second, Yosys builds two flops with
+an asynchronous clear, the first taking D and the second IQ1. With `equiv_make`,
+`equiv_simple` and `equiv_induct`, Yosys proves that model equivalent to the Verilog view.
+
+The Verilog view has two registers, IQ1 and IQ2, which RESET_B clears together. On the rising
+edge of CLK, IQ1 takes D and IQ2 takes IQ1. The `specify` block is that of the flop, with the
+delays from CLK and RESET_B to Q and the checks of D and RESET_B against CLK.
 
 ## Errors
 
@@ -245,7 +320,8 @@ both levels, while a pulse 2 ps narrower loses the stored 1 and is 1.160 times l
 
 The plan sets about 380 transients for each sequential cell and corner, in at most 20 ngspice
 processes ("entrysync: architecture", Section 8). The flop takes 675 at each corner, in 17
-processes.
+processes. entrysync_sync2r_x1 takes the same count, because its searches have the same
+brackets and its delay tables the same points.
 
 | part | processes | transients at each corner |
 |---|---|---|

@@ -30,9 +30,21 @@ observes a stage by such a name, which `signoff extract` keeps (the plan, Sectio
 different nets or devices that would share one flat name are an error. A call of an undefined
 subcircuit stays an X element, which the guard then refuses.
 
+A schematic may take its subcircuits from other files by `.include PATH`, as
+entrysync_sync2r_x1 takes the unchanged flop from cells/entrysync_dffr_x1/entrysync_dffr_x1.sp.
+The path is resolved relative to the folder of the including file, and the subcircuits of the
+included file are read as if they stood in the including file. An included file may include
+further files. A file that cannot be read, an include loop, a file included a second time and a
+subcircuit defined in two files are errors that name the file and the line. An .include line
+without exactly one path, or inside a .SUBCKT, is refused in the same way. Note that ngspice
+tries a relative path from the folder it runs in and from the folder of the top deck before the
+folder of the including file, so a run folder must hold no other file at that path. The CDL is
+flat, and its reader refuses an .include line.
+
 The CDL starts with three comment lines that name the command and the sources. The sources are
 named relative to the project root, the nearest folder above the source that holds
-pyproject.toml, so that the bytes do not depend on the folder the command runs in. Each device
+pyproject.toml, so that the bytes do not depend on the folder the command runs in. The schematic
+is named first, then each included file in the order it is read, then layout.toml. Each device
 is written as an M line with m, w and l, and widths are written with the shortest digits that
 read back as the same number, so that 740n and 0.74u both give 0.74u. The same input always
 gives the same bytes.
@@ -102,6 +114,9 @@ and an input whose `cell` names another cell is an error.
 | key | meaning |
 |---|---|
 | `physical_only`, `sites` | a cell drawn from the template alone, such as entrysync_tap |
+| `stage` | true for a stage of the cells of several stages, whose every signal pin keeps a stack access point |
+| `[stacks]` | for a stage, the place of each pin's stack access point as `[slot, y]`, the slot and the track of its Via1 in um |
+| `[compose] order` | a cell of several stages, composed of the stage instances of its schematic from left to right |
 | `[place] max_conflicts` | the conflict count of each placement step |
 | `[place] max_sites` | the widest cell the placement may take, in sites |
 | `[place] order` | device names, one for each gate column, in the order from left to right; `"\|"` between two names asks for an empty gate slot there |
@@ -234,9 +249,40 @@ already keeps apart is left out. Each signal pin must offer two places for the b
 Via1 at every phase of the Metal2 track grid. The objective is the least cost of wire and vias,
 weighted as in the negotiation, and then the most source and drain contacts.
 
-The constraint groups are `spacing`, `pin_access:PIN` for each pin, and `trees:NET` for each net,
-which holds the choice of one tree. The solution file gives the rounds of negotiation and the
-nets left out at each choice.
+Every tree that a choice takes stays among the trees of its net for the later choices and for
+the last model, so that the last model holds at least the nets that the last choice fitted.
+
+The constraint groups are `spacing`, `pin_access:PIN` for each pin, `stack_access:PIN` for each
+pin of a stage, and `trees:NET` for each net, which holds the choice of one tree. The solution
+file gives the rounds of negotiation and the nets left out at each choice.
+
+### Stack access points
+
+Each signal pin of a stage keeps room for the stack that a cell of several stages draws on it,
+a Metal1 landing, a Via1, a Metal2 box along its slot and a Via2 on the pin's Metal3 row (The
+entrysync slice template, Stack access points and Metal3 rows). The stack is an element of the
+pin's net, of the kind `stack`, `stack_up` or `stack_down` as its Via2 lies on the Via1's track
+or one track above or below it. It is never drawn in the stage itself.
+
+layout.toml gives each pin's stack under `[stacks]`, and the router holds it as a hard
+constraint. The stack belongs to the pin's net before any routing, so that every tree of the
+pin grows from its landing and is checked with its landing and box as drawn. Other nets lose
+the Metal1 nodes within M1.b of the landing and every net loses the Metal2 nodes whose Via1 pad
+would come within M2.b of the box, the pin's own included. In the CP-SAT model the stack's
+Metal1 and Metal2 are shapes of the pin's net like any other, so that every other net keeps its
+spacing from them, and the group `stack_access:PIN` asks one stack of every routed pin. The
+block router's landings of a pin may meet the pin's own stack, because a cell of several stages
+draws the stack as that pin's metal. Where `[stacks]` leaves a pin out, the negotiation takes
+the stack as one more terminal of the pin, among the places of its window on the row's track
+and the tracks next to it, and each tree carries the stack it was found with.
+
+Before routing, the capacity count of the placement takes each stack at its slot. The landing
+takes its track from the cut for the pin itself, and the Metal2 box takes from the offer every
+track that a wire across the cut would bring within M2.b of it. A stack on a cut whose nets
+then exceed its offer stops the build and names the pin, its slot and the count. A stack on a
+gate slot is left to the router. For a pin without a given place, the count takes the slot of
+the most room among those the pin crosses, contacts or has a gate beside. The solution file
+lists each pin's slot, nets and offer under the placement's `stacks`.
 
 ### Drawing
 
@@ -250,6 +296,32 @@ is too small. entrysync_tap is drawn by the same function in every GDS that hold
 pins and labels, so that a flow that merges several GDS files finds one definition.
 tests/test_layout.py compares the entrysync_tap of every built GDS with
 build/gds/entrysync_tap.gds.
+
+### Cells of several stages
+
+A cell of several stages, such as entrysync_sync2r_x1, is composed of stage cells and never
+solved as one. Its schematic holds only stage instances, and its layout.toml names them from
+left to right under `[compose] order`. The solve reads the schematic, the stages' solutions
+from the folder of its own solution file (build/layout/) and writes the composition's solution.
+The drawing step reads that solution, the stages' solutions and their GDS from the folder of
+its output (build/gds/).
+
+Each stage sits one after the other at y = 0, unmirrored, and its cell is copied from its own
+GDS unchanged, with the entrysync_tap inside it, so that a flow that merges the GDS files finds
+one definition of each. A net that the schematic binds to pins of two or more stages spans
+them. Each pin of such a net gets its stack at the stage's stack access point, and one Metal3
+wire on the net's row joins the stacks, reaching M3.c1 past the outermost Via2. All of a net's
+stage pins must have one row, or the composition stops. The composition draws nothing else in a
+stage. The top cell carries the prBoundary over the whole width, the rails' labels, a pin and a
+label on the Metal3 wire of each port that spans the stages (CLK, RESET_B) and on the stage's
+Metal1 of each port that one stage carries alone (D, Q).
+
+Before drawing, the composition checks that each stack lands on a Metal1 node of its own pin's
+net with its Via2 on its net's row, that the stacks of different nets keep M1.b, M2.b and V2.b
+from one another, and that every Metal3 wire keeps M3.b from the others and ends at least half
+of M3.b inside the cell's sides. A failure stops the build with the nets concerned.
+tests/test_compose.py covers the plan, these checks and their inputs on stage solutions
+written in the test, and abuts two built entrysync_sync2r_x1 to check their Metal3.
 
 ## The LEF writer
 
@@ -272,26 +344,35 @@ build/lef/CELL.lef. Any error, KLayout's own included, is printed as one line st
 | SITE, SYMMETRY X Y | the site of the slice template, CoreSite |
 | PIN order and DIRECTION | the .SUBCKT line and *.PININFO of the CDL (I is INPUT, O is OUTPUT, B is INOUT) |
 | USE | POWER for VDD and GROUND for VSS, both with SHAPE ABUTMENT, and SIGNAL for every other pin |
-| ANTENNAGATEAREA, ANTENNAMODEL OXIDE1 | the gate area that the pin's net reaches |
-| ANTENNADIFFAREA | the diffusion area that the pin's net reaches |
-| PORT | the merged Metal1, Via1 and Metal2 of the pin's net |
-| OBS | all other Metal1, Via1 and Metal2, what is left when the port nets are taken away (each is a whole connected piece, so no other net is cut) |
+| ANTENNAGATEAREA, ANTENNAMODEL OXIDE1 | the gate area that the pin's net reaches, in every stage of the cell |
+| ANTENNADIFFAREA | the diffusion area that the pin's net reaches, in every stage of the cell |
+| PORT | the merged Metal1, Via1, Metal2, Via2 and Metal3 of the pin's net |
+| OBS | all other Metal1, Via1, Metal2, Via2 and Metal3, what is left when the port nets are taken away (each is a whole connected piece, so no other net is cut) |
 
 The GDS must have a database unit of 0.001 um, because the numbers are written from whole
-database units. The nets are found by connectivity in klayout.db, from Metal2 through Via1 and
-Metal1 and through Cont down to GatPoly and diffusion. Diffusion is Activ NOT GatPoly, so the
-source and the drain of a device are separate nodes, and the gate (GatPoly AND Activ) joins the
-net of its GatPoly and touches no diffusion. The shapes of subcells are flattened. A port's net
-is named by the text label on Metal1 (8/25) or Metal2 (10/25) that lies on it in the top cell
-itself, while labels in subcells name nothing. A label on no metal, a label that names no port,
-two port labels on one net, one name on two nets, a port with no label and a signal pin that
-reaches no device are all errors.
+database units. The nets are found by connectivity in klayout.db, from Metal3 through Via2,
+Metal2, Via1 and Metal1 and through Cont down to GatPoly and diffusion. Diffusion is Activ NOT
+GatPoly, so the source and the drain of a device are separate nodes, and the gate (GatPoly AND
+Activ) joins the net of its GatPoly and touches no diffusion. The shapes of subcells are
+flattened. In a cell of several stages, such as entrysync_sync2r_x1, the net of a port therefore
+reaches the gates and diffusions of every stage that its Metal3 wire joins, and its antenna
+areas are their sums.
+
+A port's net is named by the text label on Metal1 (8/25), Metal2 (10/25) or Metal3 (30/25) that
+lies on it in the top cell itself, while labels in subcells name nothing. Note that each stage
+keeps its own labels, so the Q of stage 1 and the D of stage 2 both lie on the net between them.
+That net is no port, and these labels make no error because they lie in the subcells. A label on
+no metal of its own layer, a label that names no port, two port labels on one net, one name on
+two nets, a port with no label and a signal pin that reaches no device are all errors.
 
 The abstract starts with two comment lines that name the command and the inputs and say that the
 file must not be edited. ANTENNAMODEL is written before the gate area that it qualifies, and the
 diffusion area carries no model. The metal is written as merged rectangles in a fixed order,
 with horizontal pieces preferred so that a rail stays one full-width rectangle, and a shape that
-is not Manhattan is an error. The abstract holds no date or time, so the same inputs give the
+is not Manhattan is an error. The layers are written by the names of the technology LEF of the
+ihp-sg13g2 platform, which are Metal1, Via1, Metal2, Via2 and Metal3. A layer on which a pin or
+the obstructions have no shape is left out, so the abstract of a single-stage cell, which has no
+Via2 or Metal3, names neither. The abstract holds no date or time, so the same inputs give the
 same bytes.
 
 tests/test_lef.py draws toy cells with klayout.db and writes their GDS to a temporary folder,
@@ -299,7 +380,11 @@ because GDS files are never committed. Their CDLs are kept in tests/cases/lef/. 
 has a prBoundary of 1.44 × 3.78 um, Metal1 rails VSS and VDD, and one NMOS and one PMOS that
 share a GatPoly stripe. Its gate contact lies under a Metal1 pad labelled A, its drain contacts
 under a Metal1 strap labelled Y, and its source contacts are strapped to the rails. One
-unlabelled piece of Metal1 must land in OBS.
+unlabelled piece of Metal1 must land in OBS. The abstracts of the toy inverter and the toy tap
+are compared byte for byte with LEF files kept in tests/cases/lef/. The toy pair abuts two
+instances of a toy stage, which is the toy inverter widened to 1.92 um by a gate on CLK. Its top
+cell joins the two CLK pins on a Metal3 wire, which must appear in the PORT of CLK, and joins
+the Q of stage 1 to the D of stage 2 on a Metal3 wire, which must land in OBS.
 
 The Via1 cuts are written because the block's router must keep its own Via1 at V1.b from them.
 Without them, a router Via1 on the clock net of cdc_demo stood 0.005 um from a Via1 inside

@@ -155,6 +155,42 @@ NMOS and PMOS contact tracks would have to be joined through Metal2 under A's ru
 landings of A's places must keep M2.b. Routed in 3 sites, the inverter ends INFEASIBLE with the
 group pin_access:Y at every window margin (tests/test_layout.py keeps it at 4 sites).
 
+## Stack access points and Metal3 rows
+
+A cell of several stages, such as entrysync_sync2r_x1, places its stage cells side by side and
+runs the nets that two stages share over them on Metal3. Each stage pin is reached from Metal3
+by a stack of a Metal1 landing, a Via1, a Metal2 box and a Via2. The stage cell itself draws
+none of it. It only keeps room for one such stack on every signal pin, its stack access point,
+and the composition draws the stack there. The rows of the Metal3 wires are fixed by the
+template, so that the stages of every composition meet on the same heights.
+
+| stage pin | Metal3 row |
+|---|---|
+| RESET_B | 1.26 um |
+| D and Q | 1.68 um |
+| CLK | 2.10 um |
+
+The rows lie on Metal1 tracks and 0.42 um apart. Two Metal3 wires of M3.a (0.20 um) on next rows
+keep 0.22 um, within M3.b (0.21 um).
+
+| part | size | kept clear |
+|---|---|---|
+| Metal1 landing | 0.29 × 0.21 um, as the block router's Via1 Metal1, on a Metal1 node of the pin's own net | other nets' Metal1 by M1.b, and the pin's own Metal1 touches it or keeps M1.b |
+| Via1 | 0.19 um (V1.a) on the landing | |
+| Metal2 box | 0.20 × 0.72 um along the slot, M2.a wide and of M2.d area (0.144 um²) | every other Metal2 of the cell by M2.b, the pin's own included |
+| Via2 | 0.19 um (V2.a) on the pin's Metal3 row | |
+
+The landing lies on the row's own track or on the track next to it. The box then holds both vias
+with the end caps of M2.c1 and V2.c1, because 0.42 + 0.19 + 2 × 0.05 = 0.71 um is within its
+0.72 um. The box keeps 0.42 um from both rails like all Metal2, and each Metal3 wire ends at least
+half of M3.b (0.105 um) inside the cell's sides, past its outer Via2 by M3.c1 (0.05 um). Two
+compositions abutted therefore keep M3.b between their wires.
+
+The router holds one stack access point for every signal pin of a cell that its layout.toml
+declares a stage (`stage = true`), as a hard constraint of its model ("The generator",
+Routing). The Metal3 wires take 3 or 4 of the 7 or 8 Metal3 tracks that the block router of
+the ihp-sg13g2 platform lays over a row, every 0.48 um from the die's origin.
+
 ## The tap in every slice
 
 Each slice places one instance of entrysync_tap per site, as a GDS subcell at x = 0.48 k um.
