@@ -122,7 +122,13 @@ klvs: all
 	  if $(PYTHON) -m entrysync.klvs $$c 2>/dev/null; then echo "$$c matches now: take it off KLVS_MISSES and signoff/pending"; exit 1; \
 	  else echo "$$c: a listed miss (signoff/pending)"; fi; done
 
-check: block test klvs signoff
+# both corners of the characterisation side by side, then the block, then the unit tests, the
+# PDK's LVS and signoff side by side, each one's output kept together; JOBS=1 runs one at a time
+JOBS ?= 2
+check:
+	$(MAKE) -j$(JOBS) all
+	$(MAKE) block
+	$(MAKE) -j$(JOBS) --output-sync=target test klvs signoff
 
 print-cells:
 	@echo $(CELLS)

@@ -23,7 +23,7 @@ signed off. SIGNOFF OPEN means that every failure stands on the pending list, si
 ```
 make          # make .venv from pyproject.toml if needed, then build every cell under build/
 make block    # place and route the cdc_demo block with OpenROAD-flow-scripts under build/block/
-make check    # the block, unit tests, the PDK's KLayout LVS (make klvs), then signoff run signoff/entrysync.toml
+make check    # make, the block, then unit tests, the PDK's KLayout LVS (make klvs) and signoff run side by side
 ```
 
 `make` creates the virtual environment .venv with the pinned packages of pyproject.toml when it
@@ -35,9 +35,11 @@ extract` and characterises it at tt and ss into the Liberty and Verilog views (s
 "Characterisation"). `signoff` measures the metastability rows of entrysync_dffr_x1 on its
 extracted netlist. `make block` places and routes cdc_demo, a small
 clock-domain crossing that uses every row cell beside the PDK's logic, and reads its netlist and
-its antenna report (see "The cdc_demo block"). `make check` builds the block, runs the unit
-tests, then the PDK's own KLayout LVS on every cell (`make klvs`, see "The entrysync slice
-template"), and then `signoff run` on what was just built. The metastability testbench of entrysync_dffr_x1
+its antenna report (see "The cdc_demo block"). `make check` runs `make` with both corners
+of the characterisation side by side, builds the block, and then runs the unit tests, the PDK's
+own KLayout LVS on every cell (`make klvs`, see "The entrysync slice template") and `signoff
+run` on what was just built, two at a time (`JOBS=1` runs them one by one). Each one's output is
+printed whole when it ends. The metastability testbench of entrysync_dffr_x1
 and sg13g2_dfrbp_1, which `signoff run` calls at both corners, takes about 12 CPU-minutes of it
 (see "Metastability testbench").
 

@@ -274,7 +274,11 @@ spacing from them, and the group `stack_access:PIN` asks one stack of every rout
 block router's landings of a pin may meet the pin's own stack, because a cell of several stages
 draws the stack as that pin's metal. Where `[stacks]` leaves a pin out, the negotiation takes
 the stack as one more terminal of the pin, among the places of its window on the row's track
-and the tracks next to it, and each tree carries the stack it was found with.
+and the tracks next to it, and each tree carries the stack it was found with. Every trial of
+entrysync_dffr_x1 that left the choice to the router ended INFEASIBLE, in 29 and 30 sites and
+two column orders, so its layout.toml gives all four stacks (signoff/pending,
+`entrysync-own:generator:stack_choice`). Its RESET_B and Q lie at the cell's edges, where the
+flop draws no Metal2, D above its gate and CLK on its access run.
 
 Before routing, the capacity count of the placement takes each stack at its slot. The landing
 takes its track from the cut for the pin itself, and the Metal2 box takes from the offer every

@@ -126,9 +126,33 @@ Each of the following stops the testbench with a message, and `signoff` then has
 ## Results
 
 entrysync_dffr_x1 is measured on the netlist that `signoff` extracts from its layout of 29
-sites. The figures below are those that meta_dffr printed in `signoff run
-signoff/entrysync.toml` on the tree of commit 1f89305, on 2026-12-20. The PDK flop was extracted
-by `signoff extract` in the same run.
+sites, which keeps a stack access point on every pin. The figures below are those that
+meta_dffr printed in the `signoff run` of `make bench-ci` on commit b4f37a3, on 2026-12-21. The
+PDK flop was extracted by `signoff extract` in the same run.
+
+| figure | dffr_x1 tt | dfrbp_1 tt | dffr_x1 ss | dfrbp_1 ss |
+|---|---|---|---|---|
+| τ_m (ps) | 32.17 | 77.26 | 59.59 | 145.06 |
+| τ_s (ps) | 36.04 | 90.90 | 68.06 | 174.73 |
+| T_w (ps) | 109.2 | 36.1 | 131.5 | 52.9 |
+| t_cq,nom (ps) | 186.3 | 169.3 | 334.4 | 286.3 |
+| Δ₀ (ps) | 155.26 | 109.46 | 262.63 | 187.14 |
+| Δ₀ₛ (ps) | 157.38 | 110.48 | 265.41 | 188.91 |
+| reset_q_max_pct | 0.29 | | 0.43 | |
+| balance of the master's loop (V) | 0.596 | | 0.536 | |
+| A₀ | 17.09 | | 15.61 | |
+| τ₀ (ps) | 413.4 | | 696.9 | |
+| τ_loop (ps) | 25.69 | | 47.69 | |
+| tau_agree | 0.798 | | 0.800 | |
+| transients | 65 | 64 | 65 | 64 |
+
+tau_vs_kit is 0.396 at tt and 0.390 at ss. Against the layout without stack access points below,
+τ_m fell by 8 % at both corners and τ_s rose by 0.3 % at tt and 0.5 % at ss, so the slave stays
+the slower latch. The stack access points changed the column order (the RST inverter moved to
+the left edge) and the routing of every net. Which change moved τ_m has not been studied.
+
+The figures below were printed by meta_dffr in `signoff run signoff/entrysync.toml` on the tree
+of commit 1f89305, on 2026-12-20, for the layout of 29 sites before the stack access points.
 
 | figure | dffr_x1 tt | dfrbp_1 tt | dffr_x1 ss | dfrbp_1 ss |
 |---|---|---|---|---|
