@@ -39,7 +39,7 @@ def pair_plan(grid, stacks):
 STACKS = {"D": ("stack", 3, 2), "RESET_B": ("stack_up", 1, 0), "CLK": ("stack", 36, 3), "Q": ("stack_down", 48, 3)}
 
 
-# the plan
+# stages, stacks and wires
 def test_each_shared_net_gets_one_wire_on_its_row_over_its_stacks(grid):
     (stages, stacks, wires), solutions = pair_plan(grid, STACKS)
     assert [s.x for s in stages] == [0, 13920]

@@ -149,12 +149,8 @@ Timing, antennas and density of the block are not part of that check.
 
 ## Results
 
-The figures below are those of `taskset -c 6,7 make block -o entrysync/block.py`, run on 21
-December 2026 on the working tree after commit e3a8735, with the four entrysync_sync2r_x1 in the
-crossing. The option -o kept make from solving and characterising every cell again, which a
-change of entrysync/block.py alone otherwise sets off. The cells' views were those that `make`
-had written on the same day, and the typical Liberty held entrysync_sync2r_x1, so blackbox.v
-was empty. `signoff run` was not part of the run.
+The figures below are those of `make block` in the run of `make bench-ci` on commit b4f37a3
+("CPU budget"), with the four entrysync_sync2r_x1 in the crossing.
 
 | item | result |
 |---|---|
@@ -164,11 +160,13 @@ was empty. `signoff run` was not part of the run.
 | detailed router | 26 violations after its first iteration and 0 after its seventh, 2017 um of wire, of which 649 um on Metal3 |
 | antenna | no violation |
 | timing | worst slack 3.46 ns and no negative slack |
-| time | 8 min 12 s of wall time and 13.7 CPU-minutes, of which the flow's steps took 12.7 CPU-minutes |
-| pin access | 4.9 CPU-minutes in the global router and 4.9 CPU-minutes in the detailed router |
+| time | 421.7 s of wall time and 733.7 CPU-s on two cores, of which global routing took 251.3 CPU-s and detailed routing 398.7 CPU-s |
 
-The pin access of the two routers takes most of the time of the run, and the flow takes more
-than the plan estimates for the OpenROAD block (the plan, Section 15).
+Pin access took 249 CPU-s of global routing and 278 CPU-s of detailed routing, by the
+routers' own logs (DRT-0267), against 35.9 and 49.9 CPU-s for the whole of each step with the
+crossing of eight entrysync_dffr_x1. CLK and RESET_B of entrysync_sync2r_x1 carry long Metal3
+pin shapes, and the flow takes more than the plan estimates for the OpenROAD block (the plan,
+Section 15).
 
 The figures below are those of the run of `make bench-ci` on commit e497c8a that "CPU budget"
 names, with the routed check of the `signoff run` in it. Its CPU time is given there. The

@@ -16,6 +16,55 @@ timed all the same, and its error is printed.
 make bench-ci
 ```
 
+## Run of commit b4f37a3, 2026-12-21
+
+The run below was made by `make bench-ci` on commit b4f37a3, the first with
+entrysync_sync2r_x1. tests/solve_report.py of that commit could not read a composed solution and
+stopped the run after the solves. It was mended in commit 0e40947, and the stages from the
+solve of entrysync_sync2r_x1 on were run by the same lines of tests/bench_ci.sh on that commit,
+in the same folder and on the same day, after make's outputs. Its product code is that of
+b4f37a3.
+
+| stage | what it ran | CPU | wall | peak memory |
+|---|---|---|---|---|
+| `make` | CDL, solutions, GDS, LEF and extraction of all four cells, and both corners of the characterisation, one after the other | 3408.5 CPU-s | 1880.3 s | 221 MB |
+| `make block` | the flow of cdc_demo with four entrysync_sync2r_x1, the instance check and the PDK's antenna rules | 733.7 CPU-s | 421.7 s | 682 MB |
+| solve of entrysync_tap | the template alone | 1.7 CPU-s | 1.8 s | 154 MB |
+| solve of entrysync_inv_x1 | placement and routing | 1.8 CPU-s | 1.6 s | 166 MB |
+| solve of entrysync_dffr_x1 | placement and routing with its four stack access points | 204.1 CPU-s | 204.5 s | 222 MB |
+| solve of entrysync_sync2r_x1 | the composition of two stages | 1.6 CPU-s | 1.5 s | 154 MB |
+| trial solve reserve_high | entrysync_dffr_x1 with CLK and RESET_B on reserved tracks | 190.0 CPU-s | 190.3 s | 215 MB |
+| trial solve reserve_low | the same on other tracks | 64.3 CPU-s | 64.4 s | 177 MB |
+| characterisation at tt | 51 transients of entrysync_inv_x1, 675 of entrysync_dffr_x1 and 675 of entrysync_sync2r_x1, each flop in 17 ngspice processes | 1623.9 CPU-s | 847.0 s | 43 MB |
+| characterisation at ss | the same | 1466.2 CPU-s | 782.8 s | 42 MB |
+| `pytest` | 351 unit tests and one listed miss | 440.5 CPU-s | 442.0 s | 396 MB |
+| `make klvs` | the PDK's KLayout LVS of three cells and the listed miss | 34.5 CPU-s | 34.5 s | 397 MB |
+| `signoff run` | every check, with meta_dffr at both corners and the routed check of cdc_demo | 1556.9 CPU-s | 799.1 s | 448 MB |
+
+The stages that CI runs took 102.9 CPU-minutes. The characterisation took 51.5 of them, against
+7.2 on commit e497c8a. Run alone on cores of their own of the same machine, on the same
+netlists and the same day, the characterisation at tt took 472.8 CPU-s for entrysync_dffr_x1
+and 1137.1 CPU-s for entrysync_sync2r_x1, 2.4 times the flop. The flop's own 472.8 CPU-s are
+2.1 times the 223.9 CPU-s of inverter and flop on commit e497c8a. Gear integration explains
+about 11 % of it, because the same run by the trapezoidal rule took 425.1 CPU-s. The rest has
+not been studied.
+
+The solve of entrysync_dffr_x1 negotiates for 141.1 CPU-s and makes six choices in 59.1 CPU-s,
+the last of which leaves no net out, and its final choice ends OPTIMAL in 0 conflicts. It takes
+204.1 CPU-s against 100.5 CPU-s before the stack access points, and against the plan's target of
+3 CPU-minutes and 2 GB. The composition of entrysync_sync2r_x1 takes no measurable CPU time.
+
+In cdc_demo, global routing took 251.3 CPU-s and detailed routing 398.7 CPU-s, against 35.9 and
+49.9 CPU-s with the crossing of eight entrysync_dffr_x1. Pin access took 249 and 278 CPU-s of
+them, by the routers' logs ("The cdc_demo block"). The detailed router ended
+with 0 violations.
+
+`bash .ci/run` on a clean clone of commit b4f37a3 under `taskset -c 2,3`, with `make check`
+running its stages one after the other, took 3652.9 s of wall time and 103.6 CPU-minutes, just
+over the 60 minutes that CI may take on 2 cores, and passed. Commit 0e40947 runs both corners of
+the characterisation and then the unit tests, `make klvs` and `signoff run` side by side, two
+at a time.
+
 ## Run of commit e497c8a, 2026-12-20
 
 The run below was made by `make bench-ci` on commit e497c8a. That version of tests/bench_ci.sh
@@ -99,19 +148,21 @@ sync2r would. Neither routes in 29 sites, and the flop cannot take more sites wi
 
 ## Against the plan's budget
 
-The plan, Section 15, sets a target for each stage and binds the total. The CPU-minutes below
-are those of the run above, but for the testbench, which was timed apart, and for the layouts
-inside the unit tests, which pytest's durations gave on the same commit.
+The plan, Section 15, sets a target for each stage and binds CI's wall time. The CPU-minutes
+below are those of the run of commit b4f37a3 above. The testbench was not timed apart in it, so
+its row takes meta_dffr's time alone on commit e497c8a, whose netlists were of the same size, and
+the row of `signoff run` without it is the rest of that run's 1556.9 CPU-s.
 
-| stage | CPU-minutes now | target | state |
+| stage | CPU-minutes now | the plan's estimate with the central cells | state |
 |---|---|---|---|
-| placer and router | 4.0 | 8 | three cells of twelve: the solves in `make` (102.1 CPU-s), the layouts of the unit tests, among them the flop's second layout for the determinism test (106.4 s by pytest's durations, 135.8 s with the tests of the inverter in three sites, the chain and the small window), and the fault's build of entrysync_inv_x1 |
-| characterisation | 7.2 | 35 | all three cells, 433.5 CPU-s at both corners; the flop's count waits under entrysync-own:budget:characterisation |
-| metastability and loop-gain testbenches | 9.5 | 15 | meta_dffr only, timed apart on the extracted netlist |
-| OpenROAD block | 2.2 | 12 | cdc_demo with entrysync_inv_x1, entrysync_dffr_x1 and entrysync_tap |
-| `signoff run` without its testbenches | 1.3 | 30 | 649.3 CPU-s less the 569.0 CPU-s of meta_dffr timed apart |
-| the PDK's KLayout LVS | 0.3 | none | entrysync_inv_x1 and entrysync_dffr_x1, and the listed miss of entrysync_tap |
-| total | 26.3 for what CI runs (`make`, `make block`, the unit tests, `make klvs` and `signoff run`), 36.9 with the solves and characterisations run again alone | ≤ 100 | |
+| placer and router | 3.5 in `make`, 3.4 more for the flop's second layout in the unit tests | 8 | four cells; the composition of entrysync_sync2r_x1 costs nothing measurable |
+| characterisation | 51.5 | 35 | three cells with logic at both corners, 675 transients a flop and corner |
+| metastability and loop-gain testbenches | 9.5, timed alone on commit e497c8a | 38 | meta_dffr only; meta_sync2r is not built yet |
+| OpenROAD block | 12.2 | 5 | cdc_demo with four entrysync_sync2r_x1 |
+| `signoff run` without its testbenches | 16.5 | 8 | the arcs, logic, drc, abutment and routed checks on four cells and the larger block |
+| the PDK's KLayout LVS | 0.6 | none | three cells and the listed miss of entrysync_tap |
+| unit tests | 7.3 | 6 | with the flop's second layout |
+| total | 102.9 for what CI runs | about 103 | |
 
 CI also creates the venv and installs the Python packages of pyproject.toml, which the run above
 does not count.
