@@ -133,7 +133,8 @@ check:
 print-cells:
 	@echo $(CELLS)
 
-bench-ci: $(VENV)
+# the venv is made again inside, because CI's install is one of the stages it times
+bench-ci:
 	bash tests/bench_ci.sh
 
 clean:

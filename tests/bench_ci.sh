@@ -7,13 +7,20 @@ cpu() {
   /usr/bin/time -f "%U %S %e %M" -o build/bench-ci.time taskset -c 0,1 "$@" > "build/bench-ci.${label// /-}.out" 2>&1 \
     || { echo "$label failed; see build/bench-ci.${label// /-}.out"; exit 1; }
   read -r user sys wall rss < build/bench-ci.time
-  printf '%-28s %8.1f CPU-s %8.1f s wall %7.0f MB peak\n' "$label" \
-    "$(awk -v u="$user" -v s="$sys" 'BEGIN { print u + s }')" "$wall" "$(awk -v r="$rss" 'BEGIN { print r / 1024 }')"
+  used=$(awk -v u="$user" -v s="$sys" 'BEGIN { print u + s }')
+  printf '%-28s %8.1f CPU-s %8.1f s wall %5.2f cores %7.0f MB peak\n' "$label" "$used" "$wall" \
+    "$(awk -v c="$used" -v w="$wall" 'BEGIN { print c / w }')" "$(awk -v r="$rss" 'BEGIN { print r / 1024 }')"
+  ci_cpu=$(awk -v a="${ci_cpu:-0}" -v b="$used" 'BEGIN { print a + b }')
+  ci_wall=$(awk -v a="${ci_wall:-0}" -v b="$wall" 'BEGIN { print a + b }')
 }
 
-rm -rf build && mkdir -p build
+rm -rf build .venv && mkdir -p build
 echo "commit $(git rev-parse --short HEAD)$(git diff --quiet || echo ' (with uncommitted changes)'), $(date -u +%Y-%m-%d)"
-cpu make make all
+
+# CI's stages in CI's order, the install included, each as make check runs it
+cpu install make .venv/installed
+cpu "make all" make -j2 all
+sed -n 's/^\(.* transients.*\)$/  \1/p; s/^\(step .*\)$/  \1/p' build/bench-ci.make-all.out
 
 # the block's flow, with each step's own CPU time from its log and the router's last count
 cpu "make block" make block
@@ -23,6 +30,16 @@ for log in build/block/logs/ihp-sg13g2/cdc_demo/base/[0-9]*.log; do
     END { if (cpu >= 1) printf "  step %-24s %6.1f CPU-s\n", step, cpu }' "$log"
 done
 grep 'DRT-0199' build/block/logs/ihp-sg13g2/cdc_demo/base/5_2_route.log | tail -1 | sed 's/^.*Number/  router: number/'
+
+# the unit tests, the PDK's LVS and signoff side by side, each timed by its own recipe's output
+cpu "tests, klvs and signoff" make -j2 --output-sync=target test klvs signoff
+out=build/bench-ci.tests,-klvs-and-signoff.out
+grep -E '^[0-9]+ (passed|failed)' "$out" | sed 's/^/  pytest /'
+grep -E 'matches|listed miss' "$out" | sed 's/^/  /'
+grep -E '^(PASS|FAIL|ERROR|N/A|OPEN)' "$out" | awk '{print "  signoff", $1, $2, $(NF-1), $NF}'
+grep -E '^SIGNOFF ' "$out" | tail -1 | sed 's/^/  /'
+printf '%-28s %8.1f CPU-s %8.1f s wall %5.2f cores\n' "CI's stages" "$ci_cpu" "$ci_wall" \
+  "$(awk -v c="$ci_cpu" -v w="$ci_wall" 'BEGIN { print c / w }')"
 
 # each cell's solve again, alone, into a folder of its own so that make's targets stay current
 mkdir -p build/bench-solve
@@ -52,17 +69,3 @@ for variant in tests/cases/dffr_layout/*/; do
     exit 1
   fi
 done
-
-# each corner's characterisation again, alone
-for corner in tt ss; do
-  cpu "characterise $corner" .venv/bin/python -m entrysync.char "$corner" $(make -s print-cells) \
-    --out build/bench-char --runs build/bench-char/runs
-  sed -n 's/^\(.* transients.*\)$/  \1/p' "build/bench-ci.characterise-$corner.out"
-done
-
-cpu pytest .venv/bin/python -m pytest -q
-cpu klvs make klvs
-grep -E 'matches|listed miss' build/bench-ci.klvs.out | sed 's/^/  /'
-cpu signoff signoff run signoff/entrysync.toml
-grep -E '^(PASS|FAIL|ERROR|N/A|OPEN)' build/bench-ci.signoff.out | awk '{print "  signoff", $1, $2, $(NF-1), $NF}'
-tail -1 build/bench-ci.signoff.out

@@ -46,9 +46,10 @@ def tables_with(rise: float, fall: float) -> CellTables:
 # the bisection of a constraint
 
 def test_bisection_finds_a_known_threshold_within_its_resolution():
+    # 16 ps halved four times is 1 ps: two ends and four middles
     value, runs = bisect(lambda x: x >= 3.1416, 0.0, "stub")
-    assert 3.1416 <= value <= 3.1416 + 0.25
-    assert runs == 8
+    assert 3.1416 <= value <= 3.1416 + 1.0
+    assert runs == 6
 
 
 def test_a_bracket_that_does_not_straddle_is_an_error():

@@ -179,10 +179,11 @@ def test_a_q_edge_just_before_or_just_after_the_limit_passes_or_fails_in_ngspice
 # the resolution and the bracket
 
 def test_the_bisection_stops_at_the_resolution_and_not_before():
+    # 16 ps takes four halvings to 1 ps, and 16.02 ps a fifth
     value, runs = bisect(lambda x: x >= 1.1, 0.0, "stub", half_ps=8.0)
-    assert runs == 8 and 1.1 <= value <= 1.1 + 0.25
+    assert runs == 6 and 1.1 <= value <= 1.1 + 1.0
     value, runs = bisect(lambda x: x >= 1.1, 0.0, "stub", half_ps=8.01)
-    assert runs == 9 and 1.1 <= value <= 1.1 + 0.25
+    assert runs == 7 and 1.1 <= value <= 1.1 + 1.0
 
 
 def test_a_threshold_just_inside_or_just_past_the_bracket_end():

@@ -4,11 +4,14 @@ from pathlib import Path
 
 import pytest
 
+from entrysync.kit import kit_path
+from entrysync.meta.__main__ import FLOPS, KIT_LIBERTY, setup_ps
 from entrysync.meta.bench import OFFSETS_PS, PLANNED, RESET_RUNS, Bench, bisections
 from entrysync.meta.fit import Fit, MetaError, figures, fit_tau, window_ps
+from entrysync.meta.liberty import constraint_ps
 from entrysync.meta.loop import agreement, loop_tau, open_loop, read_loop
-from entrysync.meta.mtbf import YEAR_S, fmax_hz, log_mtbf, resolve_time_ps
-from entrysync.meta.spice import BENCH_NETS, Outcome, Transient, kit_wrapper, read_log
+from entrysync.meta.mtbf import YEAR_S, crossing, fmax_hz, log_mtbf, rates_hz, resolve_time_ps
+from entrysync.meta.spice import BENCH_NETS, Dut, Ngspice, Outcome, Transient, find_net, kit_wrapper, read_log
 from entrysync.ngspice import SpiceError, subckt_ports
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -313,3 +316,188 @@ def test_fmax_out_of_range_fails():
         fmax_hz(2, 1e6, 1e6, 36.0, 169.0, 109.0)
     with pytest.raises(MetaError):
         log_mtbf(1e9, 2, 0.0, 30.0, 36.0, 169.0, 109.0)
+
+
+# the Liberty setup that the crossing's f_max takes
+
+SETUP_CASE = (ROOT / "tests" / "cases" / "meta" / "setup.lib").read_text()
+
+
+def setup_case(cell, related, constrained, text=SETUP_CASE, table="rise_constraint"):
+    return constraint_ps(text, "setup.lib", cell, "D", "CLK", "setup_rising", table, related, constrained)
+
+
+def test_the_setup_is_interpolated_on_each_pin_s_own_axis():
+    # related 60 ps lies halfway between the rows of 20 and 100 ps: (0.10 + 0.20) / 2 = 150 ps;
+    # the constrained pin at 60 ps instead lies halfway along the first row: (0.10 + 0.14) / 2 = 120 ps
+    for cell in ("related_flop", "constrained_flop"):
+        assert setup_case(cell, 60.0, 20.0) == pytest.approx(150.0)
+        assert setup_case(cell, 20.0, 60.0) == pytest.approx(120.0)
+
+
+def test_the_setup_is_extended_past_the_grid_as_static_timing_does():
+    # at 12 ps on both axes, a tenth of a step before the first index: the first row gives
+    # 0.10 - 0.1 * 0.04 = 0.096 and the second 0.196, so 0.096 - 0.1 * 0.100 = 86 ps; at 300 ps
+    # of related slew, two steps past 100 ps: 0.20 + 2 * 0.20 = 600 ps
+    assert setup_case("related_flop", 12.0, 12.0) == pytest.approx(86.0)
+    assert setup_case("constrained_flop", 12.0, 12.0) == pytest.approx(86.0)
+    assert setup_case("related_flop", 300.0, 20.0) == pytest.approx(600.0)
+
+
+def test_the_setup_of_the_right_edge_and_timing_type_is_taken():
+    assert setup_case("related_flop", 20.0, 20.0, table="fall_constraint") == pytest.approx(900.0)
+    assert setup_case("related_flop", 20.0, 20.0) == pytest.approx(100.0)
+
+
+def test_a_missing_setup_names_what_is_missing():
+    with pytest.raises(MetaError, match="no cell nokit_dfrbp_1"):
+        setup_case("nokit_dfrbp_1", 20.0, 20.0)
+    with pytest.raises(MetaError, match="has no fall_constraint"):
+        setup_case("constrained_flop", 20.0, 20.0, table="fall_constraint")
+    with pytest.raises(MetaError, match="no pin D"):
+        setup_case("related_flop", 20.0, 20.0, SETUP_CASE.replace("pin (D)", "pin (E)"))
+    with pytest.raises(MetaError, match="no setup_rising"):
+        setup_case("related_flop", 20.0, 20.0, SETUP_CASE.replace("timing_type : setup_rising", "timing_type : x"))
+
+
+def test_a_garbled_liberty_fails():
+    with pytest.raises(MetaError, match="garbled numbers"):
+        setup_case("related_flop", 20.0, 20.0, SETUP_CASE.replace('"0.20, 0.24, 0.28"', '"0.20, 0.2x4, 0.28"'))
+    with pytest.raises(MetaError, match="do not fit"):
+        setup_case("related_flop", 20.0, 20.0, SETUP_CASE.replace('"0.20, 0.24, 0.28"', '"0.20, 0.24"'))
+    with pytest.raises(MetaError, match="not closed"):
+        setup_case("related_flop", 20.0, 20.0, SETUP_CASE.rstrip()[:-1])
+    with pytest.raises(MetaError, match="time_unit"):
+        setup_case("related_flop", 20.0, 20.0, SETUP_CASE.replace('"1ns"', '"1fs"'))
+    with pytest.raises(MetaError, match="no library"):
+        setup_case("related_flop", 20.0, 20.0, "")
+
+
+def test_the_bench_reads_the_kit_flop_s_setup_from_the_pdk():
+    # the PDK's typical table gives 0.112479 ns at 0.0186 ns on both pins
+    liberty = kit_path(KIT_LIBERTY.format(suffix="typ_1p20V_25C"), MetaError)
+    assert setup_ps(liberty, "sg13g2_dfrbp_1") == pytest.approx(112.479, abs=2.0)
+    with pytest.raises(MetaError, match="cannot be read"):
+        setup_ps(ROOT / "tests" / "cases" / "meta" / "absent.lib", "sg13g2_dfrbp_1")
+
+
+# the first stage's nets in the extracted netlist
+
+SYNC2R = """.subckt entrysync_sync2r_x1 D CLK RESET_B Q VDD VSS
+Xx1_mn6 x1_ma x1_mb VSS VSS sg13_lv_nmos w=0.96u l=0.13u
+Xx1_mn17 q1 x1_sb VSS VSS
++ sg13_lv_nmos w=0.3u l=0.13u
+Xx1_mn10 x1_sa x1_sb VSS VSS sg13_lv_nmos w=0.96u l=0.13u
+Xx2_mn1 x2_write0 q1 x2_write0_n VSS sg13_lv_nmos w=0.96u l=0.13u
+C1 x1_ma VSS 1.0f
+.ends
+"""
+
+
+def test_the_first_stage_s_nets_are_found_by_their_schematic_names():
+    for net in ("q1", "x1_ma", "x1_mb", "x1_sa", "x1_sb"):
+        find_net(SYNC2R, "entrysync_sync2r_x1", net)
+    with pytest.raises(MetaError, match="has no net q1"):
+        find_net(SYNC2R.replace("q1", "net7"), "entrysync_sync2r_x1", "q1")
+    with pytest.raises(MetaError, match="no .subckt"):
+        find_net(SYNC2R, "nokit_sync2r", "q1")
+    with pytest.raises(MetaError, match="no .ends"):
+        find_net(SYNC2R.replace(".ends", ""), "entrysync_sync2r_x1", "q1")
+
+
+def test_a_net_behind_an_instance_is_found_through_it():
+    wrapper = SYNC2R + ".subckt wrapper D CLK RESET_B Q VDD VSS\nx0 D CLK RESET_B Q VDD VSS entrysync_sync2r_x1\n.ends\n"
+    find_net(wrapper, "wrapper", "x0.x1_ma")
+    with pytest.raises(MetaError, match="has no net x1_mc"):
+        find_net(wrapper, "wrapper", "x0.x1_mc")
+    with pytest.raises(MetaError, match="no instance x9"):
+        find_net(wrapper, "wrapper", "x9.x1_ma")
+
+
+def test_the_synchroniser_is_watched_at_its_first_stage():
+    dut = FLOPS["entrysync_sync2r_x1"].dut
+    assert dut.observed_node == "x1.q1"
+    assert FLOPS["entrysync_dffr_x1"].dut.observed_node == "q"
+    stopped = GOOD.replace("stop  when v(q)", "stop  when v(x1.q1)")
+    assert read_log(stopped, EDGE, 0, "log", "x1.q1").stop == "q"
+    with pytest.raises(MetaError, match="unknown condition"):
+        read_log(stopped, EDGE, 0, "log", "q")
+
+
+def test_the_synchroniser_s_deck_stops_and_measures_at_its_first_stage(tmp_path):
+    netlist = tmp_path / "sync2r.spice"
+    netlist.write_text(SYNC2R)
+    simulate = Ngspice(tmp_path, tmp_path / "header.spice", [netlist], FLOPS["entrysync_sync2r_x1"].dut, 1.2, 3000.0)
+    deck = simulate.deck(Transient("edge", 150.0))
+    assert "stop when v(x1.q1) > " in deck
+    assert "meas tran tq when v(x1.q1)=" in deck and "meas tran tdecided when v(x1.q1)=" in deck
+    assert "v(x1.x1_ma) - v(x1.x1_mb)" in deck
+    with pytest.raises(MetaError, match="has no net x1_sx"):
+        Ngspice(tmp_path, tmp_path / "header.spice", [netlist],
+                Dut("entrysync_sync2r_x1", ("x1_ma", "x1_mb"), ("x1_sa", "x1_sx"), "q1"), 1.2, 3000.0)
+
+
+# f_max and the MTBF curve at the figures that meta_sync2r measured at tt
+
+SYNC2R_TT = dict(tau_m_ps=32.385, tau_s_ps=36.257, tw_ps=88.08, tcq_ps=187.3, tsu_ps=190.08)
+
+
+def sync2r_tt(**change):
+    figures = dict(SYNC2R_TT, **change)
+    return crossing(2, figures["tau_m_ps"], figures["tau_s_ps"], figures["tw_ps"], figures["tcq_ps"], figures["tsu_ps"])
+
+
+def test_fmax_of_sync2r_at_tt_against_a_hand_calculation():
+    # at 565.73 MHz the half period is 883.81 ps: (883.81 - 187.3) / 32.385 = 21.507 and
+    # (883.81 - 190.08) / 36.257 = 19.134, 40.641 in all; T_w f f / 2 = 88.08e-12 * 565.73e6 *
+    # 282.87e6 = 1.4095e7, whose log is 16.461; 40.641 - 16.461 = 24.180, and ln(1,000 years) =
+    # ln(3.156e10 s) = 24.175, so 565.73 MHz is f_max to within the last digit
+    assert sync2r_tt()["fmax_mhz"] == pytest.approx(565.73, rel=0.01)
+
+
+def test_mtbf_of_sync2r_at_tt_against_a_hand_calculation():
+    # at 400 MHz: (1250 - 187.3) / 32.385 + (1250 - 190.08) / 36.257 = 32.815 + 29.233 = 62.048;
+    # ln(88.08e-12 * 4e8 * 2e8) = ln(7.046e6) = 15.768; 62.048 - 15.768 = 46.280, that is 10^20.099 s
+    # or 10^12.600 years
+    log_seconds = log_mtbf(400e6, 2, 32.385, 36.257, 88.08, 187.3, 190.08)
+    assert (log_seconds - math.log(YEAR_S)) / math.log(10) == pytest.approx(12.600, abs=0.005)
+
+
+def test_a_doubled_tau_moves_fmax_as_the_hand_calculation_says():
+    # at 324.50 MHz the half period is 1540.83 ps: 1353.53 / 64.77 = 20.897 and 1350.75 / 72.514 =
+    # 18.627, 39.525 in all; T_w f f / 2 = 88.08e-12 * 324.5e6 * 162.25e6 = 4.637e6, whose log is
+    # 15.350; 39.525 - 15.350 = 24.175, the 1,000 years
+    doubled = sync2r_tt(tau_m_ps=2 * 32.385, tau_s_ps=2 * 36.257)["fmax_mhz"]
+    assert doubled == pytest.approx(324.50, rel=0.01)
+    assert doubled / sync2r_tt()["fmax_mhz"] == pytest.approx(324.50 / 565.73, rel=0.01)
+
+
+def test_the_latches_exchanged_change_the_mtbf_by_the_hand_calculated_step():
+    # the two terms exchange their time constants, so at any rate the log of the MTBF moves by
+    # (t_su - t_cq) (1 / tau_m - 1 / tau_s) = 2.78 * (0.030878 - 0.027581) = 0.009167
+    for f in (300e6, 565.7e6):
+        measured = log_mtbf(f, 2, 32.385, 36.257, 88.08, 187.3, 190.08)
+        exchanged = log_mtbf(f, 2, 36.257, 32.385, 88.08, 187.3, 190.08)
+        assert measured - exchanged == pytest.approx(0.009167, rel=0.001)
+    assert sync2r_tt()["fmax_mhz"] > sync2r_tt(tau_m_ps=36.257, tau_s_ps=32.385)["fmax_mhz"]
+
+
+def test_the_curve_runs_from_100_mhz_to_fmax_in_equal_ratios():
+    out = sync2r_tt()
+    rates = [out[f"curve_mhz_{k}"] for k in range(1, 7)]
+    assert rates[0] == pytest.approx(100.0) and rates[-1] == out["fmax_mhz"]
+    ratios = [b / a for a, b in zip(rates, rates[1:])]
+    assert ratios == pytest.approx([ratios[0]] * 5)
+    years = [out[f"curve_log10_years_{k}"] for k in range(1, 7)]
+    assert years == sorted(years, reverse=True)
+    # f_max is the lower end of its last bracket, 1e-4 of itself, so its MTBF lies just above
+    assert 3.0 <= years[-1] < 3.01
+    assert out["tsu_ps"] == 190.08
+
+
+def test_a_curve_with_no_room_above_its_first_rate_fails():
+    assert rates_hz(100.1e6)[0] == 100e6
+    with pytest.raises(MetaError, match="not above"):
+        rates_hz(100e6)
+    with pytest.raises(MetaError, match="3.29145 MHz is not above"):
+        sync2r_tt(tau_m_ps=1e4, tau_s_ps=1e4)

@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import argparse
+import resource
 import sys
 from collections import Counter
 from pathlib import Path
@@ -13,6 +14,11 @@ from .sequential import characterise_flop
 from .spice import CharError
 from .tables import characterise
 from .verilog import write_verilog
+
+
+def children_cpu_s() -> float:
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -36,13 +42,15 @@ def main(argv: list[str] | None = None) -> int:
             if not netlist.is_file():
                 raise CharError(f"{cell}: {netlist} is missing; signoff extract writes it")
             folder = Path(args.runs) / corner.name / cell
+            start = children_cpu_s()
             if cell in COMBINATIONAL:
                 tables[cell] = characterise(cell, COMBINATIONAL[cell], corner, netlist.resolve(), folder)
-                print(f"{cell} at {corner.name}: {tables[cell].transients} transients")
+                print(f"{cell} at {corner.name}: {tables[cell].transients} transients, "
+                      f"{children_cpu_s() - start:.1f} CPU-s of ngspice")
             else:
                 tables[cell] = characterise_flop(cell, SEQUENTIAL[cell], corner, netlist.resolve(), folder)
                 print(f"{cell} at {corner.name}: {tables[cell].transients} transients "
-                      f"in {tables[cell].processes} ngspice processes")
+                      f"in {tables[cell].processes} ngspice processes, {children_cpu_s() - start:.1f} CPU-s")
                 states = Counter(CLEARS[k] for row in tables[cell].clear_state for k in row)
                 slowest = ", ".join(f"{state} at {states[state]}" for state in CLEARS if states[state])
                 print(f"{cell} at {corner.name}: slowest clear {slowest}")

@@ -4,7 +4,7 @@ from typing import Callable
 
 from .spice import CharError
 
-RESOLUTION_PS = 0.25
+RESOLUTION_PS = 1.0
 BRACKET_PS = 8.0
 
 

@@ -51,3 +51,29 @@ def fmax_hz(stages: int, tau_m_ps: float, tau_s_ps: float, tw_ps: float, tcq_ps:
         else:
             high = middle
     return low
+
+
+# the MTBF curve, from this clock frequency to f_max, Hz
+CURVE_FROM_HZ = 100e6
+CURVE_POINTS = 6
+
+
+def rates_hz(f_max: float) -> list[float]:
+    """Clock frequencies from CURVE_FROM_HZ to f_max, evenly spaced on a log axis."""
+    if not f_max > CURVE_FROM_HZ:
+        raise MetaError(f"f_max of {f_max / 1e6:g} MHz is not above the curve's first rate of {CURVE_FROM_HZ / 1e6:g} MHz")
+    step = (f_max / CURVE_FROM_HZ) ** (1 / (CURVE_POINTS - 1))
+    return [CURVE_FROM_HZ * step ** k for k in range(CURVE_POINTS - 1)] + [f_max]
+
+
+def crossing(stages: int, tau_m_ps: float, tau_s_ps: float, tw_ps: float, tcq_ps: float,
+             tsu_ps: float) -> dict[str, float]:
+    """f_max of a crossing of flops in series, and the log10 of its MTBF in years at each rate
+    of the curve."""
+    f_max = fmax_hz(stages, tau_m_ps, tau_s_ps, tw_ps, tcq_ps, tsu_ps)
+    out = {"tsu_ps": tsu_ps, "fmax_mhz": f_max / 1e6}
+    for k, f in enumerate(rates_hz(f_max), 1):
+        out[f"curve_mhz_{k}"] = f / 1e6
+        out[f"curve_log10_years_{k}"] = (log_mtbf(f, stages, tau_m_ps, tau_s_ps, tw_ps, tcq_ps, tsu_ps)
+                                         - math.log(YEAR_S)) / math.log(10)
+    return out

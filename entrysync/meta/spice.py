@@ -28,11 +28,17 @@ BENCH_NETS = {"D": "d", "CLK": "clk", "RESET_B": "reset_b", "Q": "q", "VDD": "vd
 
 @dataclass(frozen=True)
 class Dut:
-    """A flop as the bench drives it: the subcircuit, and the inner nodes of both latches, the
-    first of each pair being high once D = 1 is stored."""
+    """A flop as the bench drives it: the subcircuit, the inner nodes of both latches of its
+    first stage, the first of each pair being high once D = 1 is stored, and the first stage's
+    output, a port or an inner net."""
     subckt: str
     master: tuple[str, str]
     slave: tuple[str, str]
+    observed: str = "Q"
+
+    @property
+    def observed_node(self) -> str:
+        return BENCH_NETS.get(self.observed, f"x1.{self.observed}")
 
 
 @dataclass(frozen=True)
@@ -51,6 +57,44 @@ class Outcome:
     decided_ps: float | None   # Q's last rise through Q_DECIDED * VDD
     latch_end: float = 0.0     # the latch's node difference at the end, V
     qmax: float | None = None  # reset run: highest Q, V
+
+
+def _body(netlist: str, subckt: str) -> list[list[str]]:
+    lines, inside = [], False
+    for line in netlist.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt" and fields[1:2] == [subckt]:
+            inside = True
+        elif inside and fields[0].lower().startswith(".ends"):
+            return lines
+        elif inside and fields[0].startswith("+") and lines:
+            lines[-1] += [x for x in [fields[0][1:], *fields[1:]] if x]
+        elif inside and fields[0][0] not in "*+.":
+            lines.append(fields)
+    if not inside:
+        raise MetaError(f"the netlist holds no .subckt {subckt}")
+    raise MetaError(f".subckt {subckt} has no .ends")
+
+
+def find_net(netlist: str, subckt: str, net: str) -> None:
+    """Fails unless the net, a dotted path through instances where it has dots, is on an element
+    of the subcircuit."""
+    head, _, rest = net.partition(".")
+    body = _body(netlist, subckt)
+    if rest:
+        calls = [f for f in body if f[0].lower() == head.lower() and f[0][0] in "Xx"]
+        if not calls:
+            raise MetaError(f"{subckt} has no instance {head}, so its net {net} cannot be found")
+        model = [x for x in calls[0][1:] if "=" not in x][-1]
+        try:
+            find_net(netlist, model, rest)
+        except MetaError as e:
+            raise MetaError(f"{subckt}: {e}") from None
+        return
+    if not any(net in fields[1:] for fields in body):
+        raise MetaError(f"{subckt} has no net {net}; the bench watches it by its schematic name")
 
 
 def kit_wrapper(netlist: str, kit: str, name: str) -> str:
@@ -80,12 +124,15 @@ class Ngspice:
         if sorted(ports) != sorted(BENCH_NETS):
             raise MetaError(f"{dut.subckt} has ports {' '.join(ports)}; the bench drives {' '.join(BENCH_NETS)}")
         self.instance = instance(text, dut.subckt, BENCH_NETS)
+        for net in (*dut.master, *dut.slave, dut.observed):
+            if net not in BENCH_NETS:
+                find_net(text, dut.subckt, net)
 
     def __call__(self, t: Transient) -> Outcome:
         self.count += 1
         folder = self.folder / f"{self.count:03d}"
         code, log = run(folder, self.deck(t), "bench")
-        return read_log(log, t, code, str(folder / "bench.log"))
+        return read_log(log, t, code, str(folder / "bench.log"), self.dut.observed_node)
 
     def deck(self, t: Transient) -> str:
         v, s = self.vdd, SLEW_PS * 1e-12
@@ -119,17 +166,18 @@ class Ngspice:
             arm = tfall + ARM_PS * 1e-12
         high, low = self.dut.master if t.latch == "master" else self.dut.slave
         stop = tclk + self.window_ps * 1e-12
+        q = self.dut.observed_node
         lines += [f"vreset reset_b 0 pwl(0 0 {release!r} 0 {release + s!r} {v!r})",
                   f"vclk clk 0 pwl({clock})",
                   f"vd d 0 pwl(0 0 {tdata - s / 2!r} 0 {tdata + s / 2!r} {v!r})",
                   f"bdiff diff 0 v = v(x1.{high}) - v(x1.{low})",
                   f"barm armed 0 v = time > {arm!r} ? v(diff) : 0",
                   ".control",
-                  f"stop when v(q) > {Q_DECIDED * v!r}",
+                  f"stop when v({q}) > {Q_DECIDED * v!r}",
                   f"stop when v(armed) < {-DECIDED * v!r}",
                   f"tran {MAX_STEP_PS}p {stop!r} 0 {MAX_STEP_PS}p",
-                  f"meas tran tq when v(q)={v / 2!r} rise=last from={tclk!r}",
-                  f"meas tran tdecided when v(q)={Q_DECIDED * v!r} rise=last from={tclk!r}",
+                  f"meas tran tq when v({q})={v / 2!r} rise=last from={tclk!r}",
+                  f"meas tran tdecided when v({q})={Q_DECIDED * v!r} rise=last from={tclk!r}",
                   _ends(latch=True),
                   ".endc", ".end", ""]
         return "\n".join(lines)
@@ -143,10 +191,10 @@ def _ends(latch: bool) -> str:
 
 
 FIGURES = ("tend", "latch_end", "tq", "tdecided", "qmax")
-STOPPED = re.compile(r"condition met: stop\s+when\s+v\((\w+)\)")
+STOPPED = re.compile(r"condition met: stop\s+when\s+v\(([\w.]+)\)")
 
 
-def read_log(text: str, t: Transient, returncode: int, where: str) -> Outcome:
+def read_log(text: str, t: Transient, returncode: int, where: str, observed: str = "q") -> Outcome:
     """The outcome of one run from ngspice's log; anything unread is an error."""
     lines = text.splitlines()
     stops = [m.group(1) for line in lines for m in [STOPPED.search(line)] if m]
@@ -164,7 +212,7 @@ def read_log(text: str, t: Transient, returncode: int, where: str) -> Outcome:
         raise MetaError(f"ngspice printed no {', '.join(absent)}; see {where}")
     stop = None
     if stops:
-        stop = {"q": "q", "armed": "latch"}.get(stops[-1])
+        stop = {observed: "q", "armed": "latch"}.get(stops[-1])
         if stop is None:
             raise MetaError(f"ngspice stopped on an unknown condition v({stops[-1]}); see {where}")
     tclk = TCLK_PS * 1e-12

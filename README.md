@@ -32,16 +32,16 @@ the LEF of every cell under build/. entrysync_sync2r_x1 is not solved but compos
 entrysync_dffr_x1 stages, with CLK, RESET_B and the link between the stages on Metal3 over
 them (see "The generator", Cells of several stages). It then extracts each cell with devices by `signoff
 extract` and characterises it at tt and ss into the Liberty and Verilog views (see
-"Characterisation"). `signoff` measures the metastability rows of entrysync_dffr_x1 on its
-extracted netlist. `make block` places and routes cdc_demo, a small
+"Characterisation"). `signoff` measures the metastability rows of entrysync_dffr_x1 and
+entrysync_sync2r_x1 on their extracted netlists, with the synchroniser's f_max. `make block`
+places and routes cdc_demo, a small
 clock-domain crossing that uses every row cell beside the PDK's logic, and reads its netlist and
 its antenna report (see "The cdc_demo block"). `make check` runs `make` with both corners
 of the characterisation side by side, builds the block, and then runs the unit tests, the PDK's
 own KLayout LVS on every cell (`make klvs`, see "The entrysync slice template") and `signoff
 run` on what was just built, two at a time (`JOBS=1` runs them one by one). Each one's output is
-printed whole when it ends. The metastability testbench of entrysync_dffr_x1
-and sg13g2_dfrbp_1, which `signoff run` calls at both corners, takes about 12 CPU-minutes of it
-(see "Metastability testbench").
+printed whole when it ends. The metastability testbenches, which `signoff run` calls at both
+corners, take most of its time (see "Metastability testbench" and "CPU budget").
 
 `make views` copies the built CDL, LEF, Liberty and Verilog over the committed copies
 (cells/CELL/CELL.cdl, lef/CELL.lef, lib/ and verilog/). It must be run after a change that

@@ -20,7 +20,7 @@ because the cell areas are read from them.
 
 Each ngspice process runs in a run folder of its own under build/char/CORNER/CELL, on one
 thread (`set num_threads=1`), and as many run at once as the process may use cores. The
-command prints the count of transients of each cell.
+command prints the count of transients of each cell and the CPU time of its ngspice processes.
 
 ## Cells
 
@@ -129,7 +129,7 @@ with inputs of 1.263 ns and a load of 0.039 pF, on the layout with its stack acc
 and gear integration passes the same point.
 
 A constraint is the least time between the 50 % points of the constrained pin's edge and CLK's
-rising edge at which the flop still stores the right value, to 0.25 ps. A point passes only
+rising edge at which the flop still stores the right value, to 1 ps. A point passes only
 when Q has crossed 50 % of VDD by 1.1 times the clock-to-Q that the same slews give with early,
 stable inputs, stays past it, and lies within 10 % of VDD of its rail at the end of the run.
 This is the rule of the design review's R2-3 ("Design review findings", Cases of the second
@@ -156,14 +156,18 @@ clock-to-Q, because Q does not move in a passing run. Its nominal clock-to-Q, wh
 the length of the run, is that of a capture with RESET_B released 1 ns before CLK.
 
 Every entry is found by entrysync/char/bisect.py, which checks both ends of a bracket around a
-seed and then halves it to 0.25 ps. A bracket whose ends do not straddle the constraint stops
+seed and then halves it to 1 ps. A bracket whose ends do not straddle the constraint stops
 the build with the cell, corner, table and slews.
 
 | entries | seed | bracket | runs |
 |---|---|---|---|
-| the first, at the fastest slew of both pins | 0 ps | ± 512 ps | 14 |
-| the rest of the first row and column | the neighbour's value | ± 128 ps | 12 |
-| the other four | the plane through the three neighbours found before it | ± 8 ps | 8 |
+| the first, at the fastest slew of both pins | 0 ps | ± 512 ps | 12 |
+| the rest of the first row and column | the neighbour's value | ± 128 ps | 10 |
+| the other four | the plane through the three neighbours found before it | ± 8 ps | 6 |
+
+The resolution is 1 ps because `signoff`'s arcs check allows 2 ps between a constraint and its
+simulation. Until commit e9cdcf7 it was 0.25 ps, which took two more runs for every entry. An
+entry may therefore lie up to 1 ps above the least passing value.
 
 The plan asks for a bracket of ± 8 ps around a neighbour's value ("entrysync: architecture",
 Section 8). That holds here only for the entries with three neighbours. In the tables of
@@ -180,8 +184,8 @@ one entry each, at a slew of 0.0186 ns. Each runs in one ngspice process with tw
 the flop side by side. For CLK, one stores 1 and the other 0, and for RESET_B one has CLK low
 and the other CLK high. Both must pass for the width to pass, by the rule of the constraints.
 The delay of Q is taken from the pulse's first edge, and for a low pulse on CLK from its last.
-The width is bisected to 0.25 ps in 13 runs, from a bracket that reaches from 0.25 ps to
-512.25 ps beyond the full ramp of its edges, 31 ps.
+The width is bisected to 1 ps in 11 runs, from a bracket that reaches from 1 ps to 513 ps
+beyond the full ramp of its edges, 31 ps.
 
 ### Leakage
 
@@ -356,16 +360,16 @@ Both tests pass on the build of commit b4f37a3.
 ## Runs and budget
 
 The plan sets about 380 transients for each sequential cell and corner, in at most 20 ngspice
-processes ("entrysync: architecture", Section 8). The flop takes 675 at each corner, in 17
-processes. entrysync_sync2r_x1 takes the same count, because its searches have the same
+processes ("entrysync: architecture", Section 8). The flop takes 561 at each corner, in 17
+processes, and took 675 while the constraints were bisected to 0.25 ps. entrysync_sync2r_x1 takes the same count, because its searches have the same
 brackets and its delay tables the same points.
 
 | part | processes | transients at each corner |
 |---|---|---|
 | delays, slews, energies and capacitances | 7 | 49 |
 | leakage | 1 | 1 transient and 1 operating point |
-| constraint tables | 6 | 6 × (3 nominal runs + 14 + 4 × 12 + 4 × 8) = 582 |
-| pulse widths | 3 | 3 × (1 nominal run + 13) = 42 |
+| constraint tables | 6 | 6 × (3 nominal runs + 12 + 4 × 10 + 4 × 6) = 474 |
+| pulse widths | 3 | 3 × (1 nominal run + 11) = 36 |
 
 The count is over the plan's, because the plan counts 36 constraint entries where its six
 tables hold 54, and because the first row and column of each table need a wider bracket than

@@ -2,18 +2,24 @@
 
 The bisection testbench measures how fast a flip-flop resolves when data changes at the clock
 edge. It finds the data lead time at which the flop is balanced, samples the clock-to-Q delay
-ever closer to that point and fits the time constant τ of each latch. `signoff run` calls it as
-the [[bench]] meta_dffr at each corner, on the netlist of entrysync_dffr_x1 that `signoff`
-extracts from its layout. The same code then measures the PDK's sg13g2_dfrbp_1 in the same
-run, so the two flops are compared by one method.
+ever closer to that point and fits the time constant τ of each latch. `signoff run` calls it at
+each corner on the netlists that `signoff` extracts from the layouts, as two [[bench]] commands.
+
+| bench | cell | what it adds |
+|---|---|---|
+| meta_dffr | entrysync_dffr_x1 | the PDK's sg13g2_dfrbp_1 measured by the same code in the same run, and the f_max of a pair of it |
+| meta_sync2r | entrysync_sync2r_x1, at its first stage | the f_max of the crossing and its MTBF curve |
 
 ```
 .venv/bin/python -m entrysync.meta entrysync_dffr_x1 --kit sg13g2_dfrbp_1
+.venv/bin/python -m entrysync.meta entrysync_sync2r_x1
 ```
 
 The command reads what `signoff` sets for a bench command: SIGNOFF_DIR (one run folder per
 transient below it), SIGNOFF_HEADER (models, temperature), SIGNOFF_NETLIST, SIGNOFF_CORNER and
-SIGNOFF_VDD. It extracts the PDK flop itself with `signoff extract` into the run folder.
+SIGNOFF_VDD. It extracts the PDK flop itself with `signoff extract` into the run folder, and
+measures it in a second thread beside the cell, so that both keep a core busy. Each thread runs
+one ngspice process at a time.
 
 ## The circuit around the flop
 
@@ -24,17 +30,21 @@ which calls sg13g2_dfrbp_1 by port name from its extracted .subckt line and load
 as well.
 
 Each latch is watched through two inner nodes by their schematic names. The first node of each
-pair is high once D = 1 is stored.
+pair is high once D = 1 is stored. A cell of two stages is watched at its first stage, whose
+output q1 drives the second stage's D and carries no other load. Before the first run, every
+watched net must be found on an element of the extracted netlist, or the testbench stops and
+names it.
 
-| flop | master | slave |
-|---|---|---|
-| entrysync_dffr_x1 | ma, mb | sa, sb |
-| sg13g2_dfrbp_1 | net4, net6 | net5, net2 |
+| cell | master | slave | output watched |
+|---|---|---|---|
+| entrysync_dffr_x1 | ma, mb | sa, sb | Q |
+| entrysync_sync2r_x1 | x1_ma, x1_mb | x1_sa, x1_sb | q1 |
+| sg13g2_dfrbp_1 | net4, net6 | net5, net2 | Q |
 
 ## When a transient stops
 
 A transient stops as soon as its outcome is decided, with ngspice's `stop when`. D = 1 counts
-as stored when Q rises above 90 % of VDD. It counts as lost when the watched latch's node
+as stored when the watched output rises above 90 % of VDD. It counts as lost when the watched latch's node
 difference falls below −80 % of VDD, a test that is armed 100 ps after the clock edge it waits
 for, because the master's write devices are still on at the edge. Q at 50 % decides nothing
 near balance, because a metastable slave holds Q close to VDD/2. In a run of entrysync_dffr_x1
@@ -55,15 +65,18 @@ Every transient runs with reltol 1e-6, vntol 1e-9 V, abstol 1e-15 A and a time s
 | slave bracket | 2 | CLK falls t_cq,nom + 2τ_m after rising, and Δ₀ ± 5 ps must straddle the slave's balance |
 | slave bisection | 24 | halves that bracket to 1e-6 ps; Δ₀ₛ is its storing end |
 | slave samples | 4 | Δ₀ₛ + 0.1 to 0.0001 ps with the same early falling edge |
-| reset | 1 | entrysync_dffr_x1 only, RESET_B low with D high and CLK at 1 GHz for ten cycles |
+| reset | 1 | the project's cells only, RESET_B low with D high and CLK at 1 GHz for ten cycles, Q watched at the cell's output |
 
 That is 64 transients for a flop and 65 with the reset run. A transient over that count is an
 error. The plan allowed 40. The slave's own bisection adds 26, because the slave balances at a
 point of its own (design review R2-1).
 
 The stated setups at which the first bracket is centred are 160 ps at tt and 280 ps at ss for
-entrysync_dffr_x1, and 110 ps and 190 ps for sg13g2_dfrbp_1. They were read from single
-transients of both flops.
+entrysync_dffr_x1 and entrysync_sync2r_x1, whose first stage is the flop, and 110 ps and 190 ps
+for sg13g2_dfrbp_1. They were read from single transients of both flops. The plan centres the
+bracket on the Liberty setup instead. That setup lies 41 ps past the flop's balance point at tt
+and 62 ps at ss, because a passing point may lengthen clock-to-Q by only 10 %, so a bracket of
+± 50 ps around it would miss the balance point at ss.
 
 Each set of four sample times is fitted by least squares to t = a − τ·ln(Δ − Δ₀). The fit must
 have a slope of the right sense, and no sample may lie further from the line than 2 % of the
@@ -80,17 +93,34 @@ at the loop's balance voltage. A DC sweep finds the balance, where mb equals the
 AC analysis there gives the loop gain from the driven gates back to mb. Its value at 1 MHz is
 A₀², and the frequency at which its phase has turned by 90 degrees is that of the single-stage
 pole, 1/(2πτ₀). The estimate is τ_loop = τ₀/(A₀ − 1), and tau_agree is τ_loop over the
-bisection's τ_m. The specification bounds tau_agree to 0.7 to 1.4.
+bisection's τ_m. The specification bounds tau_agree to 0.7 to 1.4. In entrysync_sync2r_x1 the
+loop is that of the first stage's master, x1_ma and x1_mb.
 
 ## MTBF and f_max
 
-The synchronisers' testbenches will report f_max from entrysync/meta/mtbf.py. With data changing
-at half the clock frequency f, the master has t_m = 1/(2f) − t_cq,nom to resolve and the slave
+A cell of two stages gets its f_max from entrysync/meta/mtbf.py. With data changing at half the
+clock frequency f, the master has t_m = 1/(2f) − t_cq,nom to resolve and the slave
 t_s = 1/(2f) − t_su. Every stage after the second gains 1/f − t_cq,nom − t_su at the slower of
 τ_m and τ_s, because it must itself produce its output and meet the next stage's setup. MTBF is
 exp(t_m/τ_m + t_s/τ_s + (N − 2)(1/f − t_cq,nom − t_su)/max(τ_m, τ_s)) / (T_w·f·f/2), and f_max
-is the highest f, bisected to 1e-4 of itself, at which it is still 1,000 years. meta_dffr
-reports no f_max, because a single flop is no synchroniser.
+is the highest f, bisected to 1e-4 of itself, at which it is still 1,000 years (3.156e10 s).
+
+t_su is the setup of D rising against CLK in the cell's own Liberty at the corner
+(build/lib/entrysync_typ_1p20V_25C.lib or entrysync_slow_1p08V_125C.lib), taken at the
+testbench's edges. A linear ramp of 20 ps has a 20 to 80 % slew of 12 ps, which lies below the
+first index of 18.6 ps, so the table is extended linearly from its first two points on each
+axis, as static timing does. The axes are read from the table's template, because the PDK's
+Liberty puts the constrained pin first and the project's puts the related pin first.
+
+The testbench also gives the MTBF at six clock rates, from 100 MHz to f_max in equal ratios, as
+the log10 of the MTBF in years, for the datasheet's plot.
+
+meta_dffr gives no f_max of its own cell, because a single flop is no synchroniser. It does
+give kit_fmax_mhz and the kit's curve, for two sg13g2_dfrbp_1 in series, computed by the same
+formula from the one flop's measured τ_m, τ_s, T_w and t_cq,nom and the setup of the PDK's own
+Liberty. It prints a line that says so, because no pair of the PDK flop is simulated. The kit's
+curve runs from 100 MHz to its own f_max. Its first rate is that of the cell's curve, and its
+others are not, because each testbench knows only its own f_max.
 
 ## Errors
 
@@ -106,6 +136,10 @@ Each of the following stops the testbench with a message, and `signoff` then has
 - A PDK flop whose ports are not Q Q_N CLK D RESET_B VDD VSS in some order.
 - A loop whose gain at 1 MHz does not exceed 1, a phase that never turns by 90 degrees, or no
   device whose gate is mb and whose drain is ma.
+- A watched net that the extracted netlist does not hold.
+- A Liberty that is missing or cannot be read, or whose cell, pin, timing group, table, index or
+  values are missing, garbled or do not fit, and a time unit other than 1 ns or 1 ps.
+- An f_max that is not above 100 MHz, or an MTBF under 1,000 years at 1 MHz.
 
 ## Figures
 
@@ -117,10 +151,13 @@ Each of the following stops the testbench with a message, and `signoff` then has
 | tcq_nom_ps | clock-to-Q at 50 % with data 100 ps before Δ₀ |
 | delta_m_ps, delta_s_ps | the two balance points, data lead before CLK |
 | reset_q_max_pct | highest Q of the reset run, in percent of VDD |
-| transients | transients of entrysync_dffr_x1 |
+| transients | transients of the cell |
 | loop_balance_v, loop_a0, loop_tau0_ps | the loop's balance voltage, A₀ and τ₀ |
 | tau_loop_ps, tau_agree | τ_loop, and τ_loop over τ_m |
-| kit_* | the same figures of sg13g2_dfrbp_1, with no loop gain |
+| tsu_ps | the Liberty setup at the testbench's edges, two-stage cells only |
+| fmax_mhz | f_max of the crossing, two-stage cells only |
+| curve_mhz_K, curve_log10_years_K | the MTBF curve, K from 1 to 6 |
+| kit_* | the same figures of sg13g2_dfrbp_1, with no loop gain, and with tsu_ps, fmax_mhz and the curve of a pair |
 | tau_vs_kit | tau_ps over kit_tau_ps |
 
 ## Results
