@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from entrysync.kit import kit_path
+import entrysync.meta.__main__ as meta_main
 from entrysync.meta.__main__ import FLOPS, KIT_LIBERTY, setup_ps
 from entrysync.meta.bench import OFFSETS_PS, PLANNED, RESET_RUNS, Bench, bisections
 from entrysync.meta.fit import Fit, MetaError, figures, fit_tau, window_ps
@@ -217,7 +218,8 @@ def test_a_failed_ngspice_exit_fails():
 # the kit's flop behind its wrapper
 
 def test_the_wrapper_maps_the_extracted_ports_by_name(tmp_path):
-    done = subprocess.run(["signoff", "extract", "signoff/entrysync.toml", "sg13g2_dfrbp_1", "--to", str(tmp_path)],
+    done = subprocess.run(["signoff", "extract", "signoff/entrysync.toml", "sg13g2_dfrbp_1", "--to", str(tmp_path),
+                           "--out", str(tmp_path / "extract")],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     netlist = (tmp_path / "sg13g2_dfrbp_1.spice").read_text()
@@ -229,6 +231,27 @@ def test_the_wrapper_maps_the_extracted_ports_by_name(tmp_path):
     assert call[-1] == "sg13g2_dfrbp_1"
     assert call[1:-1] == ["qn" if p == "Q_N" else p for p in kit_ports]
     assert lines[2].split()[1:3] == ["qn", "VSS"]
+
+
+def test_each_corner_extracts_the_kit_flop_in_its_own_folder(tmp_path, monkeypatch):
+    calls = []
+
+    def extract(command, **_):
+        calls.append(command)
+        folder = Path(command[command.index("--to") + 1])
+        (folder / "sg13g2_dfrbp_1.spice").write_text("")
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(meta_main.subprocess, "run", extract)
+    for corner in ("tt", "ss"):
+        assert meta_main.kit_netlist("signoff/entrysync.toml", "sg13g2_dfrbp_1", tmp_path / corner).is_file()
+    outs = [Path(c[c.index("--out") + 1]) for c in calls]
+    assert outs == [tmp_path / "tt" / "extract", tmp_path / "ss" / "extract"]
+
+    monkeypatch.setattr(meta_main.subprocess, "run",
+                        lambda command, **_: subprocess.CompletedProcess(command, 2, "", "SIGNOFF ERROR: busy"))
+    with pytest.raises(MetaError, match="busy"):
+        meta_main.kit_netlist("signoff/entrysync.toml", "sg13g2_dfrbp_1", tmp_path / "other")
 
 
 def test_a_kit_flop_with_other_ports_is_refused():

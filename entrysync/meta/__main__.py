@@ -83,7 +83,8 @@ def pair(figures: dict[str, float], tsu: float) -> dict[str, float]:
 
 def kit_netlist(config: str, kit: str, folder: Path) -> Path:
     folder.mkdir(parents=True, exist_ok=True)
-    done = subprocess.run(["signoff", "extract", config, kit, "--to", str(folder)],
+    # keep signoff's own logs in the run folder too, because both corners extract at once
+    done = subprocess.run(["signoff", "extract", config, kit, "--to", str(folder), "--out", str(folder / "extract")],
                           capture_output=True, text=True)
     path = folder / f"{kit}.spice"
     if done.returncode != 0 or not path.is_file():

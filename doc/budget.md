@@ -1,16 +1,18 @@
 # CPU budget
 
-Counts bound every search, and CPU time is measured, not limited. `make bench-ci` runs a clean
-`make`, then `make block`, then each cell's solve again on its own, the solves of
-entrysync_dffr_x1 with its own layout input and the trial inputs of tests/cases/dffr_layout,
-each corner's characterisation again on its own, the unit tests, the PDK's KLayout LVS (`make
-klvs`) and `signoff run`, all on cores 0 and 1 (`taskset -c 0,1`). It prints the user plus system CPU time of each, children included,
-and its peak memory. For the block it prints each flow step that took a CPU-second or more and
-the detailed router's last count of violations. For each solve of a cell it prints the sites,
-the placement's bound, breaks and empty gate slots, its densest cut against its offer, the
-conflicts and status of each placement step, the rounds of negotiation, the nets left out at
-each choice, and the conflicts and status of the last routing solve. A solve that fails is
-timed all the same, and its error is printed.
+Counts bound every search, and CPU time is measured, not limited. `make bench-ci` first runs the
+stages of CI as .ci/run runs them, on cores 0 and 1 (`taskset -c 0,1`). These are the install
+of the venv, `make -j2 all` with both corners of the characterisation side by side, `make
+block`, and the unit tests, the PDK's KLayout LVS and `signoff run` side by side. It then runs
+each cell's solve again on its own, and the solves of entrysync_dffr_x1 with the trial inputs of
+tests/cases/dffr_layout. It prints the user plus system CPU time of each stage, children
+included, its wall time, the cores it kept busy and its peak memory, and the sum over CI's
+stages. For the characterisation it prints each cell's transients and their CPU time, and for
+the block each flow step that took a CPU-second or more and the detailed router's last count of
+violations. For each solve of a cell it prints the sites, the placement's bound, breaks and
+empty gate slots, its densest cut against its offer, the conflicts and status of each placement
+step, the rounds of negotiation, the nets left out at each choice, and the conflicts and status
+of the last routing solve. A solve that fails is timed all the same, and its error is printed.
 
 ```
 make bench-ci

@@ -162,6 +162,62 @@ Each of the following stops the testbench with a message, and `signoff` then has
 
 ## Results
 
+### The synchroniser
+
+entrysync_sync2r_x1 is measured at its first stage on the netlist that `signoff` extracts from
+its composed layout. The figures below are those that meta_sync2r and meta_dffr printed in the
+`signoff run` of `make check` on the tree of commit 5236457, on 2026-12-21. t_su is read from
+the Liberty built in the same run, with constraints bisected to 1 ps. The PDK pair is two
+sg13g2_dfrbp_1 by the formula, from the PDK flop's figures in the same run.
+
+| figure | sync2r_x1 tt | dfrbp_1 pair tt | sync2r_x1 ss | dfrbp_1 pair ss |
+|---|---|---|---|---|
+| τ_m (ps) | 32.38 | 77.26 | 59.86 | 145.06 |
+| τ_s (ps) | 36.26 | 90.90 | 68.41 | 174.73 |
+| T_w (ps) | 88.1 | 36.1 | 115.1 | 52.9 |
+| t_cq,nom (ps) | 187.3 | 169.3 | 333.2 | 286.3 |
+| t_su (ps) | 190.08 | 111.32 | 313.84 | 186.82 |
+| Δ₀ (ps) | 156.86 | 109.46 | 265.29 | 187.14 |
+| Δ₀ₛ (ps) | 159.03 | 110.48 | 268.29 | 188.91 |
+| f_max (MHz) | 565.8 | 286.4 | 314.0 | 155.4 |
+| reset_q_max_pct | 0.30 | | 0.44 | |
+| τ_loop (ps) | 25.90 | | 48.08 | |
+| tau_agree | 0.800 | | 0.803 | |
+| transients | 65 | 64 | 65 | 64 |
+
+The synchroniser reaches 1.98 times the f_max of the PDK pair at tt and 2.02 times at ss. Its
+first stage resolves as the flop alone does, within 0.7 % in τ_m and 0.6 % in τ_s at both
+corners, because it is the same layout with the second stage's D in place of 5 fF. Its T_w is
+19 % smaller at tt and 13 % smaller at ss than the flop's. This has not been studied.
+
+The MTBF curves below come from the same runs, as the log10 of the MTBF in years. The PDK pair's
+rates end at its own f_max.
+
+| tt rate (MHz) | sync2r_x1 | rate (MHz) | dfrbp_1 pair |
+|---|---|---|---|
+| 100.0 | 109.01 | 100.0 | 37.76 |
+| 141.4 | 71.53 | 123.4 | 27.71 |
+| 200.0 | 44.93 | 152.3 | 19.53 |
+| 282.9 | 26.04 | 188.0 | 12.87 |
+| 400.1 | 12.60 | 232.0 | 7.44 |
+| 565.8 | 3.00 | 286.4 | 3.00 |
+
+| ss rate (MHz) | sync2r_x1 | rate (MHz) | dfrbp_1 pair |
+|---|---|---|---|
+| 100.0 | 50.35 | 100.0 | 13.15 |
+| 125.7 | 36.24 | 109.2 | 10.76 |
+| 158.0 | 24.97 | 119.3 | 8.57 |
+| 198.7 | 15.97 | 130.3 | 6.55 |
+| 249.8 | 8.77 | 142.3 | 4.70 |
+| 314.0 | 3.00 | 155.4 | 3.00 |
+
+The f_max of sync2r at tt is compared with a hand calculation in tests/test_meta.py, and so is
+its MTBF at 400 MHz, which the curve gives as 12.60 at 400.1 MHz. The same test file computes
+by hand how doubled time constants move f_max, to 324.5 MHz, and how exchanging τ_m and τ_s
+moves the MTBF.
+
+### The flop
+
 entrysync_dffr_x1 is measured on the netlist that `signoff` extracts from its layout of 29
 sites, which keeps a stack access point on every pin. The figures below are those that
 meta_dffr printed in the `signoff run` of `make bench-ci` on commit b4f37a3, on 2026-12-21. The
