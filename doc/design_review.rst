@@ -411,8 +411,11 @@ Findings
      - Medium, as the fifth review rates it.
      - Rows per cell, path and corner at twice the flop's cost until a two-stage transient is
        measured, and a row for the bank's arcs (the plan, Section 15).
-     - The characterisation of entrysync_sync2r_x1 is measured in "CPU budget". The benches
-       wait under ``entrysync-own:bench:meta`` and the bank's arcs under
+     - meta_sync2r runs 65 transients and one loop-gain run a corner, held to that count by
+       tests/test_meta.py. Timed apart on commit 5236457 ("CPU budget"), a transient of it cost
+       1.90 times one of meta_dffr's flop at tt and 1.87 times at ss, and the rows of the plan,
+       Section 15, are derived again from that run. meta_rstsync waits under
+       ``entrysync-own:bench:meta`` and the bank's arcs under
        ``entrysync-own:bank:entrysync_sync2r_bank8``.
    * - DR-28
      - A flop-size cell with one path costs about 13.4 CPU-minutes, the three order-5 cells
@@ -422,8 +425,12 @@ Findings
      - CI's wall time binds. The central cells bring side-by-side runs and a 1 ps constraint
        step, each measured, and what stays over is written in signoff/pending (the plan,
        Section 15).
-     - Not yet measured. The savings come with meta_sync2r, under
-       ``entrysync-own:bench:meta``.
+     - ``make bench-ci`` on commit 5236457 ("CPU budget"). CI's stages, with both corners of
+       the characterisation side by side and the constraints bisected to 1 ps, took 49.0
+       minutes and 92.0 CPU-minutes on 2 cores with 1.88 cores busy, meta_sync2r included,
+       against 59.6 minutes and 102.9 CPU-minutes with 1.72 busy on commit b4f37a3 without it.
+       The projection with rstsync and the bank, about 81 minutes, stands under
+       ``entrysync-own:budget:central_cells``.
    * - DR-29
      - M2.d asks 0.144 µm², but the landing kept clear was 0.29 × 0.20 µm and only M2.b from
        the cell's other Metal2, so a 0.20 × 0.72 µm pad overlaps a wire 0.21 µm away, eight

@@ -18,6 +18,62 @@ of the last routing solve. A solve that fails is timed all the same, and its err
 make bench-ci
 ```
 
+## Run of commit 5236457, 2026-12-21
+
+The run below was made by `make bench-ci` on commit 5236457, the first with meta_sync2r and with
+constraints bisected to 1 ps. Its first four stages are CI's, in CI's order.
+
+| stage | what it ran | CPU | wall | busy cores | peak memory |
+|---|---|---|---|---|---|
+| install | the venv with the packages of pyproject.toml | 28.6 CPU-s | 29.3 s | 0.98 | 112 MB |
+| `make -j2 all` | CDL, solutions, GDS, LEF and extraction of all four cells, and both corners of the characterisation side by side | 2554.1 CPU-s | 1378.2 s | 1.85 | 220 MB |
+| `make block` | the flow of cdc_demo with four entrysync_sync2r_x1, the instance check and the PDK's antenna rules | 548.8 CPU-s | 318.4 s | 1.72 | 691 MB |
+| `make -j2 test klvs signoff` | 367 unit tests and one listed miss, the PDK's KLayout LVS of three cells and the listed miss, and `signoff run` with meta_dffr and meta_sync2r at both corners, side by side | 2387.6 CPU-s | 1214.8 s | 1.97 | 445 MB |
+| CI's stages | the four above | 5519.2 CPU-s | 2940.7 s | 1.88 | |
+| solve of entrysync_tap | the template alone | 1.3 CPU-s | 1.2 s | | 154 MB |
+| solve of entrysync_inv_x1 | placement and routing | 1.5 CPU-s | 1.4 s | | 166 MB |
+| solve of entrysync_dffr_x1 | placement and routing with its four stack access points | 140.3 CPU-s | 140.2 s | | 217 MB |
+| solve of entrysync_sync2r_x1 | the composition of two stages | 1.2 CPU-s | 1.1 s | | 153 MB |
+| trial solve reserve_high | INFEASIBLE, as before | 141.6 CPU-s | 141.5 s | | 220 MB |
+| trial solve reserve_low | no tree for Q, as before | 43.9 CPU-s | 43.8 s | | 177 MB |
+
+CI's stages took 49.0 minutes of wall time and 92.0 CPU-minutes, with 1.88 cores busy. The run of
+commit b4f37a3 below took 102.9 CPU-minutes in the same stages, run one after the other in 59.6
+minutes with 1.72 cores busy, and without meta_sync2r, whose two corners alone take 13.7
+CPU-minutes (below). The 1 ps step took each flop's characterisation from 675 to 561 transients
+a corner. The characterisation printed its own CPU time for each cell.
+
+| cell | tt | ss | CPU-s a transient |
+|---|---|---|---|
+| entrysync_inv_x1, 51 transients | 40.5 CPU-s | 40.7 CPU-s | 0.79 and 0.80 |
+| entrysync_dffr_x1, 561 transients | 389.8 CPU-s | 370.3 CPU-s | 0.69 and 0.66 |
+| entrysync_sync2r_x1, 561 transients | 774.9 CPU-s | 743.3 CPU-s | 1.38 and 1.32 |
+
+The characterisation took 2359.5 CPU-s in all, 39.3 CPU-minutes against 51.5 in the run of
+b4f37a3. A transient of the flop and the synchroniser costs 1.02 CPU-s on average, and one of
+the synchroniser twice one of the flop.
+
+The solve of entrysync_dffr_x1 took 140.3 CPU-s here, against 204.1 CPU-s in the run of
+b4f37a3 with the same solver and inputs and the same solution. Inside `make -j2 all`, beside the
+solves of the other cells, its steps printed 165 CPU-s. The spread between runs has not been
+studied.
+
+The metastability testbenches were timed apart on the same commit, each on cores of its own, with
+the environment and netlists that `signoff run` had set. meta_dffr took two cores, one for the
+cell and one for the PDK flop. The other cores of the machine ran other work at the time.
+
+| testbench | transients | tt | ss |
+|---|---|---|---|
+| meta_dffr without the PDK flop | 65 and one loop-gain run | 183.4 CPU-s | 254.0 CPU-s |
+| meta_dffr with the PDK flop | 65 and 64, and one loop-gain run | 342.8 CPU-s | 479.1 CPU-s |
+| meta_sync2r | 65 and one loop-gain run | 348.3 CPU-s | 474.1 CPU-s |
+
+A transient of the testbench on the extracted entrysync_sync2r_x1 costs 1.90 times one on
+entrysync_dffr_x1 at tt and 1.87 times at ss, close to the factor of 2 that the plan, Section 15,
+takes from the device count. Both testbenches together take 27.4 CPU-minutes. meta_dffr with the
+PDK flop took 13.7 of them, against 9.5 timed alone on commit e497c8a. That rise has not been
+studied.
+
 ## Run of commit b4f37a3, 2026-12-21
 
 The run below was made by `make bench-ci` on commit b4f37a3, the first with
@@ -150,21 +206,27 @@ sync2r would. Neither routes in 29 sites, and the flop cannot take more sites wi
 
 ## Against the plan's budget
 
-The plan, Section 15, sets a target for each stage and binds CI's wall time. The CPU-minutes
-below are those of the run of commit b4f37a3 above. The testbench was not timed apart in it, so
-its row takes meta_dffr's time alone on commit e497c8a, whose netlists were of the same size, and
-the row of `signoff run` without it is the rest of that run's 1556.9 CPU-s.
+The plan, Section 15, sets a target for each stage and binds CI's wall time to 60 minutes on 2
+cores. The CPU-minutes below are those of the run of commit 5236457 above. The testbenches are
+taken from their timing apart, and the row of the unit tests, the PDK's LVS and `signoff run`
+without them is the rest of that stage's 2387.6 CPU-s.
 
-| stage | CPU-minutes now | the plan's estimate with the central cells | state |
+| stage | CPU-minutes now | the plan's estimate with the central cells | the central cells and the bank at today's cost of a transient |
 |---|---|---|---|
-| placer and router | 3.5 in `make`, 3.4 more for the flop's second layout in the unit tests | 8 | four cells; the composition of entrysync_sync2r_x1 costs nothing measurable |
-| characterisation | 51.5 | 35 | three cells with logic at both corners, 675 transients a flop and corner |
-| metastability and loop-gain testbenches | 9.5, timed alone on commit e497c8a | 38 | meta_dffr only; meta_sync2r is not built yet |
-| OpenROAD block | 12.2 | 5 | cdc_demo with four entrysync_sync2r_x1 |
-| `signoff run` without its testbenches | 16.5 | 8 | the arcs, logic, drc, abutment and routed checks on four cells and the larger block |
-| the PDK's KLayout LVS | 0.6 | none | three cells and the listed miss of entrysync_tap |
-| unit tests | 7.3 | 6 | with the flop's second layout |
-| total | 102.9 for what CI runs | about 103 | |
+| install | 0.5 | none | 0.5 |
+| placer and router | 2.8 in `make`, and about 2.3 for the flop's second layout, which is counted with the unit tests | 8 | 5.2, with one flop-size solve for rstsync's stage |
+| characterisation | 39.3 | 35 | 64.6, with rstsync at sync2r's 25.3 |
+| metastability and loop-gain testbenches | 27.4 | 38 | 54.8, with meta_rstsync's two paths at meta_sync2r's 13.7 each |
+| OpenROAD block | 9.1 | 5 | 9.1 |
+| bank arcs | none | 3 | 3, not measured |
+| unit tests, `make klvs` and `signoff run` without the testbenches | 12.4 | 14 | 15.4, with 3 more for rstsync's checks, not measured |
+| total | 92.0 for what CI runs, in 49.0 minutes | about 103 | about 153 |
 
-CI also creates the venv and installs the Python packages of pyproject.toml, which the run above
-does not count.
+At the 1.88 busy cores of the run above, 153 CPU-minutes take about 81 minutes on 2 cores, over
+the 60 that CI may take. That projection stands in signoff/pending under
+`entrysync-own:budget:central_cells`. The plan's estimate took a transient of the testbench on
+sync2r at twice the flop's cost, as measured, but took the flop's cost from commit e497c8a,
+where a transient of the characterisation cost 0.30 CPU-s against 0.68 now.
+
+CI also pays for the installation of system packages with apt on a fresh machine, which the
+run above does not count.

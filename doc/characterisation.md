@@ -376,13 +376,5 @@ tables hold 54, and because the first row and column of each table need a wider 
 ± 8 ps. The excess waits under `entrysync-own:budget:characterisation` in signoff/pending.
 
 entrysync_inv_x1 takes 51 transients at each corner, 49 table points and two operating
-points. `make bench-ci` on commit e497c8a ran each corner of all three cells on its own under
-`taskset -c 0,1` ("CPU budget").
-
-| corner | transients | CPU | wall |
-|---|---|---|---|
-| tt | 675 of entrysync_dffr_x1 and 51 of entrysync_inv_x1 | 223.9 CPU-s | 116.7 s |
-| ss | the same | 209.6 CPU-s | 108.9 s |
-
-Both corners take 7.2 CPU-minutes, against 35 CPU-minutes for the whole characterisation stage
-in the plan, Section 15.
+points. The characteriser prints the CPU time of each cell's ngspice processes, and "CPU
+budget" gives them for the run of `make bench-ci` on commit 5236457.

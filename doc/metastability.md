@@ -166,7 +166,8 @@ Each of the following stops the testbench with a message, and `signoff` then has
 
 entrysync_sync2r_x1 is measured at its first stage on the netlist that `signoff` extracts from
 its composed layout. The figures below are those that meta_sync2r and meta_dffr printed in the
-`signoff run` of `make check` on the tree of commit 5236457, on 2026-12-21. t_su is read from
+`signoff run` of `make bench-ci` on commit 5236457, on 2026-12-21, and the `signoff run` of
+`make check` on the same tree printed the same figures. t_su is read from
 the Liberty built in the same run, with constraints bisected to 1 ps. The PDK pair is two
 sg13g2_dfrbp_1 by the formula, from the PDK flop's figures in the same run.
 
