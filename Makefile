@@ -22,7 +22,7 @@ SOLVER := $(filter-out entrysync/layout/draw.py entrysync/layout/compose.py entr
 DRAWER := entrysync/layout/draw.py entrysync/layout/compose.py entrysync/layout/__main__.py entrysync/layout/grid.py \
 	entrysync/layers.py rules/sg13g2.toml template/slice.toml
 
-.PHONY: all views check test klvs signoff block gds draw clean bench-ci print-cells
+.PHONY: all views check test klvs signoff block gds draw clean bench-ci print-cells pin-access
 all: $(VENV) $(CDL) $(SOLUTION) $(GDS) $(LEF) $(LIBS) $(VERILOG)
 
 # venv from the pins of pyproject.toml, made again when that file changes
@@ -132,6 +132,14 @@ check:
 
 print-cells:
 	@echo $(CELLS)
+
+# the block router's pin access on each row cell with signal pins and on the PDK's flop, one
+# openroad run a master on one thread; a benchmark, not a check
+PIN_ACCESS_MASTERS := entrysync_inv_x1 entrysync_dffr_x1 entrysync_sync2r_x1 sg13g2_dfrbp_1
+PIN_ACCESS_JOBS ?= 1
+pin-access: $(LEF) | $(VENV)
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set: it must name OpenROAD-flow-scripts' flow folder"; exit 1; }
+	$(PYTHON) -m entrysync.pinaccess run $(PIN_ACCESS_MASTERS) --jobs $(PIN_ACCESS_JOBS)
 
 # the venv is made again inside, because CI's install is one of the stages it times
 bench-ci:

@@ -11,8 +11,10 @@ CPU-minutes at 2.9 GB). It gave four findings, DR-16 to DR-19, and one finding t
 The fourth worked cases through the plan's change of the slice's routing room (the plan,
 Sections 3 and 5), after the flop could not be routed on the first template, and gave five
 findings, DR-20 to DR-24. The fifth, on the cells of several stages, gave DR-25 to DR-29, and
-the sixth, on their composition over Metal3, gave DR-30 to DR-32. The plan carries the fixes
-of every review but the second. The rules that answer the second review are given below the
+the sixth, on their composition over Metal3, gave DR-30 to DR-32. The seventh, on CI's cost and
+the block router's pin access, gave DR-33 to DR-37. DR-35 to DR-37 concern the cost of the
+characterisation and are not in the table yet. The plan carries the fixes of every review but
+the second. The rules that answer the second review are given below the
 table.
 
 Each finding needs a test or a run in this project that shows its fix holds. The table names
@@ -483,6 +485,33 @@ Findings
        plan, Sections 3 and 5).
      - cdc_demo places four entrysync_sync2r_x1, two in adjacent rows ("The cdc_demo block"),
        and the routed check of ``signoff run`` judges it.
+   * - DR-33
+     - OpenROAD prints one CPU time for the whole pin-access step in whole seconds, so one DEF
+       of every master gives no figure for any one of them, an inverter's bound lies under the
+       print's resolution, and a test that fails a master just over the bound gates CI on
+       seconds.
+     - High, as the seventh review rates it.
+     - One OpenROAD run a master, a total under 10 CPU-s reported as under the resolution, and
+       the bound a benchmark target of ``make bench-ci``, not a test (the plan, Section 7).
+     - ``make pin-access`` (entrysync/pinaccess.py) runs each master alone on one thread and
+       is a stage of ``make bench-ci``. tests/test_pin_access.py reads a whole log, and fails
+       one with the run's error, one cut short, one whose count of placements differs from the
+       DEF's and one with a pin that has no access point. It reports a total of 9 CPU-s as
+       under the resolution and 10 CPU-s as a figure, and checks the means a placement and a
+       site of two masters of unequal width by hand, in both orders.
+   * - DR-34
+     - A row of 3.78 µm meets the Metal3 tracks of 0.48 µm at eight offsets and rows alternate
+       their orientation, so seven phases in one row sample one orientation and one offset, and
+       a synchroniser could meet the bound there and still cost 60 CPU-s in the next row.
+     - High, as the seventh review rates it.
+     - The sample covers both orientations, the eight Metal3 offsets and the seven Metal2
+       phases, and a test reads the DEF to hold it to that (the plan, Section 7).
+     - Each sample DEF in tests/cases/block/pin_access holds sixteen rows, the last eight
+       turned the other way, so that each orientation meets each of the eight offsets, and
+       their instances step through the seven phases. tests/test_pin_access.py reads each
+       committed DEF and finds the sixteen pairs of orientation and offset and the seven
+       phases, and writes each DEF again from its master's LEF to compare. OpenROAD counted 16
+       distinct placements in each run of ``make pin-access``.
    * - Wrong
      - The finding held that two 29-site stages, 58 × 1.8144 = 105.24 µm², exceed the
        area_sync2r limit of 105.2 µm².

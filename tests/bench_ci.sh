@@ -49,6 +49,10 @@ for cell in $(make -s print-cells); do
   .venv/bin/python tests/solve_report.py "build/bench-solve/$cell.json"
 done
 
+# the block router's pin access on each master's sample, two masters at a time
+cpu "pin access" make pin-access PIN_ACCESS_JOBS=2
+sed 's/^/  /' build/bench-ci.pin-access.out | grep -v 'entrysync.pinaccess run'
+
 # the trial inputs of the stage: timed, their result shown, and the run goes on; keep their
 # files out of build/cdl, because signoff's rebuilt check counts what lies there
 cell=entrysync_dffr_x1

@@ -178,6 +178,21 @@ def test_a_missing_or_garbled_stage_solution_fails(tmp_path):
         load_solutions(["stage"], tmp_path)
 
 
+def test_a_stage_solution_without_its_width_fails_with_the_file_and_the_key(tmp_path):
+    path = tmp_path / "stage.json"
+    path.write_text(json.dumps({"cell": "stage", "routing": {"width": 13920, "nets": {}}}))
+    assert load_solutions(["stage"], tmp_path)["stage"]["routing"]["width"] == 13920
+    path.write_text(json.dumps({"cell": "stage", "routing": {"nets": {}}}))
+    with pytest.raises(ComposeError, match=f"{path} has no routing.width"):
+        load_solutions(["stage"], tmp_path)
+    path.write_text(json.dumps({"cell": "stage", "routing": {"width": 13920}}))
+    with pytest.raises(ComposeError, match="has no routing.nets"):
+        load_solutions(["stage"], tmp_path)
+    path.write_text(json.dumps({"cell": "stage"}))
+    with pytest.raises(ComposeError, match="has no routing.width"):
+        load_solutions(["stage"], tmp_path)
+
+
 def test_the_schematic_gives_the_stages_in_the_order_asked():
     ports, instances = stage_instances("entrysync_sync2r_x1", ROOT / "cells" / "entrysync_sync2r_x1" / "entrysync_sync2r_x1.sp",
                                        ROOT, ["X1", "X2"])

@@ -263,4 +263,10 @@ def load_solutions(names, folder: Path) -> dict[str, dict]:
             raise ComposeError(f"{path} is no solution: {e}") from None
         if out[name].get("cell") != name:
             raise ComposeError(f"{path} holds {out[name].get('cell')!r}, not {name}")
+        if out[name].get("physical_only"):
+            continue
+        routing = out[name].get("routing")
+        for key, kind in (("width", int), ("nets", dict)):
+            if not isinstance(routing, dict) or not isinstance(routing.get(key), kind):
+                raise ComposeError(f"{path} has no routing.{key}; a stage solution needs it")
     return out

@@ -47,7 +47,9 @@ corners, take most of its time (see "Metastability testbench" and "CPU budget").
 (cells/CELL/CELL.cdl, lef/CELL.lef, lib/ and verilog/). It must be run after a change that
 moves them, and the result committed. CI never runs it, so the `rebuilt` check compares two
 different files. `make gds CELL=name` solves and draws one cell again, and `make draw
-CELL=name` draws it again from its solution alone. `make bench-ci` measures the CPU time on two
+CELL=name` draws it again from its solution alone. `make pin-access` measures the block
+router's pin access on each row cell and on sg13g2_dfrbp_1 (see "The cdc_demo block", Pin
+access). `make bench-ci` measures the CPU time on two
 cores that "CPU budget" records.
 
 CI runs `bash .ci/run`. It installs with apt the system packages that a fresh machine may lack
@@ -60,8 +62,8 @@ CI runs `bash .ci/run`. It installs with apt the system packages that a fresh ma
 | rules/sg13g2.toml | the rule table, every rule value the generator uses, by the PDK's rule name |
 | template/slice.toml | the slice template with height, rails, wells, implants, ties, bands, tracks and pins |
 | cells/CELL/ | CELL.sp (schematic source), CELL.cdl (generated, committed) and layout.toml (generator input) |
-| block/ | the cdc_demo block for OpenROAD-flow-scripts: Verilog, SDC, config.mk and the flow's Tcl hooks |
-| entrysync/ | netlist reader, CDL writer, rule table and template, block.py (the block's instance check and black boxes), antenna.py (the antenna report reader), with layout/ (placer, router, composition of cells of several stages, writer), views/ (LEF), char/ (characteriser, Liberty and Verilog writers) and meta/ (metastability testbench) |
+| block/ | the cdc_demo block for OpenROAD-flow-scripts: Verilog, SDC, config.mk and the flow's Tcl hooks, and pin_access.tcl for the pin-access bench |
+| entrysync/ | netlist reader, CDL writer, rule table and template, block.py (the block's instance check and black boxes), antenna.py (the antenna report reader), pinaccess.py (the pin-access bench), with layout/ (placer, router, composition of cells of several stages, writer), views/ (LEF), char/ (characteriser, Liberty and Verilog writers) and meta/ (metastability testbench) |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views |
 | signoff/ | entrysync.toml (configuration), entrysync.limits.toml (locked specification) and pending |
 | tests/ | pytest tests, with cases/ (inputs written here), faults/ (planted bugs) and fixtures/ (files from elsewhere) |

@@ -166,7 +166,9 @@ Pin access took 249 CPU-s of global routing and 278 CPU-s of detailed routing, b
 routers' own logs (DRT-0267), against 35.9 and 49.9 CPU-s for the whole of each step with the
 crossing of eight entrysync_dffr_x1. CLK and RESET_B of entrysync_sync2r_x1 carry long Metal3
 pin shapes, and the flow takes more than the plan estimates for the OpenROAD block (the plan,
-Section 15).
+Section 15). In the run of `make bench-ci` on commit 5236457, with the same cells, global
+routing took 175.4 CPU-s and detailed routing 306.4 CPU-s, and the detailed router ended with 0
+violations. "Pin access" below measures the cost of each master.
 
 The figures below are those of the run of `make bench-ci` on commit e497c8a that "CPU budget"
 names, with the routed check of the `signoff run` in it. Its CPU time is given there. The
@@ -194,3 +196,80 @@ at the start of a row with nothing to its left (pSD.c), which the slice's wider 
 edges now prevents.
 That run also placed pins on the left and right edges, and the detailed router took 385 s of
 wall time to clear a Metal3 spacing violation beside the power ring.
+
+## Pin access
+
+Before it routes, OpenROAD's detailed router finds access points on every pin of every distinct
+placement of a master, that is, for each orientation and each offset of the master against the
+routing tracks, and then searches for a pattern of access points that fit together. It does so
+in the global route and again in the detailed route. `make pin-access` measures that step on
+each row cell with signal pins and on sg13g2_dfrbp_1, with one OpenROAD run a master on one
+thread (entrysync/pinaccess.py and block/pin_access.tcl). Each run reads the platform's LEF,
+the master's LEF from build/lef, and a placed DEF that holds that master alone, makes the
+platform's tracks, sets the routing layers Metal2 to Metal5 and runs `pin_access`. It is a
+benchmark, not a check.
+
+```
+make pin-access                      # one master after the other
+make pin-access PIN_ACCESS_JOBS=2    # two at a time, as make bench-ci runs it
+```
+
+The sample DEFs are tests/cases/block/pin_access/MASTER.def.txt, written by `python -m
+entrysync.pinaccess sample MASTER` from the committed LEF. A row of 3.78 um meets the
+horizontal tracks of 0.48 um at eight offsets, and a site of 0.48 um meets the vertical tracks
+of 0.42 um at seven phases. Each DEF therefore holds sixteen rows with one instance each. The
+first eight rows alternate N and FS as a block's rows do, and the last eight are turned the
+other way, so that both orientations meet each of the eight offsets. The instance of row k
+stands k sites from the left modulo 7, so that the seven phases are all met.
+
+OpenROAD prints the CPU time of the step in whole seconds (DRT-0267). The bench reads it with
+the count of distinct placements (DRT-0164) and of pins without an access point. A run that
+ends with an error, a log without those lines, a count of placements other than the DEF's or
+a pin without an access point stops the bench. A total under 10 CPU-s is reported as under the
+resolution of the print, never as a figure. The bench gives each master's CPU time a placement
+and a site, and the ratio a site to sg13g2_dfrbp_1's. The plan's bound is twice
+sg13g2_dfrbp_1's a site (the plan, Section 7).
+
+### Results
+
+The figures below are those of `make pin-access` on the tree of commit 9758cfb with the bench
+added, on 2026-12-21. Each master ran on a core of its own, and other work ran on the machine's
+other cores.
+
+| master | sites | CPU | a placement | a site | against sg13g2_dfrbp_1 a site |
+|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 | 29 | 52 CPU-s | 3.25 CPU-s | 0.112 CPU-s | 1 |
+| entrysync_inv_x1 | 4 | under 10 CPU-s | | | |
+| entrysync_dffr_x1 | 29 | 66 CPU-s | 4.12 CPU-s | 0.142 CPU-s | 1.27 |
+| entrysync_sync2r_x1 | 58 | 1379 CPU-s | 86.19 CPU-s | 1.486 CPU-s | 13.3 |
+
+entrysync_dffr_x1 meets the bound. entrysync_sync2r_x1 does not, and stands in signoff/pending
+under `entrysync-own:lef:pin_access`.
+
+### The cause
+
+Copies of the synchroniser's LEF, each changed in one way and no longer true to the layout,
+were run on the same sample with the same script, to find what drives the cost. They were used
+for nothing else. These runs shared their cores with other work, so their times are rougher
+than those above.
+
+| copy of the LEF | access points generated | CPU |
+|---|---|---|
+| as written | 1637 | 1379 CPU-s |
+| without the Metal3 and Via2 shapes of CLK and RESET_B | 949 | 212 CPU-s |
+| without the obstructions | 1607 | 259 CPU-s |
+| without both | 924 | 43 CPU-s |
+| with each pin's Metal1 alone, the rest of its metal left out | 1002 | 217 CPU-s |
+
+The Metal3 wires of CLK and RESET_B drive most of the cost. Each is 14.21 um long and crosses
+34 of the vertical Metal4 tracks, so the router offers an access point at each crossing. The
+pattern search then tries each access point of one pin against each of the next pin's in a
+design-rule check of both vias, and the obstructions of the whole cell lie inside that check,
+because the two vias may be a cell's width apart. One placement alone, run in the same way,
+took 125 CPU-s, of which 3.8 s went to the access points and the rest to the pattern. Without
+the Metal3 shapes the synchroniser would cost 0.228 CPU-s a site, 2.04 times sg13g2_dfrbp_1's,
+just over the bound.
+
+The plan, Section 7, makes the Metal3 wires of a composed cell pin shapes, and the LEF must
+keep every pin's metal as its port. The LEF writer and the composition were therefore left as
+they are. What the fix should be is a decision for the plan.

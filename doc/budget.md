@@ -4,8 +4,9 @@ Counts bound every search, and CPU time is measured, not limited. `make bench-ci
 stages of CI as .ci/run runs them, on cores 0 and 1 (`taskset -c 0,1`). These are the install
 of the venv, `make -j2 all` with both corners of the characterisation side by side, `make
 block`, and the unit tests, the PDK's KLayout LVS and `signoff run` side by side. It then runs
-each cell's solve again on its own, and the solves of entrysync_dffr_x1 with the trial inputs of
-tests/cases/dffr_layout. It prints the user plus system CPU time of each stage, children
+each cell's solve again on its own, the pin-access bench with two masters at a time (`make
+pin-access`, see "The cdc_demo block"), and the solves of entrysync_dffr_x1 with the trial
+inputs of tests/cases/dffr_layout. It prints the user plus system CPU time of each stage, children
 included, its wall time, the cores it kept busy and its peak memory, and the sum over CI's
 stages. For the characterisation it prints each cell's transients and their CPU time, and for
 the block each flow step that took a CPU-second or more and the detailed router's last count of
