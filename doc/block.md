@@ -232,9 +232,10 @@ sg13g2_dfrbp_1's a site (the plan, Section 7).
 
 ### Results
 
-The figures below are those of `make pin-access` on the tree of commit 9758cfb with the bench
-added, on 2026-12-21. Each master ran on a core of its own, and other work ran on the machine's
-other cores.
+The figures below were printed on 2026-12-21 by `python -m entrysync.pinaccess run`, the
+command of `make pin-access`, on the working tree that became commit 719d035, whose LEF views
+are those of commit 9758cfb. Each master ran on a core of its own, and other work ran on the
+machine's other cores.
 
 | master | sites | CPU | a placement | a site | against sg13g2_dfrbp_1 a site |
 |---|---|---|---|---|---|
