@@ -220,7 +220,13 @@ horizontal tracks of 0.48 um at eight offsets, and a site of 0.48 um meets the v
 of 0.42 um at seven phases. Each DEF therefore holds sixteen rows with one instance each. The
 first eight rows alternate N and FS as a block's rows do, and the last eight are turned the
 other way, so that both orientations meet each of the eight offsets. The instance of row k
-stands k sites from the left modulo 7, so that the seven phases are all met.
+stands k sites from the left modulo 7, so that the seven phases are all met. OpenROAD counts two
+instances as one placement when they share the master, the orientation and the offset of their
+origin against the tracks of each layer from the lowest pin layer to one above the highest.
+The origin of an FS instance is its top edge. In a block whose rows alternate, two rows of one
+orientation lie 7.56 um apart, 0.36 um modulo 0.48 um, so each orientation meets only four of
+the eight offsets there, and which four depends on the core's origin. The sample holds all
+sixteen pairs, and OpenROAD counted 16 distinct placements for each master.
 
 OpenROAD prints the CPU time of the step in whole seconds (DRT-0267). The bench reads it with
 the count of distinct placements (DRT-0164) and of pins without an access point. A run that
@@ -235,7 +241,10 @@ sg13g2_dfrbp_1's a site (the plan, Section 7).
 The figures below were printed on 2026-12-21 by `python -m entrysync.pinaccess run`, the
 command of `make pin-access`, on the working tree that became commit 719d035, whose LEF views
 are those of commit 9758cfb. Each master ran on a core of its own, and other work ran on the
-machine's other cores.
+machine's other cores. Repeated runs of the same DEF on this machine spread by 8 % for
+sg13g2_dfrbp_1 and up to 25 % for entrysync_dffr_x1 in CPU time, while the count of instructions
+that valgrind's cachegrind gave for one entrysync_dffr_x1 was the same in two runs to 1e-7. A
+ratio under 1.3 is therefore within that spread.
 
 | master | sites | CPU | a placement | a site | against sg13g2_dfrbp_1 a site |
 |---|---|---|---|---|---|
