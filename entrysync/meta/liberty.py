@@ -99,7 +99,7 @@ def parse(text: str, where: str) -> Group:
 
 def _numbers(values: list[str], what: str, where: str) -> list[list[float]]:
     try:
-        return [[float(x) for x in row.replace("\\", "").split(",") if x.strip()] for row in values]
+        return [[float(x) for x in row.split(",") if x.strip()] for row in values]
     except ValueError:
         raise MetaError(f"{where}: garbled numbers in {what}") from None
 

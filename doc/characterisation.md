@@ -361,8 +361,9 @@ Both tests pass on the build of commit b4f37a3.
 
 The plan sets about 380 transients for each sequential cell and corner, in at most 20 ngspice
 processes ("entrysync: architecture", Section 8). The flop takes 561 at each corner, in 17
-processes, and took 675 while the constraints were bisected to 0.25 ps. entrysync_sync2r_x1 takes the same count, because its searches have the same
-brackets and its delay tables the same points.
+processes, and took 675 while the constraints were bisected to 0.25 ps. entrysync_sync2r_x1
+takes the same count, because its searches have the same brackets and its delay tables the same
+points.
 
 | part | processes | transients at each corner |
 |---|---|---|
