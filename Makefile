@@ -15,7 +15,8 @@ EXTRACTED := build/extracted/entrysync_inv_x1.spice build/extracted/entrysync_df
 	build/extracted/entrysync_sync2r_x1.spice
 LIBS := build/lib/entrysync_typ_1p20V_25C.lib build/lib/entrysync_slow_1p08V_125C.lib
 VERILOG := $(CELLS:%=build/verilog/%.v)
-CHARACTERISER := $(wildcard entrysync/char/*.py) entrysync/ngspice.py entrysync/kit.py
+# the probe reads the views and is no part of what builds them
+CHARACTERISER := $(filter-out entrysync/char/probe.py,$(wildcard entrysync/char/*.py)) entrysync/ngspice.py entrysync/kit.py
 SOLVER := $(filter-out entrysync/layout/draw.py entrysync/layout/compose.py entrysync/ngspice.py entrysync/klvs.py \
 	entrysync/block.py entrysync/antenna.py,$(wildcard entrysync/*.py entrysync/layout/*.py)) \
 	rules/sg13g2.toml template/slice.toml

@@ -13,8 +13,9 @@ Sections 3 and 5), after the flop could not be routed on the first template, and
 findings, DR-20 to DR-24. The fifth, on the cells of several stages, gave DR-25 to DR-29, and
 the sixth, on their composition over Metal3, gave DR-30 to DR-32. The seventh, on CI's cost and
 the block router's pin access, gave DR-33 to DR-37. DR-35 to DR-37 concern the cost of the
-characterisation and are not in the table yet. The plan carries the fixes of every review but
-the second. The rules that answer the second review are given below the
+characterisation and are not in the table yet. Faults that the project's own checks missed and
+that were found after the reviews are rows F-1 and on. The plan carries the fixes of every
+review but the second. The rules that answer the second review are given below the
 table.
 
 Each finding needs a test or a run in this project that shows its fix holds. The table names
@@ -512,6 +513,11 @@ Findings
        committed DEF and finds the sixteen pairs of orientation and offset and the seven
        phases, and writes each DEF again from its master's LEF to compare. OpenROAD counted 16
        distinct placements in each run of ``make pin-access``.
+   * - F-1
+     - Static timing extended 3 × 3 constraint tables past 0.174 ns, 513 ps optimistic at 1.263 ns.
+     - High
+     - Inputs admit up to 0.174 ns, constraint tables of 4 × 4 start at 0.002 ns and pulse widths follow the slew.
+     - tests/test_probe.py.
    * - Wrong
      - The finding held that two 29-site stages, 58 × 1.8144 = 105.24 µm², exceed the
        area_sync2r limit of 105.2 µm².

@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from entrysync.char.bisect import bisect
-from entrysync.char.cells import COMBINATIONAL, CORNERS, LOADS_PF, SLEWS_NS, SPECIFY_POINT
+from entrysync.char.bisect import least_passing
+from entrysync.char.cells import COMBINATIONAL, CORNERS, LOADS_PF, SLEWS_NS, SPECIFY_LOAD_PF, SPECIFY_SLEW_NS
 from entrysync.char.liberty import write_liberty
 from entrysync.char.spice import CharError, read_figures, read_points
 from entrysync.char.tables import CellTables, point_figures
@@ -16,6 +16,7 @@ from char_views import hand_run, table
 ROOT = Path(__file__).resolve().parents[1]
 TYPICAL = ROOT / "build" / "lib" / "entrysync_typ_1p20V_25C.lib"
 INV = COMBINATIONAL["entrysync_inv_x1"]
+SPECIFY_POINT = SLEWS_NS.index(SPECIFY_SLEW_NS), LOADS_PF.index(SPECIFY_LOAD_PF)
 
 
 def specify_delays(verilog: str) -> tuple[float, float]:
@@ -43,23 +44,21 @@ def tables_with(rise: float, fall: float) -> CellTables:
     return t
 
 
-# the bisection of a constraint
+# the search for a constraint
 
-def test_bisection_finds_a_known_threshold_within_its_resolution():
-    # 16 ps halved four times is 1 ps: two ends and four middles
-    value, runs = bisect(lambda x: x >= 3.1416, 0.0, "stub")
+def test_the_search_finds_a_known_threshold_within_its_resolution():
+    # the seed fails and 8 ps passes; 8 ps halved three times is 1 ps
+    value, runs = least_passing(lambda x: x >= 3.1416, 0.0, 8.0, "stub")
     assert 3.1416 <= value <= 3.1416 + 1.0
-    assert runs == 6
+    assert runs == 5
 
 
-def test_a_bracket_that_does_not_straddle_is_an_error():
-    with pytest.raises(CharError, match="holds no threshold"):
-        bisect(lambda x: x >= 20.0, 0.0, "stub")
-    with pytest.raises(CharError, match="holds no threshold"):
-        bisect(lambda x: x >= -20.0, 0.0, "stub")
+def test_a_threshold_that_no_widening_reaches_is_an_error():
+    with pytest.raises(CharError, match="no threshold"):
+        least_passing(lambda x: x >= 1e6, 0.0, 8.0, "stub")
+    with pytest.raises(CharError, match="no threshold"):
+        least_passing(lambda x: x >= -1e6, 0.0, 8.0, "stub")
 
-
-# which edge is which
 
 def test_an_inverting_cell_takes_its_first_edge_as_the_fall():
     p = {"in1": 1e-9, "out1": 1.05e-9, "in2": 5e-9, "out2": 5.08e-9, "hi1": 1.04e-9, "lo1": 1.07e-9,
@@ -143,7 +142,7 @@ def test_the_written_verilog_takes_the_point_it_names():
     text = write_verilog("entrysync_inv_x1", t)
     i, j = SPECIFY_POINT
     assert specify_delays(text) == pytest.approx((t.cell_rise[i][j], t.cell_fall[i][j]))
-    assert f"input slew {SLEWS_NS[i]} ns and load {LOADS_PF[j]} pF" in text
+    assert f"input slew {SPECIFY_SLEW_NS} ns and load {SPECIFY_LOAD_PF} pF" in text
 
 
 def test_energy_and_leakage_agree_with_a_hand_integration(tmp_path):

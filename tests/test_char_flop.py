@@ -6,13 +6,14 @@ import pytest
 
 from entrysync.char import constraint as constraint_module
 from entrysync.char import flop as flop_module
-from entrysync.char.bisect import bisect
-from entrysync.char.cells import (CONSTRAINT_SLEWS, CORNERS, LOADS_PF, PULSE_SLEW, SEQUENTIAL, SLEWS_NS,
-                                  SPECIFY_CONSTRAINT, SPECIFY_POINT, Sequential)
+from entrysync.char.bisect import least_passing
+from entrysync.char.cells import (CONSTRAINT_SLEWS_NS, CORNERS, FLOP_LOADS_PF, FLOP_SLEWS_NS, LOADS_PF, PULSE_SLEWS_NS,
+                                  SEQUENTIAL, SLEWS_NS, SPECIFY_LOAD_PF, SPECIFY_PULSE_SLEW_NS, SPECIFY_SLEW_NS,
+                                  Sequential)
 from entrysync.char.__main__ import main
 from entrysync.char.constraint import (KINDS, PULSES, ConstraintTable, PulseWidth, constraint_deck, constraint_sources,
-                                       limit_time, observed_node, passes, pulse_end, pulse_passes, ramp_s, read_point,
-                                       seed, timing)
+                                       limit_time, observed_node, passes, pulse_end, pulse_passes, pulse_seed, ramp_s,
+                                       read_point, seed, timing)
 from entrysync.char.flop import (CLEARS, SEQUENCE, check_cell, leakage_deck, leakage_figures, leakage_ns,
                                  leakage_states, point_figures, schedule, sequence, window_ns)
 from entrysync.char.liberty import states, write_liberty
@@ -77,11 +78,18 @@ def specify_values(verilog: str) -> dict[str, float]:
     return out
 
 
+# the specify block's entries, as indices into the flop's grids
+DELAY_POINT = FLOP_SLEWS_NS.index(SPECIFY_SLEW_NS), FLOP_LOADS_PF.index(SPECIFY_LOAD_PF)
+CHECK_POINT = CONSTRAINT_SLEWS_NS.index(SPECIFY_SLEW_NS)
+PULSE_POINT = PULSE_SLEWS_NS.index(SPECIFY_PULSE_SLEW_NS)
+
+
 def claimed(liberty: str, cell: str = FLOP) -> dict[str, float]:
-    """Each specify figure's entry in the Liberty: delays at SPECIFY_POINT, checks at
-    SPECIFY_CONSTRAINT, pulse widths from their one-entry tables."""
-    i, j = SPECIFY_POINT
-    k, m = SPECIFY_CONSTRAINT
+    """Each specify figure's entry in the Liberty: delays at the specify point, checks at its slew
+    on both axes, pulse widths at theirs."""
+    i, j = DELAY_POINT
+    k = m = CHECK_POINT
+    n = PULSE_POINT
     rising = timing_group(liberty, "Q", "CLK", "rising_edge", cell)
     return {
         "clock_rise": values(block(rising, "cell_rise ("))[i][j],
@@ -93,9 +101,9 @@ def claimed(liberty: str, cell: str = FLOP) -> dict[str, float]:
         "hold_fall": entry(liberty, "D", "CLK", "hold_rising", "fall_constraint", cell)[k][m],
         "recovery": entry(liberty, "RESET_B", "CLK", "recovery_rising", "rise_constraint", cell)[k][m],
         "removal": entry(liberty, "RESET_B", "CLK", "removal_rising", "rise_constraint", cell)[k][m],
-        "clock_high": entry(liberty, "CLK", "CLK", "min_pulse_width", "rise_constraint", cell)[0][0],
-        "clock_low": entry(liberty, "CLK", "CLK", "min_pulse_width", "fall_constraint", cell)[0][0],
-        "clear_low": entry(liberty, "RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", cell)[0][0],
+        "clock_high": entry(liberty, "CLK", "CLK", "min_pulse_width", "rise_constraint", cell)[0][n],
+        "clock_low": entry(liberty, "CLK", "CLK", "min_pulse_width", "fall_constraint", cell)[0][n],
+        "clear_low": entry(liberty, "RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", cell)[0][n],
     }
 
 
@@ -106,24 +114,26 @@ def mismatches(liberty: str, verilog: str, cell: str = FLOP) -> list[str]:
 
 # tables made up for the writers
 
-def grid(base: float, size: int = 7) -> list[list[float]]:
-    return [[base + 0.001 * (i * size + j) for j in range(size)] for i in range(size)]
+def grid(base: float, rows: int = len(FLOP_SLEWS_NS), columns: int = len(FLOP_LOADS_PF)) -> list[list[float]]:
+    return [[base + 0.001 * (i * columns + j) for j in range(columns)] for i in range(rows)]
 
 
 def flop_tables() -> FlopTables:
+    slews, size = len(FLOP_SLEWS_NS), len(CONSTRAINT_SLEWS_NS)
     t = FlopTables(FLOP, "tt")
     t.cell_rise, t.cell_fall = grid(0.3), grid(0.4)
     t.rise_transition, t.fall_transition = grid(0.05), grid(0.03)
     t.clear_fall, t.clear_transition = grid(0.5), grid(0.02)
     t.rise_energy, t.fall_energy, t.clear_energy = grid(0.03), grid(0.027), grid(0.088)
-    t.clock_energy = {"rise": [0.001] * 7, "fall": [0.002] * 7}
-    t.data_energy = {"!CLK&RESET_B": {"rise": [0.04] * 7, "fall": [0.05] * 7},
-                     "CLK&RESET_B": {"rise": [0.003] * 7, "fall": [0.004] * 7}}
+    t.clock_energy = {"rise": [0.001] * slews, "fall": [0.002] * slews}
+    t.data_energy = {"!CLK&RESET_B": {"rise": [0.04] * slews, "fall": [0.05] * slews},
+                     "CLK&RESET_B": {"rise": [0.003] * slews, "fall": [0.004] * slews}}
     t.capacitance = {"data": (0.0037, 0.0038), "clock": (0.0115, 0.0114), "clear": (0.0056, 0.0057)}
     t.leakage = {"!RESET_B": 579.0, "RESET_B&!Q": 652.0, "RESET_B&Q": 687.0}
     for n, kind in enumerate(KINDS):
-        t.constraints[kind.name] = [[0.1 * (n + 1) + 0.01 * i + 0.001 * j for j in range(3)] for i in range(3)]
-    t.pulses = {"clock_high": 0.14, "clock_low": 0.19, "clear_low": 0.13}
+        t.constraints[kind.name] = [[0.1 * (n + 1) + 0.01 * i + 0.001 * j for j in range(size)] for i in range(size)]
+    t.pulses = {name: [base + 0.002 * k for k in range(len(PULSE_SLEWS_NS))]
+                for name, base in (("clock_high", 0.14), ("clock_low", 0.19), ("clear_low", 0.13))}
     return t
 
 
@@ -178,29 +188,54 @@ def test_a_q_edge_just_before_or_just_after_the_limit_passes_or_fails_in_ngspice
 
 # the resolution and the bracket
 
-def test_the_bisection_stops_at_the_resolution_and_not_before():
-    # 16 ps takes four halvings to 1 ps, and 16.02 ps a fifth
-    value, runs = bisect(lambda x: x >= 1.1, 0.0, "stub", half_ps=8.0)
+def test_the_search_stops_at_the_resolution_and_not_before():
+    # the seed fails and one step up passes; 8 ps then takes three halvings to 1 ps, 8.01 ps four
+    value, runs = least_passing(lambda x: x >= 1.1, 0.0, 8.0, "stub")
+    assert runs == 5 and 1.1 <= value <= 1.1 + 1.0
+    value, runs = least_passing(lambda x: x >= 1.1, 0.0, 8.01, "stub")
     assert runs == 6 and 1.1 <= value <= 1.1 + 1.0
-    value, runs = bisect(lambda x: x >= 1.1, 0.0, "stub", half_ps=8.01)
-    assert runs == 7 and 1.1 <= value <= 1.1 + 1.0
 
 
-def test_a_threshold_just_inside_or_just_past_the_bracket_end():
-    value, _ = bisect(lambda x: x >= 8.0, 0.0, "stub")
-    assert value == 8.0
-    with pytest.raises(CharError, match="8 ps fails"):
-        bisect(lambda x: x >= 8.01, 0.0, "stub")
-    with pytest.raises(CharError, match="-8 ps passes"):
-        bisect(lambda x: x >= -8.0, 0.0, "stub")
+def test_a_threshold_just_inside_or_just_past_the_first_step():
+    value, runs = least_passing(lambda x: x >= 8.0, 0.0, 8.0, "stub")
+    assert value == 8.0 and runs == 5
+    # 8 ps fails, so the step doubles to 16 ps, and 8 to 16 ps is halved
+    value, runs = least_passing(lambda x: x >= 8.01, 0.0, 8.0, "stub")
+    assert 8.01 <= value <= 9.01 and runs == 6
+    # the seed and -8 ps pass, so the search goes down to -16 ps
+    value, runs = least_passing(lambda x: x >= -8.5, 0.0, 8.0, "stub")
+    assert -8.5 <= value <= -7.5 and runs == 6
 
 
-def test_each_entry_takes_its_seed_and_bracket_from_the_entries_found_before_it():
-    assert seed({}, 0, 0) == (0.0, 512.0)
-    assert seed({(0, 0): 200.0}, 0, 1) == (200.0, 128.0)
-    assert seed({(0, 0): 200.0}, 1, 0) == (200.0, 128.0)
+def test_a_threshold_past_every_widening_or_below_the_floor_is_an_error():
+    # twelve doublings of 8 ps reach 32,768 ps above the seed
+    value, _ = least_passing(lambda x: x >= 32000.0, 0.0, 8.0, "stub")
+    assert 32000.0 <= value <= 32001.0
+    with pytest.raises(CharError, match="stub: no threshold between 0 and 32768 ps"):
+        least_passing(lambda x: x >= 33000.0, 0.0, 8.0, "stub")
+    with pytest.raises(CharError, match="stub: no threshold between -32768 and 0 ps"):
+        least_passing(lambda x: x >= -33000.0, 0.0, 8.0, "stub")
+    with pytest.raises(CharError, match="stub: 2 ps passes, and nothing shorter can be run"):
+        least_passing(lambda x: x >= 1.0, 20.0, 8.0, "stub", floor_ps=2.0)
+
+
+def test_each_entry_takes_its_seed_and_step_from_the_entries_found_before_it():
+    assert seed({}, 0, 0) == (0.0, 256.0)
+    assert seed({(0, 0): 200.0}, 0, 1) == (200.0, 8.0)
+    assert seed({(0, 0): 200.0}, 1, 0) == (200.0, 8.0)
+    # the line through the two before it in its row or column, at the grid's slews
+    slews = (0.0, 0.1, 0.3)
+    assert seed({(0, 0): 200.0, (0, 1): 210.0}, 0, 2, slews) == (pytest.approx(230.0), 4.0)
+    assert seed({(0, 0): 200.0, (1, 0): 190.0}, 2, 0, slews) == (pytest.approx(170.0), 4.0)
     found = {(0, 0): 200.0, (0, 1): 230.0, (1, 0): 170.0}
-    assert seed(found, 1, 1) == (200.0, 8.0)
+    assert seed(found, 1, 1) == (200.0, 2.0)
+
+
+def test_each_pulse_width_takes_its_seed_from_the_widths_before_it():
+    slews = (0.0, 0.1, 0.3)
+    assert pulse_seed([], slews, 31.0) == (288.0, 128.0)
+    assert pulse_seed([150.0], slews, 31.0) == (150.0, 8.0)
+    assert pulse_seed([150.0, 160.0], slews, 31.0) == (pytest.approx(180.0), 4.0)
 
 
 class StubSession:
@@ -219,14 +254,14 @@ def test_a_bracket_that_does_not_straddle_names_cell_arc_corner_and_point(monkey
     monkeypatch.setattr(constraint_module, "constraint_deck", lambda *args: "")
     table = ConstraintTable(FLOP, DFFR, KIND["hold_fall"], CORNERS["ss"], tmp_path / "none", tmp_path)
     monkeypatch.setattr(table, "nominal", lambda session, ramp: 200e-12)
-    # the first entry lies at 40 ps, the next one 200 ps further: past its +-128 ps bracket
+    # the first entry lies at 40 ps, the next one 40,000 ps further: past every doubling of its step
     monkeypatch.setattr(table, "point", lambda session, x, related, constrained, nominal, where:
-                        x >= (40.0 if constrained == ramp_s(SLEWS_NS[0]) else 240.0))
+                        x >= (40.0 if constrained == ramp_s(CONSTRAINT_SLEWS_NS[0]) else 40040.0))
     with pytest.raises(CharError) as error:
         table.run()
     text = str(error.value)
-    assert all(word in text for word in (FLOP, "at ss", "hold_fall", "CLK slew 0.0186 ns", "D slew 0.0966 ns",
-                                         "holds no threshold"))
+    assert all(word in text for word in (FLOP, "at ss", "hold_fall", "CLK slew 0.002 ns", "D slew 0.0186 ns",
+                                         "no threshold between"))
 
 
 # which is the greater or the worse
@@ -464,9 +499,11 @@ def test_the_liberty_holds_the_flop_with_rise_and_fall_apart():
     assert entry(liberty, "D", "CLK", "setup_rising", "fall_constraint")[2][1] == pytest.approx(0.221)
     assert entry(liberty, "D", "CLK", "hold_rising", "rise_constraint")[0][0] == pytest.approx(0.3)
     assert entry(liberty, "RESET_B", "CLK", "removal_rising", "rise_constraint")[1][2] == pytest.approx(0.612)
-    assert entry(liberty, "CLK", "CLK", "min_pulse_width", "fall_constraint") == [[pytest.approx(0.19)]]
+    assert entry(liberty, "CLK", "CLK", "min_pulse_width", "fall_constraint")[0][1] == pytest.approx(0.192)
     index = block(timing_group(liberty, "D", "CLK", "setup_rising"), "rise_constraint (").split("index_1")[1]
-    assert index.startswith(' ("0.0186, 0.0966, 0.174")')
+    assert index.startswith(' ("0.002, 0.0186, 0.0966, 0.174")')
+    pulse = block(timing_group(liberty, "CLK", "CLK", "min_pulse_width"), "fall_constraint (").split("index_1")[1]
+    assert pulse.startswith(' ("0.002, 0.0186, 0.0576, 0.0966, 0.174")')
 
 
 def sync_tables() -> FlopTables:
@@ -509,7 +546,7 @@ def test_a_constraint_table_with_a_missing_or_short_entry_is_an_error():
         write_liberty(CORNERS["tt"], {FLOP: t}, {FLOP: 52.6176})
     t = flop_tables()
     t.constraints["hold_fall"] = t.constraints["hold_fall"][:2]
-    with pytest.raises(CharError, match="not 3 by 3"):
+    with pytest.raises(CharError, match="not 4 by 4"):
         write_liberty(CORNERS["tt"], {FLOP: t}, {FLOP: 52.6176})
     t = flop_tables()
     del t.pulses["clear_low"]
@@ -520,10 +557,8 @@ def test_a_constraint_table_with_a_missing_or_short_entry_is_an_error():
 def test_the_written_verilog_takes_the_entries_it_names():
     liberty, verilog = written()
     assert mismatches(liberty, verilog) == []
-    k, m = SPECIFY_CONSTRAINT
-    related, constrained = (SLEWS_NS[CONSTRAINT_SLEWS[n]] for n in (k, m))
-    assert f"CLK slew {related} ns and constrained slew {constrained} ns" in verilog
-    assert f"pulse widths at slew {SLEWS_NS[PULSE_SLEW]} ns" in verilog
+    assert f"CLK slew {SPECIFY_SLEW_NS} ns and constrained slew {SPECIFY_SLEW_NS} ns" in verilog
+    assert f"pulse widths at slew {SPECIFY_PULSE_SLEW_NS} ns" in verilog
 
 
 def swapped(verilog: str, first: str, second: str) -> str:
@@ -580,8 +615,7 @@ def printed(log: str) -> dict[str, float]:
 def setup_agrees(tmp_path, cell: str, deck: str, netlist: Path):
     """The Liberty's setup of D rising, 5 ps early, stores within the push-out limit, and 5 ps
     late does not; the decks integrate by the trapezoidal rule, the characteriser by gear."""
-    k, m = SPECIFY_CONSTRAINT
-    setup = entry(TYPICAL.read_text(), "D", "CLK", "setup_rising", "rise_constraint", cell)[k][m]
+    setup = entry(TYPICAL.read_text(), "D", "CLK", "setup_rising", "rise_constraint", cell)[CHECK_POINT][CHECK_POINT]
     out = printed(hand_run(tmp_path, deck, netlist, f".param setup={setup}n\n"))
     nominal, early = out["cq0"] - 5e-9, out["cq2"] - 5e-9
     assert out["end0"] > 1.08 and out["end2"] > 1.08
@@ -603,7 +637,7 @@ def test_the_synchronisers_setup_of_d_rising_agrees_with_a_deck_of_its_own(tmp_p
 
 @built
 def test_the_clear_delay_is_the_slowest_side_state_of_a_deck_of_its_own(tmp_path):
-    i, j = SPECIFY_POINT
+    i, j = DELAY_POINT
     table = values(block(timing_group(TYPICAL.read_text(), "Q", "RESET_B", "clear"), "cell_fall ("))[i][j] * 1e-9
     out = printed(hand_run(tmp_path, "dffr_clear.sp", NETLIST))
     states = [out[f"clear{k}"] for k in range(1, 5)]
@@ -612,7 +646,7 @@ def test_the_clear_delay_is_the_slowest_side_state_of_a_deck_of_its_own(tmp_path
 
 @built
 def test_the_clock_high_pulse_agrees_with_a_deck_of_its_own(tmp_path):
-    width = entry(TYPICAL.read_text(), "CLK", "CLK", "min_pulse_width", "rise_constraint")[0][0]
+    width = entry(TYPICAL.read_text(), "CLK", "CLK", "min_pulse_width", "rise_constraint")[0][PULSE_POINT]
     out = printed(hand_run(tmp_path, "dffr_pulse.sp", NETLIST, f".param width={width}n\n"))
 
     def stores(pair: str, level: int) -> bool:

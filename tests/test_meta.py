@@ -9,7 +9,7 @@ import entrysync.meta.__main__ as meta_main
 from entrysync.meta.__main__ import FLOPS, KIT_LIBERTY, setup_ps
 from entrysync.meta.bench import OFFSETS_PS, PLANNED, RESET_RUNS, Bench, bisections
 from entrysync.meta.fit import Fit, MetaError, figures, fit_tau, window_ps
-from entrysync.meta.liberty import constraint_ps
+from entrysync.meta.liberty import table_ps
 from entrysync.meta.loop import agreement, loop_tau, open_loop, read_loop
 from entrysync.meta.mtbf import YEAR_S, crossing, fmax_hz, log_mtbf, rates_hz, resolve_time_ps
 from entrysync.meta.spice import BENCH_NETS, Dut, Ngspice, Outcome, Transient, find_net, kit_wrapper, read_log
@@ -347,7 +347,7 @@ SETUP_CASE = (ROOT / "tests" / "cases" / "meta" / "setup.lib").read_text()
 
 
 def setup_case(cell, related, constrained, text=SETUP_CASE, table="rise_constraint"):
-    return constraint_ps(text, "setup.lib", cell, "D", "CLK", "setup_rising", table, related, constrained)
+    return table_ps(text, "setup.lib", cell, "D", "CLK", "setup_rising", table, related, constrained)
 
 
 def test_the_setup_is_interpolated_on_each_pin_s_own_axis():

@@ -17,15 +17,15 @@ module entrysync_dffr_x1 (Q, D, CLK, RESET_B);
   specify
     (posedge CLK => (Q +: D)) = (0.36196, 0.3837);
     (negedge RESET_B => (Q +: 1'b0)) = (0.37271);
-    $setup(posedge D, posedge CLK, 0.19);
-    $setup(negedge D, posedge CLK, 0.187);
-    $hold(posedge CLK, posedge D, -0.171);
-    $hold(posedge CLK, negedge D, -0.162);
+    $setup(posedge D, posedge CLK, 0.189602);
+    $setup(negedge D, posedge CLK, 0.186506);
+    $hold(posedge CLK, posedge D, -0.171494);
+    $hold(posedge CLK, negedge D, -0.162687);
     $recovery(posedge RESET_B, posedge CLK, 0.192);
     $removal(posedge RESET_B, posedge CLK, -0.182);
-    $width(posedge CLK, 0.154);
-    $width(negedge CLK, 0.182);
-    $width(negedge RESET_B, 0.127);
+    $width(posedge CLK, 0.153333);
+    $width(negedge CLK, 0.181333);
+    $width(negedge RESET_B, 0.126333);
   endspecify
 endmodule
 `endcelldefine

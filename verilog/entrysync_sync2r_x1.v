@@ -20,15 +20,15 @@ module entrysync_sync2r_x1 (Q, D, CLK, RESET_B);
   specify
     (posedge CLK => (Q +: D)) = (0.36227, 0.3844);
     (negedge RESET_B => (Q +: 1'b0)) = (0.37303);
-    $setup(posedge D, posedge CLK, 0.188);
-    $setup(negedge D, posedge CLK, 0.186);
-    $hold(posedge CLK, posedge D, -0.173);
-    $hold(posedge CLK, negedge D, -0.169);
+    $setup(posedge D, posedge CLK, 0.188602);
+    $setup(negedge D, posedge CLK, 0.186205);
+    $hold(posedge CLK, posedge D, -0.173494);
+    $hold(posedge CLK, negedge D, -0.169289);
     $recovery(posedge RESET_B, posedge CLK, 0.19);
     $removal(posedge RESET_B, posedge CLK, -0.183);
-    $width(posedge CLK, 0.163);
-    $width(negedge CLK, 0.179);
-    $width(negedge RESET_B, 0.126);
+    $width(posedge CLK, 0.163333);
+    $width(negedge CLK, 0.178333);
+    $width(negedge RESET_B, 0.126333);
   endspecify
 endmodule
 `endcelldefine

@@ -2,20 +2,23 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-# the PDK's index grids of sg13g2_stdcell, ns and pF
+# the PDK's index grids of sg13g2_stdcell, ns and pF, which the inverter's tables take
 SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 
-# the table point whose delays the Verilog specify block takes, as indices into the grids
-SPECIFY_POINT = (1, 1)
+# a sequential cell's inputs admit slews up to the last of its delay slews (max_transition);
+# its constraint and pulse-width tables start at 2 ps, which stands for an ideal clock edge,
+# because its hold bends between there and 18.6 ps
+FLOP_SLEWS_NS = SLEWS_NS[:3]
+FLOP_LOADS_PF = LOADS_PF
+CONSTRAINT_SLEWS_NS = (0.002,) + FLOP_SLEWS_NS
+PULSE_SLEWS_NS = (0.002, 0.0186, 0.0576, 0.0966, 0.174)
 
-# constraint tables, related pin by constrained pin, as indices into SLEWS_NS; the Verilog
-# timing checks take the entry at the specify point's slew on both axes
-CONSTRAINT_SLEWS = (0, 1, 2)
-SPECIFY_CONSTRAINT = (1, 1)
-
-# minimum pulse widths, at this index into SLEWS_NS
-PULSE_SLEW = 0
+# the table point whose delays and capacitances the views take, ns and pF; the Verilog timing
+# checks take the constraints at the same slew on both axes and the pulse widths at their own
+SPECIFY_SLEW_NS = 0.0966
+SPECIFY_LOAD_PF = 0.0234
+SPECIFY_PULSE_SLEW_NS = 0.0186
 
 
 @dataclass(frozen=True)

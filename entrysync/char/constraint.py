@@ -4,8 +4,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..ngspice import Session, instance
-from .bisect import BRACKET_PS, RESOLUTION_PS, bisect
-from .cells import CONSTRAINT_SLEWS, LOADS_PF, PULSE_SLEW, SLEWS_NS, Corner, Sequential
+from .bisect import LINE_STEP_PS, PLANE_STEP_PS, RESOLUTION_PS, least_passing
+from .cells import CONSTRAINT_SLEWS_NS, LOADS_PF, PULSE_SLEWS_NS, SLEWS_NS, Corner, Sequential
 from .flop import NETS, OPTIONS, ports
 from .spice import RAMP_SHARE, SETTLED, TROUBLE, CharError, models, read_figures
 
@@ -18,11 +18,10 @@ QUICK_SLEW_NS = SLEWS_NS[0]
 PRESET_NS = (0.1, 0.4, 0.8, 1.6, 2.2)
 TEST_NS = 3.0
 MAX_STEP = "50p"
-# an entry seeded from one neighbour gets a wider bracket than the plane through three, because
-# one step along the slews moves a constraint by up to 60 ps at tt
-WIDE_PS = 128.0
-FIRST_PS = 512.0
-PULSE_HALF_PS = 256.0
+# the first step of a search from one neighbour's value, and from no neighbour at all
+NEIGHBOUR_STEP_PS = 8.0
+FIRST_STEP_PS = 256.0
+PULSE_FIRST_STEP_PS = 128.0
 
 
 @dataclass(frozen=True)
@@ -94,8 +93,12 @@ def constraint_sources(kind: Kind) -> dict[str, list[tuple[str, int]]]:
     return {"data": data, "clock": clock, "clear": clear}
 
 
-def pwl(points: list[tuple[str, int]], vdd: float) -> str:
-    return "pwl(" + " ".join(f"{{{t}}} {level * vdd:g}" for t, level in points) + ")"
+def pwl(points: list[tuple[str, int | str]], vdd: float) -> str:
+    """The source of PWL points whose levels are 0, 1 or an expression of the share of VDD."""
+    def level(share: int | str) -> str:
+        return f"{{{vdd:g}*({share})}}" if isinstance(share, str) else f"{share * vdd:g}"
+
+    return "pwl(" + " ".join(f"{{{t}}} {level(share)}" for t, share in points) + ")"
 
 
 def observed_node(cell: Sequential, label: str = "x1", output: str = "q") -> str:
@@ -176,15 +179,26 @@ def limit_time(edge: float, nominal: float) -> float:
     return edge + (1 + PUSHOUT) * nominal
 
 
-def seed(found: dict[tuple[int, int], float], i: int, j: int) -> tuple[float, float]:
-    """The seed and half bracket of entry (i, j), ps."""
+def line(x: tuple[float, float], y: tuple[float, float], at: float) -> float:
+    """The line through (x[0], y[0]) and (x[1], y[1]) at another x."""
+    return y[1] + (y[1] - y[0]) * (at - x[1]) / (x[1] - x[0])
+
+
+def seed(found: dict[tuple[int, int], float], i: int, j: int,
+         slews: tuple[float, ...] = CONSTRAINT_SLEWS_NS) -> tuple[float, float]:
+    """The seed and first step of entry (i, j), ps: the plane through three neighbours, the line
+    through two before it in its row or column, or one neighbour's value."""
     if (i - 1, j) in found and (i, j - 1) in found and (i - 1, j - 1) in found:
-        return found[i - 1, j] + found[i, j - 1] - found[i - 1, j - 1], BRACKET_PS
+        return found[i - 1, j] + found[i, j - 1] - found[i - 1, j - 1], PLANE_STEP_PS
+    if (i - 1, j) in found and (i - 2, j) in found:
+        return line((slews[i - 2], slews[i - 1]), (found[i - 2, j], found[i - 1, j]), slews[i]), LINE_STEP_PS
+    if (i, j - 1) in found and (i, j - 2) in found:
+        return line((slews[j - 2], slews[j - 1]), (found[i, j - 2], found[i, j - 1]), slews[j]), LINE_STEP_PS
     if (i - 1, j) in found:
-        return found[i - 1, j], WIDE_PS
+        return found[i - 1, j], NEIGHBOUR_STEP_PS
     if (i, j - 1) in found:
-        return found[i, j - 1], WIDE_PS
-    return 0.0, FIRST_PS
+        return found[i, j - 1], NEIGHBOUR_STEP_PS
+    return 0.0, FIRST_STEP_PS
 
 
 class ConstraintTable:
@@ -236,28 +250,36 @@ class ConstraintTable:
         nominals = []
         pin = self.cell.data if self.kind.pin == "data" else self.cell.clear
         with Session(self.folder, deck) as session:
-            for i, related in enumerate(CONSTRAINT_SLEWS):
-                related_ramp = ramp_s(SLEWS_NS[related])
+            for i, related in enumerate(CONSTRAINT_SLEWS_NS):
+                related_ramp = ramp_s(related)
                 nominal = self.nominal(session, related_ramp)
                 nominals.append(nominal)
-                for j, constrained in enumerate(CONSTRAINT_SLEWS):
-                    where = f"{self.where}, {self.cell.clock} slew {SLEWS_NS[related]} ns, {pin} slew {SLEWS_NS[constrained]} ns"
-                    start, half = seed(found, i, j)
-                    constrained_ramp = ramp_s(SLEWS_NS[constrained])
-                    value, _ = bisect(lambda x: self.point(session, x, related_ramp, constrained_ramp, nominal, where),
-                                      start, where, half)
+                for j, constrained in enumerate(CONSTRAINT_SLEWS_NS):
+                    where = f"{self.where}, {self.cell.clock} slew {related} ns, {pin} slew {constrained} ns"
+                    start, step = seed(found, i, j)
+                    constrained_ramp = ramp_s(constrained)
+                    value, _ = least_passing(
+                        lambda x: self.point(session, x, related_ramp, constrained_ramp, nominal, where),
+                        start, step, where)
                     found[i, j] = value
-        size = len(CONSTRAINT_SLEWS)
+        size = len(CONSTRAINT_SLEWS_NS)
         missing = [(i, j) for i in range(size) for j in range(size) if (i, j) not in found]
         if missing:
             raise CharError(f"{self.where}: no entry at {missing}")
         return [[found[i, j] for j in range(size)] for i in range(size)], nominals
 
 
-def pulse_sources(pulse: Pulse) -> list[dict[str, list[tuple[str, int]]]]:
+# a pulse narrower than its ramp is a clipped triangle, given a crest this long so that its
+# points stay in order; its 50 % points stay w apart
+CREST_PS = 1.0
+
+
+def pulse_sources(pulse: Pulse) -> list[dict[str, list[tuple[str, int | str]]]]:
     """The inputs of two instances, which store 1 and 0, or for the clear have CLK low and high."""
-    first = [("tp-r/2", 1 - pulse.level), ("tp+r/2", pulse.level)]
-    second = [("tp+w-r/2", pulse.level), ("tp+w+r/2", 1 - pulse.level)]
+    rise = f"min(r,(w+r-{CREST_PS}p)/2)"
+    crest = f"{rise}/r" if pulse.level else f"1-{rise}/r"
+    first = [("tp-r/2", 1 - pulse.level), (f"tp-r/2+{rise}", crest)]
+    second = [(f"tp+w+r/2-{rise}", crest), ("tp+w+r/2", 1 - pulse.level)]
     released = [("0", 0)] + quick_edge(PRESET_NS[0], 0, 1)
     preset = [("0", 0)] + quick_edge(PRESET_NS[2], 0, 1) + quick_edge(PRESET_NS[3], 1, 0)
     if pulse.name == "clock_high":
@@ -287,7 +309,7 @@ def pulse_deck(name: str, cell: Sequential, pulse: Pulse, corner: Corner, netlis
     text = netlist.read_text()
     lines = [f"{pulse.name} pulse of {name} at {corner.name}",
              models(corner).rstrip(), f".include {netlist}", OPTIONS,
-             f".param tp={TEST_NS}n w=1n r={ramp_s(SLEWS_NS[PULSE_SLEW])!r}",
+             f".param tp={TEST_NS}n w=1n r={ramp_s(PULSE_SLEWS_NS[0])!r}",
              f"vdd vdd 0 {v}"]
     for k, inputs in enumerate(pulse_sources(pulse), 1):
         nets = {port: f"{net}{k}" if net != "vdd" and net != "0" else net for port, net in ports(cell).items()}
@@ -308,32 +330,43 @@ def pulse_end(width: float, ramp: float, nominals: list[float]) -> float:
     return TEST_NS * 1e-9 + width + ramp + HORIZON * max(nominals)
 
 
-class PulseWidth:
-    """One minimum pulse width of one cell at one corner, run in one ngspice session."""
+def pulse_seed(found: list[float], slews: tuple[float, ...], ramp_ps: float) -> tuple[float, float]:
+    """The seed and first step of the next entry, ps: the line through the two before it, the one
+    before it, or for the first 257 ps beyond the full ramp."""
+    k = len(found)
+    if k >= 2:
+        return line((slews[k - 2], slews[k - 1]), (found[k - 2], found[k - 1]), slews[k]), LINE_STEP_PS
+    if k == 1:
+        return found[0], NEIGHBOUR_STEP_PS
+    return ramp_ps + 2 * PULSE_FIRST_STEP_PS + RESOLUTION_PS, PULSE_FIRST_STEP_PS
 
-    def __init__(self, name: str, cell: Sequential, pulse: Pulse, corner: Corner, netlist: Path, folder: Path):
+
+class PulseWidth:
+    """One minimum pulse width of one cell at one corner over its slews, run in one ngspice session."""
+
+    def __init__(self, name: str, cell: Sequential, pulse: Pulse, corner: Corner, netlist: Path, folder: Path,
+                 slews: tuple[float, ...] = PULSE_SLEWS_NS):
         self.name, self.cell, self.pulse, self.corner = name, cell, pulse, corner
-        self.folder, self.netlist = folder, netlist
+        self.folder, self.netlist, self.slews = folder, netlist, slews
         self.nodes = {k: observed_node(cell, f"x{k}", f"q{k}") for k in (1, 2)}
-        self.ramp = ramp_s(SLEWS_NS[PULSE_SLEW])
         self.transients = 0
-        self.where = f"{name} at {corner.name}, {pulse.name} pulse, slew {SLEWS_NS[PULSE_SLEW]} ns"
+        self.where = f"{name} at {corner.name}, {pulse.name} pulse"
 
     def edge(self, width: float) -> float:
         """The edge that Q's delay is taken from, s."""
         start = TEST_NS * 1e-9
         return start + width if self.pulse.name == "clock_low" else start
 
-    def nominal(self, session: Session) -> list[float]:
+    def nominal(self, session: Session, ramp: float) -> list[float]:
         width = EARLY_NS * 2e-9
-        end = TEST_NS * 1e-9 + width + self.ramp + EARLY_NS * 1e-9
+        end = TEST_NS * 1e-9 + width + ramp + EARLY_NS * 1e-9
         self.transients += 1
-        lines = run_lines({"w": width}, end) + ["echo point"]
+        lines = run_lines({"w": width, "r": ramp}, end) + ["echo point"]
         for k, node in self.nodes.items():
             lines += [f"meas tran tq{k} when v({node})={self.corner.vdd / 2:g} cross=last from={self.edge(width)!r}",
                       f"meas tran qend{k} find v({node}) at={end - 1e-12!r}"]
         text = session.command(lines + ["print tq1 qend1 tq2 qend2", "destroy all"])
-        where = f"{self.where}, nominal"
+        where = f"{self.where}, ramp {ramp * 1e12:.4g} ps, nominal"
         p = read_point(text, ["tq1", "qend1", "tq2", "qend2"], where)
         out = []
         for k, (_, after) in enumerate(PULSE_Q[self.pulse.name], 1):
@@ -342,25 +375,30 @@ class PulseWidth:
             out.append(p[f"tq{k}"] - self.edge(width))
         return out
 
-    def point(self, session: Session, width_ps: float, nominals: list[float]) -> bool:
+    def point(self, session: Session, width_ps: float, ramp: float, nominals: list[float]) -> bool:
         width = width_ps * 1e-12
-        end = pulse_end(width, self.ramp, nominals)
-        lines = run_lines({"w": width}, end) + ["echo point"]
+        end = pulse_end(width, ramp, nominals)
+        lines = run_lines({"w": width, "r": ramp}, end) + ["echo point"]
         for k, nominal in enumerate(nominals, 1):
-            lines += point_measures(self.nodes[k], TEST_NS * 1e-9 - self.ramp / 2,
+            lines += point_measures(self.nodes[k], TEST_NS * 1e-9 - ramp / 2,
                                     limit_time(self.edge(width), nominal), end, str(k))
         self.transients += 1
         text = session.command(lines + ["destroy all"])
-        where = f"{self.where}, {width_ps:g} ps"
+        where = f"{self.where}, ramp {ramp * 1e12:.4g} ps, {width_ps:g} ps"
         p = read_point(text, [f"{name}{k}" for k in (1, 2) for name in FIGURES], where)
         return pulse_passes(p, self.pulse, self.corner.vdd)
 
-    def run(self) -> float:
-        """The least width, ps, at which both instances pass."""
+    def run(self) -> list[float]:
+        """The least width at which both instances pass, ps, at each slew."""
         deck = pulse_deck(self.name, self.cell, self.pulse, self.corner, self.netlist)
+        found: list[float] = []
         with Session(self.folder, deck) as session:
-            nominals = self.nominal(session)
-            ramp_ps = self.ramp * 1e12
-            value, _ = bisect(lambda w: self.point(session, w, nominals), ramp_ps + PULSE_HALF_PS + RESOLUTION_PS,
-                              self.where, PULSE_HALF_PS)
-        return value
+            for slew in self.slews:
+                ramp = ramp_s(slew)
+                nominals = self.nominal(session, ramp)
+                start, step = pulse_seed(found, self.slews, ramp * 1e12)
+                # a pulse no wider than its crest never reaches half swing
+                value, _ = least_passing(lambda w: self.point(session, w, ramp, nominals), start, step,
+                                         f"{self.where}, slew {slew} ns", CREST_PS + RESOLUTION_PS)
+                found.append(value)
+        return found

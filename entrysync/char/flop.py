@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..ngspice import instance
-from .cells import LOADS_PF, SLEWS_NS, Corner, Sequential
+from .cells import FLOP_LOADS_PF, SLEWS_NS, Corner, Sequential
 from .spice import HIGH, LOW, RAMP_SHARE, SETTLED, CharError, models
 
 NETS = {"data": "d", "clock": "clk", "clear": "reset_b"}
@@ -163,8 +163,9 @@ def ports(cell: Sequential) -> dict[str, str]:
     return {cell.data: "d", cell.clock: "clk", cell.clear: "reset_b", cell.output: "q", "VDD": "vdd", "VSS": "0"}
 
 
-def delay_deck(name: str, cell: Sequential, corner: Corner, netlist: Path, slew_ns: float) -> tuple[str, list[str]]:
-    """One ngspice run over every load at one input slew, and the names of its figures."""
+def delay_deck(name: str, cell: Sequential, corner: Corner, netlist: Path, slew_ns: float,
+               loads: tuple[float, ...] = FLOP_LOADS_PF, options: str = OPTIONS) -> tuple[str, list[str]]:
+    """One ngspice run over the loads at one input slew, and the names of its figures."""
     v = corner.vdd
     ramp, width = slew_ns / RAMP_SHARE, window_ns(slew_ns)
     plan = schedule(slew_ns, cell.stages)
@@ -185,13 +186,13 @@ def delay_deck(name: str, cell: Sequential, corner: Corner, netlist: Path, slew_
                          f"meas tran a{k} when v(q)={first * v:g} {way}=1 {span}",
                          f"meas tran b{k} when v(q)={second * v:g} {way}=1 {span}"]
     lines = [f"characterisation of {name} at {corner.name}, input slew {slew_ns} ns",
-             models(corner).rstrip(), f".include {netlist}", OPTIONS,
+             models(corner).rstrip(), f".include {netlist}", options,
              ".param cload=1e-15",
              instance(netlist.read_text(), name, ports(cell)),
              f"vdd vdd 0 {v}", *sources(v, slew_ns, cell.stages),
              "cl q 0 {cload}",
              ".control",
-             f"foreach load {' '.join(f'{x}p' for x in LOADS_PF)}",
+             f"foreach load {' '.join(f'{x}p' for x in loads)}",
              "alterparam cload = $load",
              "reset",
              f"tran 1p {stop:.6g}n 0 {MAX_STEP}",

@@ -1,9 +1,10 @@
 from __future__ import annotations
 
+from dataclasses import dataclass
 from pathlib import Path
 
-from .cells import (COMBINATIONAL, CONSTRAINT_SLEWS, LOADS_PF, PHYSICAL, PULSE_SLEW, SEQUENTIAL, SLEWS_NS, Corner,
-                    Sequential)
+from .cells import (COMBINATIONAL, CONSTRAINT_SLEWS_NS, FLOP_LOADS_PF, FLOP_SLEWS_NS, LOADS_PF, PHYSICAL,
+                    PULSE_SLEWS_NS, SEQUENTIAL, SLEWS_NS, Corner, Sequential)
 from .constraint import KINDS, PULSES
 from .sequential import FlopTables
 from .spice import CharError
@@ -20,18 +21,48 @@ def _index(values) -> str:
     return '"' + ", ".join(_number(v) for v in values) + '"'
 
 
-def _table(kind: str, template: str, rows: list[list[float]], pad: str,
-           first=SLEWS_NS, second=LOADS_PF) -> list[str]:
-    """A table of rows over the first index and columns over the second; a table of one row has
-    no second index."""
-    shape = (len(first), len(second)) if second else (1, len(first))
+@dataclass(frozen=True)
+class Template:
+    """A table template, named by its kind and the length of each index."""
+    group: str
+    kind: str
+    variables: tuple[str, ...]
+    indices: tuple[tuple[float, ...], ...]
+
+    @property
+    def name(self) -> str:
+        return f"{self.kind}_{'x'.join(str(len(index)) for index in self.indices)}"
+
+    def lines(self) -> list[str]:
+        out = [f"  {self.group} ({self.name}) {{"]
+        out += [f"    variable_{n} : {variable};" for n, variable in enumerate(self.variables, 1)]
+        out += [f"    index_{n} ({_index(index)});" for n, index in enumerate(self.indices, 1)]
+        return out + ["  }"]
+
+
+SLEW, LOAD, POWER_SLEW = "input_net_transition", "total_output_net_capacitance", "input_transition_time"
+CELL_DELAY = Template("lu_table_template", "delay", (SLEW, LOAD), (SLEWS_NS, LOADS_PF))
+CELL_ENERGY = Template("power_lut_template", "energy", (POWER_SLEW, LOAD), (SLEWS_NS, LOADS_PF))
+FLOP_DELAY = Template("lu_table_template", "delay", (SLEW, LOAD), (FLOP_SLEWS_NS, FLOP_LOADS_PF))
+FLOP_ENERGY = Template("power_lut_template", "energy", (POWER_SLEW, LOAD), (FLOP_SLEWS_NS, FLOP_LOADS_PF))
+INPUT_ENERGY = Template("power_lut_template", "energy", (POWER_SLEW,), (FLOP_SLEWS_NS,))
+CONSTRAINT = Template("lu_table_template", "constraint", ("related_pin_transition", "constrained_pin_transition"),
+                      (CONSTRAINT_SLEWS_NS, CONSTRAINT_SLEWS_NS))
+PULSE = Template("lu_table_template", "pulse", ("constrained_pin_transition",), (PULSE_SLEWS_NS,))
+TEMPLATES = (CELL_DELAY, FLOP_DELAY, CELL_ENERGY, FLOP_ENERGY, INPUT_ENERGY, CONSTRAINT, PULSE)
+
+
+def _table(kind: str, template: Template, rows: list[list[float]], pad: str) -> list[str]:
+    """A table of rows over the first index and columns over the second; a table of one index is
+    one row."""
+    indices = template.indices
+    shape = (len(indices[0]), len(indices[1])) if len(indices) == 2 else (1, len(indices[0]))
     if len(rows) != shape[0] or any(len(r) != shape[1] for r in rows):
         raise CharError(f"the {kind} table is not {shape[0]} by {shape[1]}")
     if any(not isinstance(v, (int, float)) or v != v for r in rows for v in r):
         raise CharError(f"the {kind} table has an entry that is no number")
-    out = [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 ({_index(first)});"]
-    if second:
-        out.append(f"{pad}  index_2 ({_index(second)});")
+    out = [f"{pad}{kind} ({template.name}) {{"]
+    out += [f"{pad}  index_{n} ({_index(index)});" for n, index in enumerate(indices, 1)]
     out.append(f"{pad}  values ( \\")
     for i, row in enumerate(rows):
         end = ", \\" if i < len(rows) - 1 else " \\"
@@ -40,8 +71,6 @@ def _table(kind: str, template: str, rows: list[list[float]], pad: str,
     return out
 
 
-CONSTRAINT_INDEX = tuple(SLEWS_NS[i] for i in CONSTRAINT_SLEWS)
-PULSE_INDEX = (SLEWS_NS[PULSE_SLEW],)
 PIN = ["      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
 
 
@@ -52,37 +81,34 @@ def _leakage(leak: dict[str, float]) -> list[str]:
     return lines
 
 
-def _input(pin: str, rise: float, fall: float, clock: bool = False) -> list[str]:
+def _input(pin: str, rise: float, fall: float, max_transition: float, clock: bool = False) -> list[str]:
     return ([f"    pin ({pin}) {{", "      direction : input;"] + ["      clock : true;"] * clock + PIN
             + [f"      capacitance : {_number(0.5 * (rise + fall))};",
                f"      rise_capacitance : {_number(rise)};",
                f"      fall_capacitance : {_number(fall)};",
-               f"      max_transition : {_number(SLEWS_NS[-1])};"])
+               f"      max_transition : {_number(max_transition)};"])
 
 
 def _constraint(related: str, timing_type: str, tables: dict[str, list[list[float]]], pad: str = "      ") -> list[str]:
     lines = [f"{pad}timing () {{", f'{pad}  related_pin : "{related}";', f"{pad}  timing_type : {timing_type};"]
     for kind, rows in tables.items():
-        lines += _table(kind, "constraint_3x3", rows, pad + "  ", CONSTRAINT_INDEX, CONSTRAINT_INDEX)
+        lines += _table(kind, CONSTRAINT, rows, pad + "  ")
     return lines + [f"{pad}}}"]
 
 
-def _pulse(related: str, tables: dict[str, float], pad: str = "      ") -> list[str]:
+def _pulse(related: str, tables: dict[str, list[float]], pad: str = "      ") -> list[str]:
     lines = [f"{pad}timing () {{", f'{pad}  related_pin : "{related}";', f"{pad}  timing_type : min_pulse_width;"]
-    for kind, value in tables.items():
-        lines += _table(kind, "pulse_1", [[value]], pad + "  ", PULSE_INDEX, ())
+    for kind, values in tables.items():
+        lines += _table(kind, PULSE, [values], pad + "  ")
     return lines + [f"{pad}}}"]
 
 
-def _power(when: str | None, related: str | None, tables: dict[str, list], template: str,
+def _power(when: str | None, related: str | None, tables: dict[str, list], template: Template,
            pad: str = "      ") -> list[str]:
     lines = [f"{pad}internal_power () {{"]
     lines += [f'{pad}  when : "{when}";'] * bool(when) + [f'{pad}  related_pin : "{related}";'] * bool(related)
     for kind, rows in tables.items():
-        if template == "energy_7":
-            lines += _table(kind, template, [rows], pad + "  ", SLEWS_NS, ())
-        else:
-            lines += _table(kind, template, rows, pad + "  ")
+        lines += _table(kind, template, [rows] if len(template.indices) == 1 else rows, pad + "  ")
     return lines + [f"{pad}}}"]
 
 
@@ -110,38 +136,39 @@ def _flop(cell: str, t: FlopTables, pg: list[str]) -> list[str]:
                   f'      next_state : "{before}";',
                   f'      clear : "!{c.clear}";',
                   "    }"]
-    lines += _input(c.data, *t.capacitance["data"])
+    limit = FLOP_SLEWS_NS[-1]
+    lines += _input(c.data, *t.capacitance["data"], limit)
     lines += ["      nextstate_type : data;"]
     for timing_type in ("setup_rising", "hold_rising"):
         lines += _constraint(c.clock, timing_type, {f"{k.name.split('_')[1]}_constraint": t.constraints[k.name]
                                                     for k in KINDS if k.timing_type == timing_type})
     for when, edges in t.data_energy.items():
         lines += _power(when.replace("CLK", c.clock).replace("RESET_B", c.clear), None,
-                        {f"{edge}_power": values for edge, values in edges.items()}, "energy_7")
+                        {f"{edge}_power": values for edge, values in edges.items()}, INPUT_ENERGY)
     lines += ["    }"]
-    lines += _input(c.clock, *t.capacitance["clock"], clock=True)
+    lines += _input(c.clock, *t.capacitance["clock"], limit, clock=True)
     lines += _pulse(c.clock, {pulses[name].table: t.pulses[name] for name in ("clock_high", "clock_low")})
     lines += _power(f"{c.clear}&{c.data}&{c.output}", None,
-                    {f"{edge}_power": values for edge, values in t.clock_energy.items()}, "energy_7")
+                    {f"{edge}_power": values for edge, values in t.clock_energy.items()}, INPUT_ENERGY)
     lines += ["    }"]
-    lines += _input(c.clear, *t.capacitance["clear"])
+    lines += _input(c.clear, *t.capacitance["clear"], limit)
     for name in ("recovery", "removal"):
         lines += _constraint(c.clock, kinds[name].timing_type, {"rise_constraint": t.constraints[name]})
     lines += _pulse(c.clear, {pulses["clear_low"].table: t.pulses["clear_low"]})
     lines += ["    }"]
     lines += [f"    pin ({c.output}) {{", "      direction : output;"] + PIN
-    lines += [f'      function : "{names[-1]}";', f"      max_capacitance : {_number(LOADS_PF[-1])};",
+    lines += [f'      function : "{names[-1]}";', f"      max_capacitance : {_number(FLOP_LOADS_PF[-1])};",
               "      timing () {", f'        related_pin : "{c.clock}";',
               "        timing_sense : non_unate;", "        timing_type : rising_edge;"]
     for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        lines += _table(kind, "delay_7x7", getattr(t, kind), "        ")
+        lines += _table(kind, FLOP_DELAY, getattr(t, kind), "        ")
     lines += ["      }", "      timing () {", f'        related_pin : "{c.clear}";',
               "        timing_sense : positive_unate;", "        timing_type : clear;"]
-    lines += _table("cell_fall", "delay_7x7", t.clear_fall, "        ")
-    lines += _table("fall_transition", "delay_7x7", t.clear_transition, "        ")
+    lines += _table("cell_fall", FLOP_DELAY, t.clear_fall, "        ")
+    lines += _table("fall_transition", FLOP_DELAY, t.clear_transition, "        ")
     lines += ["      }"]
-    lines += _power(None, c.clock, {"rise_power": t.rise_energy, "fall_power": t.fall_energy}, "energy_7x7")
-    lines += _power(None, c.clear, {"fall_power": t.clear_energy}, "energy_7x7")
+    lines += _power(None, c.clock, {"rise_power": t.rise_energy, "fall_power": t.fall_energy}, FLOP_ENERGY)
+    lines += _power(None, c.clear, {"fall_power": t.clear_energy}, FLOP_ENERGY)
     return lines + ["    }"]
 
 
@@ -188,33 +215,13 @@ def write_liberty(corner: Corner, tables: dict[str, CellTables | FlopTables], ar
              "  }",
              f"  default_operating_conditions : {corner.suffix};",
              f"  voltage_map (VDD, {_number(corner.vdd)});",
-             "  voltage_map (VSS, 0);",
-             "  lu_table_template (delay_7x7) {",
-             "    variable_1 : input_net_transition;",
-             "    variable_2 : total_output_net_capacitance;",
-             f"    index_1 ({_index(SLEWS_NS)});",
-             f"    index_2 ({_index(LOADS_PF)});",
-             "  }",
-             "  power_lut_template (energy_7x7) {",
-             "    variable_1 : input_transition_time;",
-             "    variable_2 : total_output_net_capacitance;",
-             f"    index_1 ({_index(SLEWS_NS)});",
-             f"    index_2 ({_index(LOADS_PF)});",
-             "  }",
-             "  power_lut_template (energy_7) {",
-             "    variable_1 : input_transition_time;",
-             f"    index_1 ({_index(SLEWS_NS)});",
-             "  }",
-             "  lu_table_template (constraint_3x3) {",
-             "    variable_1 : related_pin_transition;",
-             "    variable_2 : constrained_pin_transition;",
-             f"    index_1 ({_index(CONSTRAINT_INDEX)});",
-             f"    index_2 ({_index(CONSTRAINT_INDEX)});",
-             "  }",
-             "  lu_table_template (pulse_1) {",
-             "    variable_1 : constrained_pin_transition;",
-             f"    index_1 ({_index(PULSE_INDEX)});",
-             "  }"]
+             "  voltage_map (VSS, 0);"]
+    named: dict[str, Template] = {}
+    for template in TEMPLATES:
+        if named.setdefault(template.name, template) != template:
+            raise CharError(f"two templates are named {template.name}")
+    for template in named.values():
+        lines += template.lines()
     pg = ["    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
           "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]
     for cell in sorted(areas):
@@ -230,15 +237,15 @@ def write_liberty(corner: Corner, tables: dict[str, CellTables | FlopTables], ar
             raise CharError(f"{cell}: no characterised tables at {corner.name}")
         c, t = COMBINATIONAL[cell], tables[cell]
         lines += _leakage(t.leakage) + pg
-        lines += _input(c.input, t.rise_capacitance, t.fall_capacitance) + ["    }"]
+        lines += _input(c.input, t.rise_capacitance, t.fall_capacitance, SLEWS_NS[-1]) + ["    }"]
         lines += [f"    pin ({c.output}) {{", "      direction : output;"] + PIN
         lines += [f'      function : "{c.function}";', f"      max_capacitance : {_number(LOADS_PF[-1])};",
                   "      timing () {", f'        related_pin : "{c.input}";',
                   f"        timing_sense : {c.sense};", "        timing_type : combinational;"]
         for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-            lines += _table(kind, "delay_7x7", getattr(t, kind), "        ")
+            lines += _table(kind, CELL_DELAY, getattr(t, kind), "        ")
         lines += ["      }"]
-        lines += _power(None, c.input, {"rise_power": t.rise_energy, "fall_power": t.fall_energy}, "energy_7x7")
+        lines += _power(None, c.input, {"rise_power": t.rise_energy, "fall_power": t.fall_energy}, CELL_ENERGY)
         lines += ["    }", "  }"]
     lines += ["}", ""]
     return "\n".join(lines)

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..ngspice import Session
-from .cells import LOADS_PF, SLEWS_NS, SPECIFY_POINT, Corner, Sequential
+from .cells import FLOP_LOADS_PF, FLOP_SLEWS_NS, SPECIFY_LOAD_PF, SPECIFY_SLEW_NS, Corner, Sequential
 from .constraint import KINDS, PULSES, ConstraintTable, PulseWidth, read_point
 from .flop import (MAX_STEP, check_cell, delay_deck, leakage_deck, leakage_figures, leakage_lines, leakage_ns,
                    point_figures)
@@ -32,7 +32,7 @@ class FlopTables(Tables):
     capacitance: dict = field(default_factory=dict)      # pin role -> (rise, fall)
     constraints: dict = field(default_factory=dict)      # kind name -> rows
     nominal: dict = field(default_factory=dict)          # kind name -> clock-to-Q of each row, ns
-    pulses: dict = field(default_factory=dict)           # pulse name -> ns
+    pulses: dict = field(default_factory=dict)           # pulse name -> one per pulse slew, ns
     processes: int = 0
 
 
@@ -63,19 +63,19 @@ def characterise_flop(name: str, cell: Sequential, corner: Corner, netlist: Path
     every, supply = leakage(name, cell, corner, netlist, folder / "leakage")
 
     def one_slew(i: int) -> list[dict[str, float]]:
-        slew = SLEWS_NS[i]
+        slew = FLOP_SLEWS_NS[i]
         arc = f"{where}, CLK and RESET_B slew {slew} ns"
-        deck, names = delay_deck(name, cell, corner, netlist, slew)
+        deck, names = delay_deck(name, cell, corner, netlist, slew, FLOP_LOADS_PF)
         text = simulate(folder / "delay" / f"slew{i}", deck, arc)
-        points = read_points(text, names, len(LOADS_PF), arc)
-        return [point_figures(p, corner.vdd, LOADS_PF[j], slew, supply, cell.stages, f"{arc}, load {LOADS_PF[j]} pF")
-                for j, p in enumerate(points)]
+        points = read_points(text, names, len(FLOP_LOADS_PF), arc)
+        return [point_figures(p, corner.vdd, load, slew, supply, cell.stages, f"{arc}, load {load} pF")
+                for load, p in zip(FLOP_LOADS_PF, points)]
 
     # one ngspice process a table, a pulse and a slew, the longest first
     tables = [ConstraintTable(name, cell, kind, corner, netlist, folder / kind.name) for kind in KINDS]
     pulses = [PulseWidth(name, cell, pulse, corner, netlist, folder / f"pulse_{pulse.name}") for pulse in PULSES]
     jobs = [*(table.run for table in tables), *(pulse.run for pulse in pulses),
-            *(lambda i=i: one_slew(i) for i in range(len(SLEWS_NS)))]
+            *(lambda i=i: one_slew(i) for i in range(len(FLOP_SLEWS_NS)))]
     with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
         futures = [pool.submit(job) for job in jobs]
         try:
@@ -84,12 +84,12 @@ def characterise_flop(name: str, cell: Sequential, corner: Corner, netlist: Path
             for future in futures:
                 future.cancel()
             raise
-    found, held, rows = results[:len(tables)], results[len(tables):len(tables) + len(pulses)], results[-len(SLEWS_NS):]
+    found, held, rows = results[:len(tables)], results[len(tables):len(tables) + len(pulses)], results[-len(FLOP_SLEWS_NS):]
 
     # Liberty's units
     t = FlopTables(name, corner.name, leakage=every)
     t.processes = 1 + len(jobs)
-    t.transients = (len(SLEWS_NS) * len(LOADS_PF) + 2 + sum(table.transients for table in tables)
+    t.transients = (len(FLOP_SLEWS_NS) * len(FLOP_LOADS_PF) + 2 + sum(table.transients for table in tables)
                     + sum(pulse.transients for pulse in pulses))
     columns = {"cell_rise": "clock_q_rise.delay", "rise_transition": "clock_q_rise.slew",
                "cell_fall": "clock_q_fall.delay", "fall_transition": "clock_q_fall.slew",
@@ -107,7 +107,7 @@ def characterise_flop(name: str, cell: Sequential, corner: Corner, netlist: Path
     t.clock_energy = {edge: lightest(window) for edge, window in CLOCK_IDLE.items()}
     t.data_energy = {when: {edge: lightest(window) for edge, window in windows.items()}
                      for when, windows in DATA_WINDOWS.items()}
-    i, j = SPECIFY_POINT
+    i, j = FLOP_SLEWS_NS.index(SPECIFY_SLEW_NS), FLOP_LOADS_PF.index(SPECIFY_LOAD_PF)
     t.capacitance = {role: tuple(rows[i][j][f"{window}.capacitance"] * 1e12 for window in pair)
                      for role, pair in CHARGES.items()}
     for role, (rise, fall) in t.capacitance.items():
@@ -116,7 +116,7 @@ def characterise_flop(name: str, cell: Sequential, corner: Corner, netlist: Path
     for kind, (values, nominals) in zip(KINDS, found):
         t.constraints[kind.name] = [[value * 1e-3 for value in row] for row in values]
         t.nominal[kind.name] = [value * 1e9 for value in nominals]
-    for pulse, value in zip(PULSES, held):
-        t.pulses[pulse.name] = value * 1e-3
+    for pulse, values in zip(PULSES, held):
+        t.pulses[pulse.name] = [value * 1e-3 for value in values]
     return t
 

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .cells import LOADS_PF, SLEWS_NS, SPECIFY_POINT, Combinational, Corner
+from .cells import LOADS_PF, SLEWS_NS, SPECIFY_LOAD_PF, SPECIFY_SLEW_NS, Combinational, Corner
 from .spice import SETTLED, CharError, edges, leakage_deck, read_figures, read_points, simulate, table_deck
 
 POINT_NAMES = ["in1", "in2", "out1", "out2", "hi1", "lo1", "lo2", "hi2", "y1", "y2",
@@ -97,7 +97,7 @@ def characterise(cell: str, c: Combinational, corner: Corner, netlist: Path, fol
     for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy"):
         scale = 1e12 if name.endswith("energy") else 1e9
         setattr(t, name, [[p[name] * scale for p in row] for row in rows])
-    i, j = SPECIFY_POINT
+    i, j = SLEWS_NS.index(SPECIFY_SLEW_NS), LOADS_PF.index(SPECIFY_LOAD_PF)
     t.rise_capacitance = rows[i][j]["c_rise"] * 1e12
     t.fall_capacitance = rows[i][j]["c_fall"] * 1e12
     return t

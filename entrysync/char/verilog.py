@@ -1,7 +1,7 @@
 from __future__ import annotations
 
-from .cells import (COMBINATIONAL, CONSTRAINT_SLEWS, LOADS_PF, PHYSICAL, PULSE_SLEW, SEQUENTIAL, SLEWS_NS,
-                    SPECIFY_CONSTRAINT, SPECIFY_POINT)
+from .cells import (COMBINATIONAL, CONSTRAINT_SLEWS_NS, FLOP_LOADS_PF, FLOP_SLEWS_NS, LOADS_PF, PHYSICAL,
+                    PULSE_SLEWS_NS, SEQUENTIAL, SLEWS_NS, SPECIFY_LOAD_PF, SPECIFY_PULSE_SLEW_NS, SPECIFY_SLEW_NS)
 from .liberty import GENERATOR, states
 from .sequential import FlopTables
 from .spice import CharError
@@ -10,10 +10,10 @@ from .tables import CellTables
 
 def _flop(cell: str, typical: FlopTables) -> list[str]:
     c = SEQUENTIAL[cell]
-    i, j = SPECIFY_POINT
-    k, m = SPECIFY_CONSTRAINT
-    limit = {name: rows[k][m] for name, rows in typical.constraints.items()}
-    pulse = typical.pulses
+    i, j = FLOP_SLEWS_NS.index(SPECIFY_SLEW_NS), FLOP_LOADS_PF.index(SPECIFY_LOAD_PF)
+    k = CONSTRAINT_SLEWS_NS.index(SPECIFY_SLEW_NS)
+    limit = {name: rows[k][k] for name, rows in typical.constraints.items()}
+    pulse = {name: values[PULSE_SLEWS_NS.index(SPECIFY_PULSE_SLEW_NS)] for name, values in typical.pulses.items()}
     rise, fall, clear = typical.cell_rise[i][j], typical.cell_fall[i][j], typical.clear_fall[i][j]
     names = states(cell, c)
     if len(names) == 1:
@@ -33,9 +33,9 @@ def _flop(cell: str, typical: FlopTables) -> list[str]:
         *body,
         f"  buf ({c.output}, {names[-1]});",
         "",
-        f"  // delays at input slew {SLEWS_NS[i]} ns and load {LOADS_PF[j]} pF; checks at {c.clock} slew "
-        f"{SLEWS_NS[CONSTRAINT_SLEWS[k]]} ns and constrained slew {SLEWS_NS[CONSTRAINT_SLEWS[m]]} ns, "
-        f"pulse widths at slew {SLEWS_NS[PULSE_SLEW]} ns",
+        f"  // delays at input slew {SPECIFY_SLEW_NS} ns and load {SPECIFY_LOAD_PF} pF; checks at {c.clock} slew "
+        f"{SPECIFY_SLEW_NS} ns and constrained slew {SPECIFY_SLEW_NS} ns, "
+        f"pulse widths at slew {SPECIFY_PULSE_SLEW_NS} ns",
         "  specify",
         f"    (posedge {c.clock} => ({c.output} +: {c.data})) = ({rise:.6g}, {fall:.6g});",
         f"    (negedge {c.clear} => ({c.output} +: 1'b0)) = ({clear:.6g});",
@@ -64,7 +64,7 @@ def write_verilog(cell: str, typical: CellTables | FlopTables | None) -> str:
     if cell not in COMBINATIONAL or not isinstance(typical, CellTables):
         raise CharError(f"{cell}: no typical tables for its Verilog")
     c = COMBINATIONAL[cell]
-    i, j = SPECIFY_POINT
+    i, j = SLEWS_NS.index(SPECIFY_SLEW_NS), LOADS_PF.index(SPECIFY_LOAD_PF)
     rise, fall = typical.cell_rise[i][j], typical.cell_fall[i][j]
     return "\n".join(head + [
         f"module {cell} ({c.output}, {c.input});",
@@ -73,7 +73,7 @@ def write_verilog(cell: str, typical: CellTables | FlopTables | None) -> str:
         "",
         f"  {c.primitive} ({c.output}, {c.input});",
         "",
-        f"  // output rise and fall at input slew {SLEWS_NS[i]} ns and load {LOADS_PF[j]} pF",
+        f"  // output rise and fall at input slew {SPECIFY_SLEW_NS} ns and load {SPECIFY_LOAD_PF} pF",
         "  specify",
         f"    ({c.input} => {c.output}) = ({rise:.6g}, {fall:.6g});",
         "  endspecify",

@@ -14,7 +14,7 @@ from ..kit import kit_path
 from ..ngspice import SpiceError
 from .bench import PLANNED, RESET_RUNS, Bench
 from .fit import MetaError
-from .liberty import constraint_ps
+from .liberty import table_ps
 from .loop import agreement, measure_loop
 from .mtbf import crossing
 from .spice import SLEW_PS, Dut, Ngspice, kit_wrapper
@@ -73,8 +73,8 @@ def setup_ps(liberty: Path, cell: str) -> float:
         text = liberty.read_text()
     except OSError as e:
         raise MetaError(f"the Liberty {liberty} cannot be read: {e.strerror}") from None
-    return constraint_ps(text, str(liberty), cell, "D", "CLK", "setup_rising", "rise_constraint",
-                         LIBERTY_SLEW_PS, LIBERTY_SLEW_PS)
+    return table_ps(text, str(liberty), cell, "D", "CLK", "setup_rising", "rise_constraint",
+                    LIBERTY_SLEW_PS, LIBERTY_SLEW_PS)
 
 
 def pair(figures: dict[str, float], tsu: float) -> dict[str, float]:

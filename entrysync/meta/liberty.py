@@ -127,21 +127,57 @@ def lookup(index_1: list[float], index_2: list[float], values: list[list[float]]
     return low + s * (high - low)
 
 
-def constraint_ps(text: str, where: str, cell: str, pin: str, related: str, timing_type: str, table: str,
-                  related_slew_ps: float, constrained_slew_ps: float) -> float:
-    """One constraint of a cell, interpolated at the two pins' slews."""
+def _library(text: str, where: str) -> tuple[Group, float]:
     library = parse(text, where)
     unit = library.attributes.get("time_unit", ["none"])[0]
     if unit not in UNITS_PS:
         raise MetaError(f"{where}: time_unit {unit} is not one of {', '.join(UNITS_PS)}")
-    scale = UNITS_PS[unit]
+    return library, UNITS_PS[unit]
+
+
+def _pin(library: Group, where: str, cell: str, pin: str) -> Group:
     cells = library.children("cell", cell)
     if not cells:
         raise MetaError(f"{where}: no cell {cell}")
     pins = cells[0].children("pin", pin)
     if not pins:
         raise MetaError(f"{where}: {cell} has no pin {pin}")
-    timings = [g for g in pins[0].children("timing")
+    return pins[0]
+
+
+def _limit(text: str, where: str, cell: str, pin: str, attribute: str) -> tuple[float | None, float]:
+    """A pin's limit, or the library's default, in the library's units, and ps per time unit."""
+    library, scale = _library(text, where)
+    group = _pin(library, where, cell, pin)
+    value = group.attributes.get(attribute) or library.attributes.get(f"default_{attribute}")
+    if value is None:
+        return None, scale
+    try:
+        return float(value[0]), scale
+    except ValueError:
+        raise MetaError(f"{where}: garbled {attribute} of {cell} pin {pin}") from None
+
+
+def max_transition_ps(text: str, where: str, cell: str, pin: str) -> float | None:
+    """The largest slew that a pin admits, or None where neither the pin nor the library sets one."""
+    value, scale = _limit(text, where, cell, pin, "max_transition")
+    return None if value is None else value * scale
+
+
+def max_capacitance_pf(text: str, where: str, cell: str, pin: str) -> float | None:
+    """The largest load that an output admits, or None where neither the pin nor the library sets one."""
+    value, _ = _limit(text, where, cell, pin, "max_capacitance")
+    if value is not None and parse(text, where).attributes.get("capacitive_load_unit") != ["1", "pf"]:
+        raise MetaError(f"{where}: capacitive_load_unit is not 1 pf")
+    return value
+
+
+def _entry(text: str, where: str, cell: str, pin: str, related: str, timing_type: str, table: str,
+           variables: dict[str, float], what_varies: str) -> float:
+    """One entry of a table, interpolated and extended as static timing reads it, in ps; variables
+    gives each index variable's value in ns or pF."""
+    library, scale = _library(text, where)
+    timings = [g for g in _pin(library, where, cell, pin).children("timing")
                if g.attributes.get("related_pin") == [related] and g.attributes.get("timing_type") == [timing_type]]
     if not timings:
         raise MetaError(f"{where}: {cell} pin {pin} has no {timing_type} against {related}")
@@ -156,17 +192,43 @@ def constraint_ps(text: str, where: str, cell: str, pin: str, related: str, timi
     for n in ("1", "2"):
         variable = template.attributes.get(f"variable_{n}")
         index = group.attributes.get(f"index_{n}") or template.attributes.get(f"index_{n}")
+        if variable is None and index is None and n == "2":
+            break
         if variable is None or index is None:
             raise MetaError(f"{where}: {what} has no variable_{n} or index_{n}")
         axes.append((variable[0], _numbers(index, f"{what} index_{n}", where)[0]))
     if "values" not in group.attributes:
         raise MetaError(f"{where}: {what} has no values")
     values = _numbers(group.attributes["values"], f"{what} values", where)
-    if len(values) != len(axes[0][1]) or any(len(row) != len(axes[1][1]) for row in values):
-        raise MetaError(f"{where}: {what} holds {len(values)} rows that do not fit its {len(axes[0][1])} by "
-                        f"{len(axes[1][1])} index")
-    slews = {"related_pin_transition": related_slew_ps / scale, "constrained_pin_transition": constrained_slew_ps / scale}
-    unknown = [v for v, _ in axes if v not in slews]
+    shape = [len(index) for _, index in axes]
+    if len(axes) == 1:
+        fits = len(values) == 1 and len(values[0]) == shape[0]
+    else:
+        fits = len(values) == shape[0] and all(len(row) == shape[1] for row in values)
+    if not fits:
+        raise MetaError(f"{where}: {what} holds {len(values)} rows that do not fit its "
+                        f"{' by '.join(map(str, shape))} index")
+    unknown = [v for v, _ in axes if v not in variables]
     if unknown:
-        raise MetaError(f"{where}: {what} is indexed by {unknown[0]}, not by the pins' transitions")
-    return scale * lookup(axes[0][1], axes[1][1], values, slews[axes[0][0]], slews[axes[1][0]])
+        raise MetaError(f"{where}: {what} is indexed by {unknown[0]}, not by {what_varies}")
+    if "total_output_net_capacitance" in variables and library.attributes.get("capacitive_load_unit") != ["1", "pf"]:
+        raise MetaError(f"{where}: capacitive_load_unit is not 1 pf")
+    units = {v: 1.0 if v == "total_output_net_capacitance" else 1.0 / scale for v in variables}
+    x = [variables[v] * units[v] for v, _ in axes]
+    if len(axes) == 1:
+        return scale * lookup(axes[0][1], [0.0], [[v] for v in values[0]], x[0], 0.0)
+    return scale * lookup(axes[0][1], axes[1][1], values, x[0], x[1])
+
+
+def table_ps(text: str, where: str, cell: str, pin: str, related: str, timing_type: str, table: str,
+             related_slew_ps: float, constrained_slew_ps: float) -> float:
+    """One entry of a constraint or pulse-width table at the pins' slews."""
+    slews = {"related_pin_transition": related_slew_ps, "constrained_pin_transition": constrained_slew_ps}
+    return _entry(text, where, cell, pin, related, timing_type, table, slews, "the pins' transitions")
+
+
+def arc_ps(text: str, where: str, cell: str, pin: str, related: str, timing_type: str, table: str,
+           slew_ps: float, load_pf: float) -> float:
+    """One entry of a delay or slew table at the input's slew and the output's load."""
+    point = {"input_net_transition": slew_ps, "total_output_net_capacitance": load_pf}
+    return _entry(text, where, cell, pin, related, timing_type, table, point, "the input's slew and the load")

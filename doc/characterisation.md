@@ -47,11 +47,26 @@ of more stages that is observed at Q. Each error names the cell and the net.
 
 ## Tables
 
-Delay, slew and energy tables use the PDK's index grids of sg13g2_stdcell, seven input slews
-from 0.0186 ns to 2.5074 ns and seven loads from 0.001 pF to 0.3 pF. An input is a straight
-ramp whose time from 20 % to 80 % is the table's slew. Delays are taken between 50 % points
-and slews between 20 % and 80 %, as in the PDK's Liberty. One ngspice process runs the seven
+The inverter's delay, slew and energy tables use the PDK's index grids of sg13g2_stdcell, seven
+input slews from 0.0186 ns to 2.5074 ns and seven loads from 0.001 pF to 0.3 pF. An input is a
+straight ramp whose time from 20 % to 80 % is the table's slew. Delays are taken between 50 %
+points and slews between 20 % and 80 %, as in the PDK's Liberty. One ngspice process runs the
 loads of one slew, with `alterparam` and `reset`.
+
+The sequential cells admit input slews up to 0.174 ns. CLK, D and RESET_B declare it as their
+max_transition, so that static timing reports a slower edge as a violation. Their tables cover
+that range and no more.
+
+| table of a sequential cell | index |
+|---|---|
+| delay, slew and energy of Q | CLK's or RESET_B's slew 0.0186, 0.0966 and 0.174 ns, by the PDK's seven loads |
+| energy of CLK and D | the pin's slew 0.0186, 0.0966 and 0.174 ns |
+| setup, hold, recovery and removal | CLK's slew by the constrained pin's, both 0.002, 0.0186, 0.0966 and 0.174 ns |
+| minimum pulse widths | the pin's slew 0.002, 0.0186, 0.0576, 0.0966 and 0.174 ns |
+
+The slew of 0.002 ns stands for the ideal clock edge that static timing assumes before the
+clock tree is built. The constraints and pulse widths bend between it and 0.0186 ns, and
+"Checks off the grid" below gives what a shorter grid would miss.
 
 For entrysync_inv_x1, one transient per table point raises the input and, once the output has
 settled, lowers it again, so it gives the rise and the fall arc.
@@ -70,7 +85,7 @@ and the output to it. Only the sum of the two energies is compared by `signoff`.
 
 ## The flop
 
-entrysync_dffr_x1 is characterised by entrysync/char/sequential.py, which runs 17 ngspice
+entrysync_dffr_x1 is characterised by entrysync/char/sequential.py, which runs 13 ngspice
 processes for each corner. The Liberty holds the following for it.
 
 | pin | direction | Liberty |
@@ -118,10 +133,9 @@ inverter, with RESET_B's falling one from the clear with CLK and D low.
 ### Constraints
 
 Setup and hold of D, rising and falling, and recovery and removal of RESET_B are tables of
-3 × 3 entries. Rows are CLK's slew and columns the constrained pin's, both 0.0186, 0.0966 and
-0.174 ns, the first three slews of the delay grid. Static timing extrapolates beyond 0.174 ns.
-Each table runs in one ngspice process that keeps its circuit and moves the edges with
-`alterparam` and `reset`. Q carries 0.001 pF.
+4 × 4 entries. Rows are CLK's slew and columns the constrained pin's. Each table runs in one
+ngspice process that keeps its circuit and moves the edges with `alterparam` and `reset`. Q
+carries 0.001 pF.
 
 Every deck of the sequential cells runs with `.option reltol=1e-4 trtol=1 method=gear`. The
 trapezoidal rule stopped with a time step too small at node sa of entrysync_dffr_x1 at ss,
@@ -155,37 +169,40 @@ edge 1 ns before CLK's for setup and recovery and 1 ns after it for hold. Remova
 clock-to-Q, because Q does not move in a passing run. Its nominal clock-to-Q, which sets only
 the length of the run, is that of a capture with RESET_B released 1 ns before CLK.
 
-Every entry is found by entrysync/char/bisect.py, which checks both ends of a bracket around a
-seed and then halves it to 1 ps. A bracket whose ends do not straddle the constraint stops
-the build with the cell, corner, table and slews.
+Every entry is found by entrysync/char/bisect.py. It runs a seed taken from the entries found
+before, then points one, two, four and more steps from it on the side that the seed points to,
+until one lies across the constraint, and halves the bracket so found to 1 ps. A search whose
+step has doubled twelve times without crossing the constraint stops the build with the cell,
+corner, table and slews. The entries are found row by row from the fastest slews.
 
-| entries | seed | bracket | runs |
-|---|---|---|---|
-| the first, at the fastest slew of both pins | 0 ps | ± 512 ps | 12 |
-| the rest of the first row and column | the neighbour's value | ± 128 ps | 10 |
-| the other four | the plane through the three neighbours found before it | ± 8 ps | 6 |
+| entries | seed | first step |
+|---|---|---|
+| the first | 0 ps | 256 ps |
+| the second of the first row and of the first column | the neighbour's value | 8 ps |
+| the rest of the first row and column | the line through the two before it | 4 ps |
+| the other nine | the plane through the three neighbours found before it | 2 ps |
 
 The resolution is 1 ps because `signoff`'s arcs check allows 2 ps between a constraint and its
-simulation. Until commit e9cdcf7 it was 0.25 ps, which took two more runs for every entry. An
-entry may therefore lie up to 1 ps above the least passing value.
+simulation. An entry may therefore lie up to 1 ps above the least passing value.
 
-The plan asks for a bracket of ± 8 ps around a neighbour's value ("entrysync: architecture",
-Section 8). That holds here only for the entries with three neighbours. In the tables of
-commit a57a45d, one step along a slew moves a constraint by up to 58.5 ps at tt and 57.5 ps at
-ss, both for the hold of D falling between CLK slews of 0.0186 and 0.0966 ns. A neighbour's
-value alone would therefore leave the constraint outside ± 8 ps. The plane through three
-neighbours missed its entry by at most 1.5 ps at tt and 3.75 ps at ss. The grid stops at
-0.174 ns, because the plane misses by more as the slews grow further apart.
+The plan asks for a bracket of ± 8 ps around a neighbour's value whose two ends are checked
+first ("entrysync: architecture", Section 8). The search here checks only the ends it comes to
+rest against, and widens a bracket that misses instead of stopping. One step along the slews
+moves a constraint by up to 60 ps, so a neighbour's value alone is a poor seed, while the plane
+through three neighbours lands within a few picoseconds.
 
 ### Pulse widths
 
 The minimum widths of a high and a low pulse on CLK and of a low pulse on RESET_B are tables of
-one entry each, at a slew of 0.0186 ns. Each runs in one ngspice process with two instances of
-the flop side by side. For CLK, one stores 1 and the other 0, and for RESET_B one has CLK low
+five entries, one for each slew of the pin. Each runs in one ngspice process with two instances
+of the flop side by side. For CLK, one stores 1 and the other 0, and for RESET_B one has CLK low
 and the other CLK high. Both must pass for the width to pass, by the rule of the constraints.
 The delay of Q is taken from the pulse's first edge, and for a low pulse on CLK from its last.
-The width is bisected to 1 ps in 11 runs, from a bracket that reaches from 1 ps to 513 ps
-beyond the full ramp of its edges, 31 ps.
+The width is the time between the pulse's 50 % points. A pulse narrower than its full ramp is a
+clipped triangle, with a crest of 1 ps so that its points stay in order. Each entry is searched
+as a constraint is, the first from 257 ps beyond the full ramp with a step of 128 ps, the
+second from the first with a step of 8 ps and the rest from the line through the two before
+with a step of 4 ps.
 
 ### Leakage
 
@@ -201,7 +218,7 @@ checked. cell_leakage_power is the mean of the three.
 The Verilog view describes the flop in an `always` block and gives a `specify` block. Its path
 delays are the typical Liberty's cell_rise, cell_fall and clear at 0.0966 ns and 0.0234 pF.
 Its $setup, $hold, $recovery and $removal checks are the entries at 0.0966 ns on both axes, and
-its $width checks are the three pulse widths. tests/test_char_flop.py reads both files and
+its $width checks are the three pulse widths at 0.0186 ns. tests/test_char_flop.py reads both files and
 checks each figure against the entry it claims, and fails a copy with rise and fall swapped.
 
 ## The synchroniser
@@ -209,7 +226,7 @@ checks each figure against the entry it claims, and fails a copy with rise and f
 entrysync_sync2r_x1 is two unchanged flops of entrysync_dffr_x1 in series. X1 takes D to q1
 and X2 takes q1 to Q, and both share CLK and RESET_B. RESET_B low clears both stages
 asynchronously, and Q takes D on the second rising edge of CLK. The cell is characterised by
-the same code as the flop, in 17 ngspice processes for each corner, and the Liberty holds the
+the same code as the flop, in 13 ngspice processes for each corner, and the Liberty holds the
 same tables for it. This section gives only what differs.
 
 ### Sequence
@@ -253,6 +270,60 @@ an asynchronous clear, the first taking D and the second IQ1. With `equiv_make`,
 The Verilog view has two registers, IQ1 and IQ2, which RESET_B clears together. On the rising
 edge of CLK, IQ1 takes D and IQ2 takes IQ1. The `specify` block is that of the flop, with the
 delays from CLK and RESET_B to Q and the checks of D and RESET_B against CLK.
+
+## Checks off the grid
+
+Static timing reads a table between its index points by linear interpolation and extends its
+outer segments past its ends. `python -m entrysync.char.probe` reads an entry of the built
+Liberty in the same way and simulates the same figure on the extracted netlist, by the
+characteriser's own decks and rules. It takes a constraint, a pulse width or an arc of Q at any
+slews and load. A slew past its pin's max_transition or a load past Q's max_capacitance is
+refused, because static timing reports it as a violation, and such a point is not simulated.
+Any other point holds when the Liberty lies within 5 % or 2 ps of the simulation, the tolerance
+of `signoff`'s arcs check. A constraint or pulse width is searched from the Liberty's value to
+0.5 ps. The command prints one line a point and exits with 1 when a point misses or a run fails.
+
+```
+.venv/bin/python -m entrysync.char.probe --names setup_rise hold_fall --related 0.0576,1.263 --constrained 0.0103
+```
+
+| option | meaning | default |
+|---|---|---|
+| `--cells` | the sequential cells | both |
+| `--corners` | tt, ss | both |
+| `--names` | setup_rise, setup_fall, hold_rise, hold_fall, recovery, removal, clock_high, clock_low, clear_low, and the arcs cell_rise, rise_transition, cell_fall, fall_transition, clear_fall, clear_transition | the constraints and pulse widths |
+| `--related` | slews of CLK, of a pulse's pin or of an arc's input, ns | none |
+| `--constrained` | slews of D or RESET_B, ns | none |
+| `--loads` | loads on Q of the arcs, pF | none |
+| `--liberty` | folder of the Liberty files | build/lib |
+| `--runs` | folder of the run folders | build/probe |
+
+A run of the command on the Liberty that this version builds (2026-12-21) took every
+constraint of both cells at both corners at CLK and pin slews of 0.001, 0.0103, 0.0186, 0.0576,
+0.0966, 0.1353 and 0.174 ns, 1,176 points. All of them hold. The largest error is 7.2 ps on
+167.8 ps (4.3 %), 0.87 of the tolerance, for the setup of D falling of entrysync_sync2r_x1 at
+tt with CLK at 0.0576 ns and D at 0.0103 ns. The Liberty reads it long. The hold of
+entrysync_dffr_x1 at ss is flat between CLK slews of 0.001 and 0.0186 ns and then falls by
+about 0.7 ps for each picosecond of slew, which is why the tables start at 0.002 ns.
+
+The pulse widths were taken at 0.001, 0.0103, 0.0186, 0.038, 0.0576, 0.0771, 0.0966, 0.1353 and
+0.174 ns, and the high pulse of entrysync_sync2r_x1 at tt also at 0.003 to 0.015 ns. They hold
+but for that high pulse between about 0.009 and 0.018 ns, where the Liberty reads it long by up
+to 34.5 ps, at 0.0103 ns (189.3 against 154.8 ps). At edges of 0.008 ns and faster, q1 dips
+below half swing when CLK falls 195 to 215 ps after it rose, through the coupling of CLK's
+Metal3 to the link, so the pulse needs 215 ps at 0.002 ns. At 0.012 ns the dip is gone and
+156 ps pass. The miss is on the safe side and stands as
+`entrysync-own:liberty:sync2r_clock_high` in signoff/pending.
+
+tests/test_probe.py runs the probe on the built Liberty in CI at the points that bind. Setup
+and recovery of entrysync_dffr_x1 at ss with CLK at 1.263 ns must be refused. The setup of D
+falling of entrysync_sync2r_x1 at tt at 0.0576 ns on both pins, the hold of D falling of
+entrysync_dffr_x1 at ss at 0.001 ns on both pins and its low pulse on CLK at ss at 0.1353 ns
+must hold. The high pulse of entrysync_sync2r_x1 at tt at 0.012 ns is kept as a listed miss.
+The same test has OpenSTA 3.1.0 read the setup, recovery and pulse width of entrysync_dffr_x1
+at ss at CLK slews of 1.263 and 0.0576 ns and compares them with the probe's reading to 0.1 ps.
+At 1.263 ns OpenSTA reads the extended setup, 7.1 ps, and reports CLK's slew as a violation of
+its max_transition.
 
 ## Errors
 
@@ -360,21 +431,23 @@ Both tests pass on the build of commit b4f37a3.
 ## Runs and budget
 
 The plan sets about 380 transients for each sequential cell and corner, in at most 20 ngspice
-processes ("entrysync: architecture", Section 8). The flop takes 561 at each corner, in 17
-processes, and took 675 while the constraints were bisected to 0.25 ps. entrysync_sync2r_x1
-takes the same count, because its searches have the same brackets and its delay tables the same
-points.
+processes ("entrysync: architecture", Section 8). The counts of the build of 2026-12-21 that
+"Checks off the grid" probes are below. The searches of the constraints and pulse widths end
+after a count that depends on how near each seed lies, so the count differs a little between
+tables, cells and corners.
 
-| part | processes | transients at each corner |
-|---|---|---|
-| delays, slews, energies and capacitances | 7 | 49 |
-| leakage | 1 | 1 transient and 1 operating point |
-| constraint tables | 6 | 6 × (3 nominal runs + 12 + 4 × 10 + 4 × 6) = 474 |
-| pulse widths | 3 | 3 × (1 nominal run + 11) = 36 |
+| part | processes | entrysync_dffr_x1 tt / ss | entrysync_sync2r_x1 tt / ss |
+|---|---|---|---|
+| delays, slews, energies and capacitances | 3 | 21 / 21 | 21 / 21 |
+| leakage | 1 | 1 transient and 1 operating point | the same |
+| constraint tables | 6 | 470 / 478 | 468 / 471 |
+| pulse widths | 3 | 114 / 114 | 126 / 118 |
+| all | 13 | 607 / 615 | 617 / 612 |
 
-The count is over the plan's, because the plan counts 36 constraint entries where its six
-tables hold 54, and because the first row and column of each table need a wider bracket than
-± 8 ps. The excess waits under `entrysync-own:budget:characterisation` in signoff/pending.
+A constraint table takes four nominal runs and about 4.7 runs an entry. The count is over the
+plan's, because the plan counts 36 constraint entries where its six tables hold 96, and
+because its pulse widths have five slews each. The excess waits under
+`entrysync-own:budget:characterisation` in signoff/pending.
 
 entrysync_inv_x1 takes 51 transients at each corner, 49 table points and two operating
 points. The characteriser prints the CPU time of each cell's ngspice processes, and "CPU
