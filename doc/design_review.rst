@@ -518,6 +518,11 @@ Findings
      - High
      - Inputs admit up to 0.174 ns, constraint tables of 4 × 4 start at 0.002 ns and pulse widths follow the slew.
      - tests/test_probe.py.
+   * - F-2
+     - Delay runs integrated Q's 42 ps edges coarsely, and CLK to Q bends between 1 and 23.4 fF, so static timing read it up to 26 ps short.
+     - High
+     - Delay runs take chgtol=1e-16, and the tables add 0.003 and 0.01 pF.
+     - tests/test_probe.py.
    * - Wrong
      - The finding held that two 29-site stages, 58 × 1.8144 = 105.24 µm², exceed the
        area_sync2r limit of 105.2 µm².

@@ -189,6 +189,17 @@ def test_the_synchroniser_s_high_pulse_just_past_its_dip(tmp_path):
     assert finding.holds, report(finding)
 
 
+# Q's fastest edges, at 1 fF at ss, and CLK to Q where it bends between the PDK's first two loads
+@pytest.mark.usefixtures("built_views")
+@pytest.mark.parametrize("point", [Point(FLOP, "ss", "fall_transition", 0.0186, load_pf=0.001),
+                                   Point(FLOP, "ss", "cell_rise", 0.0966, load_pf=0.0055),
+                                   Point(SYNC, "ss", "clear_transition", 0.0186, load_pf=0.001)],
+                         ids=lambda p: p.label())
+def test_static_timing_reads_the_arcs_of_q_as_the_cell_drives_them(tmp_path, point):
+    finding = probed(tmp_path, point)
+    assert finding.holds, report(finding)
+
+
 # OpenSTA's own reading of the same entries
 
 STA = """read_liberty {liberty}

@@ -15,8 +15,8 @@ module entrysync_dffr_x1 (Q, D, CLK, RESET_B);
 
   // delays at input slew 0.0966 ns and load 0.0234 pF; checks at CLK slew 0.0966 ns and constrained slew 0.0966 ns, pulse widths at slew 0.0186 ns
   specify
-    (posedge CLK => (Q +: D)) = (0.36196, 0.3837);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.37271);
+    (posedge CLK => (Q +: D)) = (0.36289, 0.384);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.37249);
     $setup(posedge D, posedge CLK, 0.189602);
     $setup(negedge D, posedge CLK, 0.186506);
     $hold(posedge CLK, posedge D, -0.171494);

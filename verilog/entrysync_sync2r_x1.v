@@ -18,8 +18,8 @@ module entrysync_sync2r_x1 (Q, D, CLK, RESET_B);
 
   // delays at input slew 0.0966 ns and load 0.0234 pF; checks at CLK slew 0.0966 ns and constrained slew 0.0966 ns, pulse widths at slew 0.0186 ns
   specify
-    (posedge CLK => (Q +: D)) = (0.36227, 0.3844);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.37303);
+    (posedge CLK => (Q +: D)) = (0.36318, 0.3848);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.37291);
     $setup(posedge D, posedge CLK, 0.188602);
     $setup(negedge D, posedge CLK, 0.186205);
     $hold(posedge CLK, posedge D, -0.173494);

@@ -8,9 +8,10 @@ LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 
 # a sequential cell's inputs admit slews up to the last of its delay slews (max_transition);
 # its constraint and pulse-width tables start at 2 ps, which stands for an ideal clock edge,
-# because its hold bends between there and 18.6 ps
+# because its hold bends between there and 18.6 ps; Q's delay bends between the PDK's first two
+# loads, so two more lie between them
 FLOP_SLEWS_NS = SLEWS_NS[:3]
-FLOP_LOADS_PF = LOADS_PF
+FLOP_LOADS_PF = tuple(sorted(LOADS_PF + (0.003, 0.01)))
 CONSTRAINT_SLEWS_NS = (0.002,) + FLOP_SLEWS_NS
 PULSE_SLEWS_NS = (0.002, 0.0186, 0.0576, 0.0966, 0.174)
 

@@ -13,10 +13,12 @@ START_NS = 0.2
 # a window lasts twice the full ramp and this, so that Q settles at 0.3 pF at ss, where its
 # 20 to 80 % rise alone takes 4.9 ns
 SETTLE_NS = 12.0
-# trtol=1 keeps the edges within a picosecond of a 1 ps step while the step grows to MAX_STEP
-# between them; integrate by gear, because the trapezoidal rule stopped with a time step too
-# small at the flop's slave node sa at ss with 1.263 ns inputs
+# integrate by gear, because the trapezoidal rule stopped with a time step too small at the
+# flop's slave node sa at ss with 1.263 ns inputs
 OPTIONS = ".option reltol=1e-4 trtol=1 method=gear"
+# tighten the charge tolerance of the delay runs, because ngspice's default of 1e-14 C exceeds
+# the charge on Q at 1 fF and its step then never shrinks on Q's fastest edges
+DELAY_OPTIONS = OPTIONS + " chgtol=1e-16"
 MAX_STEP = "200p"
 
 

@@ -59,13 +59,15 @@ that range and no more.
 
 | table of a sequential cell | index |
 |---|---|
-| delay, slew and energy of Q | CLK's or RESET_B's slew 0.0186, 0.0966 and 0.174 ns, by the PDK's seven loads |
+| delay, slew and energy of Q | CLK's or RESET_B's slew 0.0186, 0.0966 and 0.174 ns, by the PDK's seven loads and 0.003 and 0.01 pF |
 | energy of CLK and D | the pin's slew 0.0186, 0.0966 and 0.174 ns |
 | setup, hold, recovery and removal | CLK's slew by the constrained pin's, both 0.002, 0.0186, 0.0966 and 0.174 ns |
 | minimum pulse widths | the pin's slew 0.002, 0.0186, 0.0576, 0.0966 and 0.174 ns |
 
-The slew of 0.002 ns stands for the ideal clock edge that static timing assumes before the
-clock tree is built. The constraints and pulse widths bend between it and 0.0186 ns, and
+Q's delay from CLK bends between the PDK's loads of 0.001 and 0.0234 pF, where a Q that drives
+one or two gates lies, so the sequential cells' tables add loads of 0.003 and 0.01 pF. The slew
+of 0.002 ns stands for the ideal clock edge that static timing assumes before the clock tree is
+built. The constraints and pulse widths bend between it and 0.0186 ns, and
 "Checks off the grid" below gives what a shorter grid would miss.
 
 For entrysync_inv_x1, one transient per table point raises the input and, once the output has
@@ -140,7 +142,12 @@ carries 0.001 pF.
 Every deck of the sequential cells runs with `.option reltol=1e-4 trtol=1 method=gear`. The
 trapezoidal rule stopped with a time step too small at node sa of entrysync_dffr_x1 at ss,
 with inputs of 1.263 ns and a load of 0.039 pF, on the layout with its stack access points,
-and gear integration passes the same point.
+and gear integration passes the same point. The delay runs add `chgtol=1e-16`, because
+ngspice's default charge tolerance of 1e-14 C exceeds the charge on Q at 1 fF, so that its time
+step never shrinks on Q's fastest edges. On 2026-12-21 the delay run of entrysync_dffr_x1 at
+ss, 0.0186 ns and 1 fF gave the fall of Q 45.9 ps from 20 to 80 % with the default, 42.6 ps
+with a maximum step of 2 ps and 42.8 ps with `chgtol=1e-16`, at 2.3 times the CPU time of the
+default.
 
 A constraint is the least time between the 50 % points of the constrained pin's edge and CLK's
 rising edge at which the flop still stores the right value, to 1 ps. A point passes only
@@ -315,11 +322,24 @@ Metal3 to the link, so the pulse needs 215 ps at 0.002 ns. At 0.012 ns the dip i
 156 ps pass. The miss is on the safe side and stands as
 `entrysync-own:liberty:sync2r_clock_high` in signoff/pending.
 
+An arc is simulated by the characteriser's delay run at the one load, with `chgtol=1e-18`. A
+run of the command on the same Liberty took the six arcs of Q of both cells at both corners at
+input slews of 0.001, 0.0186, 0.0576, 0.0966, 0.1353 and 0.174 ns and loads of 0.001, 0.002,
+0.003, 0.0055, 0.01, 0.015, 0.0234, 0.031, 0.039, 0.05, 0.0648, 0.108, 0.18 and 0.3 pF, 2,016
+points. All of them hold. The largest error is 5.0 ps on 129.8 ps (3.9 %), 0.77 of the
+tolerance, for the rise of Q of entrysync_dffr_x1 at ss from 20 to 80 % at 0.0055 pF, which the
+Liberty reads long. Of the delays, the largest is 5.4 ps on 186.7 ps, for CLK to Q rising of
+entrysync_dffr_x1 at tt at 0.0055 pF with CLK at 0.001 ns, read short. At the grid's points the
+Liberty lies within 0.4 ps of these runs.
+
 tests/test_probe.py runs the probe on the built Liberty in CI at the points that bind. Setup
 and recovery of entrysync_dffr_x1 at ss with CLK at 1.263 ns must be refused. The setup of D
 falling of entrysync_sync2r_x1 at tt at 0.0576 ns on both pins, the hold of D falling of
 entrysync_dffr_x1 at ss at 0.001 ns on both pins and its low pulse on CLK at ss at 0.1353 ns
-must hold. The high pulse of entrysync_sync2r_x1 at tt at 0.012 ns is kept as a listed miss.
+must hold, and so must the fall of Q of entrysync_dffr_x1 at ss at 0.0186 ns and 0.001 pF, its
+CLK to Q rising at ss at 0.0966 ns and 0.0055 pF, and the fall of Q after the clear of
+entrysync_sync2r_x1 at ss at 0.0186 ns and 0.001 pF. The high pulse of entrysync_sync2r_x1 at
+tt at 0.012 ns is kept as a listed miss.
 The same test has OpenSTA 3.1.0 read the setup, recovery and pulse width of entrysync_dffr_x1
 at ss at CLK slews of 1.263 and 0.0576 ns and compares them with the probe's reading to 0.1 ps.
 At 1.263 ns OpenSTA reads the extended setup, 7.1 ps, and reports CLK's slew as a violation of
@@ -438,11 +458,11 @@ tables, cells and corners.
 
 | part | processes | entrysync_dffr_x1 tt / ss | entrysync_sync2r_x1 tt / ss |
 |---|---|---|---|
-| delays, slews, energies and capacitances | 3 | 21 / 21 | 21 / 21 |
+| delays, slews, energies and capacitances | 3 | 27 / 27 | 27 / 27 |
 | leakage | 1 | 1 transient and 1 operating point | the same |
 | constraint tables | 6 | 470 / 478 | 468 / 471 |
 | pulse widths | 3 | 114 / 114 | 126 / 118 |
-| all | 13 | 607 / 615 | 617 / 612 |
+| all | 13 | 613 / 621 | 623 / 618 |
 
 A constraint table takes four nominal runs and about 4.7 runs an entry. The count is over the
 plan's, because the plan counts 36 constraint entries where its six tables hold 96, and
