@@ -354,8 +354,8 @@ constraint with its table and slews. Nothing is written as 0 or interpolated.
 
 ## Results
 
-The figures of the inverter below are from `make` on commit e7c6dbe, which added the
-characteriser, beside the PDK's sg13g2_inv_1 Liberty at the same point, an input slew of
+The figures of the inverter below, but for the capacitance of A, are from `make` on commit
+e7c6dbe, which added the characteriser, beside the PDK's sg13g2_inv_1 Liberty at the same point, an input slew of
 0.0966 ns and a load of 0.0234 pF. Both inverters have the same device widths.
 
 | figure | inv_x1 tt | sg13g2_inv_1 tt | inv_x1 ss | sg13g2_inv_1 ss |
@@ -365,9 +365,13 @@ characteriser, beside the PDK's sg13g2_inv_1 Liberty at the same point, an input
 | rise_transition (ps) | 101.9 | 110.2 | 156.5 | 159.3 |
 | fall_transition (ps) | 76.8 | 88.9 | 124.7 | 131.6 |
 | rise plus fall energy (fJ) | 3.69 | 3.46 | 3.14 | 2.97 |
-| capacitance of A (fF) | 3.36 | 2.87 | 3.24 | 2.70 |
+| capacitance of A (fF) | 3.89 | 2.87 | 3.77 | 2.70 |
 | leakage, A low (pW) | 37.5 | 43.5 | 131.9 | 135.3 |
 | leakage, A high (pW) | 78.5 | 82.5 | 475.0 | 477.8 |
+
+The capacitance of A is that of the Liberty that commit ccd7940 built (2026-12-20), which the
+committed Liberty still holds. The other rows agree with the committed Liberty within 0.4 ps,
+0.03 fJ and 0.1 pW.
 
 The energy at the smallest point, 0.0186 ns and 0.001 pF, was checked once against a deck that
 integrates the supply current with its own `.meas` lines and windows

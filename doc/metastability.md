@@ -186,6 +186,11 @@ sg13g2_dfrbp_1 by the formula, from the PDK flop's figures in the same run.
 | tau_agree | 0.800 | | 0.803 | |
 | transients | 65 | 64 | 65 | 64 |
 
+These figures hold only at the two corners named, tt at 1.2 V and 25 °C and ss at 1.08 V and
+125 °C. On slow devices at 1.08 V the time constants grow as the temperature falls, and at
+−40 °C the crossing misses 1,000 years at 314 MHz by many decades. The requirements name no
+temperature range, and no figure is given at other temperatures.
+
 The synchroniser reaches 1.98 times the f_max of the PDK pair at tt and 2.02 times at ss. Its
 first stage resolves as the flop alone does, within 0.7 % in τ_m and 0.6 % in τ_s at both
 corners, because it is the same layout with the second stage's D in place of 5 fF. Its T_w is
