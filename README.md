@@ -63,7 +63,7 @@ CI runs `bash .ci/run`. It installs with apt the system packages that a fresh ma
 | template/slice.toml | the slice template with height, rails, wells, implants, ties, bands, tracks and pins |
 | cells/CELL/ | CELL.sp (schematic source), CELL.cdl (generated, committed) and layout.toml (generator input) |
 | block/ | the cdc_demo block for OpenROAD-flow-scripts: Verilog, SDC, config.mk and the flow's Tcl hooks, and pin_access.tcl for the pin-access bench |
-| entrysync/ | netlist reader, CDL writer, rule table and template, block.py (the block's instance check and black boxes), antenna.py (the antenna report reader), pinaccess.py (the pin-access bench), with layout/ (placer, router, composition of cells of several stages, writer), views/ (LEF), char/ (characteriser, Liberty and Verilog writers) and meta/ (metastability testbench) |
+| entrysync/ | netlist reader, CDL writer, rule table and template, block.py (the block's instance check and black boxes), antenna.py (the antenna report reader), pinaccess.py (the pin-access bench), with layout/ (placer, router, composition of cells of several stages, writer), views/ (LEF), char/ (characteriser, Liberty and Verilog writers, and the probe that reads the Liberty off its grid) and meta/ (metastability testbench) |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views |
 | signoff/ | entrysync.toml (configuration), entrysync.limits.toml (locked specification) and pending |
 | tests/ | pytest tests, with cases/ (inputs written here), faults/ (planted bugs) and fixtures/ (files from elsewhere) |

@@ -19,6 +19,24 @@ of the last routing solve. A solve that fails is timed all the same, and its err
 make bench-ci
 ```
 
+## Characterisation of commit cc09018, 2026-12-21
+
+The characterisation alone was timed on the product code of commit cc09018, whose sequential
+cells have 4 × 4 constraint tables, pulse widths at five slews and delay runs with
+`chgtol=1e-16`, beside that of commit da3111e. Both ran at the same time on the same
+extracted netlists, each with both corners side by side on two cores of its own (`taskset -c
+4,5` and `taskset -c 6,7`, `python -m entrysync.char tt` and `ss` as `make -j2` starts them).
+The figures are user plus system CPU time, children included.
+
+| commit | transients of dffr_x1 tt / ss | transients of sync2r_x1 tt / ss | CPU | wall |
+|---|---|---|---|---|
+| da3111e | 561 / 561 | 561 / 561 | 1301.8 CPU-s | 661.3 s |
+| cc09018 | 613 / 621 | 623 / 618 | 1594.1 CPU-s | 801.7 s |
+
+The characterisation therefore takes 140 s more of CI's wall time on 2 cores. In an earlier
+pair of runs of the same kind, the code of commit 0ed5015, with the new tables but the PDK's
+loads and ngspice's default charge tolerance, took 675.1 s against 727.9 s for da3111e.
+
 ## Run of commit 5236457, 2026-12-21
 
 The run below was made by `make bench-ci` on commit 5236457, the first with meta_sync2r and with
