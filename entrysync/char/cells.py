@@ -6,12 +6,12 @@ from dataclasses import dataclass
 SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 
-# a sequential cell's inputs admit slews up to the last of its delay slews (max_transition);
-# its constraint and pulse-width tables start at 2 ps, which stands for an ideal clock edge,
-# because its hold bends between there and 18.6 ps; Q's delay bends between the PDK's first two
-# loads, so two more lie between them
+# a sequential cell's inputs admit slews up to its last delay slew, which is their max_transition
 FLOP_SLEWS_NS = SLEWS_NS[:3]
+# add two loads between the PDK's first two, where Q's delay bends
 FLOP_LOADS_PF = tuple(sorted(LOADS_PF + (0.003, 0.01)))
+# start the constraints and pulse widths at 2 ps, an ideal clock edge, because the hold bends
+# below 18.6 ps
 CONSTRAINT_SLEWS_NS = (0.002,) + FLOP_SLEWS_NS
 PULSE_SLEWS_NS = (0.002, 0.0186, 0.0576, 0.0966, 0.174)
 

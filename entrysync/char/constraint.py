@@ -269,8 +269,8 @@ class ConstraintTable:
         return [[found[i, j] for j in range(size)] for i in range(size)], nominals
 
 
-# a pulse narrower than its ramp is a clipped triangle, given a crest this long so that its
-# points stay in order; its 50 % points stay w apart
+# draw a pulse narrower than its ramp as a clipped triangle with a crest this long, so that its
+# points stay in order and its 50 % points stay w apart
 CREST_PS = 1.0
 
 
@@ -397,7 +397,7 @@ class PulseWidth:
                 ramp = ramp_s(slew)
                 nominals = self.nominal(session, ramp)
                 start, step = pulse_seed(found, self.slews, ramp * 1e12)
-                # a pulse no wider than its crest never reaches half swing
+                # run no pulse as narrow as its crest, which never reaches half swing
                 value, _ = least_passing(lambda w: self.point(session, w, ramp, nominals), start, step,
                                          f"{self.where}, slew {slew} ns", CREST_PS + RESOLUTION_PS)
                 found.append(value)

@@ -160,7 +160,7 @@ def simulate_threshold(point: Point, cell: Sequential, corner: Corner, netlist: 
         ramp = ramp_s(point.related_ns)
         with Session(folder, pulse_deck(point.cell, cell, run.pulse, corner, netlist)) as session:
             nominals = run.nominal(session, ramp)
-            # a pulse no wider than its crest never reaches half swing
+            # run no pulse as narrow as its crest, which never reaches half swing
             value, _ = least_passing(lambda w: run.point(session, w, ramp, nominals), seed_ps, step, where,
                                      CREST_PS + RESOLUTION_PS, RESOLUTION_PS)
         return value, run.transients
