@@ -32,6 +32,8 @@ export PRE_PDN_TCL = $(BLOCK_DIR)/unmark.tcl
 export POST_PDN_TCL = $(BLOCK_DIR)/mark.tcl
 export PRE_CTS_TCL = $(BLOCK_DIR)/cts.tcl
 export POST_CTS_TCL = $(BLOCK_DIR)/mark.tcl
+# clock buffers strong enough to keep the entrysync CLK pins within their max_transition of 0.174 ns
+export CTS_BUF_LIST = sg13g2_buf_8 sg13g2_buf_16
 
 export POST_FINAL_REPORT_TCL = $(BLOCK_DIR)/netlist.tcl
 

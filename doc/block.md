@@ -72,19 +72,29 @@ site 83 of the odd rows. The hook fails with an error that names the instance wh
 or its row is missing, when its sites run past the end of the row, and when another instance
 holds its place. cross2 and cross3 are placed by the flow like any other cell.
 
-The entrysync instances are marked dont_touch, so that no repair step removes, resizes or
-swaps them. The mark must be cleared wherever a step must reconnect a pin of the cell. Note that
-place.tcl moves marked instances, which the mark allows, because placing reconnects no pin.
+The inverters and the taps of entrysync are marked dont_touch, so that no repair step removes,
+resizes or swaps them. The sequential cells are not marked. A marked instance takes no buffer
+before its input pins, and the flow then stops with RSZ-3006, while the nets into CLK, D and
+RESET_B of the sequential cells must be buffered wherever their slew would pass the cells'
+max_transition of 0.174 ns. No library of the flow holds a cell that the resizer could put in
+place of a sequential cell of entrysync, and none of them is a buffer, so no repair step can
+resize or remove them unmarked. The mark must be cleared wherever a step must reconnect a pin
+of the cell. Note that place.tcl moves marked instances, which the mark allows, because placing
+reconnects no pin.
 
 | step | hook | what it does |
 |---|---|---|
-| before the floorplan | mark.tcl | marks every entrysync instance |
+| before the floorplan | mark.tcl | marks the inverters and the taps |
 | after the taps | place.tcl | places cross0 and cross1 in adjacent rows, FIRM |
 | before the power grid | unmark.tcl | clears the mark, because the global connections skip a marked instance and its VDD and VSS stay unconnected (ODB-0383) |
-| after the power grid | mark.tcl | marks every entrysync instance again, the taps included |
+| after the power grid | mark.tcl | marks the inverters and the taps again |
 | before clock tree synthesis | cts.tcl | clears the mark of every entrysync instance on a clock net, because CTS reconnects its clock pin (ODB-0370) |
-| after clock tree synthesis | mark.tcl | marks every entrysync instance again |
+| after clock tree synthesis | mark.tcl | marks the inverters and the taps again |
 | after the final report | netlist.tcl | writes 6_final_all.v, the final netlist with the tap and fill cells |
+
+The clock trees are built of sg13g2_buf_8 and sg13g2_buf_16 (CTS_BUF_LIST), so that the CLK
+pins of the entrysync cells stay within their max_transition. With the platform's own choice,
+sg13g2_buf_4 at the leaves, CLK of the four synchronisers reached 0.22 ns at tt.
 
 An earlier version of the slice kept its Activ only 0.105 um from its edges, so that the
 PMOS Activ of entrysync_inv_x1 had 0.175 um of its own pSD, against pSD.c's 0.18 um, where
