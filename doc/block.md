@@ -93,8 +93,12 @@ reconnects no pin.
 | after the final report | netlist.tcl | writes 6_final_all.v, the final netlist with the tap and fill cells |
 
 The clock trees are built of sg13g2_buf_8 and sg13g2_buf_16 (CTS_BUF_LIST), so that the CLK
-pins of the entrysync cells stay within their max_transition. With the platform's own choice,
-sg13g2_buf_4 at the leaves, CLK of the four synchronisers reached 0.22 ns at tt.
+pins of the entrysync cells stay within their max_transition. In a run of `make block` on
+2026-12-21 with the views of commit cc09018 and the platform's own choice, sg13g2_buf_4 at the
+leaves, CLK of the four synchronisers reached 0.22 ns at tt. In `make block` on commit 342adee
+the flow's final report lists no pin past its max_transition at tt, the least slack being
+0.080 ns. OpenSTA, given the final SPEF and the slow Liberty of the PDK and of entrysync, finds
+none at ss, the least slack being 0.04 ns at D of cross3.
 
 An earlier version of the slice kept its Activ only 0.105 um from its edges, so that the
 PMOS Activ of entrysync_inv_x1 had 0.175 um of its own pSD, against pSD.c's 0.18 um, where

@@ -33,7 +33,14 @@ The figures are user plus system CPU time, children included.
 | da3111e | 561 / 561 | 561 / 561 | 1301.8 CPU-s | 661.3 s |
 | cc09018 | 613 / 621 | 623 / 618 | 1594.1 CPU-s | 801.7 s |
 
-The characterisation therefore takes 140 s more of CI's wall time on 2 cores. In an earlier
+The characterisation therefore takes 140 s more of CI's wall time on 2 cores.
+
+The whole of `bash .ci/run` was then timed twice on clean clones beside a copy of shared/, one
+after the other, under `taskset -c 0,1` on the same machine, with an empty HOME. On commit
+342adee it took 29.4 minutes and 56.0 CPU-minutes and ran 413 unit tests with 2 listed misses.
+On commit da3111e it took 26.4 minutes and 49.9 CPU-minutes. Note that this machine ran the
+stages faster than the one that made the runs below, where `make -j2 all` alone took 23.0
+minutes on commit 5236457. In an earlier
 pair of runs of the same kind, the code of commit 0ed5015, with the new tables but the PDK's
 loads and ngspice's default charge tolerance, took 675.1 s against 727.9 s for da3111e.
 
