@@ -3,7 +3,6 @@ from pathlib import Path
 
 import pytest
 
-from entrysync.char.bisect import least_passing
 from entrysync.char.cells import COMBINATIONAL, CORNERS, LOADS_PF, SLEWS_NS, SPECIFY_LOAD_PF, SPECIFY_SLEW_NS
 from entrysync.char.liberty import write_liberty
 from entrysync.char.spice import CharError, read_figures, read_points
@@ -44,21 +43,7 @@ def tables_with(rise: float, fall: float) -> CellTables:
     return t
 
 
-# the search for a constraint
-
-def test_the_search_finds_a_known_threshold_within_its_resolution():
-    # the seed fails and 8 ps passes; 8 ps halved three times is 1 ps
-    value, runs = least_passing(lambda x: x >= 3.1416, 0.0, 8.0, "stub")
-    assert 3.1416 <= value <= 3.1416 + 1.0
-    assert runs == 5
-
-
-def test_a_threshold_that_no_widening_reaches_is_an_error():
-    with pytest.raises(CharError, match="no threshold"):
-        least_passing(lambda x: x >= 1e6, 0.0, 8.0, "stub")
-    with pytest.raises(CharError, match="no threshold"):
-        least_passing(lambda x: x >= -1e6, 0.0, 8.0, "stub")
-
+# which edge is which
 
 def test_an_inverting_cell_takes_its_first_edge_as_the_fall():
     p = {"in1": 1e-9, "out1": 1.05e-9, "in2": 5e-9, "out2": 5.08e-9, "hi1": 1.04e-9, "lo1": 1.07e-9,

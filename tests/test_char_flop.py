@@ -12,7 +12,7 @@ from entrysync.char.cells import (CONSTRAINT_SLEWS_NS, CORNERS, FLOP_LOADS_PF, F
                                   Sequential)
 from entrysync.char.__main__ import main
 from entrysync.char.constraint import (KINDS, PULSES, ConstraintTable, PulseWidth, constraint_deck, constraint_sources,
-                                       limit_time, observed_node, passes, pulse_end, pulse_passes, pulse_seed, ramp_s,
+                                       limit_time, observed_node, passes, pulse_end, pulse_passes, ramp_s,
                                        read_point, seed, timing)
 from entrysync.char.flop import (CLEARS, SEQUENCE, check_cell, leakage_deck, leakage_figures, leakage_ns,
                                  leakage_states, point_figures, schedule, sequence, window_ns)
@@ -231,11 +231,26 @@ def test_each_entry_takes_its_seed_and_step_from_the_entries_found_before_it():
     assert seed(found, 1, 1) == (200.0, 2.0)
 
 
-def test_each_pulse_width_takes_its_seed_from_the_widths_before_it():
-    slews = (0.0, 0.1, 0.3)
-    assert pulse_seed([], slews, 31.0) == (288.0, 128.0)
-    assert pulse_seed([150.0], slews, 31.0) == (150.0, 8.0)
-    assert pulse_seed([150.0, 160.0], slews, 31.0) == (pytest.approx(180.0), 4.0)
+def test_each_pulse_width_takes_its_seed_from_the_widths_before_it(monkeypatch, tmp_path):
+    monkeypatch.setattr(constraint_module, "Session", StubSession)
+    monkeypatch.setattr(constraint_module, "pulse_deck", lambda *args: "")
+    run = PulseWidth(FLOP, DFFR, PULSES[0], CORNERS["tt"], tmp_path, tmp_path, (0.0, 0.1, 0.3))
+    calls = []
+    widths = {0.0: 150.0, 0.1: 160.0, 0.3: 200.0}
+    monkeypatch.setattr(run, "width", lambda session, slew, seed_ps, step: calls.append((slew, seed_ps, step))
+                        or widths[slew])
+    assert run.run() == [150.0, 160.0, 200.0]
+    # none for the first, the one before for the second, the line through two for the rest
+    assert calls == [(0.0, None, 128.0), (0.1, 150.0, 8.0), (0.3, pytest.approx(180.0), 4.0)]
+
+
+def test_the_first_pulse_width_is_sought_from_257_ps_beyond_its_ramp(monkeypatch, tmp_path):
+    run = PulseWidth(FLOP, DFFR, PULSES[0], CORNERS["tt"], tmp_path, tmp_path)
+    tried = []
+    monkeypatch.setattr(run, "nominal", lambda session, ramp: [200e-12, 200e-12])
+    monkeypatch.setattr(run, "point", lambda session, width, ramp, nominals: tried.append(width) or width >= 100.0)
+    assert 100.0 <= run.width(None, 0.0186, None, 128.0) <= 101.0
+    assert tried[0] == pytest.approx(ramp_s(0.0186) * 1e12 + 257.0)
 
 
 class StubSession:

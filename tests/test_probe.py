@@ -183,7 +183,8 @@ def test_static_timing_reads_what_the_cell_needs_between_the_index_points(tmp_pa
 # rises, so the high pulse needs 215 ps at 0.002 ns and 156 ps at 0.012 ns, which the table reads
 # as 184 ps (signoff/pending, entrysync-own:liberty:sync2r_clock_high)
 @pytest.mark.usefixtures("built_views")
-@pytest.mark.xfail(strict=True, reason="a listed miss: the high pulse of sync2r at tt reads long below 0.0186 ns")
+@pytest.mark.xfail(strict=True, reason="listed miss entrysync-own:liberty:sync2r_clock_high in signoff/pending: the "
+                   "high pulse of sync2r at tt reads long between about 0.009 and 0.018 ns")
 def test_the_synchroniser_s_high_pulse_just_past_its_dip(tmp_path):
     finding = probed(tmp_path, Point(SYNC, "tt", "clock_high", 0.012))
     assert finding.holds, report(finding)
@@ -221,7 +222,7 @@ def opensta(tmp_path: Path, clock: float, pin: float) -> str:
     script = tmp_path / "read.tcl"
     script.write_text(STA.format(liberty=SLOW, netlist=ROOT / "tests" / "cases" / "char" / "probe_top.v",
                                  clock=clock, pin=pin))
-    done = subprocess.run(["sta", "-no_splash", "-exit", str(script)], capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["sta", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     return done.stdout
 

@@ -243,6 +243,13 @@ class ConstraintTable:
         p = read_point(text, FIGURES, f"{where}, {offset_ps:g} ps")
         return passes(p, self.kind.q_before, self.kind.q_after, self.corner.vdd)
 
+    def entry(self, session: Session, related_ramp: float, constrained_ramp: float, nominal: float,
+              start_ps: float, step_ps: float, where: str, resolution_ps: float = RESOLUTION_PS) -> float:
+        """The least passing constraint at two ramps, ps, searched from a seed."""
+        value, _ = least_passing(lambda x: self.point(session, x, related_ramp, constrained_ramp, nominal, where),
+                                 start_ps, step_ps, where, resolution_ps=resolution_ps)
+        return value
+
     def run(self) -> tuple[list[list[float]], list[float]]:
         """The table, ps, and the nominal clock-to-Q of each row, s."""
         deck = constraint_deck(self.name, self.cell, self.kind, self.corner, self.netlist)
@@ -256,12 +263,8 @@ class ConstraintTable:
                 nominals.append(nominal)
                 for j, constrained in enumerate(CONSTRAINT_SLEWS_NS):
                     where = f"{self.where}, {self.cell.clock} slew {related} ns, {pin} slew {constrained} ns"
-                    start, step = seed(found, i, j)
-                    constrained_ramp = ramp_s(constrained)
-                    value, _ = least_passing(
-                        lambda x: self.point(session, x, related_ramp, constrained_ramp, nominal, where),
-                        start, step, where)
-                    found[i, j] = value
+                    found[i, j] = self.entry(session, related_ramp, ramp_s(constrained), nominal,
+                                             *seed(found, i, j), where)
         size = len(CONSTRAINT_SLEWS_NS)
         missing = [(i, j) for i in range(size) for j in range(size) if (i, j) not in found]
         if missing:
@@ -330,17 +333,6 @@ def pulse_end(width: float, ramp: float, nominals: list[float]) -> float:
     return TEST_NS * 1e-9 + width + ramp + HORIZON * max(nominals)
 
 
-def pulse_seed(found: list[float], slews: tuple[float, ...], ramp_ps: float) -> tuple[float, float]:
-    """The seed and first step of the next entry, ps: the line through the two before it, the one
-    before it, or for the first 257 ps beyond the full ramp."""
-    k = len(found)
-    if k >= 2:
-        return line((slews[k - 2], slews[k - 1]), (found[k - 2], found[k - 1]), slews[k]), LINE_STEP_PS
-    if k == 1:
-        return found[0], NEIGHBOUR_STEP_PS
-    return ramp_ps + 2 * PULSE_FIRST_STEP_PS + RESOLUTION_PS, PULSE_FIRST_STEP_PS
-
-
 class PulseWidth:
     """One minimum pulse width of one cell at one corner over its slews, run in one ngspice session."""
 
@@ -388,17 +380,26 @@ class PulseWidth:
         p = read_point(text, [f"{name}{k}" for k in (1, 2) for name in FIGURES], where)
         return pulse_passes(p, self.pulse, self.corner.vdd)
 
+    def width(self, session: Session, slew_ns: float, seed_ps: float | None, step_ps: float,
+              resolution_ps: float = RESOLUTION_PS) -> float:
+        """The least width at which both instances pass at one slew, ps, searched from a seed, or
+        for None from 257 ps beyond the full ramp."""
+        ramp = ramp_s(slew_ns)
+        nominals = self.nominal(session, ramp)
+        start = ramp * 1e12 + 2 * PULSE_FIRST_STEP_PS + RESOLUTION_PS if seed_ps is None else seed_ps
+        # run no pulse as narrow as its crest, which never reaches half swing
+        value, _ = least_passing(lambda w: self.point(session, w, ramp, nominals), start, step_ps,
+                                 f"{self.where}, slew {slew_ns} ns", CREST_PS + resolution_ps, resolution_ps)
+        return value
+
     def run(self) -> list[float]:
         """The least width at which both instances pass, ps, at each slew."""
         deck = pulse_deck(self.name, self.cell, self.pulse, self.corner, self.netlist)
         found: list[float] = []
         with Session(self.folder, deck) as session:
-            for slew in self.slews:
-                ramp = ramp_s(slew)
-                nominals = self.nominal(session, ramp)
-                start, step = pulse_seed(found, self.slews, ramp * 1e12)
-                # run no pulse as narrow as its crest, which never reaches half swing
-                value, _ = least_passing(lambda w: self.point(session, w, ramp, nominals), start, step,
-                                         f"{self.where}, slew {slew} ns", CREST_PS + RESOLUTION_PS)
-                found.append(value)
+            for k, slew in enumerate(self.slews):
+                # a column of one, seeded as a constraint table's first column is
+                before = {(m, 0): value for m, value in enumerate(found)}
+                seed_ps, step = seed(before, k, 0, self.slews) if found else (None, PULSE_FIRST_STEP_PS)
+                found.append(self.width(session, slew, seed_ps, step))
         return found

@@ -166,7 +166,7 @@ def ports(cell: Sequential) -> dict[str, str]:
 
 
 def delay_deck(name: str, cell: Sequential, corner: Corner, netlist: Path, slew_ns: float,
-               loads: tuple[float, ...] = FLOP_LOADS_PF, options: str = OPTIONS) -> tuple[str, list[str]]:
+               loads: tuple[float, ...] = FLOP_LOADS_PF, options: str = DELAY_OPTIONS) -> tuple[str, list[str]]:
     """One ngspice run over the loads at one input slew, and the names of its figures."""
     v = corner.vdd
     ramp, width = slew_ns / RAMP_SHARE, window_ns(slew_ns)

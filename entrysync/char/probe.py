@@ -11,9 +11,8 @@ from pathlib import Path
 from ..meta.fit import MetaError
 from ..meta.liberty import arc_ps, max_capacitance_pf, max_transition_ps, table_ps
 from ..ngspice import Session, SpiceError
-from .bisect import least_passing
 from .cells import CORNERS, SEQUENTIAL, Corner, Sequential
-from .constraint import CREST_PS, KINDS, PULSES, ConstraintTable, PulseWidth, constraint_deck, pulse_deck, ramp_s
+from .constraint import KINDS, PULSES, ConstraintTable, PulseWidth, constraint_deck, pulse_deck, ramp_s
 from .flop import delay_deck, point_figures
 from .liberty import library_name
 from .spice import CharError, read_points, simulate
@@ -153,23 +152,17 @@ def simulate_threshold(point: Point, cell: Sequential, corner: Corner, netlist: 
                        seed_ps: float) -> tuple[float, int]:
     """The least passing constraint or pulse width by the characteriser's rule, ps, and the count of
     transients."""
-    where = point.label()
     step = tolerance_ps(seed_ps) + RESOLUTION_PS
     if point.name in PULSE:
-        run = PulseWidth(point.cell, cell, PULSE[point.name], corner, netlist, folder, (point.related_ns,))
-        ramp = ramp_s(point.related_ns)
+        run = PulseWidth(point.cell, cell, PULSE[point.name], corner, netlist, folder)
         with Session(folder, pulse_deck(point.cell, cell, run.pulse, corner, netlist)) as session:
-            nominals = run.nominal(session, ramp)
-            # run no pulse as narrow as its crest, which never reaches half swing
-            value, _ = least_passing(lambda w: run.point(session, w, ramp, nominals), seed_ps, step, where,
-                                     CREST_PS + RESOLUTION_PS, RESOLUTION_PS)
+            value = run.width(session, point.related_ns, seed_ps, step, RESOLUTION_PS)
         return value, run.transients
     table = ConstraintTable(point.cell, cell, KIND[point.name], corner, netlist, folder)
-    related, constrained = ramp_s(point.related_ns), ramp_s(point.constrained_ns)
+    related = ramp_s(point.related_ns)
     with Session(folder, constraint_deck(point.cell, cell, table.kind, corner, netlist)) as session:
-        nominal = table.nominal(session, related)
-        value, _ = least_passing(lambda x: table.point(session, x, related, constrained, nominal, where),
-                                 seed_ps, step, where, resolution_ps=RESOLUTION_PS)
+        value = table.entry(session, related, ramp_s(point.constrained_ns), table.nominal(session, related),
+                            seed_ps, step, point.label(), RESOLUTION_PS)
     return value, table.transients
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 from ..ngspice import Session
 from .cells import FLOP_LOADS_PF, FLOP_SLEWS_NS, SPECIFY_LOAD_PF, SPECIFY_SLEW_NS, Corner, Sequential
 from .constraint import KINDS, PULSES, ConstraintTable, PulseWidth, read_point
-from .flop import (DELAY_OPTIONS, MAX_STEP, check_cell, delay_deck, leakage_deck, leakage_figures, leakage_lines, leakage_ns,
+from .flop import (MAX_STEP, check_cell, delay_deck, leakage_deck, leakage_figures, leakage_lines, leakage_ns,
                    point_figures)
 from .spice import CharError, read_points, simulate
 from .tables import Tables
@@ -65,7 +65,7 @@ def characterise_flop(name: str, cell: Sequential, corner: Corner, netlist: Path
     def one_slew(i: int) -> list[dict[str, float]]:
         slew = FLOP_SLEWS_NS[i]
         arc = f"{where}, CLK and RESET_B slew {slew} ns"
-        deck, names = delay_deck(name, cell, corner, netlist, slew, FLOP_LOADS_PF, DELAY_OPTIONS)
+        deck, names = delay_deck(name, cell, corner, netlist, slew)
         text = simulate(folder / "delay" / f"slew{i}", deck, arc)
         points = read_points(text, names, len(FLOP_LOADS_PF), arc)
         return [point_figures(p, corner.vdd, load, slew, supply, cell.stages, f"{arc}, load {load} pF")
@@ -84,7 +84,8 @@ def characterise_flop(name: str, cell: Sequential, corner: Corner, netlist: Path
             for future in futures:
                 future.cancel()
             raise
-    found, held, rows = results[:len(tables)], results[len(tables):len(tables) + len(pulses)], results[-len(FLOP_SLEWS_NS):]
+    found, held = results[:len(tables)], results[len(tables):len(tables) + len(pulses)]
+    rows = results[-len(FLOP_SLEWS_NS):]
 
     # Liberty's units
     t = FlopTables(name, corner.name, leakage=every)

@@ -8,6 +8,7 @@ from .fit import MetaError
 TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|([^\s{}();:,"]+))', re.S)
 CONTINUED = re.compile(r"\\[ \t]*\n")
 UNITS_PS = {"1ps": 1.0, "1ns": 1000.0}
+LOAD = "total_output_net_capacitance"
 
 
 @dataclass
@@ -145,30 +146,35 @@ def _pin(library: Group, where: str, cell: str, pin: str) -> Group:
     return pins[0]
 
 
-def _limit(text: str, where: str, cell: str, pin: str, attribute: str) -> tuple[float | None, float]:
-    """A pin's limit, or the library's default, in the library's units, and ps per time unit."""
-    library, scale = _library(text, where)
-    group = _pin(library, where, cell, pin)
-    value = group.attributes.get(attribute) or library.attributes.get(f"default_{attribute}")
+def _load_unit(library: Group, where: str) -> None:
+    if library.attributes.get("capacitive_load_unit") != ["1", "pf"]:
+        raise MetaError(f"{where}: capacitive_load_unit is not 1 pf")
+
+
+def _limit(library: Group, where: str, cell: str, pin: str, attribute: str) -> float | None:
+    """A pin's limit, or the library's default, in the library's units."""
+    value = _pin(library, where, cell, pin).attributes.get(attribute) or library.attributes.get(f"default_{attribute}")
     if value is None:
-        return None, scale
+        return None
     try:
-        return float(value[0]), scale
+        return float(value[0])
     except ValueError:
         raise MetaError(f"{where}: garbled {attribute} of {cell} pin {pin}") from None
 
 
 def max_transition_ps(text: str, where: str, cell: str, pin: str) -> float | None:
     """The largest slew that a pin admits, or None where neither the pin nor the library sets one."""
-    value, scale = _limit(text, where, cell, pin, "max_transition")
+    library, scale = _library(text, where)
+    value = _limit(library, where, cell, pin, "max_transition")
     return None if value is None else value * scale
 
 
 def max_capacitance_pf(text: str, where: str, cell: str, pin: str) -> float | None:
     """The largest load that an output admits, or None where neither the pin nor the library sets one."""
-    value, _ = _limit(text, where, cell, pin, "max_capacitance")
-    if value is not None and parse(text, where).attributes.get("capacitive_load_unit") != ["1", "pf"]:
-        raise MetaError(f"{where}: capacitive_load_unit is not 1 pf")
+    library, _ = _library(text, where)
+    value = _limit(library, where, cell, pin, "max_capacitance")
+    if value is not None:
+        _load_unit(library, where)
     return value
 
 
@@ -211,10 +217,9 @@ def _entry(text: str, where: str, cell: str, pin: str, related: str, timing_type
     unknown = [v for v, _ in axes if v not in variables]
     if unknown:
         raise MetaError(f"{where}: {what} is indexed by {unknown[0]}, not by {what_varies}")
-    if "total_output_net_capacitance" in variables and library.attributes.get("capacitive_load_unit") != ["1", "pf"]:
-        raise MetaError(f"{where}: capacitive_load_unit is not 1 pf")
-    units = {v: 1.0 if v == "total_output_net_capacitance" else 1.0 / scale for v in variables}
-    x = [variables[v] * units[v] for v, _ in axes]
+    if LOAD in variables:
+        _load_unit(library, where)
+    x = [variables[v] if v == LOAD else variables[v] / scale for v, _ in axes]
     if len(axes) == 1:
         return scale * lookup(axes[0][1], [0.0], [[v] for v in values[0]], x[0], 0.0)
     return scale * lookup(axes[0][1], axes[1][1], values, x[0], x[1])
@@ -230,5 +235,5 @@ def table_ps(text: str, where: str, cell: str, pin: str, related: str, timing_ty
 def arc_ps(text: str, where: str, cell: str, pin: str, related: str, timing_type: str, table: str,
            slew_ps: float, load_pf: float) -> float:
     """One entry of a delay or slew table at the input's slew and the output's load."""
-    point = {"input_net_transition": slew_ps, "total_output_net_capacitance": load_pf}
+    point = {"input_net_transition": slew_ps, LOAD: load_pf}
     return _entry(text, where, cell, pin, related, timing_type, table, point, "the input's slew and the load")
